@@ -1,0 +1,43 @@
+Pyrtic power-down supply current
+* =============================================================================
+* leakage.sp                       supply current with en low, clock running
+* =============================================================================
+* Read from a transient after the switched rail has settled, never from an
+* operating point, which can fail silently.
+
+.include cells/pyrtic.spice
+.include build/ctrl/ctrl.spice
+.include benches/fixture.spice
+
+.csparam vdd={vdd} vdrv={vdrv}
+
+* supplies; the bench's own drivers sit on separate rails
+vdd    vdd   0 {vdd}
+vss    vss   0 0
+vdrv   vdrv  0 {vdrv}
+vbench vbn   0 {vdd}
+
+* host pins: enable low, inputs parked at both levels
+ven    enin  0 0
+vm1    mode1 0 {vdd}
+vm0    mode0 0 0
+vrng   range 0 {vdd}
+vin1   vin1  0 {vdrv}
+vin2   vin2  0 0
+
+xtb    cnt done ovr ready vin1 vin2 enin mode1 mode0 range vdd vdrv vbn vss bench_dut
+
+.tran 100p 120n 0 100p
+.save i(vdd) i(vdrv) v(xtb.xdut.vddl)
+
+.control
+run
+meas tran idd  avg i(vdd)  from=80n to=120n
+meas tran idrv avg i(vdrv) from=80n to=120n
+meas tran vrail avg v(xtb.xdut.vddl) from=80n to=120n
+let idd_na   = -1e9 * (idd + idrv)
+let vddl_mv  = 1000 * vrail
+print vddl_mv
+print idd_na
+.endc
+.end

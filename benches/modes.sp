@@ -1,0 +1,76 @@
+Pyrtic rise, fall, pulse and delay in turn on one enable
+* =============================================================================
+* modes.sp                          four measurements, fine range, one enable
+* =============================================================================
+* Each conversion is launched by ready. The mode pins move on to the next
+* measurement while the current one converts, before ctrl samples them at
+* re-arm. All edges are 1 ns ramps; the true times are read at the pins.
+
+.include cells/pyrtic.spice
+.include build/ctrl/ctrl.spice
+.include benches/fixture.spice
+
+.param twin=2n lsb=156.25p ten=2n trise=1n
+.csparam lsb={lsb} vmid={vdd/2} v10={0.1*vdrv} v50={0.5*vdrv} v90={0.9*vdrv}
+
+* supplies; the bench's own drivers sit on separate rails
+vdd    vdd   0 {vdd}
+vss    vss   0 0
+vdrv   vdrv  0 {vdrv}
+vbench vbn   0 {vdd}
+vdrvb  vdrvb 0 {vdrv}
+vbrst  brst  0 pwl(0 0 0.5n 0 0.6n {vdd})
+ven    enin  0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
+
+* conversion steps, one per rise of ready
+xq1    q1 ready brst vbn vss bench_latch
+xq2    q2 q1 ready brst vbn vss bench_stage
+xq3    q3 q2 ready brst vbn vss bench_stage
+xq4    q4 q3 ready brst vbn vss bench_stage
+xq3d   q3d q3 vss bench_delay td={twin}
+xq4d   q4d q4 vss bench_delay td={twin}
+
+* host pins: 00 rise, 01 fall, 10 pulse, 11 delay, fine range
+bm1    mode1 0 v = v(q2) > 0.5*v(vbn) ? v(vbn) : 0
+bm0    mode0 0 v = ((v(q1) > 0.5*v(vbn)) && (v(q2) < 0.5*v(vbn))) || (v(q3) > 0.5*v(vbn)) ? v(vbn) : 0
+vrng   range 0 0
+
+* vin1: up in step 1, down in step 2, a 2 ns pulse in step 3, up in step 4
+b1     t1 0 v = (((v(q1) > 0.5*v(vbn)) && (v(q2) < 0.5*v(vbn))) || ((v(q3) > 0.5*v(vbn)) && (v(q3d) < 0.5*v(vbn))) || (v(q4) > 0.5*v(vbn))) ? v(vbn) : 0
+xr1    vin1 t1 vdrvb vss bench_ramp trise={trise}
+xr2    vin2 q4d vdrvb vss bench_ramp trise={trise}
+
+xtb    cnt done ovr ready vin1 vin2 enin mode1 mode0 range vdd vdrv vbn vss bench_dut
+
+.tran 100p 700n 0 100p
+.save v(cnt) v(done) v(ovr) v(ready) v(vin1) v(vin2)
+
+.control
+run
+meas tran code1 find v(cnt) when v(done)=vmid fall=1
+meas tran code2 find v(cnt) when v(done)=vmid fall=2
+meas tran code3 find v(cnt) when v(done)=vmid fall=3
+meas tran code4 find v(cnt) when v(done)=vmid fall=4
+meas tran trise1 trig v(vin1) val=v10 rise=1 targ v(vin1) val=v90 rise=1
+meas tran tfall2 trig v(vin1) val=v90 fall=1 targ v(vin1) val=v10 fall=1
+meas tran twid3  trig v(vin1) val=v50 rise=2 targ v(vin1) val=v50 fall=2
+meas tran tdel4  trig v(vin1) val=v50 rise=3 targ v(vin2) val=v50 rise=1
+let error_rise  = floor(code1 + 0.5) - trise1 / lsb
+let error_fall  = floor(code2 + 0.5) - tfall2 / lsb
+let error_pulse = floor(code3 + 0.5) - twid3 / lsb
+let error_delay = floor(code4 + 0.5) - tdel4 / lsb
+let max_abs_error_lsb = abs(error_rise)
+if abs(error_fall) > max_abs_error_lsb
+  let max_abs_error_lsb = abs(error_fall)
+end
+if abs(error_pulse) > max_abs_error_lsb
+  let max_abs_error_lsb = abs(error_pulse)
+end
+if abs(error_delay) > max_abs_error_lsb
+  let max_abs_error_lsb = abs(error_delay)
+end
+print code1 code2 code3 code4
+print error_rise error_fall error_pulse error_delay
+print max_abs_error_lsb
+.endc
+.end

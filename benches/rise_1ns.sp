@@ -1,0 +1,50 @@
+Pyrtic rise time of a 1 ns edge at the fine range
+* =============================================================================
+* rise_1ns.sp                       10 to 90 percent rise time, fine range
+* =============================================================================
+* The true time is the 10 to 90 percent rise of vin1 at the pin, behind 1 kOhm.
+
+.include cells/pyrtic.spice
+.include build/ctrl/ctrl.spice
+.include benches/fixture.spice
+
+.param trise=1n lsb=156.25p ten=2n
+.csparam lsb={lsb} vmid={vdd/2} v10={0.1*vdrv} v90={0.9*vdrv}
+
+* supplies; the bench's own drivers sit on separate rails
+vdd    vdd   0 {vdd}
+vss    vss   0 0
+vdrv   vdrv  0 {vdrv}
+vbench vbn   0 {vdd}
+vdrvb  vdrvb 0 {vdrv}
+vbrst  brst  0 pwl(0 0 0.5n 0 0.6n {vdd})
+
+* host pins: rise-time mode, fine range
+ven    enin  0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
+vm1    mode1 0 0
+vm0    mode0 0 0
+vrng   range 0 0
+
+* 1 ns edge launched by ready
+xarm   trig1 ready brst vbn vss bench_latch
+xr1    vin1 trig1 vdrvb vss bench_ramp trise={trise}
+vin2   vin2  0 0
+
+xtb    cnt done ovr ready vin1 vin2 enin mode1 mode0 range vdd vdrv vbn vss bench_dut
+
+.tran 100p 180n 0 100p
+.save v(cnt) v(done) v(ovr) v(vin1)
+
+.control
+run
+meas tran code  find v(cnt) when v(done)=vmid fall=1
+meas tran vovr  find v(ovr) when v(done)=vmid fall=1
+meas tran tedge trig v(vin1) val=v10 rise=1 targ v(vin1) val=v90 rise=1
+let count     = floor(code + 0.5)
+let ovr       = vovr > vmid
+let rise_ps   = 1e12 * tedge
+let error_lsb = count - tedge / lsb
+print count ovr rise_ps
+print error_lsb
+.endc
+.end

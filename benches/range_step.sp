@@ -1,0 +1,69 @@
+Pyrtic range changes on one enable
+* =============================================================================
+* range_step.sp                     coarse, fine, coarse on one enable
+* =============================================================================
+* Delay mode throughout. A 20 ns coarse conversion is followed by a 2 ns fine
+* one and another 20 ns coarse one; range moves while each converts, so ctrl
+* applies it at the start of the next re-arm.
+
+.include cells/pyrtic.spice
+.include build/ctrl/ctrl.spice
+.include benches/fixture.spice
+
+.param ten=2n tcoarse=20n tfine=2n
+.csparam vmid={vdd/2} v50={0.5*vdrv} lsbf=156.25p lsbc=1.25n
+
+* supplies; the bench's own drivers sit on separate rails
+vdd    vdd   0 {vdd}
+vss    vss   0 0
+vdrv   vdrv  0 {vdrv}
+vbench vbn   0 {vdd}
+vdrvb  vdrvb 0 {vdrv}
+vbrst  brst  0 pwl(0 0 0.5n 0 0.6n {vdd})
+ven    enin  0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
+
+* conversion steps, one per rise of ready
+xq1    q1 ready brst vbn vss bench_latch
+xq2    q2 q1 ready brst vbn vss bench_stage
+xq3    q3 q2 ready brst vbn vss bench_stage
+
+* host pins: delay mode; coarse, then fine, then coarse
+vm1    mode1 0 {vdd}
+vm0    mode0 0 {vdd}
+brng   range 0 v = ((v(q1) > 0.5*v(vbn)) && (v(q2) < 0.5*v(vbn))) ? 0 : v(vbn)
+
+* a 50 ns start pulse at each step, and its stop copy 20, 2 and 20 ns later
+xq1d   q1d q1 vss bench_delay td=50n
+xq2d   q2d q2 vss bench_delay td=50n
+xq3d   q3d q3 vss bench_delay td=50n
+bs1    s1 0 v = (v(q1) > 0.5*v(vbn)) && (v(q1d) < 0.5*v(vbn)) ? v(vbn) : 0
+bs2    s2 0 v = (v(q2) > 0.5*v(vbn)) && (v(q2d) < 0.5*v(vbn)) ? v(vbn) : 0
+bs3    s3 0 v = (v(q3) > 0.5*v(vbn)) && (v(q3d) < 0.5*v(vbn)) ? v(vbn) : 0
+xp1    p1 s1 vss bench_delay td={tcoarse}
+xp2    p2 s2 vss bench_delay td={tfine}
+xp3    p3 s3 vss bench_delay td={tcoarse}
+bs     tstart 0 v = (v(s1) > 0.5*v(vbn)) || (v(s2) > 0.5*v(vbn)) || (v(s3) > 0.5*v(vbn)) ? v(vbn) : 0
+bstop  tstop  0 v = (v(p1) > 0.5*v(vbn)) || (v(p2) > 0.5*v(vbn)) || (v(p3) > 0.5*v(vbn)) ? v(vbn) : 0
+xe1    vin1 tstart vdrvb vss bench_edge
+xe2    vin2 tstop  vdrvb vss bench_edge
+
+xtb    cnt done ovr ready vin1 vin2 enin mode1 mode0 range vdd vdrv vbn vss bench_dut
+
+.tran 100p 650n 0 100p
+.save v(cnt) v(done) v(ovr) v(ready) v(vin1) v(vin2)
+
+.control
+run
+meas tran code1 find v(cnt) when v(done)=vmid fall=1
+meas tran code2 find v(cnt) when v(done)=vmid fall=2
+meas tran code3 find v(cnt) when v(done)=vmid fall=3
+meas tran td1 trig v(vin1) val=v50 rise=1 targ v(vin2) val=v50 rise=1
+meas tran td2 trig v(vin1) val=v50 rise=2 targ v(vin2) val=v50 rise=2
+meas tran td3 trig v(vin1) val=v50 rise=3 targ v(vin2) val=v50 rise=3
+let error_coarse1 = floor(code1 + 0.5) - td1 / lsbc
+let error_fine    = floor(code2 + 0.5) - td2 / lsbf
+let error_coarse2 = floor(code3 + 0.5) - td3 / lsbc
+print code1 code2 code3
+print error_coarse1 error_fine error_coarse2
+.endc
+.end

@@ -1,0 +1,149 @@
+=============================
+Pyrtic design review findings
+=============================
+
+1 Plan review
+=============
+
+The plan was reviewed before design work began. The following table gives each
+fault that was shown with a failing case, its severity, the fix taken into the
+design, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - cmp_eod decides after the edge that samples it, so 12.8 discharge
+       clocks would read 14 and a 20 ns coarse pulse 17
+     - serious
+     - The count is the number of rising-edge samples that saw vcap above
+       vhold, and ctrl drops the first decision, which is the cleared state
+     - logic bench (12.8 reads 13, 16.0 reads 16), delay_2ns and pulse_20ns
+       on transistors, the planted fault no_latency_comp
+   * - 2
+     - A latch still holding "below" from the last conversion would end
+       conversions 2 to 4 of one enable at once
+     - serious
+     - ctrl pulses eod_clr before every discharge, and the latch is set to
+       "above" by it
+     - modes (four conversions on one enable), logic bench
+   * - 3
+     - Mirror gate lines sized for matching would take about 590 ns to settle
+       from a 50 uS diode
+     - serious
+     - Ich and Idis of a range share one PMOS gate line driven by a
+       high-current unmatched pre-mirror, and the NMOS turnaround diode runs
+       at several times Idis
+     - wake row (delay_2ns starts its conversion at ready) at every corner,
+       core_wake
+   * - 4
+     - A passive hold node steps 0.16 V when a window opens, about 0.64 LSB
+     - serious
+     - vhold is driven by a unity-gain PMOS-input buffer of vbase, which also
+       resets the capacitor
+     - hold_stability row (hold_loop), delay_2ns
+   * - 5
+     - Four matched devices at 0.5 percent use the whole 1 percent ratio
+       limit, with no room for the scatter of a 30-sample sigma
+     - serious
+     - Each matched device is sized for 0.35 percent
+     - ratio_mismatch row (ratio, 30 samples, both ranges)
+   * - 6
+     - A kit XOR passes start and stop to the window 59 to 104 ps apart at
+       the slow corner
+     - serious
+     - Both window edges pass through the same kind of cell in the same
+       direction
+     - window bench at three corners (Section 3), delay_2ns at ss_cold
+   * - 7
+     - An NMOS-input StrongARM has no gate drive at 0.38 V at ss_cold
+     - serious
+     - cmp_eod has a PMOS input pair
+     - cmp_eod bench, delay_2ns and pulse_20ns at ss_cold
+   * - 8
+     - Short-channel input pairs both starve at r50 at ss_cold
+     - serious
+     - Input pairs on 0.5 um channels or longer, tails at about 80 mV of
+       saturation voltage
+     - cmp_ct bench, pulse_20ns and modes at ss_cold
+   * - 9
+     - A stop edge before the start edge, vin1 high at arm, or ringing could
+       open the window with no flag
+     - serious
+     - stop capture is armed by the start event, chg is start_seen and not
+       stop_seen, and the event flip-flops are released after the matrix
+       closes; a window that never closes ends by time-out with ovr
+     - logic bench (stop first in every mode, vin1 high at re-arm), the
+       whole-circuit run with vin2 leading (Section 3)
+   * - 10
+     - The time-out could not act within full scale plus one clock, so the
+       count could wrap
+     - minor
+     - Time-out counted after the synchronised start, counter saturating at
+       63, ovr held until the next result
+     - logic bench overrange cases
+   * - 11
+     - The CPU time of a whole-circuit run was underestimated
+     - minor
+     - 100 ps maximum step, only the nodes needed are saved
+     - CI time of each landing
+   * - 12
+     - Clocking every flip-flop would leave little power margin
+     - minor
+     - Only registers that change are clocked, and the wake timer reuses the
+       counter
+     - power row
+   * - 13
+     - Isolating every logic-driven line would leak about 144 nA at ff_hot
+     - minor
+     - Switch drivers sit on the switched rail or are gated by ena on vdd,
+       and only the nine outputs are isolated
+     - leakage row, planted fault header_gate_en
+
+2 Second review
+===============
+
+A second reading of the plan found three more cases. The following table gives
+each, with the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A stop edge that follows the start by less than the start flip-flop's
+       clock-to-output plus the stop flip-flop's setup is lost, so a 0.2 ns
+       delay reads as overrange
+     - serious
+     - A flip-flop clocked by the undelayed start arms the stop capture, and
+       both events reach the window flip-flops through matched delay chains
+       longer than that arming path
+     - logic bench (0, 0.2 and 0.5 ns), short_delay row (delay_2ns at 0,
+       0.2 and 0.5 ns, every corner)
+   * - S2
+     - Two complementary gate signals (high side falling, low side rising)
+       have a dead time that no mode can read, because mode 11 starts and
+       stops only on rising edges
+     - serious
+     - Not built. The polarity selection for the delay mode and its extra
+       matrix switches are listed as open in signoff/pending
+     - none yet
+   * - S3
+     - A range change reaches the mirrors and the hold buffer only two clocks
+       before the event flip-flops are released, so vhold is unsettled
+     - serious
+     - ctrl samples and applies mode and range at the start of wake and of
+       every re-arm, and N_rearm (40 clocks) covers the settling of a range
+       change
+     - logic bench (range change between conversions), range_step

@@ -1,0 +1,282 @@
+// =============================================================================
+// ctrl.sv                              Pyrtic conversion control
+// =============================================================================
+
+module ctrl (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic mode1,
+  input  logic mode0,
+  input  logic range,
+  input  logic start_evt,
+  input  logic stop_evt,
+  input  logic eod,
+  output logic sel0,
+  output logic sel1,
+  output logic sel2,
+  output logic sel3,
+  output logic sel4,
+  output logic sel5,
+  output logic sel6,
+  output logic sel7,
+  output logic sel8,
+  output logic sel9,
+  output logic sel10,
+  output logic sel11,
+  output logic chg,
+  output logic dis,
+  output logic rst,
+  output logic eod_clk,
+  output logic eod_clr,
+  output logic coarse,
+  output logic count5,
+  output logic count4,
+  output logic count3,
+  output logic count2,
+  output logic count1,
+  output logic count0,
+  output logic done,
+  output logic ovr,
+  output logic ready
+);
+
+  // ---------------------------------------------------------------------------
+  // Constants
+  // ---------------------------------------------------------------------------
+  // Wake and re-arm both wait for the mirrors and the hold buffer after a
+  // range change, about 100 ns at ss_cold.
+  localparam logic [5:0] SETTLE_LAST     = 6'd39;  // 40 clocks
+  // A proper stop is synchronised at most 2 (fine) or 16 (coarse) clocks
+  // after the start, and one clock more covers synchroniser resolution.
+  localparam logic [5:0] TIMEOUT_FINE    = 6'd2;   // 3 clocks
+  localparam logic [5:0] TIMEOUT_COARSE  = 6'd16;  // 17 clocks
+  localparam logic [5:0] FULL_FINE       = 6'd26;
+  localparam logic [5:0] FULL_COARSE     = 6'd32;
+
+  // Gray-coded ring, so every step flips one bit and the decoded rst, ready
+  // and done cannot glitch.
+  typedef enum logic [2:0] {
+    WAKE      = 3'b000,
+    LISTEN    = 3'b001,
+    WINDOW    = 3'b011,
+    HOLD1     = 3'b010,
+    HOLD2     = 3'b110,
+    DIS_START = 3'b111,
+    DISCHARGE = 3'b101,
+    RESULT    = 3'b100
+  } state_t;
+
+  // ---------------------------------------------------------------------------
+  // Reset synchroniser
+  // ---------------------------------------------------------------------------
+  logic reset_meta, reset_n;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      reset_meta <= 1'b0;
+      reset_n    <= 1'b0;
+    end else begin
+      reset_meta <= 1'b1;
+      reset_n    <= reset_meta;
+    end
+
+  // ---------------------------------------------------------------------------
+  // Sequencer
+  // ---------------------------------------------------------------------------
+  state_t     state;
+  logic [5:0] counter;
+  logic [5:0] result;
+  logic       configured, mode_hi, mode_lo, range_q;
+  logic       listen, overrange;
+  logic       start_sync, stop_sync;
+
+  logic       settled, timed_out, saturated, full_scale;
+
+  assign settled    = counter == SETTLE_LAST;
+  assign timed_out  = counter == (range_q ? TIMEOUT_COARSE : TIMEOUT_FINE);
+  assign saturated  = &counter;
+  assign full_scale = counter > (range_q ? FULL_COARSE : FULL_FINE);
+
+  // mode and range
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      configured <= 1'b0;
+      mode_hi    <= 1'b0;
+      mode_lo    <= 1'b0;
+      range_q    <= 1'b0;
+    end else if ((state == WAKE && !configured) || state == RESULT) begin
+      configured <= 1'b1;
+      mode_hi    <= mode1;
+      mode_lo    <= mode0;
+      range_q    <= range;
+    end
+
+  // state, counter and window gate
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      state   <= WAKE;
+      counter <= '0;
+      listen  <= 1'b0;
+    end else begin
+      case (state)
+        WAKE:
+          if (configured) begin
+            if (settled) begin
+              state   <= LISTEN;
+              counter <= '0;
+              listen  <= 1'b1;
+            end else begin
+              counter <= counter + 6'd1;
+            end
+          end
+
+        LISTEN:
+          if (start_sync) state <= WINDOW;
+
+        WINDOW:
+          if (stop_sync) begin
+            state   <= HOLD1;
+            counter <= '0;
+          end else if (timed_out) begin
+            state   <= HOLD1;
+            counter <= '0;
+            listen  <= 1'b0;
+          end else begin
+            counter <= counter + 6'd1;
+          end
+
+        HOLD1:
+          state <= HOLD2;
+
+        HOLD2:
+          state <= DIS_START;
+
+        // This edge samples the latch that eod_clr has just set, so it is
+        // never counted.
+        DIS_START:
+          state <= DISCHARGE;
+
+        DISCHARGE:
+          if (eod && !saturated) begin
+            counter <= counter + 6'd1;
+          end else begin
+            state  <= RESULT;
+            listen <= 1'b0;
+          end
+
+        RESULT: begin
+          state   <= WAKE;
+          counter <= '0;
+        end
+      endcase
+    end
+
+  // result and overrange
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      result    <= '0;
+      overrange <= 1'b0;
+    end else if (state == DISCHARGE && !(eod && !saturated)) begin
+      result    <= counter;
+      overrange <= full_scale || !listen;
+    end
+
+  // discharge and latch clear on the falling edge
+  logic discharge_q, clear_q;
+
+  always_ff @(negedge clk or negedge reset_n)
+    if (!reset_n) begin
+      discharge_q <= 1'b0;
+      clear_q     <= 1'b0;
+    end else begin
+      discharge_q <= state == DIS_START || state == DISCHARGE;
+      clear_q     <= state == HOLD2;
+    end
+
+  // ---------------------------------------------------------------------------
+  // Event capture and charge window
+  // ---------------------------------------------------------------------------
+  // Both events pass through the same delay chain, longer than the arming
+  // flop's clock-to-output plus the stop flop's setup, so a stop that follows
+  // the start by 0 ps still finds the stop flop armed.
+  logic start_late, stop_late, start_mid, stop_mid;
+  logic armed, armed_n;
+  logic start_seen, start_seen_n, stop_seen, stop_seen_n;
+
+  (* keep *) sg13g2_dlygate4sd3_1 start_delay0 (.A(start_evt), .X(start_mid));
+  (* keep *) sg13g2_dlygate4sd3_1 start_delay1 (.A(start_mid), .X(start_late));
+  (* keep *) sg13g2_dlygate4sd3_1 stop_delay0  (.A(stop_evt),  .X(stop_mid));
+  (* keep *) sg13g2_dlygate4sd3_1 stop_delay1  (.A(stop_mid),  .X(stop_late));
+
+  (* keep *) sg13g2_dfrbp_1 arm_flop (
+    .CLK(start_evt), .D(1'b1), .RESET_B(listen), .Q(armed), .Q_N(armed_n)
+  );
+  (* keep *) sg13g2_dfrbp_1 start_flop (
+    .CLK(start_late), .D(1'b1), .RESET_B(listen), .Q(start_seen), .Q_N(start_seen_n)
+  );
+  (* keep *) sg13g2_dfrbp_1 stop_flop (
+    .CLK(stop_late), .D(armed), .RESET_B(listen), .Q(stop_seen), .Q_N(stop_seen_n)
+  );
+
+  // listen low closes a timed-out window and masks the flops while they reset
+  (* keep *) sg13g2_and3_1 window_gate (
+    .A(start_seen), .B(stop_seen_n), .C(listen), .X(chg)
+  );
+
+  // ---------------------------------------------------------------------------
+  // Event synchronisers
+  // ---------------------------------------------------------------------------
+  logic start_meta, stop_meta;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      start_meta <= 1'b0;
+      start_sync <= 1'b0;
+      stop_meta  <= 1'b0;
+      stop_sync  <= 1'b0;
+    end else begin
+      start_meta <= start_seen;
+      start_sync <= start_meta;
+      stop_meta  <= stop_seen;
+      stop_sync  <= stop_meta;
+    end
+
+  // ---------------------------------------------------------------------------
+  // cmp_eod clock
+  // ---------------------------------------------------------------------------
+  (* keep *) sg13g2_lgcp_1 eod_clock_gate (.CLK(clk), .GATE(discharge_q), .GCLK(eod_clk));
+
+  // ---------------------------------------------------------------------------
+  // Outputs
+  // ---------------------------------------------------------------------------
+  logic mode00, mode01, mode10, mode11;
+
+  assign mode00 = configured && !mode_hi && !mode_lo;
+  assign mode01 = configured && !mode_hi &&  mode_lo;
+  assign mode10 = configured &&  mode_hi && !mode_lo;
+  assign mode11 = configured &&  mode_hi &&  mode_lo;
+
+  assign sel0  = mode00 || mode10 || mode11;
+  assign sel1  = mode01;
+  assign sel2  = mode00;
+  assign sel3  = mode01;
+  assign sel4  = mode10 || mode11;
+  assign sel5  = mode00;
+  assign sel6  = mode01;
+  assign sel7  = mode10;
+  assign sel8  = mode11;
+  assign sel9  = mode00;
+  assign sel10 = mode01 || mode10;
+  assign sel11 = mode11;
+
+  assign coarse  = range_q;
+  assign rst     = state == WAKE;
+  assign ready   = state == LISTEN;
+  assign done    = state == RESULT;
+  assign dis     = discharge_q;
+  assign eod_clr = clear_q;
+
+  assign {count5, count4, count3, count2, count1, count0} = result;
+  assign ovr = overrange;
+
+endmodule

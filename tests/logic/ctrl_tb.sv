@@ -1,0 +1,635 @@
+// =============================================================================
+// ctrl_tb.sv                           self-checking bench and reset test
+// =============================================================================
+
+`timescale 1ns/10fs
+
+module ctrl_tb;
+  import ctrl_model::*;
+
+  // ---------------------------------------------------------------------------
+  // Limits and analog constants
+  // ---------------------------------------------------------------------------
+  localparam int  MAX_CYCLES  = 20000;
+  localparam int  READY_LIMIT = 120;
+  localparam int  DONE_LIMIT  = 200;
+  localparam real VDRV        = 1.2;
+  localparam real VBASE       = 0.38;
+  localparam real CAP_PF      = 1.0;
+  localparam real EOD_DELAY   = 0.3;
+  localparam real STEP        = 0.001;
+
+  // ---------------------------------------------------------------------------
+  // Clock and pins
+  // ---------------------------------------------------------------------------
+  logic clk = 1'b0;
+  logic rst_n;
+  logic en = 1'b0;
+
+  // rst_n starts unknown, as the logic rail comes up, and then goes low
+  initial #0.05 rst_n = 1'b0;
+  logic mode1 = 1'b0, mode0 = 1'b0, range = 1'b0;
+  logic start_evt, stop_evt, eod;
+
+  wire sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7, sel8, sel9, sel10, sel11;
+  wire chg, dis, rst, eod_clk, eod_clr, coarse;
+  wire count5, count4, count3, count2, count1, count0;
+  wire done, ovr, ready;
+
+  wire [11:0] sel   = {sel11, sel10, sel9, sel8, sel7, sel6, sel5, sel4, sel3, sel2, sel1, sel0};
+  wire [5:0]  count = {count5, count4, count3, count2, count1, count0};
+  wire [26:0] outputs = {sel, chg, dis, rst, eod_clk, eod_clr, coarse, count, done, ovr, ready};
+
+  initial begin
+    #(CLOCK_PHASE);
+    forever begin
+      clk = 1'b1;
+      #(TCLK / 2);
+      clk = 1'b0;
+      #(TCLK / 2);
+    end
+  end
+
+  ctrl dut (
+    .clk(clk), .rst_n(rst_n), .mode1(mode1), .mode0(mode0), .range(range),
+    .start_evt(start_evt), .stop_evt(stop_evt), .eod(eod),
+    .sel0(sel0), .sel1(sel1), .sel2(sel2), .sel3(sel3), .sel4(sel4), .sel5(sel5),
+    .sel6(sel6), .sel7(sel7), .sel8(sel8), .sel9(sel9), .sel10(sel10), .sel11(sel11),
+    .chg(chg), .dis(dis), .rst(rst), .eod_clk(eod_clk), .eod_clr(eod_clr),
+    .coarse(coarse),
+    .count5(count5), .count4(count4), .count3(count3), .count2(count2),
+    .count1(count1), .count0(count0),
+    .done(done), .ovr(ovr), .ready(ready)
+  );
+
+  // ---------------------------------------------------------------------------
+  // Book-keeping
+  // ---------------------------------------------------------------------------
+  int failures = 0;
+  int unknown_outputs = 0;
+  int cycles = 0;
+
+  task automatic fail(input string what);
+    failures++;
+    $display("FAIL %.3f ns: %s", $realtime, what);
+  endtask
+
+  task automatic check(input bit ok, input string what);
+    if (!ok) fail(what);
+  endtask
+
+  task automatic sample_unknowns(input string where);
+    int n;
+    n = 0;
+    for (int i = 0; i < 27; i++)
+      if (outputs[i] === 1'bx || outputs[i] === 1'bz) n++;
+    if (n > 0) $display("UNKNOWN %.3f ns: %0d output bits at %s", $realtime, n, where);
+    unknown_outputs += n;
+  endtask
+
+  always @(posedge clk) begin
+    cycles++;
+    if (cycles > MAX_CYCLES) begin
+      $display("ERROR: cycle limit of %0d reached", MAX_CYCLES);
+      $fatal(1);
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Input matrix, ladder and event comparators
+  // ---------------------------------------------------------------------------
+  real vin1 = 0.0, vin2 = 0.0;
+  real startp, startn, stopp, stopn;
+
+  always @(vin1 or vin2 or sel) begin
+    startp = sel0 ? vin1 : sel1 ? 0.9 * VDRV : 0.0;
+    startn = sel2 ? 0.1 * VDRV : sel3 ? vin1 : sel4 ? 0.5 * VDRV : 0.0;
+    stopp  = sel5 ? vin1 : sel6 ? 0.1 * VDRV : sel7 ? 0.5 * VDRV : sel8 ? vin2 : 0.0;
+    stopn  = sel9 ? 0.9 * VDRV : sel10 ? vin1 : sel11 ? 0.5 * VDRV : 0.0;
+  end
+
+  assign start_evt = en && startp > startn;
+  assign stop_evt  = en && stopp > stopn;
+
+  task automatic ramp1(input real target, input real duration);
+    real from;
+    int  steps;
+    from  = vin1;
+    steps = $rtoi(duration / STEP + 0.5);
+    for (int i = 1; i <= steps; i++) begin
+      #(STEP);
+      vin1 = from + (target - from) * i / steps;
+    end
+  endtask
+
+  task automatic ramp2(input real target, input real duration);
+    real from;
+    int  steps;
+    from  = vin2;
+    steps = $rtoi(duration / STEP + 0.5);
+    for (int i = 1; i <= steps; i++) begin
+      #(STEP);
+      vin2 = from + (target - from) * i / steps;
+    end
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Integrator and end-of-discharge comparator
+  // ---------------------------------------------------------------------------
+  real     vcap = VBASE;
+  real     slope = 0.0;
+  realtime last_update = 0.0;
+  logic    eod_latch = 1'b1;
+  bit      eod_stuck = 1'b0;
+
+  function automatic real vcap_now();
+    return vcap + slope * ($realtime - last_update);
+  endfunction
+
+  always @(chg or dis or rst or en or coarse) begin
+    vcap        = vcap_now();
+    last_update = $realtime;
+    if (rst !== 1'b0 || !en) vcap = VBASE;
+    slope = 0.0;
+    if (rst === 1'b0 && en) begin
+      if (chg === 1'b1) slope += (coarse ? 8.0 : 80.0) * 1.0e-3 / CAP_PF;
+      if (dis === 1'b1) slope -= (coarse ? 4.0 : 5.0) * 1.0e-3 / CAP_PF;
+    end
+  end
+
+  always @(posedge eod_clk) eod_latch <= #(EOD_DELAY) vcap_now() > VBASE;
+
+  always @(posedge eod_clr) eod_latch = 1'b1;
+
+  assign eod = en && (eod_stuck || eod_clr || eod_latch);
+
+  // ---------------------------------------------------------------------------
+  // Monitors
+  // ---------------------------------------------------------------------------
+  real start_edges[0:63], stop_edges[0:63];
+  int  start_count = 0, stop_count = 0;
+  real chg_rise = -1.0, chg_width = 0.0;
+  int  chg_pulses = 0;
+  real done_rise = -1.0, done_fall = -1.0;
+  int  done_pulses = 0;
+  real clear_rise = -1.0, dis_rise = -1.0;
+
+  always @(posedge start_evt) if (rst_n && start_count < 64) start_edges[start_count++] = $realtime;
+  always @(posedge stop_evt)  if (rst_n && stop_count < 64)  stop_edges[stop_count++]  = $realtime;
+
+  always @(posedge chg) begin
+    chg_rise = $realtime;
+    chg_pulses++;
+  end
+  always @(negedge chg) if (chg_rise >= 0.0) chg_width += $realtime - chg_rise;
+
+  always @(posedge done) begin
+    done_rise = $realtime;
+    done_pulses++;
+  end
+  always @(negedge done) if (done_rise >= 0.0) begin
+    done_fall = $realtime;
+    if (rst_n) check(done_fall - done_rise > TCLK - 0.01 && done_fall - done_rise < TCLK + 0.01,
+                     "done is not exactly one clock wide");
+  end
+
+  always @(posedge eod_clr) clear_rise = $realtime;
+
+  always @(posedge dis) begin
+    dis_rise = $realtime;
+    check(clk === 1'b0, "discharge did not start on a falling clock edge");
+    check(clear_rise > dis_rise - TCLK - 0.01 && clear_rise < dis_rise - TCLK + 0.01,
+          "eod_clr did not precede the discharge by one clock");
+    #0.01 check(eod_clr === 1'b0, "eod_clr still high after the discharge started");
+  end
+
+  always @(posedge eod_clk) check(dis === 1'b1, "eod_clk ran outside the discharge");
+
+  always @(posedge clk or negedge clk) begin
+    #0.01;
+    if (rst_n) begin
+      check(!(rst === 1'b1 && (chg === 1'b1 || dis === 1'b1)), "rst high while chg or dis is high");
+      check(!(ready === 1'b1 && (dis === 1'b1 || done === 1'b1 || rst === 1'b1)),
+            "ready high outside the armed state");
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Conversion steps
+  // ---------------------------------------------------------------------------
+  logic [1:0] applied_mode = 2'b00;
+  bit         applied_range = 1'b0;
+  real        ready_time = -1.0;
+  bit         ready_seen = 1'b0;
+
+  task automatic set_pins(input logic [1:0] mode, input bit coarse_range);
+    {mode1, mode0} = mode;
+    range = coarse_range;
+  endtask
+
+  task automatic wait_ready(input string name);
+    int n;
+    n = 0;
+    while (ready !== 1'b1 && n < READY_LIMIT) begin
+      @(posedge clk);
+      #0.02;
+      n++;
+    end
+    ready_seen = ready === 1'b1;
+    if (!ready_seen) begin
+      fail({name, ": ready did not rise"});
+      return;
+    end
+    ready_time = $realtime;
+    check(sel === selects(applied_mode), {name, ": matrix selects do not match the mode"});
+    check(coarse === applied_range, {name, ": coarse does not match the range"});
+    if (done_fall > 0.0)
+      check($realtime - done_fall > N_REARM * TCLK - 0.1 && $realtime - done_fall < N_REARM * TCLK + 0.1,
+            {name, ": re-arm did not take N_REARM clocks"});
+    start_count = 0;
+    stop_count  = 0;
+    chg_width   = 0.0;
+    chg_pulses  = 0;
+    done_pulses = 0;
+  endtask
+
+  // Waits for done and checks the result against the model. The pins for the
+  // next conversion are set before done, since they are sampled at re-arm.
+  task automatic finish(input string name, input logic [1:0] next_mode, input bit next_range,
+                        input int literal);
+    int   n, exp_count, first_start;
+    bit   exp_ovr, exp_timeout;
+    real  exp_width, t_start, t_stop;
+    logic [1:0] mode_used;
+    bit   range_used;
+
+    mode_used  = applied_mode;
+    range_used = applied_range;
+    set_pins(next_mode, next_range);
+
+    n = 0;
+    while (done !== 1'b1 && n < DONE_LIMIT) begin
+      @(posedge clk);
+      #0.02;
+      n++;
+    end
+    if (done !== 1'b1) begin
+      fail({name, ": done did not rise"});
+      return;
+    end
+    applied_mode  = next_mode;
+    applied_range = next_range;
+
+    // events that the protocol takes
+    t_start = -1.0;
+    t_stop  = -1.0;
+    for (int i = 0; i < start_count; i++)
+      if (t_start < 0.0 && start_edges[i] > ready_time) t_start = start_edges[i];
+    for (int i = 0; i < stop_count; i++)
+      if (t_stop < 0.0 && t_start >= 0.0 && stop_edges[i] >= t_start) t_stop = stop_edges[i];
+    if (t_start < 0.0) begin
+      fail({name, ": no start edge was recorded"});
+      return;
+    end
+
+    predict(t_start, t_stop, range_used, eod_stuck, exp_width, exp_count, exp_ovr, exp_timeout);
+    $display("%-28s mode %b range %0d  count %2d (model %2d)  ovr %0d (model %0d)  window %7.3f ns (model %7.3f)",
+             name, mode_used, range_used, count, exp_count, ovr, exp_ovr, chg_width, exp_width);
+
+    check(count === exp_count[5:0], {name, ": count differs from the model"});
+    check(ovr === exp_ovr, {name, ": ovr differs from the model"});
+    check(chg_width > exp_width - 0.002 && chg_width < exp_width + 0.002,
+          {name, ": charge window differs from the model"});
+    check(chg_pulses <= 1, {name, ": more than one charge window"});
+    check(done_pulses == 1, {name, ": done did not pulse once"});
+    if (literal >= 0)
+      check(count === literal[5:0], $sformatf("%s: count is not %0d", name, literal));
+
+    @(negedge done);
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Stimulus shapes
+  // ---------------------------------------------------------------------------
+  // Delay mode, vin2 rising interval after vin1, 200 ps edges.
+  task automatic delay_edges(input real lead, input real interval);
+    #(lead);
+    fork
+      ramp1(VDRV, 0.2);
+      begin
+        #(interval);
+        ramp2(VDRV, 0.2);
+      end
+    join
+  endtask
+
+  task automatic inputs_low();
+    fork
+      ramp1(0.0, 0.2);
+      ramp2(0.0, 0.2);
+    join
+  endtask
+
+  task automatic power_up(input string name);
+    #(3.3);
+    en = 1'b1;
+    #(10.0);
+    rst_n = 1'b1;
+    wait_ready(name);
+  endtask
+
+  // Crossing in discharge clocks after the discharge starts, converted back to
+  // the event interval through the model's path delays.
+  function automatic real interval_for(input real crossing_clocks, input bit coarse_range);
+    return (crossing_clocks * TCLK + GCLK_DELAY) / ratio(coarse_range)
+           + (OPEN_DELAY - CLOSE_DELAY);
+  endfunction
+
+  // ---------------------------------------------------------------------------
+  // Cases
+  // ---------------------------------------------------------------------------
+  real t_release, t_selects;
+
+  initial begin
+    // reset test
+    set_pins(2'b11, 1'b0);
+    repeat (4) @(posedge clk);
+    #0.5;
+    sample_unknowns("reset held");
+    check(sel === 12'd0 && chg === 1'b0 && dis === 1'b0 && rst === 1'b1 && ready === 1'b0 &&
+          count === 6'd0 && done === 1'b0 && ovr === 1'b0 && eod_clr === 1'b0,
+          "reset values while rst_n is low");
+
+    // wake
+    en = 1'b1;
+    #(7.1);
+    rst_n     = 1'b1;
+    t_release = $realtime;
+    @(posedge clk);
+    #0.1 sample_unknowns("one clock after release");
+    wait (sel !== 12'd0);
+    t_selects = $realtime;
+    check(t_selects - t_release > SYNC_EDGES * TCLK && t_selects - t_release < (SYNC_EDGES + 1) * TCLK,
+          "selects not applied at the first clock after the reset synchroniser");
+    applied_mode  = 2'b11;
+    applied_range = 1'b0;
+    repeat (5) @(posedge clk);
+    #0.1 sample_unknowns("five clocks after release");
+    check(rst === 1'b1 && ready === 1'b0, "rst or ready wrong during wake");
+    wait_ready("wake");
+    check(ready_time - t_selects > N_WAKE * TCLK - 0.1 && ready_time - t_selects < N_WAKE * TCLK + 0.1,
+          "wake did not take N_WAKE clocks after the selects");
+    check(rst === 1'b0, "rst still high at ready");
+    sample_unknowns("ready");
+
+    // crossing at 12.8 discharge clocks reads 13
+    fork
+      delay_edges(4.0, interval_for(12.8, 1'b0));
+      finish("crossing 12.8 clocks", 2'b11, 1'b0, 13);
+    join
+    inputs_low();
+    wait_ready("crossing 16.0");
+
+    // crossing just above 16.0 discharge clocks reads 16
+    fork
+      delay_edges(4.0, interval_for(16.0, 1'b0) + 0.001);
+      finish("crossing 16.0 clocks", 2'b11, 1'b0, 16);
+    join
+    inputs_low();
+    wait_ready("delay 2 ns");
+
+    // specification case, 2.0 ns delay
+    fork
+      delay_edges(5.0, 2.0);
+      finish("delay 2.0 ns fine", 2'b10, 1'b1, 13);
+    join
+    inputs_low();
+    wait_ready("coarse pulse");
+
+    // coarse 20 ns pulse reads 16
+    fork
+      begin
+        #(5.0);
+        ramp1(VDRV, 0.2);
+        #(19.8);
+        ramp1(0.0, 0.2);
+      end
+      finish("pulse 20 ns coarse", 2'b11, 1'b0, 16);
+    join
+    wait_ready("short intervals");
+
+    // short intervals read 0, 1 and 3
+    begin
+      real intervals[3];
+      int  readings[3];
+      intervals = '{0.0, 0.2, 0.5};
+      readings  = '{0, 1, 3};
+      for (int i = 0; i < 3; i++) begin
+        fork
+          delay_edges(4.0, intervals[i]);
+          finish($sformatf("interval %.1f ns", intervals[i]), i < 2 ? 2'b11 : 2'b00, 1'b0,
+                 readings[i]);
+        join
+        inputs_low();
+        wait_ready("four conversions");
+      end
+    end
+
+    // four conversions on one enable, with mode and range changes
+    fork
+      begin
+        #(4.0);
+        ramp1(VDRV, 1.0);
+      end
+      finish("rise 1 ns (mode 00)", 2'b01, 1'b0, -1);
+    join
+    wait_ready("fall");
+    fork
+      begin
+        #(4.0);
+        ramp1(0.0, 1.5);
+      end
+      finish("fall 1.5 ns (mode 01)", 2'b10, 1'b1, -1);
+    join
+    wait_ready("pulse");
+    fork
+      begin
+        #(4.0);
+        ramp1(VDRV, 0.2);
+        #(23.8);
+        ramp1(0.0, 0.2);
+      end
+      finish("pulse 24 ns (mode 10)", 2'b11, 1'b0, -1);
+    join
+    wait_ready("delay");
+    fork
+      delay_edges(4.0, 1.3);
+      finish("delay 1.3 ns (mode 11)", 2'b11, 1'b0, -1);
+    join
+    inputs_low();
+    wait_ready("stop first, delay");
+
+    // stop before start in every mode
+    fork
+      begin
+        #(4.0);
+        ramp2(VDRV, 0.2);
+        #(8.0);
+        ramp1(VDRV, 0.2);
+      end
+      finish("stop first, delay, timeout", 2'b11, 1'b0, 63);
+    join
+    inputs_low();
+    wait_ready("stop first, delay again");
+    fork
+      begin
+        #(4.0);
+        ramp2(VDRV, 0.2);
+        #(5.0);
+        ramp2(0.0, 0.2);
+        #(5.0);
+        ramp1(VDRV, 0.2);
+        #(1.3);
+        ramp2(VDRV, 0.2);
+      end
+      finish("stop first, delay, next", 2'b00, 1'b0, -1);
+    join
+    fork
+      ramp1(0.5 * VDRV, 0.2);
+      ramp2(0.0, 0.2);
+    join
+    wait_ready("stop first, rise");
+    fork
+      begin
+        #(4.0);
+        ramp1(VDRV, 0.5);
+        #(5.0);
+        ramp1(0.0, 1.0);
+        #(5.0);
+        ramp1(VDRV, 2.0);
+      end
+      finish("stop first, rise, next", 2'b01, 1'b0, -1);
+    join
+    ramp1(0.5 * VDRV, 0.2);
+    wait_ready("stop first, fall");
+    fork
+      begin
+        #(4.0);
+        ramp1(0.0, 0.5);
+        #(5.0);
+        ramp1(VDRV, 1.0);
+        #(5.0);
+        ramp1(0.0, 2.0);
+      end
+      finish("stop first, fall, next", 2'b10, 1'b0, -1);
+    join
+    ramp1(VDRV, 0.2);
+
+    // pulse mode with vin1 high at re-arm, stop first
+    wait_ready("vin1 high at re-arm");
+    check(start_evt === 1'b1, "start comparator not high at re-arm with vin1 high");
+    fork
+      begin
+        #(4.0);
+        ramp1(0.0, 0.2);
+        #(5.0);
+        ramp1(VDRV, 0.2);
+        #(2.3);
+        ramp1(0.0, 0.2);
+      end
+      finish("vin1 high at re-arm, pulse", 2'b10, 1'b1, -1);
+    join
+    ramp1(VDRV, 0.2);
+    wait_ready("stop first, pulse coarse, timeout");
+    fork
+      begin
+        #(4.0);
+        ramp1(0.0, 0.2);
+        #(5.0);
+        ramp1(VDRV, 0.2);
+      end
+      finish("stop first, pulse, timeout", 2'b11, 1'b0, -1);
+    join
+    ramp1(0.0, 0.2);
+    wait_ready("over full scale");
+
+    // windows beyond full scale
+    fork
+      delay_edges(4.0, 5.0);
+      finish("delay 5 ns fine, over", 2'b11, 1'b0, -1);
+    join
+    inputs_low();
+    wait_ready("timeout, late stop");
+    fork
+      delay_edges(4.0, 30.0);
+      finish("delay 30 ns fine, timeout", 2'b11, 1'b0, 63);
+    join
+    inputs_low();
+    wait_ready("eod stuck");
+
+    // counter saturation with the latch stuck above
+    eod_stuck = 1'b1;
+    fork
+      delay_edges(4.0, 1.0);
+      finish("eod stuck above, saturates", 2'b11, 1'b0, 63);
+    join
+    eod_stuck = 1'b0;
+    inputs_low();
+    check(ovr === 1'b1, "ovr not held after a saturated count");
+    wait_ready("random");
+    check(ovr === 1'b1, "ovr not held until the next result");
+
+    // fixed-seed sweep of fine delays
+    begin
+      int  seed;
+      real interval, lead;
+      seed = 20261;
+      for (int i = 0; i < 8; i++) begin
+        interval = 0.001 * ($unsigned($random(seed)) % 4201);
+        lead     = 2.0 + 0.001 * ($unsigned($random(seed)) % 2501);
+        fork
+          delay_edges(lead, interval);
+          finish($sformatf("random delay %.3f ns", interval), 2'b11, 1'b0, -1);
+        join
+        inputs_low();
+        wait_ready("random");
+      end
+    end
+
+    // enable falls in the middle of a discharge
+    fork
+      delay_edges(4.0, 2.0);
+      begin
+        wait (dis === 1'b1);
+        repeat (5) @(posedge clk);
+        #(0.7);
+        rst_n = 1'b0;
+        en    = 1'b0;
+        #(1.0);
+        sample_unknowns("reset in discharge");
+        check(sel === 12'd0 && chg === 1'b0 && dis === 1'b0 && rst === 1'b1 && ready === 1'b0 &&
+              count === 6'd0 && done === 1'b0 && ovr === 1'b0 && eod_clr === 1'b0,
+              "reset values after en fell in a discharge");
+      end
+    join
+    inputs_low();
+    repeat (5) @(posedge clk);
+    #0.1 sample_unknowns("reset held after en fell");
+    check(eod_clk === 1'b0, "eod_clk running in reset");
+    done_fall = -1.0;
+    set_pins(2'b11, 1'b0);
+    applied_mode  = 2'b11;
+    applied_range = 1'b0;
+    power_up("after en fell");
+    sample_unknowns("ready after en fell");
+    fork
+      delay_edges(4.0, 2.0);
+      finish("delay 2.0 ns after en fell", 2'b11, 1'b0, 13);
+    join
+
+    $display("failures = %0d", failures);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $finish;
+  end
+
+endmodule

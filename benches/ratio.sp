@@ -1,0 +1,95 @@
+Pyrtic core charge-to-discharge current ratio
+* =============================================================================
+* ratio.sp                      Ich / Idis from the ramp slopes of vcap
+* =============================================================================
+
+.param coarse=0
+.param ton=10n trst=300n
+.param tch='coarse > 0.5 ? 40n : 4n'
+.param tgap=5n
+.param tdis='coarse > 0.5 ? 70n : 60n'
+.param tc={trst+10n}
+.param td={trst+10n+tch+tgap}
+.param tend={trst+10n+tch+tgap+tdis+10n}
+.csparam tch={tch} tdis={tdis} tc={tc} td={td} tpre={tc-1n} tpost={tc+tch+4n}
+
+* -----------------------------------------------------------------------------
+* Supplies and reference
+* -----------------------------------------------------------------------------
+vdd     vdd   0  {vdd}
+vss     vss   0  0
+vbench  vbn   0  {vdd}
+vvddl   vddl  0  {vdd}
+
+* bench PMOS mirror from an ideal 5 uA; its output collapses if iref opens
+iset    mdio  vss  5u
+xmdio   mdio  mdio vbn vbn  sg13_lv_pmos w=4u l=2u
+xmout   iref  mdio vbn vbn  sg13_lv_pmos w=4u l=2u
+
+* -----------------------------------------------------------------------------
+* Controls through kit inverters; the sources carry the inverse
+* -----------------------------------------------------------------------------
+ven     enn   0  pwl(0 {vdd} {ton} {vdd} {ton+100p} 0)
+vrst    rstn  0  pwl(0 0 {trst} 0 {trst+100p} {vdd})
+vchg    chgn  0  pwl(0 {vdd} {tc} {vdd} {tc+100p} 0 {tc+tch} 0 {tc+tch+100p} {vdd})
+vdis    disn  0  pwl(0 {vdd} {td} {vdd} {td+100p} 0 {td+tdis} 0 {td+tdis+100p} {vdd})
+vcrs    crsn  0  {vdd*(1-coarse)}
+
+xena    ena   enn   vdd vss  sg13g2_inv_2
+xenb    enb   ena   vdd vss  sg13g2_inv_2
+xrst    rst   rstn  vddl vss  sg13g2_inv_1
+xchg    chg   chgn  vddl vss  sg13g2_inv_1
+xdis    dis   disn  vddl vss  sg13g2_inv_1
+xcrs    coarse_in crsn vddl vss  sg13g2_inv_1
+
+* -----------------------------------------------------------------------------
+* Device under test
+* -----------------------------------------------------------------------------
+xcore   iref ena enb chg dis rst coarse_in vcap vhold nbias pbias vddl vdd vss  core
+* est. wire: cmp_eod inputs and routing on vcap and vhold
+cwcap   vcap  vss  20f
+cwhold  vhold vss  20f
+
+* capacitor gauge: the same cap_cmim charged by an ideal 10 uA, bench only
+igauge  0     gauge  10u
+xgauge  gauge 0      cap_cmim w=25.8u l=25.8u
+
+.ic v(gauge)=0
+.tran 50p {tend}
+
+.control
+save v(vcap) v(vhold) v(gauge)
+run
+
+* integrator capacitance at this corner
+meas tran cg1 find v(gauge) at=1n
+meas tran cg2 find v(gauge) at=11n
+let cap = 10u * 10n / (cg2 - cg1)
+
+* two-point slopes over the middle of each ramp
+meas tran vc1 find v(vcap) at=$&tc+0.25*$&tch
+meas tran vc2 find v(vcap) at=$&tc+0.75*$&tch
+meas tran vd1 find v(vcap) at=$&td+0.2*$&tdis
+meas tran vd2 find v(vcap) at=$&td+0.8*$&tdis
+
+* levels around the charge window
+meas tran vpre find v(vcap) at=$&tpre
+meas tran hpre find v(vhold) at=$&tpre
+meas tran vpost find v(vcap) at=$&tpost
+
+let slope_ch = (vc2 - vc1) / (0.5 * $&tch)
+let slope_dis = (vd1 - vd2) / (0.6 * $&tdis)
+let ratio = slope_ch / slope_dis
+* Currents use the gauge capacitance alone, so they read about 3 percent low
+* against the whole vcap node.
+let ich_ua = 1e6 * cap * slope_ch
+let idis_ua = 1e6 * cap * slope_dis
+let cint_pf = 1e12 * cap
+* window error: the charge actually delivered over the nominal window,
+* edges and their injection included
+let window_error_ps = 1e12 * ((vpost - vpre) / slope_ch - $&tch)
+let reset_offset_mv = 1e3 * (vpre - hpre)
+print ratio ich_ua idis_ua cint_pf window_error_ps reset_offset_mv
+.endc
+
+.end

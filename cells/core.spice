@@ -1,0 +1,28 @@
+* =============================================================================
+* core.spice                    converter core: TVC, mirrors, hold buffer
+* =============================================================================
+
+.include mirrors.spice
+.include tvc.spice
+.include holdbuf.spice
+
+.subckt core iref ena enb chg dis rst coarse vcap vhold nbias pbias vddl vdd vss
+
+* -----------------------------------------------------------------------------
+* Range select on vdd
+* -----------------------------------------------------------------------------
+* coarse comes from the logic rail and floats low in power-down, so each
+* select is gated by enb. Minimum kit cells, they only drive switch gates.
+xcrsb   coarseb coarse  vdd vss  sg13g2_inv_1
+xfsel   fsel  enb  coarse   vdd vss  sg13g2_nor2_1
+xcsel   csel  enb  coarseb  vdd vss  sg13g2_nor2_1
+
+* -----------------------------------------------------------------------------
+* Blocks
+* -----------------------------------------------------------------------------
+xmir    iref ena enb fsel csel pgf pgc pcasf pcasc ncas ngl nbias pbias vbase vdd vss
++       mirrors
+xtvc    chg dis rst pgf pgc pcasf pcasc ncas ngl vcap vhold vddl vdd vss  tvc
+xhold   vbase vhold vhold pbias enb vdd vss  holdbuf
+
+.ends core

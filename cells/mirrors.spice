@@ -1,0 +1,126 @@
+* =============================================================================
+* mirrors.spice                 reference input, mirror bank and bias lines
+* =============================================================================
+
+.subckt mirrors iref ena enb fsel csel pgf pgc pcasf pcasc ncas ngl nbias pbias vbase
++ vdd vss
+
+* -----------------------------------------------------------------------------
+* Reference input
+* -----------------------------------------------------------------------------
+* the pin diode is also the comparators' nbias device
+xref    refd  nbias vss   vss  sg13_lv_nmos w=4u l=1u
+* Series switch and diode switch open the pin in power-down, so the bench
+* mirror collapses. The series switch also stacks the off diode, which
+* leaks 60 nA at ff_hot with the full supply across it.
+xrefser iref  ena   refd  vss  sg13_lv_nmos w=2u l=0.13u
+xrefsw  iref  ena   nbias vss  sg13_lv_nmos w=1u l=0.13u
+* parks nbias and every NMOS leg off; minimum size, no DC current
+xrefpk  nbias enb   vss   vss  sg13_lv_nmos w=0.5u l=0.13u
+
+* comparator pbias: 5 uA leg, a copy of the reference, into the 12u/1u diode
+* Every leg whose drain is parked at vdd gets a series switch to stack its
+* off leakage. 1 um of switch drops under 10 mV at 5 uA.
+xpbleg  pbleg nbias vss   vss  sg13_lv_nmos w=4u l=1u
+xpbser  pbias ena   pbleg vss  sg13_lv_nmos w=1u l=0.13u
+xpbdio  pbias pbias vdd   vdd  sg13_lv_pmos w=12u l=1u
+* parks pbias and every PMOS leg off; minimum size, no DC current
+xpbpk   pbias ena   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
+
+* -----------------------------------------------------------------------------
+* Pre-mirror
+* -----------------------------------------------------------------------------
+* One unmatched 8x leg pulls the diode of the selected PMOS line. The
+* diodes drop out of the ratio, so they only need current for speed.
+* 40 uA, eight fingers of the reference so the absolute current holds
+xpre    prem  nbias vss   vss  sg13_lv_nmos w=32u l=1u ng=8
+* range steering, 2 um for a 20 mV drop at 40 uA
+xpresf  pgf   fsel  prem  vss  sg13_lv_nmos w=2u l=0.13u
+xpresc  pgc   csel  prem  vss  sg13_lv_nmos w=2u l=0.13u
+
+* Fingers match the unit width, because the kit model's threshold moves
+* with finger width and would upset the pre-mirror ratio.
+* fine line diode: two 20 uA units of the fine array
+xdiof   pgf   pgf   vdd   vdd  sg13_lv_pmos w=45u l=1.5u ng=2
+* coarse line diode: five 8 uA units of the coarse array
+xdioc   pgc   pgc   vdd   vdd  sg13_lv_pmos w=75u l=2.5u ng=5
+* park the unselected line at vdd so only one range draws current;
+* minimum length, 1 um to pull the line up within the wake time
+xpkf    pgf   fsel  vdd   vdd  sg13_lv_pmos w=1u l=0.13u
+xpkc    pgc   csel  vdd   vdd  sg13_lv_pmos w=1u l=0.13u
+
+* -----------------------------------------------------------------------------
+* Discharge taps
+* -----------------------------------------------------------------------------
+* Each tap is made of units of its line's array and feeds eight NMOS
+* units, so Idis = tap / 8. Both taps share the NMOS turnaround.
+* fine tap: 40 uA, two 22.5u/1.5u units, 0.26 % sigma
+xtapf1  tapf  pgf   vdd   vdd  sg13_lv_pmos w=22.5u l=1.5u
+xtapf2  tapf  pgf   vdd   vdd  sg13_lv_pmos w=22.5u l=1.5u
+* cascode fingers and density (2 uA/um) as the fine Ich cascode
+xtapfc  ngl   pcasf tapf  vdd  sg13_lv_pmos w=20u l=0.5u ng=2
+* coarse tap: 32 uA, four 15u/2.5u units, 0.18 % sigma
+xtapc1  tapc  pgc   vdd   vdd  sg13_lv_pmos w=15u l=2.5u
+xtapc2  tapc  pgc   vdd   vdd  sg13_lv_pmos w=15u l=2.5u
+xtapc3  tapc  pgc   vdd   vdd  sg13_lv_pmos w=15u l=2.5u
+xtapc4  tapc  pgc   vdd   vdd  sg13_lv_pmos w=15u l=2.5u
+* cascode fingers and density as the coarse Ich cascode
+xtapcc  ngl   pcasc tapc  vdd  sg13_lv_pmos w=16u l=0.5u ng=4
+
+* -----------------------------------------------------------------------------
+* NMOS turnaround
+* -----------------------------------------------------------------------------
+* Wide-swing diode: eight units matched to the sink in the TVC, 0.16 %
+* sigma together. The units are separate instances so they average.
+xnd1    nturn ngl   vss   vss  sg13_lv_nmos w=3u l=10u
+xnd2    nturn ngl   vss   vss  sg13_lv_nmos w=3u l=10u
+xnd3    nturn ngl   vss   vss  sg13_lv_nmos w=3u l=10u
+xnd4    nturn ngl   vss   vss  sg13_lv_nmos w=3u l=10u
+xnd5    nturn ngl   vss   vss  sg13_lv_nmos w=3u l=10u
+xnd6    nturn ngl   vss   vss  sg13_lv_nmos w=3u l=10u
+xnd7    nturn ngl   vss   vss  sg13_lv_nmos w=3u l=10u
+xnd8    nturn ngl   vss   vss  sg13_lv_nmos w=3u l=10u
+* cascode fingers and density as the sink cascode
+xndc    ngl   ncas  nturn vss  sg13_lv_nmos w=16u l=0.5u ng=8
+* parks the line off; minimum size, no DC current
+xngpk   ngl   enb   vss   vss  sg13_lv_nmos w=0.5u l=0.13u
+
+* -----------------------------------------------------------------------------
+* Cascode gates
+* -----------------------------------------------------------------------------
+* pcas: 5 uA into a narrow diode, whose length leaves 0.19 V across the
+* PMOS units at tt
+xpcleg  pcleg nbias vss   vss  sg13_lv_nmos w=4u l=1u
+xpcser  pcas  ena   pcleg vss  sg13_lv_nmos w=1u l=0.13u
+xpcdio  pcas  pcas  vdd   vdd  sg13_lv_pmos w=1u l=1.3u
+* parks pcas off; minimum size, no DC current
+xpcpk   pcas  ena   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
+
+* Each range gets its own cascode gate, parked at vdd when unselected.
+* Otherwise the idle range's source node bleeds through its cascode into
+* the shared steering node for some 200 ns after a wake. The switches
+* carry no DC current, so they are minimum size.
+xpcfsw  pcas  fsel  pcasf vss  sg13_lv_nmos w=1u l=0.13u
+xpcfpk  pcasf fsel  vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
+xpccsw  pcas  csel  pcasc vss  sg13_lv_nmos w=1u l=0.13u
+xpccpk  pcasc csel  vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
+
+* ncas: 5 uA from a pbias copy into a long diode, whose length leaves
+* 0.25 V across the NMOS units at tt
+xncleg  ncas  pbias vdd   vdd  sg13_lv_pmos w=12u l=1u
+xncdio  ncas  ncas  vss   vss  sg13_lv_nmos w=1u l=5u
+* parks ncas off; minimum size, no DC current
+xncpk   ncas  enb   vss   vss  sg13_lv_nmos w=0.5u l=0.13u
+
+* -----------------------------------------------------------------------------
+* Reset level
+* -----------------------------------------------------------------------------
+* vbase = 0.35 vdd from an rhigh divider, so both current stacks keep
+* their headroom as the supply moves. 146 squares draw 6 uA, which keeps
+* the tap fast.
+xvbt    vdd   vbase vss  rhigh w=1u l=95u
+xvbb    vbase vbot  vss  rhigh w=1u l=51u
+* opens the divider in power-down, 2 um for a 1 mV drop
+xvbsw   vbot  ena   vss   vss  sg13_lv_nmos w=2u l=0.13u
+
+.ends mirrors

@@ -43,9 +43,11 @@ module ctrl (
   // ---------------------------------------------------------------------------
   // Constants
   // ---------------------------------------------------------------------------
-  // Wake and re-arm both wait for the mirrors and the hold buffer after a
-  // range change, about 100 ns at ss_cold.
+  // Wake and a re-arm that changes the range wait for the mirrors and the
+  // hold buffer, about 100 ns at ss_cold. A re-arm on the same range only
+  // resets the capacitor and settles the matrix, so its counter starts late.
   localparam logic [5:0] SETTLE_LAST     = 6'd39;  // 40 clocks
+  localparam logic [5:0] SETTLE_SHORT    = 6'd28;  // 12 clocks
   // A proper stop is synchronised at most 2 (fine) or 16 (coarse) clocks
   // after the start, and one clock more covers synchroniser resolution.
   localparam logic [5:0] TIMEOUT_FINE    = 6'd2;   // 3 clocks
@@ -164,9 +166,11 @@ module ctrl (
             listen <= 1'b0;
           end
 
+        // range_q and the counter sample the range pin on this edge, so the
+        // host must hold it steady while done is high to keep them in step.
         RESULT: begin
           state   <= WAKE;
-          counter <= '0;
+          counter <= range == range_q ? SETTLE_SHORT : 6'd0;
         end
       endcase
     end

@@ -9,13 +9,14 @@ package ctrl_model;
   // ---------------------------------------------------------------------------
   // Protocol constants
   // ---------------------------------------------------------------------------
-  localparam real TCLK         = 2.5;
-  localparam real CLOCK_PHASE  = 0.31237;  // first rising edge, off the ps grid
-  localparam int  SYNC_EDGES   = 2;
-  localparam int  N_WAKE       = 40;
-  localparam int  N_REARM      = 40;
-  localparam int  HOLD_CLOCKS  = 2;
-  localparam int  COUNT_MAX    = 63;
+  localparam real TCLK          = 2.5;
+  localparam real CLOCK_PHASE   = 0.31237;  // first rising edge, off the ps grid
+  localparam int  SYNC_EDGES    = 2;
+  localparam int  N_WAKE        = 40;
+  localparam int  N_REARM       = 40;       // range changed
+  localparam int  N_REARM_SHORT = 12;       // same range
+  localparam int  HOLD_CLOCKS   = 2;
+  localparam int  COUNT_MAX     = 63;
 
   // Event paths of the timed cell models: two delay gates plus the flop,
   // then the window gate. The window closes on the stop flop's Q_N.

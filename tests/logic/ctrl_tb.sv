@@ -221,6 +221,8 @@ module ctrl_tb;
   bit         applied_range = 1'b0;
   real        ready_time = -1.0;
   bit         ready_seen = 1'b0;
+  int         rearm_expected = N_REARM;
+  int         rearm_clocks = -1;
 
   task automatic set_pins(input logic [1:0] mode, input bit coarse_range);
     {mode1, mode0} = mode;
@@ -243,9 +245,13 @@ module ctrl_tb;
     ready_time = $realtime;
     check(sel === selects(applied_mode), {name, ": matrix selects do not match the mode"});
     check(coarse === applied_range, {name, ": coarse does not match the range"});
-    if (done_fall > 0.0)
-      check($realtime - done_fall > N_REARM * TCLK - 0.1 && $realtime - done_fall < N_REARM * TCLK + 0.1,
-            {name, ": re-arm did not take N_REARM clocks"});
+    rearm_clocks = -1;
+    if (done_fall > 0.0) begin
+      rearm_clocks = $rtoi(($realtime - done_fall) / TCLK + 0.5);
+      check($realtime - done_fall > rearm_expected * TCLK - 0.1 &&
+            $realtime - done_fall < rearm_expected * TCLK + 0.1,
+            $sformatf("%s: re-arm took %0d clocks, not %0d", name, rearm_clocks, rearm_expected));
+    end
     start_count = 0;
     stop_count  = 0;
     chg_width   = 0.0;
@@ -277,8 +283,9 @@ module ctrl_tb;
       fail({name, ": done did not rise"});
       return;
     end
-    applied_mode  = next_mode;
-    applied_range = next_range;
+    applied_mode   = next_mode;
+    applied_range  = next_range;
+    rearm_expected = next_range == range_used ? N_REARM_SHORT : N_REARM;
 
     // events that the protocol takes
     t_start = -1.0;
@@ -467,7 +474,29 @@ module ctrl_tb;
       finish("delay 1.3 ns (mode 11)", 2'b11, 1'b0, -1);
     join
     inputs_low();
-    wait_ready("stop first, delay");
+    wait_ready("re-arm cases");
+
+    // re-arm time, same range and both range changes
+    begin
+      string steps[4];
+      bit    ranges[4];
+      int    clocks[4];
+      steps  = '{"re-arm fine to fine", "re-arm fine to coarse", "re-arm coarse to coarse",
+                 "re-arm coarse to fine"};
+      ranges = '{1'b0, 1'b1, 1'b1, 1'b0};
+      clocks = '{12, 40, 12, 40};
+      for (int i = 0; i < 4; i++) begin
+        fork
+          delay_edges(4.0, 1.0);
+          finish(steps[i], 2'b11, ranges[i], -1);
+        join
+        inputs_low();
+        wait_ready(steps[i]);
+        $display("%-28s %0d clocks from done to ready", steps[i], rearm_clocks);
+        check(rearm_clocks == clocks[i],
+              $sformatf("%s took %0d clocks, not %0d", steps[i], rearm_clocks, clocks[i]));
+      end
+    end
 
     // stop before start in every mode
     fork

@@ -69,6 +69,25 @@ vss90 ss90  0  {vdd}
 rs90  slow  b90  1k
 xs90  b90   r90  os90 en  ss90 vdd  fixture
 
+vss50 ss50  0  {vdd}
+rs50  slow  b50  1k
+xs50  b50   r50  os50 en  ss50 vdd  fixture
+
+* fall-time and pulse-mode pairs, the falling input on inn
+vslowf slowf 0  pwl(0 {vdrv} {t0} {vdrv} {t0+tslow} 0)
+
+vsf90 sf90  0  {vdd}
+rsf90 slowf c90  1k
+xsf90 r90   c90  osf90 en sf90 vdd  fixture
+
+vsf10 sf10  0  {vdd}
+rsf10 slowf c10  1k
+xsf10 r10   c10  osf10 en sf10 vdd  fixture
+
+vsf50 sf50  0  {vdd}
+rsf50 slowf c50  1k
+xsf50 r50   c50  osf50 en sf50 vdd  fixture
+
 * -----------------------------------------------------------------------------
 * Power-down, biases parked as the mirror bank leaves them
 * -----------------------------------------------------------------------------
@@ -79,7 +98,8 @@ vpp   vdd_park 0 {vdd}
 xloff qo    qno  ooff 0   vdd   vdd   0   sg13g2_dfrbp_1
 
 .tran 10p 26n 0 10p
-.save v(rise) v(fall) v(slow) v(o10) v(o50) v(o90) v(of50) v(os10) v(os90) v(ooff)
+.save v(rise) v(fall) v(slow) v(slowf) v(o10) v(o50) v(o90) v(of50) v(os10) v(os90) v(ooff)
++ v(os50) v(osf90) v(osf10) v(osf50)
 + i(vs50) i(voff)
 
 .control
@@ -92,6 +112,10 @@ meas tran tc90  when v(rise)=$&v90 rise=1
 meas tran tcf50 when v(fall)=$&v50 fall=1
 meas tran tcs10 when v(slow)=$&v10 rise=1
 meas tran tcs90 when v(slow)=$&v90 rise=1
+meas tran tcs50 when v(slow)=$&v50 rise=1
+meas tran tcf90 when v(slowf)=$&v90 fall=1
+meas tran tcf10 when v(slowf)=$&v10 fall=1
+meas tran tcfs50 when v(slowf)=$&v50 fall=1
 
 * output crossings
 meas tran to10  when v(o10)=$&vmid  rise=1
@@ -100,6 +124,10 @@ meas tran to90  when v(o90)=$&vmid  rise=1
 meas tran tof50 when v(of50)=$&vmid rise=1
 meas tran tos10 when v(os10)=$&vmid rise=1
 meas tran tos90 when v(os90)=$&vmid rise=1
+meas tran tos50 when v(os50)=$&vmid rise=1
+meas tran tof90 when v(osf90)=$&vmid rise=1
+meas tran tof10 when v(osf10)=$&vmid rise=1
+meas tran tofs50 when v(osf50)=$&vmid rise=1
 
 * supply current, one high and one low input phase
 meas tran ion  avg i(vs50) from=2n to=25n
@@ -111,6 +139,10 @@ let delay_r90_ps      = (to90 - tc90)*1e12
 let delay_fall_r50_ps = (tof50 - tcf50)*1e12
 let delay_slow_r10_ps = (tos10 - tcs10)*1e12
 let delay_slow_r90_ps = (tos90 - tcs90)*1e12
+let delay_slow_r50_ps = (tos50 - tcs50)*1e12
+let delay_slow_fall_r90_ps = (tof90 - tcf90)*1e12
+let delay_slow_fall_r10_ps = (tof10 - tcf10)*1e12
+let delay_slow_fall_r50_ps = (tofs50 - tcfs50)*1e12
 let d1 = delay_r10_ps
 let d5 = delay_r50_ps
 let d9 = delay_r90_ps
@@ -119,6 +151,8 @@ let dmin = d1*(d1 le d5)*(d1 le d9) + d5*(d5 lt d1)*(d5 le d9) + d9*(d9 lt d1)*(
 let cm_spread_ps      = dmax - dmin
 let pulse_skew_ps     = delay_fall_r50_ps - delay_r50_ps
 let rise_skew_ps      = delay_slow_r90_ps - delay_slow_r10_ps
+let slow_fall_skew_ps = delay_slow_fall_r10_ps - delay_slow_fall_r90_ps
+let slow_pulse_skew_ps = delay_slow_fall_r50_ps - delay_slow_r50_ps
 let idd_ua            = -ion*1e6
 let idd_off_na        = -ioff*1e9
 
@@ -131,6 +165,12 @@ echo "pulse_skew_ps = $&pulse_skew_ps"
 echo "delay_slow_r10_ps = $&delay_slow_r10_ps"
 echo "delay_slow_r90_ps = $&delay_slow_r90_ps"
 echo "rise_skew_ps = $&rise_skew_ps"
+echo "delay_slow_r50_ps = $&delay_slow_r50_ps"
+echo "delay_slow_fall_r90_ps = $&delay_slow_fall_r90_ps"
+echo "delay_slow_fall_r10_ps = $&delay_slow_fall_r10_ps"
+echo "delay_slow_fall_r50_ps = $&delay_slow_fall_r50_ps"
+echo "slow_fall_skew_ps = $&slow_fall_skew_ps"
+echo "slow_pulse_skew_ps = $&slow_pulse_skew_ps"
 echo "idd_ua = $&idd_ua"
 echo "idd_off_na = $&idd_off_na"
 .endc

@@ -34,6 +34,7 @@ xtb    cnt done ovr ready vin1 vin2 enin mode1 mode0 range vdd vdrv vbn vss benc
 
 .tran 100p 200n 0 100p
 .save v(cnt) v(done) v(ovr) v(ready) v(vin1) v(vin2) v(xtb.en) v(xtb.xdut.vcap)
++     v(xtb.xdut.start_evt) v(xtb.xdut.stop_evt) v(xtb.xdut.xcore.xtvc.gchg)
 
 .control
 run
@@ -44,16 +45,21 @@ meas tran vovr   find v(ovr) when v(done)=vmid fall=1
 meas tran vpk    max v(xtb.xdut.vcap)
 meas tran t1     when v(vin1)=vmid rise=1
 meas tran t2     when v(vin2)=vmid rise=1
+meas tran tstart when v(xtb.xdut.start_evt)=vmid rise=1 td=$&tready
+meas tran tstop  when v(xtb.xdut.stop_evt)=vmid rise=1 td=$&tready
+meas tran gopen  when v(xtb.xdut.xcore.xtvc.gchg)=vmid fall=1 td=$&tready
+meas tran gclose when v(xtb.xdut.xcore.xtvc.gchg)=vmid rise=1 td=$&gopen
 let count     = floor(code + 0.5)
-let ovr       = vovr > vmid
+let ovr_flag  = vovr > vmid
 let error_lsb = count - tdelay / lsb
 let wake_ns   = 1e9 * (tready - ten50)
 let skew_ps   = 1e12 * (t2 - t1 - tdelay)
 let vpeak_mv  = 1000 * vpk
+let window_skew_ps = 1e12 * ((gclose - gopen) - (tstop - tstart))
 if abs(error_lsb) > 2
   let wake_ns = 1000
 end
-print count ovr skew_ps vpeak_mv
+print count ovr_flag skew_ps vpeak_mv window_skew_ps
 print error_lsb wake_ns
 .endc
 .end

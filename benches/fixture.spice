@@ -24,9 +24,11 @@ xff    q qn arm d rstb vdd vss  sg13g2_dfrbp_1
 
 * linear ramp
 * follows trig: up to vdrv when trig is high, back to 0 when it is low,
-* with 10 to 90 percent in trise; reaches the pin through 1 kOhm
+* with 10 to 90 percent in trise; the tanh servo gives a DC path, so the
+* operating point is defined. The ramp reaches the pin through 1 kOhm.
 .subckt bench_ramp pin trig vdrv vss params: trise=1n
-bchg   vss  r    i = (v(trig) > 0.5*v(vdrv) ? (v(r) < v(vdrv) ? 1 : 0) : (v(r) > 0 ? -1 : 0)) * 0.8p*v(vdrv)/{trise}
+btgt   tgt  vss  v = v(vdrv) * 0.5 * (1 + tanh((v(trig) - 0.5*v(vdrv)) / 0.02))
+bchg   vss  r    i = 0.8p * v(vdrv) / {trise} * tanh((v(tgt) - v(r)) / 0.01)
 cint   r    vss  1p
 eout   drv  vss  r    vss  1
 rsrc   drv  pin  1k

@@ -11,16 +11,16 @@
 * stage and the inn devices into the mirror side, so a swap of the inputs
 * (pulse mode) sees the same circuit.
 
-* NMOS pair, 7.5 uA tail, long channel for a low threshold at ss_cold
-* The NMOS tail is half as large again as the PMOS tail. A rising input that
-* crosses r10 also turns the NMOS pair on, while one that crosses r90 turns the
-* PMOS pair off, so the larger NMOS tail evens out the delay of the two.
-xtn     tailn nbias vss   vss   sg13_lv_nmos w=6u   l=1u              $ 1.5 x the nbias diode, about 80 mV saturation
+* NMOS pair, 6.25 uA tail, long channel for a low threshold at ss_cold
+* The tails are equal. The pair that does not decide joins in after a crossing
+* at r10 or r90, which speeds the start of a rise-time measurement and the
+* start of a fall-time one alike, so no tail ratio balances both modes.
+xtn     tailn nbias vss   vss   sg13_lv_nmos w=5u   l=1u              $ 1.25 x the nbias diode, about 80 mV saturation
 xnl     fa    inn   tailn vss   sg13_lv_nmos w=2u   l=0.5u            $ W/L 4, small gate capacitance
 xnr     fb    inp   tailn vss   sg13_lv_nmos w=2u   l=0.5u            $ matched to xnl
 
-* PMOS pair, 5 uA tail, wider for the lower hole mobility
-xtp     tailp pbias vdd   vdd   sg13_lv_pmos w=12u  l=1u              $ copy of the pbias diode, 5 uA at about 80 mV saturation
+* PMOS pair, 6.25 uA tail, wider for the lower hole mobility
+xtp     tailp pbias vdd   vdd   sg13_lv_pmos w=15u  l=1u              $ 1.25 x the pbias diode, about 80 mV saturation
 xpl     fc    inn   tailp vdd   sg13_lv_pmos w=4u   l=0.5u            $ W/L 8, about the gm of the NMOS pair
 xpr     fd    inp   tailp vdd   sg13_lv_pmos w=4u   l=0.5u            $ matched to xpl
 
@@ -34,16 +34,18 @@ xsl     fa    ptop  vdd   vdd   sg13_lv_pmos w=10u  l=0.3u ng=4       $ 5 x xtop
 xsr     fb    ptop  vdd   vdd   sg13_lv_pmos w=10u  l=0.3u ng=4       $ matched to xsl
 
 * PMOS cascodes
-xcpl    sum   cbp   fa    vdd   sg13_lv_pmos w=2u   l=0.3u            $ carries 5 to 12.5 uA, keeps fa near vdd
+xcpl    sum   cbp   fa    vdd   sg13_lv_pmos w=2u   l=0.3u            $ carries 6 to 12.5 uA, keeps fa near vdd
 xcpr    y     cbp   fb    vdd   sg13_lv_pmos w=2u   l=0.3u            $ matched to xcpl
 
 * NMOS cascodes
-xcnl    sum   cbn   fc    vss   sg13_lv_nmos w=2u   l=0.3u            $ carries up to 17.5 uA, keeps fc low for the PMOS pair
+xcnl    sum   cbn   fc    vss   sg13_lv_nmos w=2u   l=0.3u            $ carries up to 19 uA, keeps fc low for the PMOS pair
 xcnr    y     cbn   fd    vss   sg13_lv_nmos w=2u   l=0.3u            $ matched to xcnl
 
 * bottom mirror, gate on the left branch
-xml     fc    sum   vss   vss   sg13_lv_nmos w=2u   l=0.5u            $ 17.5 uA at most, short enough for a light gate node
-xmr     fd    sum   vss   vss   sg13_lv_nmos w=2u   l=0.5u            $ matched to xml
+* A falling input on inn decides through this mirror, a rising one on inp
+* does not, so its gate node is kept light to limit the pulse-mode skew.
+xml     fc    sum   vss   vss   sg13_lv_nmos w=1u   l=0.25u           $ 19 uA at most, short for a light gate node
+xmr     fd    sum   vss   vss   sg13_lv_nmos w=1u   l=0.25u           $ matched to xml
 
 * output clamp
 * Caps y 0.2 to 0.4 V below vdd while inp is below inn, so xcpr and xsr stay in

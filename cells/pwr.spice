@@ -19,6 +19,12 @@ xhdr2   vddl enb vdd vdd  sg13_lv_pmos w=100u l=0.13u ng=20
 * rail decoupling, 2 pF, carries the clock-edge current of the logic
 xdec    vddl vss  cap_cmim w=36.5u l=36.5u
 
+* rail discharge
+* pulls the dead rail to vss, so every logic node has a defined level in
+* power-down; 1 um empties the rail in about 10 ns and only sinks the
+* header's own leakage while off
+xclamp  vddl enb vss vss  sg13_lv_nmos w=1u l=0.13u
+
 * reset release
 * rst_n follows vddl crossing mid-rail by two delay cells; ctrl resynchronises it
 xrdet   railb vddl  vdd vss  sg13g2_inv_1

@@ -50,7 +50,10 @@ meas tran tstop  when v(xtb.xdut.stop_evt)=vmid rise=1 td=$&tready
 meas tran gopen  when v(xtb.xdut.xcore.xtvc.gchg)=vmid fall=1 td=$&tready
 meas tran gclose when v(xtb.xdut.xcore.xtvc.gchg)=vmid rise=1 td=$&gopen
 let count     = floor(code + 0.5)
-let ovr_flag  = vovr > vmid
+let ovr_flag = 0
+if vovr > vmid
+  let ovr_flag = 1
+end
 let error_lsb = count - tdelay / lsb
 let wake_ns   = 1e9 * (tready - ten50)
 let skew_ps   = 1e12 * (t2 - t1 - tdelay)

@@ -44,7 +44,10 @@ meas tran vovr find v(ovr) when v(done)=vmid fall=1
 meas tran tdone when v(done)=vmid rise=1
 meas tran trearm when v(ready)=vmid rise=2
 let count = floor(code + 0.5)
-let ovr_flag = vovr > vmid
+let ovr_flag = 0
+if vovr > vmid
+  let ovr_flag = 1
+end
 let done_ns  = 1e9 * tdone
 let rearm_ns = 1e9 * trearm
 print count ovr_flag done_ns rearm_ns

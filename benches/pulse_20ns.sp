@@ -42,7 +42,10 @@ meas tran code find v(cnt) when v(done)=vmid fall=1
 meas tran vovr find v(ovr) when v(done)=vmid fall=1
 meas tran width trig v(vin1) val=vref rise=1 targ v(vin1) val=vref fall=1
 let count     = floor(code + 0.5)
-let ovr_flag  = vovr > vmid
+let ovr_flag = 0
+if vovr > vmid
+  let ovr_flag = 1
+end
 let width_ns  = 1e9 * width
 let error_lsb = count - width / lsb
 print count ovr_flag width_ns

@@ -41,7 +41,10 @@ meas tran code  find v(cnt) when v(done)=vmid fall=1
 meas tran vovr  find v(ovr) when v(done)=vmid fall=1
 meas tran tedge trig v(vin1) val=v10 rise=1 targ v(vin1) val=v90 rise=1
 let count     = floor(code + 0.5)
-let ovr_flag  = vovr > vmid
+let ovr_flag = 0
+if vovr > vmid
+  let ovr_flag = 1
+end
 let rise_ps   = 1e12 * tedge
 let error_lsb = count - tedge / lsb
 print count ovr_flag rise_ps

@@ -12,9 +12,11 @@ xena    ena  enb0 vdd vss  sg13g2_inv_4
 xenb    enb  ena  vdd vss  sg13g2_inv_4
 
 * logic rail header
-* 2 x 100 um for about 15 ohm at 1 mA, 8 nA off at ff_hot
-xhdr1   vddl enb vdd vdd  sg13_lv_pmos w=100u l=0.13u ng=20
-xhdr2   vddl enb vdd vdd  sg13_lv_pmos w=100u l=0.13u ng=20
+* 2 x 100 um for about 15 ohm at 1 mA. Fingers stay 50 um wide, because the
+* kit's threshold falls with finger width: 5 um fingers leak 340 nA per
+* 100 um at ff_hot, 50 um fingers 7 nA.
+xhdr1   vddl enb vdd vdd  sg13_lv_pmos w=100u l=0.13u ng=2
+xhdr2   vddl enb vdd vdd  sg13_lv_pmos w=100u l=0.13u ng=2
 
 * rail decoupling, 2 pF, carries the clock-edge current of the logic
 xdec    vddl vss  cap_cmim w=36.5u l=36.5u

@@ -11,6 +11,7 @@ Pyrtic rise, fall, pulse and delay in turn on one enable
 .include benches/fixture.spice
 
 .param twin=2n lsb=156.25p ten=2n trise=1n
+.func hi(x) {0.5 * (1 + tanh((x - 0.5*vdd) / 0.02))}
 .csparam lsb={lsb} vmid={vdd/2} v10={0.1*vdrv} v50={0.5*vdrv} v90={0.9*vdrv}
 
 * supplies; the bench's own drivers sit on separate rails
@@ -31,12 +32,13 @@ xq3d   q3d q3 vss bench_delay td={twin}
 xq4d   q4d q4 vss bench_delay td={twin}
 
 * host pins: 00 rise, 01 fall, 10 pulse, 11 delay, fine range
-bm1    mode1 0 v = v(q2) > 0.5*v(vbn) ? v(vbn) : 0
-bm0    mode0 0 v = ((v(q1) > 0.5*v(vbn)) && (v(q2) < 0.5*v(vbn))) || (v(q3) > 0.5*v(vbn)) ? v(vbn) : 0
+* smooth logic on the steps, so no source jumps in one timestep
+bm1    mode1 0 v = v(vbn) * hi(v(q2))
+bm0    mode0 0 v = v(vbn) * (1 - (1 - hi(v(q1)) * (1 - hi(v(q2)))) * (1 - hi(v(q3))))
 vrng   range 0 0
 
 * vin1: up in step 1, down in step 2, a 2 ns pulse in step 3, up in step 4
-b1     t1 0 v = (((v(q1) > 0.5*v(vbn)) && (v(q2) < 0.5*v(vbn))) || ((v(q3) > 0.5*v(vbn)) && (v(q3d) < 0.5*v(vbn))) || (v(q4) > 0.5*v(vbn))) ? v(vbn) : 0
+b1     t1 0 v = v(vbn) * (1 - (1 - hi(v(q1)) * (1 - hi(v(q2)))) * (1 - hi(v(q3)) * (1 - hi(v(q3d)))) * (1 - hi(v(q4))))
 xr1    vin1 t1 vdrvb vss bench_ramp trise={trise}
 xr2    vin2 q4d vdrvb vss bench_ramp trise={trise}
 

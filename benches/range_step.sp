@@ -11,6 +11,7 @@ Pyrtic range changes on one enable
 .include benches/fixture.spice
 
 .param ten=2n tcoarse=20n tfine=2n
+.func hi(x) {0.5 * (1 + tanh((x - 0.5*vdd) / 0.02))}
 .csparam vmid={vdd/2} v50={0.5*vdrv} lsbf=156.25p lsbc=1.25n
 
 * supplies; the bench's own drivers sit on separate rails
@@ -30,20 +31,20 @@ xq3    q3 q2 ready brst vbn vss bench_stage
 * host pins: delay mode; coarse, then fine, then coarse
 vm1    mode1 0 {vdd}
 vm0    mode0 0 {vdd}
-brng   range 0 v = ((v(q1) > 0.5*v(vbn)) && (v(q2) < 0.5*v(vbn))) ? 0 : v(vbn)
+brng   range 0 v = v(vbn) * (1 - hi(v(q1)) * (1 - hi(v(q2))))
 
 * a 50 ns start pulse at each step, and its stop copy 20, 2 and 20 ns later
 xq1d   q1d q1 vss bench_delay td=50n
 xq2d   q2d q2 vss bench_delay td=50n
 xq3d   q3d q3 vss bench_delay td=50n
-bs1    s1 0 v = (v(q1) > 0.5*v(vbn)) && (v(q1d) < 0.5*v(vbn)) ? v(vbn) : 0
-bs2    s2 0 v = (v(q2) > 0.5*v(vbn)) && (v(q2d) < 0.5*v(vbn)) ? v(vbn) : 0
-bs3    s3 0 v = (v(q3) > 0.5*v(vbn)) && (v(q3d) < 0.5*v(vbn)) ? v(vbn) : 0
+bs1    s1 0 v = v(vbn) * hi(v(q1)) * (1 - hi(v(q1d)))
+bs2    s2 0 v = v(vbn) * hi(v(q2)) * (1 - hi(v(q2d)))
+bs3    s3 0 v = v(vbn) * hi(v(q3)) * (1 - hi(v(q3d)))
 xp1    p1 s1 vss bench_delay td={tcoarse}
 xp2    p2 s2 vss bench_delay td={tfine}
 xp3    p3 s3 vss bench_delay td={tcoarse}
-bs     tstart 0 v = (v(s1) > 0.5*v(vbn)) || (v(s2) > 0.5*v(vbn)) || (v(s3) > 0.5*v(vbn)) ? v(vbn) : 0
-bstop  tstop  0 v = (v(p1) > 0.5*v(vbn)) || (v(p2) > 0.5*v(vbn)) || (v(p3) > 0.5*v(vbn)) ? v(vbn) : 0
+bs     tstart 0 v = v(vbn) * (1 - (1 - hi(v(s1))) * (1 - hi(v(s2))) * (1 - hi(v(s3))))
+bstop  tstop  0 v = v(vbn) * (1 - (1 - hi(v(p1))) * (1 - hi(v(p2))) * (1 - hi(v(p3))))
 xe1    vin1 tstart vdrvb vss bench_edge
 xe2    vin2 tstop  vdrvb vss bench_edge
 

@@ -32,7 +32,7 @@ xe2    vin2 trig2 vdrvb vss bench_edge
 
 xtb    cnt done ovr ready vin1 vin2 enin mode1 mode0 range vdd vdrv vbn vss bench_dut
 
-.tran 100p 200n 0 100p
+.tran 100p 180n 0 100p
 .save v(cnt) v(done) v(ovr) v(ready) v(vin1) v(vin2) v(xtb.en) v(xtb.xdut.vcap)
 +     v(xtb.xdut.start_evt) v(xtb.xdut.stop_evt) v(xtb.xdut.xcore.xtvc.gchg)
 

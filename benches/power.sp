@@ -37,28 +37,26 @@ xe2    vin2 trig2 vdrvb vss bench_edge
 
 xtb    cnt done ovr ready vin1 vin2 enin mode1 mode0 range vdd vdrv vbn vss bench_dut
 
-.tran 100p 430n 0 100p
-.save v(cnt) v(done) v(xtb.en) i(vdd) i(vdrv)
+.tran 100p 345n 0 100p
+.save v(done) v(xtb.en) i(vdd) i(vdrv)
 
 .control
 run
 meas tran ton   when v(xtb.en)=vmid rise=1
 meas tran toff  when v(xtb.en)=vmid fall=1
-meas tran code  find v(cnt) when v(done)=vmid fall=1
 let t0 = ton - 1n
 let t1 = toff + 1n
-let t2 = toff + 100n
-let t3 = toff + 160n
+let t2 = toff + 20n
+let t3 = toff + 80n
 meas tran qdd  integ i(vdd)  from=$&t0 to=$&t1
 meas tran qdrv integ i(vdrv) from=$&t0 to=$&t1
 meas tran idd  avg i(vdd)  from=$&t2 to=$&t3
 meas tran idrv avg i(vdrv) from=$&t2 to=$&t3
-let count      = floor(code + 0.5)
 let energy_pj  = -1e12 * (vdd * qdd + vdrv * qdrv)
 let idle_nw    = -1e9 * (vdd * idd + vdrv * idrv)
 let active_ns  = 1e9 * (t1 - t0)
 let average_uw = 1e6 * (energy_pj * 1e-12 * rate + idle_nw * 1e-9 * (1 - rate * (t1 - t0)))
-print count active_ns energy_pj idle_nw
+print active_ns energy_pj idle_nw
 print average_uw
 .endc
 .end

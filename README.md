@@ -1,0 +1,104 @@
+# Pyrtic
+
+Pyrtic is an on-die dead-time and edge-rate monitor for the gate drivers of a multiphase buck
+converter, on IHP SG13G2 with 1.2 V sg13_lv MOS. It is a dual-slope time-to-digital converter
+that reads the delay, pulse width, or 10 to 90 percent rise or fall time of two gate-drive
+signals as a 6-bit count, for an adaptive dead-time loop and for production screens. The fine
+range has 156.25 ps steps up to 4 ns and the coarse range 1.25 ns steps up to 40 ns.
+
+Two continuous-time comparators turn the edges of vin1 and vin2 into start and stop events. The
+control logic forms the charge window between them, and a current-steering time-to-voltage
+converter charges a 1 pF capacitor during the window. The capacitor is then discharged at a small
+current while the logic counts the 400 MHz clock, and a clocked comparator ends the count. The
+charge and discharge currents never stop. Outside the window they flow into a hold node that a
+unity-gain buffer keeps at the capacitor's rest voltage, so the current sources see no step when
+the window opens. The count is T x Ich / (Idis x Tclk), so only the current ratio and the clock
+set the gain.
+
+## 1 Block diagram
+
+```
+ vin1 vin2 vdrv              iref                      clk en mode1 mode0 range
+   |   |    |                  |                        |  |    |     |     |
+ +-v---v----v--+      +--------v--------+         +-----v--v----v-----v-----v--+
+ | inmux       |      | core            |         | ctrl (kit cells on vddl)   |
+ | 12 TGs      |      |  mirrors        |<-chg----|  wake, arm, window, hold,  |
+ | rhigh ladder|      |  tvc, 1 pF      |<-dis----|  count, re-arm, time-out  |
+ +--+------+---+      |  hold buffer    |<-rst----|                            |
+    |start |stop      +---+--------+----+         +--+-----------+--------+----+
+ +--v--+ +-v---+          | vcap   | vhold         ^ eod       ^ events | count done
+ |cmp  | |cmp  |      +---v--------v----+          |           |        | ovr ready
+ |_ct  | |_ct  |      | cmp_eod         |----------+           |   +----v-----------+
+ +--+--+ +--+--+      +-----------------+                      |   | pwr: header,   |
+    +--------+------------ start_evt, stop_evt ----------------+   | isolation, rst |
+                                                                   +----------------+
+```
+
+## 2 Pins
+
+The following table lists the pins of the top cell pyrtic.
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| vdrv | supply | gate-driver supply, top of the reference ladder |
+| vin1, vin2 | in | gate-drive signals, 0 to vdrv |
+| iref | in | 5 uA reference current, sunk to vss |
+| clk | in | 400 MHz count clock |
+| en | in | 1 converts, 0 powers down |
+| mode1, mode0 | in | 00 rise time of vin1, 01 fall time, 10 pulse width, 11 delay vin1 to vin2 |
+| range | in | 0 fine (80 uA / 5 uA), 1 coarse (8 uA / 4 uA) |
+| count5 to count0 | out | result |
+| done | out | one-clock strobe of a new result |
+| ovr | out | overrange, held until the next result |
+| ready | out | armed for the next conversion |
+
+## 3 Operation
+
+When en rises, the header powers the logic rail, ctrl leaves reset once the rail is up, samples
+mode and range, applies them at once and waits 40 clocks while biases, ladder and hold buffer
+settle. It then arms the event flip-flops and asserts ready. The start event opens the window and
+the stop event closes it. After two clocks of hold, the discharge starts on a falling clock edge
+and the count is the number of rising-edge samples that saw the capacitor above the hold node.
+The result and a one-clock done pulse follow, and the converter re-arms while en stays high:
+after 12 clocks when the range is unchanged, after 40 clocks when it changed. Mode and range are
+sampled at the start of each re-arm, so the host sets them for the next conversion before done.
+A window that stays open past full scale is closed by a time-out and sets ovr, and so does a count
+above full scale (code 26 fine, 32 coarse). When en falls, biases, ladder and matrix switch off
+at once and the logic rail is discharged, so the count is read before en falls.
+
+## 4 Results
+
+RESULTS_TABLE
+
+## 5 Sign-off
+
+The project needs `signoff`, the sign-off command of this workplace. It runs the benches at the
+corners and mismatch samples of signoff/pyrtic.limits.toml and holds each figure to the
+specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is listed in signoff/pending, which CI prints.
+
+The two commands are:
+
+```
+make        # synthesises ctrl and runs the 2 ns conversion at typical, printing the count
+make test   # what CI runs: synthesis, the logic bench and signoff run signoff/pyrtic.toml
+```
+
+`make test` needs ngspice 45, Yosys with read_slang, Icarus Verilog, Python 3, the IHP SG13G2 kit
+under PDK_ROOT and `signoff` on the PATH. .ci/run checks for them and installs make and Python 3
+where they are missing.
+
+## 6 Files
+
+The following table lists the folders.
+
+| Folder | Contents |
+|---|---|
+| cells | one hand-written SPICE subcircuit a block, and the top level pyrtic.spice |
+| rtl | ctrl.sv, the conversion control |
+| tools | Yosys script and the generator of build/ctrl/ctrl.spice |
+| benches | ngspice decks, one a row figure, and the shared bench drivers |
+| tests | the Icarus logic bench and the planted faults |
+| signoff | sign-off configuration, the locked limits and the pending list |
+| doc | design review findings and the notes on design failures |

@@ -60,7 +60,7 @@ design, and the test or run that covers it.
      - serious
      - Both window edges pass through the same kind of cell in the same
        direction
-     - window bench at three corners (Section 3), delay_2ns at ss_cold
+     - window_skew_ps of delay_2ns at three corners (Section 3)
    * - 7
      - An NMOS-input StrongARM has no gate drive at 0.38 V at ss_cold
      - serious
@@ -144,6 +144,8 @@ each, with the fix and the run that covers it.
        before the event flip-flops are released, so vhold is unsettled
      - serious
      - ctrl samples and applies mode and range at the start of wake and of
-       every re-arm, and N_rearm (40 clocks) covers the settling of a range
-       change
-     - logic bench (range change between conversions), range_step
+       every re-arm. A re-arm that changes the range waits 40 clocks, which
+       covers the settling of the mirrors and the hold buffer; one that keeps
+       it waits 12 clocks
+     - logic bench (re-arm of 12 and 40 clocks in both directions), the
+       range_step run (Section 3)

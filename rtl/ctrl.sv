@@ -91,13 +91,24 @@ module ctrl (
   logic       configured, mode_hi, mode_lo, range_q;
   logic       listen, overrange;
   logic       start_sync, stop_sync;
+  logic       eod_sampled;
 
-  logic       settled, timed_out, saturated, full_scale;
+  logic       settled, timed_out, saturated, full_scale, counting;
 
   assign settled    = counter == SETTLE_LAST;
   assign timed_out  = counter == (range_q ? TIMEOUT_COARSE : TIMEOUT_FINE);
   assign saturated  = &counter;
   assign full_scale = counter > (range_q ? FULL_COARSE : FULL_FINE);
+  assign counting   = eod_sampled && !saturated;
+
+  // cmp_eod can decide late in the clock near the crossing. Sample eod once
+  // here and let only this copy reach the counter, state and result, because
+  // paths of different delay could otherwise see different values.
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)
+      eod_sampled <= 1'b0;
+    else
+      eod_sampled <= eod;
 
   // mode and range
   always_ff @(posedge clk or negedge reset_n)
@@ -153,13 +164,19 @@ module ctrl (
         HOLD2:
           state <= DIS_START;
 
-        // This edge samples the latch that eod_clr has just set, so it is
-        // never counted.
+        // Stay two clocks. The first edge samples the latch that eod_clr has
+        // just set and the second moves that stale sample into eod_sampled, so
+        // neither is counted.
         DIS_START:
-          state <= DISCHARGE;
+          if (counter[0]) begin
+            state   <= DISCHARGE;
+            counter <= '0;
+          end else begin
+            counter <= counter + 6'd1;
+          end
 
         DISCHARGE:
-          if (eod && !saturated) begin
+          if (counting) begin
             counter <= counter + 6'd1;
           end else begin
             state  <= RESULT;
@@ -180,7 +197,7 @@ module ctrl (
     if (!reset_n) begin
       result    <= '0;
       overrange <= 1'b0;
-    end else if (state == DISCHARGE && !(eod && !saturated)) begin
+    end else if (state == DISCHARGE && !counting) begin
       result    <= counter;
       overrange <= full_scale || !listen;
     end

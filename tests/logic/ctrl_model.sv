@@ -27,6 +27,13 @@ package ctrl_model;
   localparam real GATE_FALL    = 0.150;
   localparam real GCLK_DELAY   = 0.175;
 
+  // cmp_eod decides 0.3 ns after its clock edge with a large overdrive and
+  // slows down logarithmically near the threshold, up to 1.6 ns.
+  localparam real EOD_FASTEST  = 0.3;
+  localparam real EOD_SLOWEST  = 1.6;
+  localparam real EOD_TAU      = 0.15;
+  localparam real EOD_FULL     = 0.05;     // V, overdrive for the fastest decision
+
   // ---------------------------------------------------------------------------
   // Ranges
   // ---------------------------------------------------------------------------
@@ -69,8 +76,19 @@ package ctrl_model;
     return next_edge(t_seen) + SYNC_EDGES * TCLK;
   endfunction
 
+  function automatic real eod_delay(input real overdrive);
+    real magnitude, delay;
+    magnitude = overdrive < 0.0 ? -overdrive : overdrive;
+    if (magnitude >= EOD_FULL) return EOD_FASTEST;
+    if (magnitude < 1.0e-12) return EOD_SLOWEST;
+    delay = EOD_FASTEST + EOD_TAU * $ln(EOD_FULL / magnitude);
+    return delay > EOD_SLOWEST ? EOD_SLOWEST : delay;
+  endfunction
+
   // Samples fall half a period (plus the clock gate) after the discharge
-  // starts, and a sample counts when it still sees the capacitor above.
+  // starts, and a sample counts when it still sees the capacitor above. The
+  // slowest decision still lands before the next rising edge registers it,
+  // so the count does not depend on the decision delay.
   function automatic int count_for(input real t_discharge);
     int n;
     n = 0;

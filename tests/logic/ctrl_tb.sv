@@ -16,7 +16,6 @@ module ctrl_tb;
   localparam real VDRV        = 1.2;
   localparam real VBASE       = 0.38;
   localparam real CAP_PF      = 1.0;
-  localparam real EOD_DELAY   = 0.3;
   localparam real STEP        = 0.001;
 
   // ---------------------------------------------------------------------------
@@ -141,6 +140,7 @@ module ctrl_tb;
   realtime last_update = 0.0;
   logic    eod_latch = 1'b1;
   bit      eod_stuck = 1'b0;
+  real     eod_lead = -1.0;
 
   function automatic real vcap_now();
     return vcap + slope * ($realtime - last_update);
@@ -157,7 +157,14 @@ module ctrl_tb;
     end
   end
 
-  always @(posedge eod_clk) eod_latch <= #(EOD_DELAY) vcap_now() > VBASE;
+  // A non-negative eod_lead overrides the delay model and lands every
+  // decision that long before the next rising clock edge.
+  always @(posedge eod_clk) begin : eod_decision
+    real overdrive, delay;
+    overdrive = vcap_now() - VBASE;
+    delay = eod_lead >= 0.0 ? TCLK - GCLK_DELAY - eod_lead : eod_delay(overdrive);
+    eod_latch <= #(delay) overdrive > 0.0;
+  end
 
   always @(posedge eod_clr) eod_latch = 1'b1;
 
@@ -194,6 +201,16 @@ module ctrl_tb;
   end
 
   always @(posedge eod_clr) clear_rise = $realtime;
+
+  // margin from the last eod fall of a discharge to the next rising clock edge
+  real eod_margin = -1.0;
+
+  always @(negedge eod) if (dis === 1'b1) begin : eod_fall
+    real fall;
+    fall = $realtime;
+    @(posedge clk);
+    eod_margin = $realtime - fall;
+  end
 
   always @(posedge dis) begin
     dis_rise = $realtime;
@@ -402,6 +419,33 @@ module ctrl_tb;
       delay_edges(4.0, interval_for(16.0, 1'b0) + 0.001);
       finish("crossing 16.0 clocks", 2'b11, 1'b0, 16);
     join
+    inputs_low();
+    wait_ready("crossing 1 ps before sample");
+
+    // crossing 1 ps before a sample decides at the slowest delay
+    eod_margin = -1.0;
+    fork
+      delay_edges(4.0, interval_for(12.5 - 0.0004, 1'b0));
+      finish("crossing 1 ps before sample", 2'b11, 1'b0, 12);
+    join
+    $display("%-28s eod fell %.3f ns before the clock edge", "crossing 1 ps before sample",
+             eod_margin);
+    check(eod_margin > TCLK - GCLK_DELAY - EOD_SLOWEST - 0.01 &&
+          eod_margin < TCLK - GCLK_DELAY - EOD_SLOWEST + 0.01,
+          "slowest eod decision not exercised");
+    inputs_low();
+    wait_ready("late eod");
+
+    // eod falls 0.7 ns before the clock edge, as seen at ss_cold
+    eod_lead   = 0.7;
+    eod_margin = -1.0;
+    fork
+      delay_edges(5.0, 2.0);
+      finish("delay 2.0 ns, eod late", 2'b11, 1'b0, 13);
+    join
+    eod_lead = -1.0;
+    $display("%-28s eod fell %.3f ns before the clock edge", "delay 2.0 ns, eod late", eod_margin);
+    check(eod_margin > 0.69 && eod_margin < 0.71, "late eod case missed its timing");
     inputs_low();
     wait_ready("delay 2 ns");
 

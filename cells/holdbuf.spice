@@ -1,8 +1,8 @@
 * =============================================================================
-* holdbuf.spice                 unity-gain hold buffer for vhold
+* holdbuf.spice                 unity-gain buffer for vhold and vdump
 * =============================================================================
 
-.subckt holdbuf vbase vfb vhold pbias enb vdd vss
+.subckt holdbuf vbase vfb vhold pbias enb vdd vss  pull=4
 
 * -----------------------------------------------------------------------------
 * Input stage
@@ -22,12 +22,11 @@ xo1pk   out1  enb   vss   vss  sg13_lv_nmos w=0.5u l=0.13u
 * -----------------------------------------------------------------------------
 * Output stage
 * -----------------------------------------------------------------------------
-* Sinks the steered current, up to 100 uA in the fine range. The 20 uA
-* pull-up covers the 5 uA that vhold sources during a fine window and keeps
-* the output device's gm up for the phase margin. 12u/0.5u stays in
-* saturation at 100 uA with its drain at vbase.
+* Sinks the steered current, up to 100 uA in the fine range. 12u/0.5u stays
+* in saturation at 100 uA with its drain at vbase.
 xsinko  vhold out1  vss   vss  sg13_lv_nmos w=12u l=0.5u
-xpull   vhold pbias vdd   vdd  sg13_lv_pmos w=48u l=1u ng=4
+* pull-up of pull fingers at 5 uA each, short so the pbias line stays light
+xpull   vhold pbias vdd   vdd  sg13_lv_pmos w={6u*pull} l=0.5u ng={pull}
 
 * -----------------------------------------------------------------------------
 * Compensation

@@ -34,9 +34,12 @@ xpbpk   pbias ena   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
 * diodes drop out of the ratio, so they only need current for speed.
 * 40 uA, eight fingers of the reference so the absolute current holds
 xpre    prem  nbias vss   vss  sg13_lv_nmos w=32u l=1u ng=8
-* range steering, 2 um for a 20 mV drop at 40 uA
-xpresf  pgf   fsel  prem  vss  sg13_lv_nmos w=2u l=0.13u
-xpresc  pgc   csel  prem  vss  sg13_lv_nmos w=2u l=0.13u
+* Range steering. The narrow switch drops about 0.2 V at 40 uA, which brings
+* the pre-mirror drain near the reference's own. At 2 um the weak-inversion
+* reference saw 0.2 V more on the copy, and both currents read 10 % high at
+* tt and 25 % high at ff_hot.
+xpresf  pgf   fsel  prem  vss  sg13_lv_nmos w=0.5u l=0.13u
+xpresc  pgc   csel  prem  vss  sg13_lv_nmos w=0.5u l=0.13u
 
 * Fingers match the unit width, because the kit model's threshold moves
 * with finger width and would upset the pre-mirror ratio.
@@ -88,11 +91,11 @@ xngpk   ngl   enb   vss   vss  sg13_lv_nmos w=0.5u l=0.13u
 * -----------------------------------------------------------------------------
 * Cascode gates
 * -----------------------------------------------------------------------------
-* pcas: 5 uA into a narrow diode, whose length leaves 0.19 V across the
+* pcas: 5 uA into a narrow diode, whose length leaves 0.25 V across the
 * PMOS units at tt
 xpcleg  pcleg nbias vss   vss  sg13_lv_nmos w=4u l=1u
 xpcser  pcas  ena   pcleg vss  sg13_lv_nmos w=1u l=0.13u
-xpcdio  pcas  pcas  vdd   vdd  sg13_lv_pmos w=1u l=1.3u
+xpcdio  pcas  pcas  vdd   vdd  sg13_lv_pmos w=1u l=2u
 * parks pcas off; minimum size, no DC current
 xpcpk   pcas  ena   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
 
@@ -106,9 +109,9 @@ xpccsw  pcas  csel  pcasc vss  sg13_lv_nmos w=1u l=0.13u
 xpccpk  pcasc csel  vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
 
 * ncas: 5 uA from a pbias copy into a long diode, whose length leaves
-* 0.25 V across the NMOS units at tt
+* 0.3 V across the NMOS units at tt, clear of their 0.2 V saturation edge
 xncleg  ncas  pbias vdd   vdd  sg13_lv_pmos w=12u l=1u
-xncdio  ncas  ncas  vss   vss  sg13_lv_nmos w=1u l=5u
+xncdio  ncas  ncas  vss   vss  sg13_lv_nmos w=1u l=8u
 * parks ncas off; minimum size, no DC current
 xncpk   ncas  enb   vss   vss  sg13_lv_nmos w=0.5u l=0.13u
 

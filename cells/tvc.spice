@@ -2,7 +2,7 @@
 * tvc.spice                     current-steering time-to-voltage converter
 * =============================================================================
 
-.subckt tvc chg dis rst pgf pgc pcasf pcasc ncas ngl vcap vhold vddl vdd vss
+.subckt tvc chg dis rst pgf pgc pcasf pcasc ncas ngl vcap vhold vdump vddl vdd vss
 
 * -----------------------------------------------------------------------------
 * Charge sources
@@ -30,13 +30,16 @@ xsinkc  nsteer ncas snk   vss  sg13_lv_nmos w=2u l=0.5u
 * -----------------------------------------------------------------------------
 * Steering pairs
 * -----------------------------------------------------------------------------
+* The idle side of each pair lands on vdump, so vhold carries no steered
+* current.
 * Minimum length for low charge injection. 6 um keeps the PMOS steering
 * node within 0.1 V of vcap at the top of the ramp with 80 uA flowing.
+* Wider switches track vcap sooner and cost gain at the top of the ramp.
 xswpc   vcap  gchg  psteer vdd  sg13_lv_pmos w=6u l=0.13u
-xswph   vhold gidl  psteer vdd  sg13_lv_pmos w=6u l=0.13u
+xswph   vdump gidl  psteer vdd  sg13_lv_pmos w=6u l=0.13u
 * 5 uA needs little width; the NMOS pair sees at least 0.3 V of overdrive
 xswnc   vcap  gdis  nsteer vss  sg13_lv_nmos w=1u l=0.13u
-xswnh   vhold gnds  nsteer vss  sg13_lv_nmos w=1u l=0.13u
+xswnh   vdump gnds  nsteer vss  sg13_lv_nmos w=1u l=0.13u
 
 * -----------------------------------------------------------------------------
 * Switch drivers on the logic rail
@@ -60,9 +63,13 @@ xgnds   gnds  dis   gdis  vddl vss  sg13g2_nand2_1
 * reset buffer
 xrstb   rstb  rst   vddl vss  sg13g2_inv_1
 xrstd   rstd  rstb  vddl vss  sg13g2_inv_1
-* 1 um resets from a full overrange ramp in about 20 ns and injects under
-* 1 mV on 1 pF
-xrsw    vcap  rstd  vhold vss  sg13_lv_nmos w=1u l=0.13u
+* 3 um so vcap settles onto vhold within the wake time at ss_cold, where
+* 1 um left it up to 10 mV off when the reset was released
+xrsw    vcap  rstd  vhold vss  sg13_lv_nmos w=3u l=0.13u
+* Half-size dummy on vcap, closed one gate after the switch opens, takes back
+* the channel charge that the switch leaves on vcap.
+xrsx    rstx  rstd  vddl vss  sg13g2_inv_1
+xrsdm   vcap  rstx  vcap  vss  sg13_lv_nmos w=1.5u l=0.13u
 
 * 1 pF at 1.5 fF/um2
 xcint   vcap  vss   cap_cmim w=25.8u l=25.8u

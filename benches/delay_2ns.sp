@@ -34,7 +34,7 @@ xtb    cnt done ovr ready vin1 vin2 enin mode1 mode0 range vdd vdrv vbn vss benc
 
 .tran 100p 180n 0 100p
 .save v(cnt) v(done) v(ovr) v(ready) v(vin1) v(vin2) v(xtb.en) v(xtb.xdut.vcap)
-+     v(xtb.xdut.start_evt) v(xtb.xdut.stop_evt) v(xtb.xdut.xcore.xtvc.gchg)
++     v(xtb.xdut.start_evt) v(xtb.xdut.stop_evt) v(xtb.xdut.xcore.xtvc.gchg) v(xtb.xdut.xcore.xtvc.gidl)
 
 .control
 run
@@ -48,7 +48,9 @@ meas tran t2     when v(vin2)=vmid rise=1
 meas tran tstart when v(xtb.xdut.start_evt)=vmid rise=1 td=$&tready
 meas tran tstop  when v(xtb.xdut.stop_evt)=vmid rise=1 td=$&tready
 meas tran gopen  when v(xtb.xdut.xcore.xtvc.gchg)=vmid fall=1 td=$&tready
+meas tran iopen  when v(xtb.xdut.xcore.xtvc.gidl)=vmid rise=1 td=$&tready
 meas tran gclose when v(xtb.xdut.xcore.xtvc.gchg)=vmid rise=1 td=$&gopen
+meas tran iclose when v(xtb.xdut.xcore.xtvc.gidl)=vmid fall=1 td=$&iopen
 let count     = floor(code + 0.5)
 let ovr_flag = 0
 if vovr > vmid
@@ -58,7 +60,8 @@ let error_lsb = count - tdelay / lsb
 let wake_ns   = 1e9 * (tready - ten50)
 let skew_ps   = 1e12 * (t2 - t1 - tdelay)
 let vpeak_mv  = 1000 * vpk
-let window_skew_ps = 1e12 * ((gclose - gopen) - (tstop - tstart))
+* the current changes sides midway between the two gate edges of the pair
+let window_skew_ps = 1e12 * ((gclose + iclose - gopen - iopen) / 2 - (tstop - tstart))
 if abs(error_lsb) > 2
   let wake_ns = 1000
 end

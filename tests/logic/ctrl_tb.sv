@@ -110,25 +110,15 @@ module ctrl_tb;
   assign start_evt = en && startp > startn;
   assign stop_evt  = en && stopp > stopn;
 
-  task automatic ramp1(input real target, input real duration);
+  task automatic ramp(input int pin, input real target, input real duration);
     real from;
     int  steps;
-    from  = vin1;
+    from  = pin == 1 ? vin1 : vin2;
     steps = $rtoi(duration / STEP + 0.5);
     for (int i = 1; i <= steps; i++) begin
       #(STEP);
-      vin1 = from + (target - from) * i / steps;
-    end
-  endtask
-
-  task automatic ramp2(input real target, input real duration);
-    real from;
-    int  steps;
-    from  = vin2;
-    steps = $rtoi(duration / STEP + 0.5);
-    for (int i = 1; i <= steps; i++) begin
-      #(STEP);
-      vin2 = from + (target - from) * i / steps;
+      if (pin == 1) vin1 = from + (target - from) * i / steps;
+      else          vin2 = from + (target - from) * i / steps;
     end
   endtask
 
@@ -339,18 +329,18 @@ module ctrl_tb;
   task automatic delay_edges(input real lead, input real interval);
     #(lead);
     fork
-      ramp1(VDRV, 0.2);
+      ramp(1, VDRV, 0.2);
       begin
         #(interval);
-        ramp2(VDRV, 0.2);
+        ramp(2, VDRV, 0.2);
       end
     join
   endtask
 
   task automatic inputs_low();
     fork
-      ramp1(0.0, 0.2);
-      ramp2(0.0, 0.2);
+      ramp(1, 0.0, 0.2);
+      ramp(2, 0.0, 0.2);
     join
   endtask
 
@@ -461,9 +451,9 @@ module ctrl_tb;
     fork
       begin
         #(5.0);
-        ramp1(VDRV, 0.2);
+        ramp(1, VDRV, 0.2);
         #(19.8);
-        ramp1(0.0, 0.2);
+        ramp(1, 0.0, 0.2);
       end
       finish("pulse 20 ns coarse", 2'b11, 1'b0, 16);
     join
@@ -490,7 +480,7 @@ module ctrl_tb;
     fork
       begin
         #(4.0);
-        ramp1(VDRV, 1.0);
+        ramp(1, VDRV, 1.0);
       end
       finish("rise 1 ns (mode 00)", 2'b01, 1'b0, -1);
     join
@@ -498,7 +488,7 @@ module ctrl_tb;
     fork
       begin
         #(4.0);
-        ramp1(0.0, 1.5);
+        ramp(1, 0.0, 1.5);
       end
       finish("fall 1.5 ns (mode 01)", 2'b10, 1'b1, -1);
     join
@@ -506,9 +496,9 @@ module ctrl_tb;
     fork
       begin
         #(4.0);
-        ramp1(VDRV, 0.2);
+        ramp(1, VDRV, 0.2);
         #(23.8);
-        ramp1(0.0, 0.2);
+        ramp(1, 0.0, 0.2);
       end
       finish("pulse 24 ns (mode 10)", 2'b11, 1'b0, -1);
     join
@@ -546,9 +536,9 @@ module ctrl_tb;
     fork
       begin
         #(4.0);
-        ramp2(VDRV, 0.2);
+        ramp(2, VDRV, 0.2);
         #(8.0);
-        ramp1(VDRV, 0.2);
+        ramp(1, VDRV, 0.2);
       end
       finish("stop first, delay, timeout", 2'b11, 1'b0, 63);
     join
@@ -557,46 +547,46 @@ module ctrl_tb;
     fork
       begin
         #(4.0);
-        ramp2(VDRV, 0.2);
+        ramp(2, VDRV, 0.2);
         #(5.0);
-        ramp2(0.0, 0.2);
+        ramp(2, 0.0, 0.2);
         #(5.0);
-        ramp1(VDRV, 0.2);
+        ramp(1, VDRV, 0.2);
         #(1.3);
-        ramp2(VDRV, 0.2);
+        ramp(2, VDRV, 0.2);
       end
       finish("stop first, delay, next", 2'b00, 1'b0, -1);
     join
     fork
-      ramp1(0.5 * VDRV, 0.2);
-      ramp2(0.0, 0.2);
+      ramp(1, 0.5 * VDRV, 0.2);
+      ramp(2, 0.0, 0.2);
     join
     wait_ready("stop first, rise");
     fork
       begin
         #(4.0);
-        ramp1(VDRV, 0.5);
+        ramp(1, VDRV, 0.5);
         #(5.0);
-        ramp1(0.0, 1.0);
+        ramp(1, 0.0, 1.0);
         #(5.0);
-        ramp1(VDRV, 2.0);
+        ramp(1, VDRV, 2.0);
       end
       finish("stop first, rise, next", 2'b01, 1'b0, -1);
     join
-    ramp1(0.5 * VDRV, 0.2);
+    ramp(1, 0.5 * VDRV, 0.2);
     wait_ready("stop first, fall");
     fork
       begin
         #(4.0);
-        ramp1(0.0, 0.5);
+        ramp(1, 0.0, 0.5);
         #(5.0);
-        ramp1(VDRV, 1.0);
+        ramp(1, VDRV, 1.0);
         #(5.0);
-        ramp1(0.0, 2.0);
+        ramp(1, 0.0, 2.0);
       end
       finish("stop first, fall, next", 2'b10, 1'b0, -1);
     join
-    ramp1(VDRV, 0.2);
+    ramp(1, VDRV, 0.2);
 
     // pulse mode with vin1 high at re-arm, stop first
     wait_ready("vin1 high at re-arm");
@@ -604,26 +594,26 @@ module ctrl_tb;
     fork
       begin
         #(4.0);
-        ramp1(0.0, 0.2);
+        ramp(1, 0.0, 0.2);
         #(5.0);
-        ramp1(VDRV, 0.2);
+        ramp(1, VDRV, 0.2);
         #(2.3);
-        ramp1(0.0, 0.2);
+        ramp(1, 0.0, 0.2);
       end
       finish("vin1 high at re-arm, pulse", 2'b10, 1'b1, -1);
     join
-    ramp1(VDRV, 0.2);
+    ramp(1, VDRV, 0.2);
     wait_ready("stop first, pulse coarse, timeout");
     fork
       begin
         #(4.0);
-        ramp1(0.0, 0.2);
+        ramp(1, 0.0, 0.2);
         #(5.0);
-        ramp1(VDRV, 0.2);
+        ramp(1, VDRV, 0.2);
       end
       finish("stop first, pulse, timeout", 2'b11, 1'b0, -1);
     join
-    ramp1(0.0, 0.2);
+    ramp(1, 0.0, 0.2);
     wait_ready("over full scale");
 
     // windows beyond full scale

@@ -13,7 +13,7 @@ include mk/logic.mk
 
 # 2 ns conversion at typical
 count: ctrl
-	$(SIGNOFF) sim $(CONFIG) delay_2ns --corner tt | grep 'delay_2ns tt'
+	$(SIGNOFF) sim $(CONFIG) delay_2ns --corner tt --samples 0 | grep -o "count=[0-9]*"
 
 # what CI runs
 test: ctrl logic-bench signoff

@@ -44,7 +44,7 @@ xr2    vin2 q4d vdrvb vss bench_ramp trise={trise}
 
 xtb    cnt done ovr ready vin1 vin2 enin mode1 mode0 range vdd vdrv vbn vss bench_dut
 
-.tran 100p 350n 0 100p
+.tran 100p 420n 0 100p
 .save v(cnt) v(done) v(ovr) v(ready) v(vin1) v(vin2)
 
 .control
@@ -53,10 +53,15 @@ meas tran code1 find v(cnt) when v(done)=vmid fall=1
 meas tran code2 find v(cnt) when v(done)=vmid fall=2
 meas tran code3 find v(cnt) when v(done)=vmid fall=3
 meas tran code4 find v(cnt) when v(done)=vmid fall=4
+* each true time is read after its own rise of ready, because the matrix
+* kicks the pins through 1 kOhm when it switches at re-arm
+meas tran tarm2 when v(ready)=vmid rise=2
+meas tran tarm3 when v(ready)=vmid rise=3
+meas tran tarm4 when v(ready)=vmid rise=4
 meas tran trise1 trig v(vin1) val=v10 rise=1 targ v(vin1) val=v90 rise=1
-meas tran tfall2 trig v(vin1) val=v90 fall=1 targ v(vin1) val=v10 fall=1
-meas tran twid3  trig v(vin1) val=v50 rise=2 targ v(vin1) val=v50 fall=2
-meas tran tdel4  trig v(vin1) val=v50 rise=3 targ v(vin2) val=v50 rise=1
+meas tran tfall2 trig v(vin1) val=v90 fall=1 td=$&tarm2 targ v(vin1) val=v10 fall=1 td=$&tarm2
+meas tran twid3  trig v(vin1) val=v50 rise=1 td=$&tarm3 targ v(vin1) val=v50 fall=1 td=$&tarm3
+meas tran tdel4  trig v(vin1) val=v50 rise=1 td=$&tarm4 targ v(vin2) val=v50 rise=1 td=$&tarm4
 let error_rise  = floor(code1 + 0.5) - trise1 / lsb
 let error_fall  = floor(code2 + 0.5) - tfall2 / lsb
 let error_pulse = floor(code3 + 0.5) - twid3 / lsb

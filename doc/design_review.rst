@@ -149,3 +149,38 @@ each, with the fix and the run that covers it.
        it waits 12 clocks
      - logic bench (re-arm of 12 and 40 clocks in both directions), the
        range_step run (Section 3)
+
+3 Recorded runs
+===============
+
+The following runs cover findings that no row judges. Each was made with
+`signoff sim signoff/pyrtic.toml BENCH --corner CORNER` on the schematic of
+the whole circuit, with ctrl as its kit cells.
+
+The window residual of finding 6 is read by delay_2ns as window_skew_ps: the
+width of the charge window at the steering pair of the TVC, timed midway
+between the gate edges of the pair, less the interval between the rising
+outputs of the start and stop comparators. The following table gives it for
+the 2.0 ns delay.
+
+=========  ==============  =============
+Corner     window_skew_ps  delay_2ns LSB
+=========  ==============  =============
+tt         -122            -0.8
+ss_cold    -184            +0.2
+ff_hot     -76             -0.8
+=========  ==============  =============
+
+The residual is larger than the 30 ps that the plan budgets for window
+forming, so it stays open in signoff/pending. The delay row is still met at
+every corner.
+
+For finding 9 the lead bench runs the delay mode with vin2 rising 2 ns before
+vin1, both staying high. At tt the stop edge was ignored, the window was
+closed by the time-out, and the result was code 60 with ovr set, followed by a
+normal re-arm.
+
+For case S3 the range_step bench runs coarse, fine and coarse conversions on
+one enable. Its run at ss_cold did not finish within the 30 minutes that
+signoff allows a run, so it gave no figure; the case is covered by the logic
+bench alone and the transistor run is listed in signoff/pending.

@@ -69,7 +69,33 @@ at once and the logic rail is discharged, so the count is read before en falls.
 
 ## 4 Results
 
-RESULTS_TABLE
+The following table gives each row of the specification's limits with its figure at each corner.
+Every figure is from the schematic, simulated with `signoff sim signoff/pyrtic.toml BENCH --corner
+CORNER` on the whole circuit (ctrl as its kit cells) unless the row names a block bench, on the
+revision that carries this table. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C,
+passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
+
+| Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| delay_2ns | delay_2ns | within 2 LSB | -0.8 | +0.2 | -0.8 | met |
+| delay_2ns_mismatch | delay_2ns, 10 fixed-seed samples at tt | within 2 LSB | -1.8 to +1.2 | | | met |
+| pulse_20ns | pulse_20ns | within 1 LSB | +0.10 | +1.15 | +0.06 | not met at ss_cold, pending |
+| rise_1ns | rise_1ns | within 3 LSB | +0.53 | +0.44 | +0.55 | met |
+| ratio_mismatch | ratio (core alone), 30 samples at tt | sigma/mean at most 1 % | fine 0.64 %, coarse 0.57 % | | | met |
+| power | power | at most 2.5 uW | 1.89 uW | | | met |
+| wake | delay_2ns | at most 150 ns | 109.6 ns | 110.0 ns | 106.9 ns | met |
+| leakage | leakage | at most 500 nA | | | 339.9 nA | met |
+| hold_stability | hold_loop (core alone) | at least 60 deg | 74.4 | 81.5 | 69.3 | met |
+| function_tt, function | modes | at most 3 LSB | 0.83 | no figure yet | 1.57 | function_tt met; the first CI run timed out at ss_cold after 30 minutes |
+| logic_bench | logic (Icarus) | 0 failures | 0 | | | met |
+| logic_reset | logic (Icarus) | 0 unknown outputs | 0 | | | met |
+| model_agreement | model | at most 1 LSB | | | | not built, pending |
+| flow_setup, flow_hold, flow_violations | flow | slack at least 0, no violation | | | | not built, pending |
+| delay_2ns_stretch (stretch) | delay_2ns | within 1 LSB | -0.8 | +0.2 | -0.8 | met |
+
+The planted faults are caught by `signoff run`: the header driven by en fails the leakage row, and
+the count without its latency compensation fails the logic bench (42 failures). The open items,
+with their reasons, are in signoff/pending.
 
 ## 5 Sign-off
 

@@ -104,7 +104,8 @@ design, and the test or run that covers it.
      - minor
      - Switch drivers sit on the switched rail or are gated by ena on vdd,
        and only the nine outputs are isolated
-     - leakage row, planted fault header_gate_en
+     - leakage row; the planted fault header_gate_en is not caught yet,
+       because its faulted run does not finish (pending)
 
 2 Second review
 ===============

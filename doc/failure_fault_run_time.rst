@@ -36,14 +36,15 @@ ctrl's start_evt pin fed from a kit buffer             242       557
 ctrl's start_evt pin tied to vss                       9         59
 arm flop's clock pin tied to vss, all else as built    9         59
 start delay chain's input tied to vss                  235       537
-abstol 1e-10, vntol 1e-5, gmin 1e-11, trap, itl4 60    152-218   379-569
+abstol 1e-10, vntol 1e-5, gmin 1e-11, trap, itl4 60    152-219   379-541
 =====================================================  ========  ======
 
 So the slow steps come from the arm flop (sg13g2_dfrbp_1, clocked by
 start_evt, reset by listen) when its clock pin is a node of the matrix while
 ctrl is powered and the comparators are off. The start flop, with the same
 reset and data, does not do it. The cause inside the flop's devices or the
-PSP models is not found.
+PSP models is not found. A lower rshunt (1e9, 1e10 ohm) made the operating
+point fail.
 
 3 Fix
 =====

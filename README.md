@@ -93,9 +93,10 @@ passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
 | flow_setup, flow_hold, flow_violations | flow | slack at least 0, no violation | | | | not built, pending |
 | delay_2ns_stretch (stretch) | delay_2ns | within 1 LSB | -0.8 | +0.2 | -0.8 | met |
 
-The planted faults are caught by `signoff run`: the header driven by en fails the leakage row, and
-the count without its latency compensation fails the logic bench (42 failures). The open items,
-with their reasons, are in signoff/pending.
+Of the two planted faults, `signoff run` catches the count without its latency compensation: the
+logic bench fails with 42 failures. The header driven by en is not caught yet. Its leakage run at
+ff_hot does not finish within the time-out, so it gives no figure (doc/failure_fault_run_time.rst).
+The open items, with their reasons, are in signoff/pending.
 
 ## 5 Sign-off
 

@@ -86,7 +86,7 @@ passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
 | wake | delay_2ns | at most 150 ns | 109.6 ns | 110.0 ns | 106.9 ns | met |
 | leakage | leakage | at most 500 nA | | | 339.9 nA | met |
 | hold_stability | hold_loop (core alone) | at least 60 deg | 74.4 | 81.5 | 69.3 | met |
-| function_tt, function | modes | at most 3 LSB | 0.83 | no figure yet | 1.57 | function_tt met; the first CI run timed out at ss_cold after 30 minutes |
+| function_tt, function | modes | at most 3 LSB | 0.83 | 0.83 | 1.57 | met; ss_cold from `signoff run` in the clean-clone CI run of commit 55bdbd3 |
 | logic_bench | logic (Icarus) | 0 failures | 0 | | | met |
 | logic_reset | logic (Icarus) | 0 unknown outputs | 0 | | | met |
 | model_agreement | model | at most 1 LSB | | | | not built, pending |

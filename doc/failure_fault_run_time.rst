@@ -7,8 +7,8 @@ Faulted leakage run that does not finish
 
 The planted fault header_gate_en drives the logic-rail header from en
 instead of its inverse. Its leakage run at ff_hot should read about 580 uA
-and fail the 500 nA row. In two whole sign-off runs it did not finish within
-the time-out (30 and then 60 minutes), so signoff counts the fault as not
+and fail the 500 nA row. In three whole sign-off runs it did not finish within
+the time-out (30, 60 and 60 minutes), so signoff counts the fault as not
 caught. The unfaulted leakage run takes 3 minutes (2,925 timepoints for
 120 ns).
 
@@ -35,22 +35,30 @@ cmp_ct nodes y and opx parked low in power-down        228       546
 ctrl's start_evt pin fed from a kit buffer             242       557
 ctrl's start_evt pin tied to vss                       9         59
 arm flop's clock pin tied to vss, all else as built    9         59
+arm flop clocked from its own node, driven from vss    9-12      59
+arm flop clocked through a kit buffer from start_evt   199       557
+stop flop's data cut from armed                        225       542
+and2 of start_evt and rst_n on the arm flop's clock    48        59
 start delay chain's input tied to vss                  235       537
 abstol 1e-10, vntol 1e-5, gmin 1e-11, trap, itl4 60    152-219   379-541
 =====================================================  ========  ======
 
 So the slow steps come from the arm flop (sg13g2_dfrbp_1, clocked by
-start_evt, reset by listen) when its clock pin is a node of the matrix while
-ctrl is powered and the comparators are off. The start flop, with the same
-reset and data, does not do it. The cause inside the flop's devices or the
+start_evt, reset by listen) when its clock follows start_evt, directly or
+through a buffer, while ctrl is powered and the comparators are off. On its
+own node it is fast with a resistor, an NMOS, an NMOS and PMOS pair or a kit
+buffer fed from vss. The start flop, with the same reset and data and its
+clock from start_evt through the delay chain, does not do it. The cause inside the flop's devices or the
 PSP models is not found. A lower rshunt (1e9, 1e10 ohm) made the operating
 point fail.
 
 3 Fix
 =====
 
-None yet. The design, the patch and the leakage bench stay as they are, and
-the fault is on the pending list. The unfaulted leakage row is met
-(339.9 nA at ff_hot, signoff sim on the schematic). The next step is to
-find why the arm flop's clock node converges so slowly, which may also be
+None on main yet. The and2 gate in the table was also tried with the clock
+running: the full faulted leakage run then still did not reach 5 ns in
+8 minutes, so a second slow path remains. The design, the patch and the
+leakage bench stay as they are, and the fault is on the pending list. The
+unfaulted leakage row is met (339.9 nA at ff_hot, signoff sim on the
+schematic). The next step is to find why the arm flop's clock node converges so slowly, which may also be
 what makes the whole-circuit runs slow.

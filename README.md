@@ -95,7 +95,7 @@ passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
 
 Of the two planted faults, `signoff run` catches the count without its latency compensation: the
 logic bench fails with 42 failures. The header driven by en is not caught yet. Its leakage run at
-ff_hot does not finish within the time-out, so it gives no figure (doc/failure_fault_run_time.rst).
+ff_hot does not finish within the time-out, so it gives no figure (design failure note "Faulted leakage run that does not finish").
 The open items, with their reasons, are in signoff/pending.
 
 ## 5 Sign-off

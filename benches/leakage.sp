@@ -11,6 +11,10 @@ Pyrtic power-down supply current
 
 .csparam vdd={vdd} vdrv={vdrv}
 
+* Sparse 1.3 for this deck alone. With the logic rail on in power-down KLU
+* stalls at steps of a few picoseconds, and the run never ends.
+.option sparse
+
 * supplies; the bench's own drivers sit on separate rails
 vdd    vdd   0 {vdd}
 vss    vss   0 0

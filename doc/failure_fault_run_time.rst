@@ -55,10 +55,10 @@ point fail.
 3 Fix
 =====
 
-None on main yet. The and2 gate in the table was also tried with the clock
-running: the full faulted leakage run then still did not reach 5 ns in
-8 minutes, so a second slow path remains. The design, the patch and the
-leakage bench stay as they are, and the fault is on the pending list. The
-unfaulted leakage row is met (339.9 nA at ff_hot, signoff sim on the
-schematic). The next step is to find why the arm flop's clock node converges so slowly, which may also be
-what makes the whole-circuit runs slow.
+The stall belongs to KLU, not to the circuit. With Sparse 1.3 the same
+faulted 120 ns run at ff_hot takes 5 minutes and reads 828,571 nA, so the
+fault fails the leakage row as it should. The leakage bench selects Sparse 1.3
+with its own ``.option sparse``, which overrides the configuration's klu for
+that deck alone, and every other bench keeps KLU. The unfaulted leakage run on
+Sparse 1.3 reads 339.96 nA at ff_hot in 4.5 minutes (signoff sim on the
+schematic). The design and the fault patch are unchanged.

@@ -23,3 +23,14 @@ signoff: ctrl
 
 pending:
 	@cat signoff/pending
+
+# -----------------------------------------------------------------------------
+# Records outside CI
+# -----------------------------------------------------------------------------
+.PHONY: crossings sweep-pulse
+
+crossings: ctrl
+	$(PYTHON) tools/crossings.py --jobs 4
+
+sweep-pulse: ctrl
+	$(PYTHON) tools/sweep_pulse.py --corner $(or $(CORNER),tt) --jobs 4

@@ -24,17 +24,21 @@ vm1    mode1 0 {vdd}
 vm0    mode0 0 {vdd}
 vrng   range 0 0
 
-* edges launched tlaunch after ready, the second one 2.0 ns later; the
-* launch line adds 10 ps, because the bench line takes no zero delay
-xarm   arm   ready brst vbn vss bench_latch
-xd1    trig1 arm   vss bench_delay td={tlaunch+10p}
+* edges launched at ready, the second one 2.0 ns later
+* A tlaunch above 0 launches them at that time instead, long after ready, to
+* tell settling errors from steady-state ones.
+.param late='tlaunch > 0 ? 1 : 0'
+vlate  lstep 0 pwl(0 0 {tlaunch+1n} 0 {tlaunch+1.1n} {vdd})
+blaunch launch 0 v = ({late}) * v(lstep) + ({1 - late}) * v(ready)
+xarm   trig1 launch brst vbn vss bench_latch
 xd2    trig2 trig1 vss bench_delay td={tdelay}
 xe1    vin1 trig1 vdrvb vss bench_edge
 xe2    vin2 trig2 vdrvb vss bench_edge
 
 xtb    cnt done ovr ready vin1 vin2 enin mode1 mode0 range vdd vdrv vbn vss bench_dut
 
-.tran 100p {180n+tlaunch} 0 100p
+.param tsim='tlaunch > 0 ? tlaunch + 70n : 180n'
+.tran 100p {tsim} 0 100p
 .save v(cnt) v(done) v(ovr) v(ready) v(vin1) v(vin2) v(xtb.en) v(xtb.clk)
 +     v(xtb.xdut.vcap) v(xtb.xdut.vhold) v(xtb.xdut.rst) v(xtb.xdut.eod) v(xtb.xdut.eod_clk)
 +     v(xtb.xdut.start_evt) v(xtb.xdut.stop_evt) v(xtb.xdut.xcore.xtvc.gchg) v(xtb.xdut.xcore.xtvc.gidl)

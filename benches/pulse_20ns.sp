@@ -25,10 +25,13 @@ vm1    mode1 0 {vdd}
 vm0    mode0 0 0
 vrng   range 0 {vdd*coarse}
 
-* 20 ns pulse launched tlaunch after ready; the launch line adds 10 ps,
-* because the bench line takes no zero delay
-xarm   arm   ready brst vbn vss bench_latch
-xd1    trig1 arm   vss bench_delay td={tlaunch+10p}
+* 20 ns pulse launched at ready
+* A tlaunch above 0 launches it at that time instead, long after ready, to
+* tell settling errors from steady-state ones.
+.param late='tlaunch > 0 ? 1 : 0'
+vlate  lstep 0 pwl(0 0 {tlaunch+1n} 0 {tlaunch+1.1n} {vdd})
+blaunch launch 0 v = ({late}) * v(lstep) + ({1 - late}) * v(ready)
+xarm   trig1 launch brst vbn vss bench_latch
 xd2    trig2 trig1 vss bench_delay td={twidth}
 xgate  ptrig trig2 trig1 vbn vss  sg13g2_nor2b_1
 xe1    vin1 ptrig vdrvb vss bench_edge
@@ -36,7 +39,8 @@ vin2   vin2  0 0
 
 xtb    cnt done ovr ready vin1 vin2 enin mode1 mode0 range vdd vdrv vbn vss bench_dut
 
-.tran 100p {215n+tlaunch} 0 100p
+.param tsim='tlaunch > 0 ? tlaunch + 100n : 215n'
+.tran 100p {tsim} 0 100p
 .save v(cnt) v(done) v(ovr) v(ready) v(vin1) v(xtb.clk)
 +     v(xtb.xdut.vcap) v(xtb.xdut.vhold) v(xtb.xdut.rst) v(xtb.xdut.eod) v(xtb.xdut.eod_clk)
 +     v(xtb.xdut.start_evt) v(xtb.xdut.stop_evt) v(xtb.xdut.xcore.xtvc.gchg) v(xtb.xdut.xcore.xtvc.gidl)

@@ -25,12 +25,12 @@ vm0    mode0 0 {vdd}
 vrng   range 0 0
 
 * edges launched at ready, the second one 2.0 ns later
-* A tlaunch above 0 launches them at that time instead, long after ready, to
-* tell settling errors from steady-state ones.
-.param late='tlaunch > 0 ? 1 : 0'
+* A tlaunch above 0 holds them until that time, long after ready, to tell
+* settling errors from steady-state ones.
 vlate  lstep 0 pwl(0 0 {tlaunch+1n} 0 {tlaunch+1.1n} {vdd})
-blaunch launch 0 v = ({late}) * v(lstep) + ({1 - late}) * v(ready)
-xarm   trig1 launch brst vbn vss bench_latch
+xarm   armr  ready brst vbn vss bench_latch
+xlate  arml  lstep brst vbn vss bench_latch
+xlaun  trig1 armr arml vbn vss  sg13g2_and2_1
 xd2    trig2 trig1 vss bench_delay td={tdelay}
 xe1    vin1 trig1 vdrvb vss bench_edge
 xe2    vin2 trig2 vdrvb vss bench_edge

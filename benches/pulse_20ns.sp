@@ -26,12 +26,12 @@ vm0    mode0 0 0
 vrng   range 0 {vdd*coarse}
 
 * 20 ns pulse launched at ready
-* A tlaunch above 0 launches it at that time instead, long after ready, to
-* tell settling errors from steady-state ones.
-.param late='tlaunch > 0 ? 1 : 0'
+* A tlaunch above 0 holds it until that time, long after ready, to tell
+* settling errors from steady-state ones.
 vlate  lstep 0 pwl(0 0 {tlaunch+1n} 0 {tlaunch+1.1n} {vdd})
-blaunch launch 0 v = ({late}) * v(lstep) + ({1 - late}) * v(ready)
-xarm   trig1 launch brst vbn vss bench_latch
+xarm   armr  ready brst vbn vss bench_latch
+xlate  arml  lstep brst vbn vss bench_latch
+xlaun  trig1 armr arml vbn vss  sg13g2_and2_1
 xd2    trig2 trig1 vss bench_delay td={twidth}
 xgate  ptrig trig2 trig1 vbn vss  sg13g2_nor2b_1
 xe1    vin1 ptrig vdrvb vss bench_edge

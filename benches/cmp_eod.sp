@@ -18,6 +18,8 @@ vbench  vbn   0  {vdd}
 vvddl   vddl  0  {vdd}
 * cmp_eod on a supply of its own, to read its current
 vdde    vdde  0  {vdd}
+* bench flops start cleared
+vbrst   brst  0  pwl(0 0 0.5n 0 0.6n {vdd})
 
 vck     ckin  0  pulse(0 {vdd} {t0} 50p 50p {tclk/2-50p} {tclk})
 xbck    clk   ckin  vbn vss  sg13g2_buf_4
@@ -47,8 +49,8 @@ xrst    rst   rstn  vddl vss sg13g2_inv_1
 xchg    chg   chgn  vddl vss sg13g2_inv_1
 xdisr   disr  disrn vddl vss sg13g2_inv_1
 xclrr   clrr  clrrn vddl vss sg13g2_inv_1
-xdisf   dis   clkn  disr vddl vddl vss  sg13g2_dfrbpq_1
-xclrf   clear clkn  clrr vddl vddl vss  sg13g2_dfrbpq_1
+xdisf   dis   clkn  disr brst vddl vss  sg13g2_dfrbpq_1
+xclrf   clear clkn  clrr brst vddl vss  sg13g2_dfrbpq_1
 xgate   eod_clk clk dis  vddl vss       sg13g2_lgcp_1
 
 xcore   iref ena enb chg dis rst vss vcap vhold nbias pbias vddl vdd vss  core
@@ -86,15 +88,16 @@ vcin    vcap2  0 pwl(0 {vref-0.006} 19n {vref-0.006} 19.1n {vref+0.006}
 ibias2  vdd   nbias2 5u
 xbias2  nbias2 nbias2 vss vss  sg13_lv_nmos w=4u l=1u
 
-ven2    en2n  0  pwl(0 {vdd} 2n {vdd} 2.1n 0)
+* en2 is high from the start, so the first stage has settled
+ven2    en2n  0  0
 vact2   act2n 0  pwl(0 {vdd} 9n {vdd} 9.1n 0 16.5n 0 16.6n {vdd} 24n {vdd} 24.1n 0)
 vclr2   clr2n 0  pwl(0 {vdd} 6.5n {vdd} 6.6n 0 9n 0 9.1n {vdd} 21.5n {vdd} 21.6n 0
 +                    24n 0 24.1n {vdd})
 xen2    en2    en2n   vdd vss  sg13g2_inv_1
 xactr2  actr2  act2n  vdd vss  sg13g2_inv_1
 xclrr2  clrr2  clr2n  vdd vss  sg13g2_inv_1
-xactf2  act2   clkn   actr2 vdd vdd vss  sg13g2_dfrbpq_1
-xclrf2  clear2 clkn   clrr2 vdd vdd vss  sg13g2_dfrbpq_1
+xactf2  act2   clkn   actr2 brst vdd vss  sg13g2_dfrbpq_1
+xclrf2  clear2 clkn   clrr2 brst vdd vss  sg13g2_dfrbpq_1
 xgate2  eod_clk2 clk  act2  vdd vss       sg13g2_lgcp_1
 
 xeod2   vcap2 vhold2 eod_clk2 clear2 act2 eod2 en2 nbias2 vdd vss  cmp_eod
@@ -106,16 +109,16 @@ cw6     act2     vss  10f
 
 .control
 save v(clk) v(dis) v(clear) v(eod_clk) v(eod) v(vcap) v(vhold) i(vdde)
-+    v(xeod.pa) v(xeod.pb) v(xeod.oa) v(xeod.ob) v(xeod.cs)
++    v(xeod.p1a) v(xeod.p1b) v(xeod.p2a) v(xeod.p2b) v(xeod.o1) v(xeod.o2)
 +    v(act2) v(eod_clk2) v(eod2) v(vcap2) v(vhold2) i(vcin) i(vhin)
-+    v(xeod2.pa) v(xeod2.pb) i(vqc)
++    v(xeod2.p1a) v(xeod2.p1b) v(xeod2.p2a) v(xeod2.p2b) i(vqc)
 run
 
 * -----------------------------------------------------------------------------
 * Section 1: lag, kick and current
 * -----------------------------------------------------------------------------
 let vdiff = v(vcap) - v(vhold)
-let pdiff = v(xeod.pb) - v(xeod.pa)
+let pdiff = v(xeod.p2a) - v(xeod.p2b)
 meas tran tdis when v(dis)=$&vmid rise=1
 let tlook = tdis + 1n
 meas tran tcross when vdiff=0 fall=1 from=$&tlook

@@ -7,64 +7,82 @@
 * -----------------------------------------------------------------------------
 * Enables
 * -----------------------------------------------------------------------------
-xactb   actb  act en    vdd vss  sg13g2_nand2_1
-xckn    ckn   clk en    vdd vss  sg13g2_nand2_1
-xck     ck    ckn       vdd vss  sg13g2_inv_2
+xckb    ckb   clk act en  vdd vss  sg13g2_nand3_1
+xactb   actb  act en      vdd vss  sg13g2_nand2_1
 
 * -----------------------------------------------------------------------------
 * Local tail line
 * -----------------------------------------------------------------------------
-* A static 5 uA copy of nbias feeds a diode of the preamplifier's own, so
-* switching the tail on and off disturbs this line and not the shared ones.
+* A static 5 uA copy of nbias feeds a diode of this block's own, so the
+* switched second stage disturbs this line and not the shared ones.
 xbleg   ptl   nbias bser  vss  sg13_lv_nmos w=4u   l=1u
 xbser   bser  en    vss   vss  sg13_lv_nmos w=1u   l=0.13u
 xbdio   ptl   ptl   vdd   vdd  sg13_lv_pmos w=3u   l=0.5u
 xbpk    ptl   en    vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
 
 * -----------------------------------------------------------------------------
-* Preamplifier
+* First stage, on while en is high
 * -----------------------------------------------------------------------------
+* The input pair runs from the wake to the end of the conversion at a
+* constant current. Its channel charge, about 9 fC at the crossing, then
+* returns to vcap on the discharge exactly as it left on the charge, where
+* a pair switched by act would leave it on the capacitor (8.6 mV at tt).
 * 40 uA tail, eight diode units
-xtail   tsrc  ptl   vdd   vdd  sg13_lv_pmos w=24u  l=0.5u ng=8
-xtsw    cs    actb  tsrc  vdd  sg13_lv_pmos w=4u   l=0.13u
+xt1     cs1   ptl   vdd   vdd  sg13_lv_pmos w=24u  l=0.5u  ng=8
+* 6 um2 each for 1.3 mV offset sigma; W/L of 96 keeps them near weak inversion
+xina    p1a   vcap  cs1   vdd  sg13_lv_pmos w=24u  l=0.25u ng=4
+xinb    p1b   vhold cs1   vdd  sg13_lv_pmos w=24u  l=0.25u ng=4
+* 6 kOhm rppd loads, 0.13 V common mode for the PMOS second stage. rppd
+* moves 10 % over the corners where rhigh would move by a factor of two.
+xr1a    p1a   vss   vss   rppd w=1u   l=23u
+xr1b    p1b   vss   vss   rppd w=1u   l=23u
 
-* PMOS pair, 6 um2 each for 1.3 mV offset sigma. Short channel keeps the
-* inversion charge small, which vcap gives up when the tail turns on.
-xina    pa    vcap  cs    vdd  sg13_lv_pmos w=24u  l=0.25u ng=4
-xinb    pb    vhold cs    vdd  sg13_lv_pmos w=24u  l=0.25u ng=4
-
-* diode loads
-xlda    pa    pa    vss   vss  sg13_lv_nmos w=2u   l=1u
-xldb    pb    pb    vss   vss  sg13_lv_nmos w=2u   l=1u
+* -----------------------------------------------------------------------------
+* Second stage, on while act is high
+* -----------------------------------------------------------------------------
+* 20 uA tail, four diode units, switched at its drain
+xt2     ts2   ptl   vdd   vdd  sg13_lv_pmos w=12u  l=0.5u  ng=4
+xs2     cs2   actb  ts2   vdd  sg13_lv_pmos w=2u   l=0.13u
+* 2 um2 each, their offset divided by the first stage's gain
+xs2a    p2a   p1a   cs2   vdd  sg13_lv_pmos w=4u   l=0.5u
+xs2b    p2b   p1b   cs2   vdd  sg13_lv_pmos w=4u   l=0.5u
+* 12 kOhm rppd loads, 0.13 V common mode for the PMOS latch
+xr2a    p2a   vss   vss   rppd w=0.5u l=23u
+xr2b    p2b   vss   vss   rppd w=0.5u l=23u
 
 * -----------------------------------------------------------------------------
 * Latch
 * -----------------------------------------------------------------------------
-* NMOS StrongARM on the preamplifier outputs; ob falls first when vcap is
-* above vhold
-xltl    lt    ck    vss   vss  sg13_lv_nmos w=4u   l=0.13u
-xlia    da    pa    lt    vss  sg13_lv_nmos w=4u   l=0.5u
-xlib    db    pb    lt    vss  sg13_lv_nmos w=4u   l=0.5u
-xlna    oa    ob    da    vss  sg13_lv_nmos w=1u   l=0.13u
-xlnb    ob    oa    db    vss  sg13_lv_nmos w=1u   l=0.13u
-xlpa    oa    ob    vdd   vdd  sg13_lv_pmos w=1u   l=0.13u
-xlpb    ob    oa    vdd   vdd  sg13_lv_pmos w=1u   l=0.13u
+* PMOS StrongARM on the second stage. Outputs reset low, and the side whose
+* input is lower rises first, so o2 rises while vcap is above vhold.
+xtail   tail  ckb   vdd   vdd  sg13_lv_pmos w=4u   l=0.13u
+* About 1 um2 each, their offset divided by the gain of both stages. W/L
+* of 33 resolves 1 mV within the 1.25 ns high phase at ss_cold, where
+* 2u/0.5u held its old decision up to 1.7 mV.
+xin1    p     p2a   tail  vdd  sg13_lv_pmos w=6u   l=0.18u
+xin2    q     p2b   tail  vdd  sg13_lv_pmos w=6u   l=0.18u
+xlp1    o1    o2    p     vdd  sg13_lv_pmos w=2u   l=0.13u
+xlp2    o2    o1    q     vdd  sg13_lv_pmos w=2u   l=0.13u
+xln1    o1    o2    vss   vss  sg13_lv_nmos w=1u   l=0.13u
+xln2    o2    o1    vss   vss  sg13_lv_nmos w=1u   l=0.13u
 
-* precharge
-xrda    da    ck    vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
-xrdb    db    ck    vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
-xroa    oa    ck    vdd   vdd  sg13_lv_pmos w=1u   l=0.13u
-xrob    ob    ck    vdd   vdd  sg13_lv_pmos w=1u   l=0.13u
+* reset
+xrp     p     ckb   vss   vss  sg13_lv_nmos w=0.3u l=0.13u
+xrq     q     ckb   vss   vss  sg13_lv_nmos w=0.3u l=0.13u
+xro1    o1    ckb   vss   vss  sg13_lv_nmos w=0.5u l=0.13u
+xro2    o2    ckb   vss   vss  sg13_lv_nmos w=0.5u l=0.13u
 
 * -----------------------------------------------------------------------------
 * Decision and SR latch
 * -----------------------------------------------------------------------------
 * equal loads on both latch outputs
-xoai    oan   oa        vdd vss  sg13g2_inv_1
-xobi    obn   ob        vdd vss  sg13g2_inv_1
-xset    set   obn clear vdd vss  sg13g2_or2_1
-xrst    rs    clear oan vdd vss  sg13g2_nor2b_1
-xsr1    eod   rs  eodb  vdd vss  sg13g2_nor2_1
-xsr2    eodb  set eod   vdd vss  sg13g2_nor2_1
+xo1     o1n   o1          vdd vss  sg13g2_inv_1
+xo2     o2n   o2          vdd vss  sg13g2_inv_1
+xclrb   clrb  clear       vdd vss  sg13g2_inv_1
+* o2 high sets, o1 high resets unless clear is high
+xset    set   o2n   clrb  vdd vss  sg13g2_nand2_1
+xrst    rs    o1n   clear vdd vss  sg13g2_nor2_1
+xsr1    eod   rs    eodb  vdd vss  sg13g2_nor2_1
+xsr2    eodb  set   eod   vdd vss  sg13g2_nor2_1
 
 .ends cmp_eod

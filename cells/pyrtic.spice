@@ -29,7 +29,7 @@ xstop  stopp  stopn  stop_evt  ena nbias pbias vdd vss cmp_ct
 
 * converter core and end-of-discharge comparator
 xcore  iref ena enb chg dis rst coarse vcap vhold nbias pbias vddl vdd vss core
-xeod   vcap vhold eod_clk eod_clr eod ena vdd vss cmp_eod
+xeod   vcap vhold eod_clk eod_clr dis eod ena nbias vdd vss cmp_eod
 
 * estimated wire loads
 * event lines run from the comparators across the logic to the window flops

@@ -122,9 +122,6 @@ let pdiff = v(xeod.p2a) - v(xeod.p2b)
 meas tran tdis when v(dis)=$&vmid rise=1
 let tlook = tdis + 1n
 meas tran tcross when vdiff=0 fall=1 from=$&tlook
-let tlook = tdis + 2n
-meas tran tpre when pdiff=0 fall=1 from=$&tlook
-let lag_ns = 1e9 * (tpre - tcross)
 
 * Kick at each latch edge of the discharge: the deviation of each input
 * from a line through its values 0.4 and 0.1 ns before the edge, read 0.1,
@@ -135,8 +132,22 @@ let kick_vhold_mv = 0
 let k = 0
 let tstop = tcross + 2 * tclk
 let tnext = tdis + 0.5n
+let tsettle = tdis + 2n
+let sprev = 1
+let tprev = 0
+let tzero = 0
 while tnext < tstop
   meas tran te when v(eod_clk)=$&vmid rise=1 from=$&tnext
+  meas tran sx find pdiff at=$&te
+  if te > tsettle
+    if tzero eq 0
+      if sx <= 0
+        let tzero = tprev + (te - tprev) * sprev / (sprev - sx)
+      end
+    end
+  end
+  let sprev = sx
+  let tprev = te
   let ta = te - 0.4n
   let tb = te - 0.1n
   meas tran da find vdiff at=$&ta
@@ -171,7 +182,17 @@ while tnext < tstop
 end
 let edges = k
 
-* the edge that first decides "below" must be the first one after the crossing
+* Lag: the latch sees the preamplifier only at its edges, so the output is
+* sampled there, its zero crossing interpolated between the two edges that
+* bracket it, and the crossing of vcap and vhold subtracted. The residue of
+* the latch's own kick at each edge is included.
+let lag_ns = 1e9 * (tzero - tcross)
+if tzero eq 0
+  let lag_ns = 1000
+end
+
+* the edge that first decides "below" must follow the crossing by more than
+* the lag and by less than the lag plus one clock
 meas tran teod when v(eod)=$&vmid fall=1 from=$&tdis
 let tback = teod - tclk
 meas tran tdec when v(eod_clk)=$&vmid rise=1 from=$&tback

@@ -27,28 +27,29 @@ xbpk    ptl   en    vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
 * constant current. Its channel charge, about 9 fC at the crossing, then
 * returns to vcap on the discharge exactly as it left on the charge, where
 * a pair switched by act would leave it on the capacitor (8.6 mV at tt).
-* 40 uA tail, eight diode units
-xt1     cs1   ptl   vdd   vdd  sg13_lv_pmos w=24u  l=0.5u  ng=8
+* 60 uA tail, twelve diode units, for 0.3 ns of lag at ss_cold
+xt1     cs1   ptl   vdd   vdd  sg13_lv_pmos w=36u  l=0.5u  ng=12
 * 6 um2 each for 1.3 mV offset sigma; W/L of 96 keeps them near weak inversion
 xina    p1a   vcap  cs1   vdd  sg13_lv_pmos w=24u  l=0.25u ng=4
 xinb    p1b   vhold cs1   vdd  sg13_lv_pmos w=24u  l=0.25u ng=4
-* 6 kOhm rppd loads, 0.13 V common mode for the PMOS second stage. rppd
+* 4 kOhm rppd loads, 0.12 V common mode for the PMOS second stage. rppd
 * moves 10 % over the corners where rhigh would move by a factor of two.
-xr1a    p1a   vss   vss   rppd w=1u   l=23u
-xr1b    p1b   vss   vss   rppd w=1u   l=23u
+xr1a    p1a   vss   vss   rppd w=1u   l=15u
+xr1b    p1b   vss   vss   rppd w=1u   l=15u
 
 * -----------------------------------------------------------------------------
 * Second stage, on while act is high
 * -----------------------------------------------------------------------------
-* 20 uA tail, four diode units, switched at its drain
-xt2     ts2   ptl   vdd   vdd  sg13_lv_pmos w=12u  l=0.5u  ng=4
-xs2     cs2   actb  ts2   vdd  sg13_lv_pmos w=2u   l=0.13u
+* 40 uA tail, eight diode units, switched at its drain
+xt2     ts2   ptl   vdd   vdd  sg13_lv_pmos w=24u  l=0.5u  ng=8
+xs2     cs2   actb  ts2   vdd  sg13_lv_pmos w=4u   l=0.13u
 * 2 um2 each, their offset divided by the first stage's gain
 xs2a    p2a   p1a   cs2   vdd  sg13_lv_pmos w=4u   l=0.5u
 xs2b    p2b   p1b   cs2   vdd  sg13_lv_pmos w=4u   l=0.5u
-* 12 kOhm rppd loads, 0.13 V common mode for the PMOS latch
-xr2a    p2a   vss   vss   rppd w=0.5u l=23u
-xr2b    p2b   vss   vss   rppd w=0.5u l=23u
+* 6.4 kOhm rppd loads, 0.13 V common mode for the PMOS latch. The stage
+* gains little and mainly keeps the latch's kick off the first stage.
+xr2a    p2a   vss   vss   rppd w=0.5u l=12u
+xr2b    p2b   vss   vss   rppd w=0.5u l=12u
 
 * -----------------------------------------------------------------------------
 * Latch

@@ -15,21 +15,21 @@ xactb   actb  act en      vdd vss  sg13g2_nand2_1
 * -----------------------------------------------------------------------------
 * A static 5 uA copy of nbias feeds a diode of this block's own, so the
 * switched second stage disturbs this line and not the shared ones.
-xbleg   ptl   nbias bser  vss  sg13_lv_nmos w=4u   l=1u
-xbser   bser  en    vss   vss  sg13_lv_nmos w=1u   l=0.13u
-xbdio   ptl   ptl   vdd   vdd  sg13_lv_pmos w=3u   l=0.5u
-xbpk    ptl   en    vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
+xbleg   ptl   nbias bser  vss  sg13_lv_nmos w=4u   l=1u      $ copy of the nbias diode
+xbser   bser  en    vss   vss  sg13_lv_nmos w=1u   l=0.13u   $ stacks the leg's leakage in power-down
+xbdio   ptl   ptl   vdd   vdd  sg13_lv_pmos w=3u   l=0.5u    $ one tail unit, short to keep the line fast
+xbpk    ptl   en    vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u   $ parks both tails off, minimum
 
 * -----------------------------------------------------------------------------
 * First stage, on while en is high
 * -----------------------------------------------------------------------------
-* The input pair runs from the wake to the end of the conversion at a
-* constant current. Its channel charge, about 9 fC at the crossing, then
-* returns to vcap on the discharge exactly as it left on the charge, where
-* a pair switched by act would leave it on the capacitor (8.6 mV at tt).
+* The input pair runs at a constant current from the wake to the end of the
+* conversion. The channel charge that it gives back to vcap during the charge
+* window is then taken again on the discharge, where a pair switched on by
+* act left about 9 fC on the capacitor (9.3 mV at tt).
 * 60 uA tail, twelve diode units, for 0.3 ns of lag at ss_cold
 xt1     cs1   ptl   vdd   vdd  sg13_lv_pmos w=36u  l=0.5u  ng=12
-* 6 um2 each for 1.3 mV offset sigma; W/L of 96 keeps them near weak inversion
+* 6 um2 each for 1.3 mV offset sigma, W/L of 96 for weak inversion
 xina    p1a   vcap  cs1   vdd  sg13_lv_pmos w=24u  l=0.25u ng=4
 xinb    p1b   vhold cs1   vdd  sg13_lv_pmos w=24u  l=0.25u ng=4
 * 4 kOhm rppd loads, 0.12 V common mode for the PMOS second stage. rppd
@@ -42,7 +42,7 @@ xr1b    p1b   vss   vss   rppd w=1u   l=15u
 * -----------------------------------------------------------------------------
 * 40 uA tail, eight diode units, switched at its drain
 xt2     ts2   ptl   vdd   vdd  sg13_lv_pmos w=24u  l=0.5u  ng=8
-xs2     cs2   actb  ts2   vdd  sg13_lv_pmos w=4u   l=0.13u
+xs2     cs2   actb  ts2   vdd  sg13_lv_pmos w=4u   l=0.13u   $ about 10 mV at 40 uA
 * 2 um2 each, their offset divided by the first stage's gain
 xs2a    p2a   p1a   cs2   vdd  sg13_lv_pmos w=4u   l=0.5u
 xs2b    p2b   p1b   cs2   vdd  sg13_lv_pmos w=4u   l=0.5u
@@ -56,18 +56,19 @@ xr2b    p2b   vss   vss   rppd w=0.5u l=12u
 * -----------------------------------------------------------------------------
 * PMOS StrongARM on the second stage. Outputs reset low, and the side whose
 * input is lower rises first, so o2 rises while vcap is above vhold.
-xtail   tail  ckb   vdd   vdd  sg13_lv_pmos w=4u   l=0.13u
+xtail   tail  ckb   vdd   vdd  sg13_lv_pmos w=4u   l=0.13u   $ short common-mode phase at ss_cold
 * About 1 um2 each, their offset divided by the gain of both stages. W/L
 * of 33 resolves 1 mV within the 1.25 ns high phase at ss_cold, where
 * 2u/0.5u held its old decision up to 1.7 mV.
 xin1    p     p2a   tail  vdd  sg13_lv_pmos w=6u   l=0.18u
 xin2    q     p2b   tail  vdd  sg13_lv_pmos w=6u   l=0.18u
+* cross-coupled pair
 xlp1    o1    o2    p     vdd  sg13_lv_pmos w=2u   l=0.13u
 xlp2    o2    o1    q     vdd  sg13_lv_pmos w=2u   l=0.13u
 xln1    o1    o2    vss   vss  sg13_lv_nmos w=1u   l=0.13u
 xln2    o2    o1    vss   vss  sg13_lv_nmos w=1u   l=0.13u
 
-* reset
+* reset, small to load the regenerating nodes little
 xrp     p     ckb   vss   vss  sg13_lv_nmos w=0.3u l=0.13u
 xrq     q     ckb   vss   vss  sg13_lv_nmos w=0.3u l=0.13u
 xro1    o1    ckb   vss   vss  sg13_lv_nmos w=0.5u l=0.13u

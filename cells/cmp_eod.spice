@@ -43,13 +43,14 @@ xr1b    p1b   vss   vss   rppd w=1u   l=15u
 * 40 uA tail, eight diode units, switched at its drain
 xt2     ts2   ptl   vdd   vdd  sg13_lv_pmos w=24u  l=0.5u  ng=8
 xs2     cs2   actb  ts2   vdd  sg13_lv_pmos w=4u   l=0.13u   $ about 10 mV at 40 uA
-* 2 um2 each, their offset divided by the first stage's gain
-xs2a    p2a   p1a   cs2   vdd  sg13_lv_pmos w=4u   l=0.5u
-xs2b    p2b   p1b   cs2   vdd  sg13_lv_pmos w=4u   l=0.5u
-* 6.4 kOhm rppd loads, 0.13 V common mode for the PMOS latch. The stage
-* gains little and mainly keeps the latch's kick off the first stage.
-xr2a    p2a   vss   vss   rppd w=0.5u l=12u
-xr2b    p2b   vss   vss   rppd w=0.5u l=12u
+* 2 um2 each, their offset divided by the first stage's gain. W/L of 32
+* keeps them near weak inversion, for a gain of about 1.8.
+xs2a    p2a   p1a   cs2   vdd  sg13_lv_pmos w=8u   l=0.25u
+xs2b    p2b   p1b   cs2   vdd  sg13_lv_pmos w=8u   l=0.25u
+* 4.3 kOhm rppd loads, 0.09 V common mode for the PMOS latch. The stage also
+* keeps the latch's kick, about 0.15 V on these nodes, off the first stage.
+xr2a    p2a   vss   vss   rppd w=0.5u l=8u
+xr2b    p2b   vss   vss   rppd w=0.5u l=8u
 
 * -----------------------------------------------------------------------------
 * Latch
@@ -57,16 +58,17 @@ xr2b    p2b   vss   vss   rppd w=0.5u l=12u
 * PMOS StrongARM on the second stage. Outputs reset low, and the side whose
 * input is lower rises first, so o2 rises while vcap is above vhold.
 xtail   tail  ckb   vdd   vdd  sg13_lv_pmos w=4u   l=0.13u   $ short common-mode phase at ss_cold
-* About 1 um2 each, their offset divided by the gain of both stages. W/L
-* of 33 resolves 1 mV within the 1.25 ns high phase at ss_cold, where
-* 2u/0.5u held its old decision up to 1.7 mV.
-xin1    p     p2a   tail  vdd  sg13_lv_pmos w=6u   l=0.18u
-xin2    q     p2b   tail  vdd  sg13_lv_pmos w=6u   l=0.18u
-* cross-coupled pair
-xlp1    o1    o2    p     vdd  sg13_lv_pmos w=2u   l=0.13u
-xlp2    o2    o1    q     vdd  sg13_lv_pmos w=2u   l=0.13u
-xln1    o1    o2    vss   vss  sg13_lv_nmos w=1u   l=0.13u
-xln2    o2    o1    vss   vss  sg13_lv_nmos w=1u   l=0.13u
+* 2 um2 each, their offset divided by the gain of both stages. W/L of 32
+* resolves 1 mV within the 1.25 ns high phase at ss_cold, where 2u/0.5u
+* held its old decision up to 1.7 mV.
+xin1    p     p2a   tail  vdd  sg13_lv_pmos w=8u   l=0.25u
+xin2    q     p2b   tail  vdd  sg13_lv_pmos w=8u   l=0.25u
+* Cross-coupled pair, 1 um2 per device. At minimum length its threshold
+* mismatch dominated the offset (3.7 mV sigma at tt).
+xlp1    o1    o2    p     vdd  sg13_lv_pmos w=4u   l=0.25u
+xlp2    o2    o1    q     vdd  sg13_lv_pmos w=4u   l=0.25u
+xln1    o1    o2    vss   vss  sg13_lv_nmos w=2u   l=0.5u
+xln2    o2    o1    vss   vss  sg13_lv_nmos w=2u   l=0.5u
 
 * reset, small to load the regenerating nodes little
 xrp     p     ckb   vss   vss  sg13_lv_nmos w=0.3u l=0.13u

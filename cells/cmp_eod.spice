@@ -43,12 +43,13 @@ xr1b    p1b   vss   vss   rppd w=1u   l=15u
 * 40 uA tail, eight diode units, switched at its drain
 xt2     ts2   ptl   vdd   vdd  sg13_lv_pmos w=24u  l=0.5u  ng=8
 xs2     cs2   actb  ts2   vdd  sg13_lv_pmos w=4u   l=0.13u   $ about 10 mV at 40 uA
-* 2 um2 each, their offset divided by the first stage's gain. W/L of 32
-* keeps them near weak inversion, for a gain of about 1.8.
+* 2 um2 each, their offset divided by the first stage's gain of about 2.
+* W/L of 32 keeps them near weak inversion.
 xs2a    p2a   p1a   cs2   vdd  sg13_lv_pmos w=8u   l=0.25u
 xs2b    p2b   p1b   cs2   vdd  sg13_lv_pmos w=8u   l=0.25u
-* 4.3 kOhm rppd loads, 0.09 V common mode for the PMOS latch. The stage also
-* keeps the latch's kick, about 0.15 V on these nodes, off the first stage.
+* 4.3 kOhm rppd loads, 0.09 V common mode for the PMOS latch. The stage
+* gains only about 1.2 at this load, which holds the lag to 0.3 ns at
+* ss_cold, and keeps the latch's kick (about 0.15 V here) off the first stage.
 xr2a    p2a   vss   vss   rppd w=0.5u l=8u
 xr2b    p2b   vss   vss   rppd w=0.5u l=8u
 

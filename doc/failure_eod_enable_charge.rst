@@ -49,7 +49,7 @@ the cmp_eod bench, signoff sim).
 Preamplifier                  tt       ss_cold   ff_hot
 ============================  =======  ========  ========
 input pair switched by act      9.35       --        --
-input pair on with en           0.03      0.10     -0.06
+input pair on with en           0.00      0.04     -0.02
 ============================  =======  ========  ========
 
 The cost is the first stage's current (60 uA) and the 5 uA bias leg for the

@@ -46,7 +46,7 @@ the latch, and no clocked device has its gate on vcap or vhold. The first
 stage (60 uA tail, rppd loads) is on whenever en is high. The second stage
 (40 uA tail, rppd loads) is switched on by act, which is ctrl's dis. The
 PMOS StrongARM and the SR latch sit behind the second stage, so the latch's
-kick, about 0.3 V of common mode on the second stage's outputs, reaches the
+kick, about 0.15 V of common mode on the second stage's outputs, reaches the
 inputs only through two stages of reverse isolation.
 
 The following table gives the figures of the cmp_eod bench (signoff sim) at
@@ -58,23 +58,29 @@ delays are from the latch clock to eod for a held input.
 ======================  =======  ========  ========
 Figure                  tt       ss_cold   ff_hot
 ======================  =======  ========  ========
-kick_mv                   -0.18     -0.11     -0.17
-kick_vcap_mv               0.13      0.24      0.17
-kick_vhold_mv              0.31      0.26      0.29
-input_charge_mv            0.03      0.10     -0.06
-lag_ns                     0.27      0.29      0.26
+kick_mv                   -0.30     -0.21     -0.29
+kick_vcap_mv               0.21      0.25      0.20
+kick_vhold_mv              0.47      0.32      0.49
+input_charge_mv            0.00      0.04     -0.02
+lag_ns                     0.28      0.28      0.25
 offset_mv                 -0.16     -0.17     -0.15
-delay_1mv_ps                633      1265       416
-delay_3mv_ps                586      1084       393
-delay_10mv_ps               537       923       368
-preamp_ua                   153       124       178
+delay_1mv_ps                951      1426       745
+delay_3mv_ps                869      1298       678
+delay_10mv_ps               779      1165       603
+preamp_ua                   173       139       206
 idle_ua                      72        58        83
-off_na                      0.8       0.1      54.8
+off_na                      0.8       0.1      55.0
 ======================  =======  ========  ========
 
 preamp_ua is the supply current of cmp_eod during the discharge, latch
 included, and idle_ua the current while en is high and act is low. The
 offset is the systematic one of the schematic, read at 0.4 mV a clock.
+
+In the whole-circuit delay_2ns run at tt, rerun by hand with vcap, vhold and
+eod_clk saved, vcap less vhold moved by at most 0.21 mV across any of the 15
+latch edges of the discharge, vhold stayed within 1.4 mV of its reset value
+through the conversion, and the twelve edges before the crossing read
+"above", for a count of 12.
 
 4 Remaining points
 ==================
@@ -84,4 +90,6 @@ only during the discharge, because an input pair switched on at the start of
 the discharge leaves its channel charge on vcap (the design failure note on
 the channel charge of a switched cmp_eod input pair). At ff_hot cmp_eod
 leaks 54.8 nA in power-down, against 33.9 nA for the first comparator in a
-hand-run deck of the block alone, most of it in the kit cells.
+hand-run deck of the block alone, most of it in the kit cells. The offset
+sigma from mismatch is about 3.1 mV at tt (design failure note on the cmp_eod
+offset), above the 2 mV aimed at.

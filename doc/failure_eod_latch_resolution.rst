@@ -34,20 +34,22 @@ regeneration to start early enough.
 3 Fix
 =====
 
-The latch inputs are 6u/0.18u (W/L of 33, about the same area as before), the
-tail is 4 um and the cross-coupled pair 2 um (PMOS) and 1 um (NMOS). The
-following table gives the delay from the latch clock to eod in the same
-hand-run deck at ss_cold, for inputs held on each side of vhold.
+The latch inputs are now 8u/0.25u (W/L of 32), the tail is 4 um, and the
+second stage ahead of the latch runs near weak inversion, so the latch starts
+from a larger imbalance. The cross-coupled pair is 4u/0.25u (PMOS) and
+2u/0.5u (NMOS) for matching (design failure note on the cmp_eod offset). The
+following table gives the delay from the latch clock to eod for held inputs
+at ss_cold in the cmp_eod bench (signoff sim).
 
-=========  ==============  ==============
-Input      2u/0.5u inputs  6u/0.18u inputs
-=========  ==============  ==============
-0.5 mV     not decided     1290 to 1310 ps
-1 mV       not decided     1160 to 1210 ps
-2 mV       1370 to 1410 ps 1050 to 1090 ps
-10 mV      1010 to 1060 ps 810 to 860 ps
-=========  ==============  ==============
+=========  ===============  ==============
+Input      2u/0.5u inputs   present latch
+=========  ===============  ==============
+1 mV       not decided      1426 ps
+3 mV       1270 to 1310 ps  1298 ps
+10 mV      1010 to 1060 ps  1165 ps
+=========  ===============  ==============
 
-The slow-ramp thresholds at ss_cold are now within 0.25 mV. A decision at
-1 mV still leaves about 1 ns before the next rising edge, where ctrl samples
-eod.
+The first column comes from the hand-run deck. On its slow ramp the
+present latch decides within 0.25 mV of vhold at ss_cold in both
+directions, and a decision at 1 mV leaves about 1 ns before the next rising
+edge, where ctrl samples eod.

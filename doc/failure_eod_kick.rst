@@ -77,10 +77,13 @@ included, and idle_ua the current while en is high and act is low. The
 offset is the systematic one of the schematic, read at 0.4 mV a clock.
 
 In the whole-circuit delay_2ns run at tt, rerun by hand with vcap, vhold and
-eod_clk saved, vcap less vhold moved by at most 0.21 mV across any of the 15
+eod_clk saved (second stage 4u/0.5u and latch inputs 6u/0.18u, before the
+offset change), vcap less vhold moved by at most 0.21 mV across any of the 15
 latch edges of the discharge, vhold stayed within 1.4 mV of its reset value
 through the conversion, and the twelve edges before the crossing read
-"above", for a count of 12.
+"above", for a count of 12. With the present sizes delay_2ns still reads 12
+at tt (error -0.8 LSB) and pulse_20ns 17 at ss_cold (error +1.15 LSB, as
+before the change).
 
 4 Remaining points
 ==================

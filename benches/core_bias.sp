@@ -37,7 +37,7 @@ vcap    vcap  0  0.5
 .control
 save i(vcap) v(xcore.xtvc.srcf) v(xcore.xtvc.srcc) v(xcore.xtvc.psteerf)
 +    v(xcore.xmir.tapf) v(xcore.xmir.tapc) v(xcore.ngl) v(xcore.xmir.nturn)
-+    v(xcore.xtvc.snk) v(xcore.xtvc.nsteer) v(vhold) v(xcore.vdump) v(xcore.vbase)
++    v(xcore.xtvc.snk) v(xcore.xtvc.nsc) v(vhold) v(xcore.vdump) v(xcore.vbase)
 
 * charge current into vcap
 run
@@ -61,10 +61,10 @@ meas dc tapc find v(xcore.xmir.tapc) at=0.55
 meas dc ngl find v(xcore.ngl) at=0.55
 meas dc nturn find v(xcore.xmir.nturn) at=0.55
 meas dc snk find v(xcore.xtvc.snk) at=0.55
-meas dc psteer find dc1.v(xcore.xtvc.psteerf) at=0.55
-meas dc nsteer find v(xcore.xtvc.nsteer) at=0.55
+meas dc cfc find dc1.v(xcore.xtvc.psteerf) at=0.55
+meas dc nsc find v(xcore.xtvc.nsc) at=0.55
 print ratio_lo ratio_mid ratio_hi ich_mid idis_mid
-print srcf srcc tapf tapc ngl nturn snk psteer nsteer
+print srcf srcc tapf tapc ngl nturn snk cfc nsc
 .endc
 
 .end

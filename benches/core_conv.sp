@@ -149,10 +149,11 @@ let vhold_drift_mv = 1e3 * drift
 let vhold_dip_mv = 1e3 * hold_dev_max
 let rearm_step_mv = 1e3 * (hold_rearm - vcap_rearm)
 let vhold_return_ns = 1e9 * (treturn - $&trearm)
+let vhold_ready_mv = 1e3 * abs(hold_rel - hold_final)
 print gain_error_pct window_ns window_loss_ps open_delay_ps close_delay_ps
 +     dis_delay_ps tdis_ns
 print reset_offset_mv start_offset_mv vhold_drift_mv vhold_dip_mv rearm_step_mv
-+     vhold_return_ns
++     vhold_return_ns vhold_ready_mv
 .endc
 
 .end

@@ -58,16 +58,16 @@ xsnkch  vdump ncas  nsh   vss  sg13_lv_nmos w=2u l=0.5u
 * arrive at the pair after equal delays.
 xchb    chgb  chg   vddl vss  sg13g2_inv_1
 xcht    chgt  chgb  vddl vss  sg13g2_inv_1
-xchpn   chg   vddl  chgp  vss  sg13_lv_nmos w=0.74u l=0.13u
-xchpp   chg   vss   chgp  vddl sg13_lv_pmos w=1.12u l=0.13u
+xchpn   chg   vddl  chgp  vss  sg13_lv_nmos w=0.4u l=0.13u
+xchpp   chg   vss   chgp  vddl sg13_lv_pmos w=0.5u l=0.13u
 xchf    chgf  chgp  vddl vss  sg13g2_inv_1
 xgchg   gchg  chgt  gidl  vddl vss  sg13g2_nor2_1
 xgidl   gidl  chgf  gchg  vddl vss  sg13g2_nor2_1
 
 xdisb   disb  dis   vddl vss  sg13g2_inv_1
 xdist   dist  disb  vddl vss  sg13g2_inv_1
-xdispn  dis   vddl  disp  vss  sg13_lv_nmos w=0.74u l=0.13u
-xdispp  dis   vss   disp  vddl sg13_lv_pmos w=1.12u l=0.13u
+xdispn  dis   vddl  disp  vss  sg13_lv_nmos w=0.4u l=0.13u
+xdispp  dis   vss   disp  vddl sg13_lv_pmos w=0.5u l=0.13u
 xdisf   disf  disp  vddl vss  sg13g2_inv_1
 xgdis   gdis  disf  gnds  vddl vss  sg13g2_nand2_1
 xgnds   gnds  dist  gdis  vddl vss  sg13g2_nand2_1

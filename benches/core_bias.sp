@@ -61,7 +61,7 @@ meas dc tapc find v(xcore.xmir.tapc) at=0.55
 meas dc ngl find v(xcore.ngl) at=0.55
 meas dc nturn find v(xcore.xmir.nturn) at=0.55
 meas dc snk find v(xcore.xtvc.snk) at=0.55
-meas dc cfc find dc1.v(xcore.xtvc.psteerf) at=0.55
+meas dc cfc find dc1.v(xcore.xtvc.cfc) at=0.55
 meas dc nsc find v(xcore.xtvc.nsc) at=0.55
 print ratio_lo ratio_mid ratio_hi ich_mid idis_mid
 print srcf srcc tapf tapc ngl nturn snk cfc nsc

@@ -35,7 +35,7 @@ vcap    vcap  0  0.5
 .dc vcap 0.35 0.75 0.01
 
 .control
-save i(vcap) v(xcore.xtvc.srcf) v(xcore.xtvc.srcc) v(xcore.xtvc.psteerf)
+save i(vcap) v(xcore.xtvc.srcf) v(xcore.xtvc.srcc) v(xcore.xtvc.cfc)
 +    v(xcore.xmir.tapf) v(xcore.xmir.tapc) v(xcore.ngl) v(xcore.xmir.nturn)
 +    v(xcore.xtvc.snk) v(xcore.xtvc.nsc) v(vhold) v(xcore.vdump) v(xcore.vbase)
 

@@ -69,7 +69,7 @@ xtapf1  tapf  pgf   vdd   vdd  sg13_lv_pmos w=22.5u l=1.5u
 xtapf2  tapf  pgf   vdd   vdd  sg13_lv_pmos w=22.5u l=1.5u
 * replica of the closed fine charge switch, at its density
 xtapfs  tapf  vss   tapfs vdd  sg13_lv_pmos w=6u l=0.13u ng=2
-* cascode fingers and density (2 uA/um) as the fine Ich cascode
+* cascode density (8 uA/um) and length as the fine Ich cascode
 xtapfc  ngl   pcasf tapfs vdd  sg13_lv_pmos w=5u l=0.25u
 * coarse tap: 32 uA, four 15u/2.5u units, 0.18 % sigma
 xtapc1  tapc  pgc   vdd   vdd  sg13_lv_pmos w=15u l=2.5u
@@ -78,7 +78,7 @@ xtapc3  tapc  pgc   vdd   vdd  sg13_lv_pmos w=15u l=2.5u
 xtapc4  tapc  pgc   vdd   vdd  sg13_lv_pmos w=15u l=2.5u
 * replica of the closed coarse charge switch
 xtapcs  tapc  vss   tapcs vdd  sg13_lv_pmos w=6u l=0.13u ng=4
-* cascode fingers and density as the coarse Ich cascode
+* cascode fingers, density and length as the coarse Ich cascode
 xtapcc  ngl   pcasc tapcs vdd  sg13_lv_pmos w=4u l=0.25u ng=4
 
 * -----------------------------------------------------------------------------
@@ -105,7 +105,7 @@ xngpk   ngl   enb   vss   vss  sg13_lv_nmos w=0.5u l=0.13u
 * Cascode gates
 * -----------------------------------------------------------------------------
 * pcas: 20 uA into a diode at four times the density of the cascodes,
-* which leaves 0.2 V across the PMOS units at ss_cold. The current keeps
+* which leaves about 0.23 V across the PMOS units at ss_cold. The current keeps
 * the line stiff against the cascodes that turn on at each window edge.
 xpcleg  pcleg nbias vss   vss  sg13_lv_nmos w=16u l=1u ng=4
 xpcser  pcas  ena   pcleg vss  sg13_lv_nmos w=2u l=0.13u

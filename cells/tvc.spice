@@ -28,7 +28,9 @@ xswfh   srcf  gidl  cfh   vdd  sg13_lv_pmos w=12u l=0.13u ng=4
 xswcc   srcc  gchg  ccc   vdd  sg13_lv_pmos w=1.5u l=0.13u
 xswch   srcc  gidl  cch   vdd  sg13_lv_pmos w=1.5u l=0.13u
 
-* cascodes at 2 uA/um in 10 um fingers, as the tap cascodes
+* Cascodes at 8 uA/um and 0.25 um, as the tap cascodes. A cascode turns on
+* at every window edge and kicks pcasf with its gate charge, so its gate is
+* kept small.
 xcasfc  vcap  pcasf cfc   vdd  sg13_lv_pmos w=10u l=0.25u ng=1
 xcasfh  vdump pcasf cfh   vdd  sg13_lv_pmos w=10u l=0.25u ng=1
 xcascc  vcap  pcasc ccc   vdd  sg13_lv_pmos w=1u l=0.25u
@@ -52,10 +54,11 @@ xsnkch  vdump ncas  nsh   vss  sg13_lv_nmos w=2u l=0.5u
 * Switch drivers on the logic rail
 * -----------------------------------------------------------------------------
 * Cross-coupled NOR and NAND pairs make each switch close before its partner
-* opens, so the steered current never stops. Both gates of a pair take their
-* input after one inverter. The complement passes an always-on transmission
-* gate first, sized to the inverter's delay, so the two edges of the window
-* arrive at the pair after equal delays.
+* opens, so the steered current never stops. The two gates of a pair take
+* complementary inputs of equal delay: the true input passes two inverters,
+* the complement an always-on transmission gate and one inverter. The gate
+* is sized so that both window edges reach the steering midpoint within
+* 3 ps of each other at every corner.
 xchb    chgb  chg   vddl vss  sg13g2_inv_1
 xcht    chgt  chgb  vddl vss  sg13g2_inv_1
 xchpn   chg   vddl  chgp  vss  sg13_lv_nmos w=0.4u l=0.13u

@@ -32,8 +32,8 @@ vcapsrc vcapx 0  {0.5*vdd}
 rcap    vcap  vcapx 1
 
 * -----------------------------------------------------------------------------
-* Core blocks, wired as in core with both loops opened; each buffer follows
-* vbase on its own, so each loop sees only its own load
+* Core blocks, wired as in core with both loops opened. Each buffer follows
+* vbase on its own, so each loop sees only its own load.
 * -----------------------------------------------------------------------------
 xmir    iref ena enb fsel csel pgf pgc pcasf pcasc ncas ngl nbias pbias pdump vbase
 +       vdd vss  mirrors
@@ -51,8 +51,8 @@ lbrd    vdump vfbd 1k
 cinjd   vfbd  injd 1
 vinjd   injd  0    dc 0 ac 0
 
-* KLU lands on a railed operating point at ss_cold, where the switched-off
-* branches leave cascode sources floating; Sparse 1.3 converges.
+* KLU lands on a railed operating point at ss_cold, because the switched-off
+* branches leave cascode sources floating. Sparse 1.3 converges.
 .option sparse
 .csparam vhigh={vdd}
 .ac dec 40 1k 10g

@@ -104,9 +104,9 @@ xngpk   ngl   enb   vss   vss  sg13_lv_nmos w=0.5u l=0.13u
 * -----------------------------------------------------------------------------
 * Cascode gates
 * -----------------------------------------------------------------------------
-* pcas: 20 uA into a diode at four times the density of the cascodes,
-* which leaves about 0.23 V across the PMOS units at ss_cold. The current keeps
-* the line stiff against the cascodes that turn on at each window edge.
+* pcas: 20 uA into a 2 um by 2 um diode, which leaves about 0.23 V across
+* the PMOS units at ss_cold. The current keeps the line stiff against the
+* cascodes that turn on at each window edge.
 xpcleg  pcleg nbias vss   vss  sg13_lv_nmos w=16u l=1u ng=4
 xpcser  pcas  ena   pcleg vss  sg13_lv_nmos w=2u l=0.13u
 xpcdio  pcas  pcas  vdd   vdd  sg13_lv_pmos w=2u l=2u ng=2
@@ -139,8 +139,8 @@ xvbt    vdd   vbase vss  rhigh w=1u l=95u
 xvbb    vbase vbot  vss  rhigh w=1u l=51u
 * opens the divider in power-down, 2 um for a 1 mV drop
 xvbsw   vbot  ena   vss   vss  sg13_lv_nmos w=2u l=0.13u
-* 0.1 pF on the 45 kOhm tap keeps the steps of vdump, which reach vbase
-* through the dump buffer's input pair, off the hold buffer's input
+* 0.1 pF on the 45 kOhm tap damps the kicks of the dump buffer's input
+* pair at each window edge
 xvbc    vbase vss   cap_cmim w=8.2u l=8.2u
 
 .ends mirrors

@@ -17,7 +17,7 @@ The dump buffer took vhold as its input, so every step of vdump reached the
 reset level and the cmp_eod reference through the buffer's input pair. The
 core conversion testbench (core_conv), extended to read vhold at every rising
 clock edge from the window's opening to the last decision, gave a drift of
-1.46 mV at tt and 1.69 mV at ff_hot on the first core.
+1.46 mV at tt, 1.34 mV at ss_cold and 1.69 mV at ff_hot on the first core.
 
 With each buffer following vbase on its own, two further paths remained.
 
@@ -56,15 +56,38 @@ core_conv (fine range, 2 ns window, and coarse range, 20 ns window, the
 reset released 110 ns after enable and the window opened 5 ns later). The
 settling after wake comes from core_wake, where the reset is open.
 
-RESULTS_HOLD
+=======================================  ======  ========  ========
+Figure                                   tt      ss_cold   ff_hot
+=======================================  ======  ========  ========
+vhold_drift_mv, fine, first core          1.46      1.34      1.69
+vhold_drift_mv, fine                      0.79      0.61      0.80
+vhold_drift_mv, coarse                    0.47      0.77      0.45
+reset_offset_mv, fine                    -0.34     -0.39     -0.47
+reset_offset_mv, coarse                  -0.36     -0.40     -0.49
+vhold_ready_mv (core_conv), fine          0.02      0.40      0.07
+vhold_return_ns, fine                     26.0      27.1      24.8
+vhold_settle_ns (core_wake), fine         66.0      87.9      53.3
+=======================================  ======  ========  ========
 
-The re-arm case discharges vcap for 11 ns past the crossing, which leaves it
-RESULTS_STEP below vhold when the reset closes 1.25 ns after the discharge
-stops. A same-range re-arm must therefore wait for vhold to return within
-1 mV, RESULTS_RETURN at ss_cold, before the window may open.
+The re-arm case lets the discharge run 11 ns past the crossing and closes
+the reset 1.25 ns after it stops, which leaves vcap 42 mV (ss_cold), 53 mV
+(tt) and 67 mV (ff_hot) below vhold. With the overrun set to 11.5 ns
+(--at tover=11.5n), vcap is 44.2 mV below vhold at ss_cold and vhold returns
+within 1 mV of its final value 27.5 ns after the reset closes. The 12-clock
+same-range re-arm (30 ns from the reset closing to ready) covers this with
+2.5 ns to spare at ss_cold.
 
 The buffers' phase margins from hold_loop, which opens each buffer's loop
 with its own load (the hold buffer idle and with vcap on the reset switch,
 the dump buffer at zero, sourced and full steered current), are as follows.
 
-RESULTS_LOOP
+==========================================  ======  ========  ========
+Phase margin (deg)                          tt      ss_cold   ff_hot
+==========================================  ======  ========  ========
+hold buffer, idle                            87.8      95.7      81.9
+hold buffer, vcap on the reset switch        74.8      82.9      69.1
+dump buffer, no steered current              80.6      88.4      74.8
+dump buffer, Idis pulled out of vdump        74.7      82.4      69.4
+dump buffer, Ich and Idis on vdump           95.6     104.0      89.5
+hold_loop.phase_margin_deg                   74.7      82.4      69.1
+==========================================  ======  ========  ========

@@ -51,7 +51,17 @@ The following table gives the window figures of the repaired core. The
 discharge start (dis_delay_ps) runs from the dis pin to the midpoint of the
 NMOS steering pair and sets the rounding point of the count.
 
-RESULTS_WINDOW
+=========================================  ======  ========  ========
+Figure                                     tt      ss_cold   ff_hot
+=========================================  ======  ========  ========
+window_loss_ps, fine, first core            21.6      38.4      15.4
+window_loss_ps, fine                         1.7       1.3      -2.8
+window_loss_ps, coarse                       2.3       1.4      -2.0
+open_delay_ps (chg pin to midpoint)        221.3     334.4     161.4
+close_delay_ps (chg pin to midpoint)       219.6     333.2     164.1
+dis_delay_ps, first core                    98.1     153.4      70.8
+dis_delay_ps                               141.4     233.9      99.4
+=========================================  ======  ========  ========
 
 The transmission gate is driven by the chg pin itself, so its delay depends
 on the cell that drives the pin. core_conv drives chg through a kit inverter,

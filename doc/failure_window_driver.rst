@@ -63,9 +63,21 @@ dis_delay_ps, first core                    98.1     153.4      70.8
 dis_delay_ps                               141.4     233.9      99.4
 =========================================  ======  ========  ========
 
+The discharge now starts 29 to 80 ps later after the dis pin than on the
+first core, because the complement that opens the sink passes the
+transmission gate. The rounding point (discharge start to the first
+decision, 1.25 ns within 60 ps) moves by the same amount unless the
+comparator clock path is matched to it.
+
 The transmission gate is driven by the chg pin itself, so its delay depends
 on the cell that drives the pin. core_conv drives chg through a kit inverter,
-and ctrl drives it through sg13g2_and3_1. The whole-circuit figure is
-window_skew_ps of delay_2ns, which also contains the paths in ctrl.
+and ctrl drives it through sg13g2_and3_1. With chg driven through
+sg13g2_and3_1 instead, window_loss_ps is 0.2, 2.0 and 0.8 ps at tt, ss_cold
+and ff_hot.
 
-RESULTS_SKEW
+The whole-circuit figure is window_skew_ps of delay_2ns, which also contains
+the paths in ctrl from start_evt and stop_evt to the chg pin. At ss_cold it
+moved from -184 ps to -165 ps, and delay_2ns read 12 (error_lsb -0.8) with
+wake_ns 110. The remaining -165 ps lies between the comparator outputs and
+the chg pin, in ctrl, and it is still outside the 30 ps window-forming
+budget.

@@ -4,7 +4,6 @@ Pyrtic core matched-unit bias against vcap
 * =============================================================================
 
 .param coarse=0
-.param vlo=0.35 vhi=0.75
 
 * -----------------------------------------------------------------------------
 * Supplies and reference
@@ -31,7 +30,7 @@ vcrs    crs   0  {vdd*coarse}
 xcore   iref ena enb chg dis rst crs vcap vhold nbias pbias vdd vdd vss  core
 vcap    vcap  0  0.5
 
-.csparam vlo={vlo} vhi={vhi} vhigh={vdd}
+.csparam vhigh={vdd}
 .dc vcap 0.35 0.75 0.01
 
 .control

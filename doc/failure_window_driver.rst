@@ -78,6 +78,7 @@ and ff_hot.
 The whole-circuit figure is window_skew_ps of delay_2ns, which also contains
 the paths in ctrl from start_evt and stop_evt to the chg pin. At ss_cold it
 moved from -184 ps to -165 ps, and delay_2ns read 12 (error_lsb -0.8) with
-wake_ns 110. The remaining -165 ps lies between the comparator outputs and
-the chg pin, in ctrl, and it is still outside the 30 ps window-forming
-budget.
+wake_ns 110. A copy of that run that also timed the chg pin split the
+figure into +5.9 ps from the chg pin to the steering midpoint and -170.9 ps
+from the comparator outputs to the chg pin. The remaining error lies in ctrl
+and is still outside the 30 ps window-forming budget.

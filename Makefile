@@ -7,9 +7,10 @@ SIGNOFF ?= signoff
 
 .PHONY: all test signoff pending count
 
-all: ctrl count
+all: ctrl count build/gds/core.gds
 
 include mk/logic.mk
+include mk/layout.mk
 
 # 2 ns conversion at typical
 count: ctrl

@@ -55,19 +55,28 @@ COARSE_ROW = [
     ("dummy",           15.0, 2.5, 1, "vdd",   "vdd", "vdd"),
 ]
 
-# NMOS turnaround, 3u/10u units on ngl, the sink in the middle
-TURNAROUND_ROW = [
-    ("dummy",            3.0, 10.0, 1, "vss",   "vss", "vss"),
-    ("xmir.xnd1",        3.0, 10.0, 1, "nturn", "ngl", "vss"),
-    ("xmir.xnd2",        3.0, 10.0, 1, "nturn", "ngl", "vss"),
-    ("xmir.xnd3",        3.0, 10.0, 1, "nturn", "ngl", "vss"),
-    ("xmir.xnd4",        3.0, 10.0, 1, "nturn", "ngl", "vss"),
-    ("xtvc.xsink",       3.0, 10.0, 1, "snk",   "ngl", "vss"),
-    ("xmir.xnd5",        3.0, 10.0, 1, "nturn", "ngl", "vss"),
-    ("xmir.xnd6",        3.0, 10.0, 1, "nturn", "ngl", "vss"),
-    ("xmir.xnd7",        3.0, 10.0, 1, "nturn", "ngl", "vss"),
-    ("xmir.xnd8",        3.0, 10.0, 1, "nturn", "ngl", "vss"),
-    ("dummy",            3.0, 10.0, 1, "vss",   "vss", "vss"),
+# NMOS turnaround, 3u/10u units on ngl in three rows of three, the sink in
+# the middle of the block
+TURNAROUND_BLOCK = [
+    [
+        ("dummy",            3.0, 10.0, 1, "vss",   "vss", "vss"),
+        ("xmir.xnd1",        3.0, 10.0, 1, "nturn", "ngl", "vss"),
+        ("xmir.xnd2",        3.0, 10.0, 1, "nturn", "ngl", "vss"),
+        ("xmir.xnd3",        3.0, 10.0, 1, "nturn", "ngl", "vss"),
+        ("dummy",            3.0, 10.0, 1, "vss",   "vss", "vss"),
+    ], [
+        ("dummy",            3.0, 10.0, 1, "vss",   "vss", "vss"),
+        ("xmir.xnd4",        3.0, 10.0, 1, "nturn", "ngl", "vss"),
+        ("xtvc.xsink",       3.0, 10.0, 1, "snk",   "ngl", "vss"),
+        ("xmir.xnd5",        3.0, 10.0, 1, "nturn", "ngl", "vss"),
+        ("dummy",            3.0, 10.0, 1, "vss",   "vss", "vss"),
+    ], [
+        ("dummy",            3.0, 10.0, 1, "vss",   "vss", "vss"),
+        ("xmir.xnd6",        3.0, 10.0, 1, "nturn", "ngl", "vss"),
+        ("xmir.xnd7",        3.0, 10.0, 1, "nturn", "ngl", "vss"),
+        ("xmir.xnd8",        3.0, 10.0, 1, "nturn", "ngl", "vss"),
+        ("dummy",            3.0, 10.0, 1, "vss",   "vss", "vss"),
+    ],
 ]
 
 # vcap's switches first, next to the integration capacitor below them
@@ -149,18 +158,20 @@ HOLDBUF_PMOS = [
 
 # passives: (name, kind, w um, l um, first terminal, second terminal); a
 # cap_cmim's first terminal is its top plate
-HOLDBUF_CAPS = [
+HOLDBUF_LOAD = [
     ("xcl",    "cmim",  18.3, 18.3, "{vhold}", "vss"),
-    ("xcc",    "cmim",  14.1, 14.1, ".out1",   ".ccm"),
 ]
-HOLDBUF_RES = [
+HOLDBUF_MILLER = [
+    ("xcc",    "cmim",  14.1, 14.1, ".out1",   ".ccm"),
     ("xrz",    "rhigh",  0.5,  2.0, ".ccm",    "{vhold}"),
 ]
 CORE_CAPS = [
     ("xtvc.xcint", "cmim", 25.8, 25.8, "vcap", "vss"),
 ]
-CORE_RES = [
+DIVIDER_TOP = [
     ("xmir.xvbt",  "rhigh", 1.0, 95.0, "vdd",   "vbase"),
+]
+DIVIDER_BOTTOM = [
     ("xmir.xvbb",  "rhigh", 1.0, 51.0, "vbase", "vbot"),
 ]
 
@@ -340,47 +351,30 @@ CELL_PINS = {
 }
 
 
-def cell_row(drawing, name, entries, supply, kit):
+def cell_row(drawing, name, groups, kit):
+    """Abutted kit cells; each group has its own rails and supply."""
     row = Row(name)
     x = 0
-    for _, cell_name, pins in entries:
-        cell = kit[cell_name]
-        row.cells.append((cell, x, 0, 0))
-        for pin, net in pins.items():
-            px, py, side = CELL_PINS[cell_name][pin]
-            row.via1(x + px, py)
-            row.pins.append((net, x + px, py, side))
-        row.grow(x - 240, -240, x + cell.bbox().right, 4170)
-        x += cell.bbox().right - 240
+    for entries, supply in groups:
+        x += 1200
+        row.add(METAL[1], x - 1200, -220, x, 220)
+        row.via1(x - 800, 0)
+        row.pins.append(("vss", x - 800, 0, "up"))
+        for _, cell_name, pins in entries:
+            cell = kit[cell_name]
+            row.cells.append((cell, x, 0, 0))
+            for pin, net in pins.items():
+                px, py, side = CELL_PINS[cell_name][pin]
+                row.via1(x + px, py)
+                row.pins.append((net, x + px, py, side))
+            row.grow(x - 240, -240, x + cell.bbox().right, 4170)
+            x += cell.bbox().right - 240
+        row.add(METAL[1], x, 3560, x + 1200, 4000)
+        row.via1(x + 800, 3780)
+        row.pins.append((supply, x + 800, 3780, "up"))
 
-    # rails out to their ties
-    row.add(METAL[1], -1200, -220, 0, 220)
-    row.via1(-800, 0)
-    row.pins.append(("vss", -800, 0, "up"))
-    row.add(METAL[1], x, 3560, x + 1200, 4000)
-    row.via1(x + 800, 3780)
-    row.pins.append((supply, x + 800, 3780, "up"))
-    return row
-
-
-def resistor_row(drawing, name, entries):
-    row = Row(name)
-    x = 0
-    for _, kind, w, l, first, second in entries:
-        cell = drawing.pcell(kind, w=f"{w:g}u", l=f"{l:g}u")
-        # turned a quarter so the body runs along the row
-        turn = pya.Trans(1, False, 0, 0)
-        bbox = cell.bbox().transformed(turn)
-        dx = x - bbox.left
-        row.cells.append((cell, dx, 0, 1))
-        row.grow(bbox.left + dx, bbox.bottom, bbox.right + dx, bbox.top)
-        pads = sorted((b.bbox().transformed(turn) for b in drawing.shapes_of(cell, METAL[1])),
-                      key=lambda b: b.left)
-        for pad, net in zip(pads, (second, first)):
-            c = pad.center()
-            row.via1(c.x + dx, c.y)
-            row.pins.append((net, c.x + dx, c.y, "up"))
-        x += bbox.width() + 2 * GAP
+        # wells of different supplies stay 1.8 um apart
+        x += 1200 + 1800
     return row
 
 
@@ -391,29 +385,51 @@ def stack(row, x, y, top):
         row.add(METAL[level], x - 200, y - 200, x + 200, y + 200)
 
 
-def cap_row(drawing, name, entries):
+def resistor(drawing, row, x, w, l, first, second):
+    cell = drawing.pcell("rhigh", w=f"{w:g}u", l=f"{l:g}u")
+    # turned a quarter so the body runs along the row
+    turn = pya.Trans(1, False, 0, 0)
+    bbox = cell.bbox().transformed(turn)
+    dx = x - bbox.left
+    row.cells.append((cell, dx, 0, 1))
+    row.grow(bbox.left + dx, bbox.bottom, bbox.right + dx, bbox.top)
+    pads = sorted((b.bbox().transformed(turn) for b in drawing.shapes_of(cell, METAL[1])),
+                  key=lambda b: b.left)
+    for pad, net in zip(pads, (second, first)):
+        c = pad.center()
+        row.via1(c.x + dx, c.y)
+        row.pins.append((net, c.x + dx, c.y, "up"))
+    return x + bbox.width() + 2 * GAP
+
+
+def capacitor(drawing, row, x, w, l, top_plate, bottom_plate):
+    cell = drawing.pcell("cmim", w=f"{w:g}u", l=f"{l:g}u")
+    dx, side = x + 600, um(w)
+    row.cells.append((cell, dx, 0, 0))
+    row.grow(dx - 600, -600, dx + side + 600, side + 600)
+
+    # bottom plate through a Metal5 tab at the top left corner
+    bx, by = dx - 100, side + 1100
+    row.add(METAL[5], dx - 600, side + 500, dx + 400, side + 1500)
+    stack(row, bx, by, 5)
+    row.pins.append((bottom_plate, bx, by, "up"))
+
+    # top plate through a TopMetal1 tab onto its own Metal5 island
+    tx = dx + side - 1300
+    row.add(METAL[6], tx - 1000, side - 2000, tx + 1000, side + 3100)
+    row.add(VIA[5], tx - 210, side + 2090, tx + 210, side + 2510)
+    row.add(METAL[5], tx - 310, side + 1990, tx + 310, side + 3300)
+    stack(row, tx, side + 3000, 5)
+    row.pins.append((top_plate, tx, side + 3000, "up"))
+    return x + side + 1200 + 3000
+
+
+def passive_row(drawing, name, entries):
     row = Row(name)
     x = 0
-    for _, kind, w, l, top_plate, bottom_plate in entries:
-        cell = drawing.pcell(kind, w=f"{w:g}u", l=f"{l:g}u")
-        dx, side = x + 600, um(w)
-        row.cells.append((cell, dx, 0, 0))
-        row.grow(dx - 600, -600, dx + side + 600, side + 600)
-
-        # bottom plate through a Metal5 tab at the top left corner
-        bx, by = dx - 100, side + 1100
-        row.add(METAL[5], dx - 600, side + 500, dx + 400, side + 1500)
-        stack(row, bx, by, 5)
-        row.pins.append((bottom_plate, bx, by, "up"))
-
-        # top plate through a TopMetal1 tab onto its own Metal5 island
-        tx = dx + side - 1300
-        row.add(METAL[6], tx - 1000, side - 2000, tx + 1000, side + 3100)
-        row.add(VIA[5], tx - 210, side + 2090, tx + 210, side + 2510)
-        row.add(METAL[5], tx - 310, side + 1990, tx + 310, side + 3300)
-        stack(row, tx, side + 3000, 5)
-        row.pins.append((top_plate, tx, side + 3000, "up"))
-        x += side + 1200 + 3000
+    for _, kind, w, l, first, second in entries:
+        draw = resistor if kind == "rhigh" else capacitor
+        x = draw(drawing, row, x, w, l, first, second)
     return row
 
 
@@ -540,16 +556,15 @@ def main(path):
            ("sg13g2_inv_1", "sg13g2_nor2_1", "sg13g2_nand2_1")}
 
     rows = [
-        cap_row(drawing, "caps", CORE_CAPS + holdbuf_rows(HOLDBUF_CAPS)),
+        passive_row(drawing, "caps", CORE_CAPS + holdbuf_rows(HOLDBUF_LOAD)),
         mos_row(drawing, "nmos", "nmos", TVC_NMOS + holdbuf_rows(HOLDBUF_NMOS) + MIRROR_NMOS),
-        mos_row(drawing, "turnaround", "nmos", TURNAROUND_ROW),
-        cell_row(drawing, "drivers", TVC_CELLS, "vddl", kit),
-        cell_row(drawing, "select", SELECT_CELLS, "vdd", kit),
-        mos_row(drawing, "pmos", "pmos", TVC_PMOS + holdbuf_rows(HOLDBUF_PMOS)),
-        mos_row(drawing, "mirror pmos", "pmos", MIRROR_PMOS),
+        *(mos_row(drawing, f"turnaround {i}", "nmos", part) for i, part in enumerate(TURNAROUND_BLOCK)),
+        cell_row(drawing, "cells", [(TVC_CELLS, "vddl"), (SELECT_CELLS, "vdd")], kit),
+        mos_row(drawing, "pmos", "pmos", TVC_PMOS + holdbuf_rows(HOLDBUF_PMOS) + MIRROR_PMOS),
         mos_row(drawing, "fine", "pmos", FINE_ROW),
         mos_row(drawing, "coarse", "pmos", COARSE_ROW),
-        resistor_row(drawing, "resistors", CORE_RES + holdbuf_rows(HOLDBUF_RES)),
+        passive_row(drawing, "compensation", DIVIDER_BOTTOM + holdbuf_rows(HOLDBUF_MILLER)),
+        passive_row(drawing, "divider", DIVIDER_TOP),
     ]
     assemble(drawing, rows)
 

@@ -28,6 +28,7 @@ def main(gds, png, width=900):
     view.load_layout(gds, True)
     view.max_hier()
     layout = view.cellview(0).layout()
+    view.clear_layers()
     for (number, datatype), colour, stipple, name in LAYERS:
         props = lay.LayerPropertiesNode()
         props.source = f"{number}/{datatype}@1"
@@ -43,7 +44,7 @@ def main(gds, png, width=900):
     view.zoom_fit()
     box = layout.top_cell().dbbox()
     height = int(width * box.height() / box.width())
-    view.save_image_with_options(png, width, height, 0, 0, 0, db.DBox(), True)
+    view.save_image_with_options(png, width, height, 0, 2, 0, db.DBox(), False)
 
 
 if __name__ == "__main__":

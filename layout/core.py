@@ -16,9 +16,10 @@ STDCELL_GDS = os.path.join(KIT, "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 # -----------------------------------------------------------------------------
 # Placement tables
 # -----------------------------------------------------------------------------
-# Every MOS entry is (name, w um, l um, fingers, drain, gate, source); bodies
-# are vss for NMOS and vdd for PMOS. A dummy has all three terminals on its
-# own rail. Rows are listed from left to right.
+# Every MOS entry is (name, w um, l um, fingers, drain, gate, source). The
+# body is the row's rail, vss for NMOS and vdd for PMOS unless a row names
+# another. A dummy has all three terminals on its rail. Rows are listed from
+# left to right.
 
 # fine range, 22.5u/1.5u units on pgf, centroid of every group at the row's
 # middle: line diode 1 and 8, charge source 2 4 5 7, discharge tap 3 6
@@ -175,7 +176,7 @@ DIVIDER_BOTTOM = [
     ("xmir.xvbb",  "rhigh", 1.0, 51.0, "vbase", "vbot"),
 ]
 
-# kit cells: (name, cell, pins in the kit's order after the output)
+# kit cells: (name, cell, net of each pin)
 TVC_CELLS = [
     ("xtvc.xchb",  "sg13g2_inv_1",   {"Y": "chgb", "A": "chg"}),
     ("xtvc.xchd",  "sg13g2_inv_1",   {"Y": "chgd", "A": "chgb"}),
@@ -219,7 +220,7 @@ def um(value):
 
 
 class Drawing:
-    """The top cell, its layers and the pins that each row offers."""
+    """The top cell and the PCell variants placed in it."""
 
     def __init__(self):
         self.layout = pya.Layout()
@@ -280,8 +281,8 @@ class Row:
 # -----------------------------------------------------------------------------
 # Row builders
 # -----------------------------------------------------------------------------
-def mos_row(drawing, name, kind, entries):
-    row = Row(name, "vss" if kind == "nmos" else "vdd")
+def mos_row(drawing, name, kind, entries, body=None):
+    row = Row(name, body or ("vss" if kind == "nmos" else "vdd"))
     x = 0
     for _, w, l, fingers, drain, gate, source in entries:
         cell = drawing.pcell(kind, w=f"{w:g}u", l=f"{l:g}u", ng=fingers)

@@ -82,27 +82,33 @@ TURNAROUND_BLOCK = [
 
 # vcap's switches first, next to the integration capacitor below them
 TVC_NMOS = [
-    ("xtvc.xswnc",       1.0, 0.13, 1, "vcap",   "gdis",  "nsteer"),
-    ("xtvc.xswnh",       1.0, 0.13, 1, "vdump",  "gnds",  "nsteer"),
+    ("xtvc.xsnkcc",      2.0, 0.5,  1, "vcap",   "ncas",  "nsc"),
     ("xtvc.xrsw",        3.0, 0.13, 1, "vcap",   "rstd",  "vhold"),
     ("xtvc.xrsdm",       1.5, 0.13, 1, "vcap",   "rstx",  "vcap"),
-    ("xtvc.xsinkc",      2.0, 0.5,  1, "nsteer", "ncas",  "snk"),
+    ("xtvc.xsnkch",      2.0, 0.5,  1, "vdump",  "ncas",  "nsh"),
+    ("xtvc.xswnc",       1.0, 0.13, 1, "nsc",    "gdis",  "snk"),
+    ("xtvc.xswnh",       1.0, 0.13, 1, "nsh",    "gnds",  "snk"),
+    ("xtvc.xchpn",       0.74, 0.13, 1, "chg",   "vddl",  "chgp"),
+    ("xtvc.xdispn",      0.74, 0.13, 1, "dis",   "vddl",  "disp"),
 ]
 
 MIRROR_NMOS = [
     ("xmir.xref",        4.0, 1.0,  1, "refd",  "nbias", "vss"),
     ("xmir.xpbleg",      4.0, 1.0,  1, "pbleg", "nbias", "vss"),
-    ("xmir.xpcleg",      4.0, 1.0,  1, "pcleg", "nbias", "vss"),
+    ("xmir.xpcleg",     16.0, 1.0,  4, "pcleg", "nbias", "vss"),
     ("xmir.xpre",       32.0, 1.0,  8, "prem",  "nbias", "vss"),
     ("xmir.xrefser",     2.0, 0.13, 1, "iref",  "ena",   "refd"),
     ("xmir.xrefsw",      1.0, 0.13, 1, "iref",  "ena",   "nbias"),
     ("xmir.xrefpk",      0.5, 0.13, 1, "nbias", "enb",   "vss"),
     ("xmir.xpbser",      1.0, 0.13, 1, "pbias", "ena",   "pbleg"),
+    ("xmir.xpdleg",      4.0, 1.0,  1, "pdleg", "nbias", "vss"),
+    ("xmir.xpdser",      1.0, 0.13, 1, "pdump", "ena",   "pdleg"),
     ("xmir.xpresf",      0.5, 0.13, 1, "pgf",   "fsel",  "prem"),
     ("xmir.xpresc",      0.5, 0.13, 1, "pgc",   "csel",  "prem"),
-    ("xmir.xndc",       16.0, 0.5,  8, "ngl",   "ncas",  "nturn"),
+    ("xmir.xnds",        8.0, 0.13, 8, "ndsw",  "vdd",   "nturn"),
+    ("xmir.xndc",       16.0, 0.5,  8, "ngl",   "ncas",  "ndsw"),
     ("xmir.xngpk",       0.5, 0.13, 1, "ngl",   "enb",   "vss"),
-    ("xmir.xpcser",      1.0, 0.13, 1, "pcas",  "ena",   "pcleg"),
+    ("xmir.xpcser",      2.0, 0.13, 1, "pcas",  "ena",   "pcleg"),
     ("xmir.xpcfsw",      1.0, 0.13, 1, "pcas",  "fsel",  "pcasf"),
     ("xmir.xpccsw",      1.0, 0.13, 1, "pcas",  "csel",  "pcasc"),
     ("xmir.xncdio",      1.0, 8.0,  1, "ncas",  "ncas",  "vss"),
@@ -111,21 +117,35 @@ MIRROR_NMOS = [
 ]
 
 TVC_PMOS = [
-    ("xtvc.xswpc",       6.0, 0.13, 1, "vcap",   "gchg",  "psteer"),
-    ("xtvc.xswph",       6.0, 0.13, 1, "vdump",  "gidl",  "psteer"),
-    ("xtvc.xcasf",      40.0, 0.5,  4, "psteer", "pcasf", "srcf"),
-    ("xtvc.xcasc",       4.0, 0.5,  1, "psteer", "pcasc", "srcc"),
+    ("xtvc.xcasfc",     10.0, 0.25, 1, "vcap",   "pcasf", "cfc"),
+    ("xtvc.xcascc",      1.0, 0.25, 1, "vcap",   "pcasc", "ccc"),
+    ("xtvc.xswfc",      12.0, 0.13, 4, "srcf",   "gchg",  "cfc"),
+    ("xtvc.xswcc",       1.5, 0.13, 1, "srcc",   "gchg",  "ccc"),
+    ("xtvc.xswfh",      12.0, 0.13, 4, "srcf",   "gidl",  "cfh"),
+    ("xtvc.xswch",       1.5, 0.13, 1, "srcc",   "gidl",  "cch"),
+    ("xtvc.xcasfh",     10.0, 0.25, 1, "vdump",  "pcasf", "cfh"),
+    ("xtvc.xcasch",      1.0, 0.25, 1, "vdump",  "pcasc", "cch"),
+]
+
+# transmission gates of the driver inputs, bodies on vddl
+TVC_GATES = [
+    ("xtvc.xchpp",       1.12, 0.13, 1, "chg",   "vss",   "chgp"),
+    ("xtvc.xdispp",      1.12, 0.13, 1, "dis",   "vss",   "disp"),
 ]
 
 MIRROR_PMOS = [
     ("xmir.xpbdio",     12.0, 1.0,  1, "pbias", "pbias", "vdd"),
     ("xmir.xncleg",     12.0, 1.0,  1, "ncas",  "pbias", "vdd"),
     ("xmir.xpbpk",       0.5, 0.13, 1, "pbias", "ena",   "vdd"),
+    ("xmir.xpddio",     12.0, 1.0,  1, "pdump", "pdump", "vdd"),
+    ("xmir.xpdpk",       0.5, 0.13, 1, "pdump", "ena",   "vdd"),
     ("xmir.xpkf",        1.0, 0.13, 1, "pgf",   "fsel",  "vdd"),
     ("xmir.xpkc",        1.0, 0.13, 1, "pgc",   "csel",  "vdd"),
-    ("xmir.xtapfc",     20.0, 0.5,  2, "ngl",   "pcasf", "tapf"),
-    ("xmir.xtapcc",     16.0, 0.5,  4, "ngl",   "pcasc", "tapc"),
-    ("xmir.xpcdio",      1.0, 2.0,  1, "pcas",  "pcas",  "vdd"),
+    ("xmir.xtapfs",      6.0, 0.13, 2, "tapf",  "vss",   "tapfs"),
+    ("xmir.xtapfc",      5.0, 0.25, 1, "ngl",   "pcasf", "tapfs"),
+    ("xmir.xtapcs",      6.0, 0.13, 4, "tapc",  "vss",   "tapcs"),
+    ("xmir.xtapcc",      4.0, 0.25, 4, "ngl",   "pcasc", "tapcs"),
+    ("xmir.xpcdio",      2.0, 2.0,  2, "pcas",  "pcas",  "vdd"),
     ("xmir.xpcpk",       0.5, 0.13, 1, "pcas",  "ena",   "vdd"),
     ("xmir.xpcfpk",      0.5, 0.13, 1, "pcasf", "fsel",  "vdd"),
     ("xmir.xpccpk",      0.5, 0.13, 1, "pcasc", "csel",  "vdd"),
@@ -134,9 +154,9 @@ MIRROR_PMOS = [
 # Hold buffers. Nets in braces are the instance's ports, a leading dot marks
 # a net of its own. The input pair is split into halves and cross-coupled.
 HOLDBUFS = [
-    # instance  vbase    vfb      vhold    pull
-    ("xhold",   "vbase", "vhold", "vhold", 6),
-    ("xdump",   "vhold", "vdump", "vdump", 3),
+    # instance  vbase    vfb      vhold    pbias    pull
+    ("xhold",   "vbase", "vhold", "vhold", "pbias", 6),
+    ("xdump",   "vbase", "vdump", "vdump", "pdump", 3),
 ]
 
 HOLDBUF_NMOS = [
@@ -147,14 +167,14 @@ HOLDBUF_NMOS = [
 ]
 
 HOLDBUF_PMOS = [
-    ("xtail",           12.0, 1.0,  1, ".tail",   "pbias",   "vdd"),
+    ("xtail",           12.0, 1.0,  1, ".tail",   "{pbias}", "vdd"),
     ("dummy",            2.0, 0.5,  1, "vdd",     "vdd",     "vdd"),
     ("xinp.1",           2.0, 0.5,  1, ".out1",   "{vbase}", ".tail"),
     ("xinn.1",           2.0, 0.5,  1, ".mir",    "{vfb}",   ".tail"),
     ("xinn.2",           2.0, 0.5,  1, ".mir",    "{vfb}",   ".tail"),
     ("xinp.2",           2.0, 0.5,  1, ".out1",   "{vbase}", ".tail"),
     ("dummy",            2.0, 0.5,  1, "vdd",     "vdd",     "vdd"),
-    ("xpull",           "6*pull", 0.5, "pull", "{vhold}", "pbias", "vdd"),
+    ("xpull",           "6*pull", 0.5, "pull", "{vhold}", "{pbias}", "vdd"),
 ]
 
 # passives: (name, kind, w um, l um, first terminal, second terminal); a
@@ -167,7 +187,10 @@ HOLDBUF_MILLER = [
     ("xrz",    "rhigh",  0.5,  2.0, ".ccm",    "{vhold}"),
 ]
 CORE_CAPS = [
-    ("xtvc.xcint", "cmim", 25.8, 25.8, "vcap", "vss"),
+    ("xtvc.xcint", "cmim", 25.8, 25.8, "vcap",   "vss"),
+]
+FILTER_CAPS = [
+    ("xmir.xvbc",  "cmim",  8.2,  8.2, "vbase",  "vss"),
 ]
 DIVIDER_TOP = [
     ("xmir.xvbt",  "rhigh", 1.0, 95.0, "vdd",   "vbase"),
@@ -179,12 +202,15 @@ DIVIDER_BOTTOM = [
 # kit cells: (name, cell, net of each pin)
 TVC_CELLS = [
     ("xtvc.xchb",  "sg13g2_inv_1",   {"Y": "chgb", "A": "chg"}),
-    ("xtvc.xchd",  "sg13g2_inv_1",   {"Y": "chgd", "A": "chgb"}),
-    ("xtvc.xgchg", "sg13g2_nor2_1",  {"Y": "gchg", "A": "chgd", "B": "gidl"}),
-    ("xtvc.xgidl", "sg13g2_nor2_1",  {"Y": "gidl", "A": "chgb", "B": "gchg"}),
+    ("xtvc.xcht",  "sg13g2_inv_1",   {"Y": "chgt", "A": "chgb"}),
+    ("xtvc.xchf",  "sg13g2_inv_1",   {"Y": "chgf", "A": "chgp"}),
+    ("xtvc.xgchg", "sg13g2_nor2_1",  {"Y": "gchg", "A": "chgt", "B": "gidl"}),
+    ("xtvc.xgidl", "sg13g2_nor2_1",  {"Y": "gidl", "A": "chgf", "B": "gchg"}),
     ("xtvc.xdisb", "sg13g2_inv_1",   {"Y": "disb", "A": "dis"}),
-    ("xtvc.xgdis", "sg13g2_nand2_1", {"Y": "gdis", "A": "disb", "B": "gnds"}),
-    ("xtvc.xgnds", "sg13g2_nand2_1", {"Y": "gnds", "A": "dis",  "B": "gdis"}),
+    ("xtvc.xdist", "sg13g2_inv_1",   {"Y": "dist", "A": "disb"}),
+    ("xtvc.xdisf", "sg13g2_inv_1",   {"Y": "disf", "A": "disp"}),
+    ("xtvc.xgdis", "sg13g2_nand2_1", {"Y": "gdis", "A": "disf", "B": "gnds"}),
+    ("xtvc.xgnds", "sg13g2_nand2_1", {"Y": "gnds", "A": "dist", "B": "gdis"}),
     ("xtvc.xrstb", "sg13g2_inv_1",   {"Y": "rstb", "A": "rst"}),
     ("xtvc.xrstd", "sg13g2_inv_1",   {"Y": "rstd", "A": "rstb"}),
     ("xtvc.xrsx",  "sg13g2_inv_1",   {"Y": "rstx", "A": "rstd"}),
@@ -213,6 +239,9 @@ RING = 360           # ring activ width
 TRACK = 500          # routing pitch of the channels
 CLEAR = 700          # channel edge to its first track
 SPINE_GAP = 1500     # leftmost row edge to the first spine
+
+# vcap's spine runs between the two supplies, away from vhold and vdump
+SPINES_FIRST = ["vss", "vcap", "vdd"]
 
 
 def um(value):
@@ -437,14 +466,14 @@ def passive_row(drawing, name, entries):
 # -----------------------------------------------------------------------------
 # Hold buffer expansion
 # -----------------------------------------------------------------------------
-def holdbuf(table, instance, ports, pull):
+def holdbuf(table, instance, ports, params):
     def net(name):
         if name.startswith("."):
             return f"{instance}.{name[1:]}"
         return name.format(**ports)
 
     def size(value):
-        return eval(str(value), {"pull": pull}) if isinstance(value, str) else value
+        return eval(value, {}, params) if isinstance(value, str) else value
 
     out = []
     for entry in table:
@@ -453,15 +482,15 @@ def holdbuf(table, instance, ports, pull):
             out.append((f"{instance}.{name}", size(w), l, size(fingers), net(d), net(g), net(s)))
         else:
             name, kind, w, l, a, b = entry
-            out.append((f"{instance}.{name}", kind, w, l, net(a), net(b)))
+            out.append((f"{instance}.{name}", kind, size(w), size(l), net(a), net(b)))
     return out
 
 
 def holdbuf_rows(table):
     rows = []
-    for instance, vbase, vfb, vhold, pull in HOLDBUFS:
-        ports = {"vbase": vbase, "vfb": vfb, "vhold": vhold}
-        rows += holdbuf(table, instance, ports, pull)
+    for instance, vbase, vfb, vhold, pbias, pull in HOLDBUFS:
+        ports = {"vbase": vbase, "vfb": vfb, "vhold": vhold, "pbias": pbias}
+        rows += holdbuf(table, instance, ports, {"pull": pull})
     return rows
 
 
@@ -513,7 +542,7 @@ def assemble(drawing, rows):
                 span = spans.setdefault((net, ty), [x, x])
                 span[0], span[1] = min(span[0], x), max(span[1], x)
 
-    # rows themselves
+    # row contents
     for row in rows:
         for layer, x0, y0, x1, y1 in row.shapes:
             drawing.box(layer, x0, y0 + row.offset, x1, y1 + row.offset)
@@ -526,6 +555,7 @@ def assemble(drawing, rows):
     for net, _ in spans:
         count[net] = count.get(net, 0) + 1
     spined = [net for net in dict.fromkeys(net for net, _ in spans) if count[net] > 1]
+    spined = [net for net in SPINES_FIRST if net in spined] + [n for n in spined if n not in SPINES_FIRST]
     spine_x = {net: left - TRACK * i for i, net in enumerate(spined)}
     for (net, ty), (x0, x1) in spans.items():
         if net in spine_x:
@@ -540,8 +570,7 @@ def assemble(drawing, rows):
 
     # port labels on their first track
     for net in PORTS:
-        ty, (x0, x1) = next((ty, span) for (n, ty), span in spans.items() if n == net)
-        x = x1
+        ty, (_, x) = next((ty, span) for (n, ty), span in spans.items() if n == net)
         drawing.top.shapes(drawing.layout.layer(*LABEL[3])).insert(pya.Text(net, x, ty))
         drawing.box(PIN[3], x - 100, ty - 100, x + 100, ty + 100)
     return spans
@@ -561,11 +590,13 @@ def main(path):
         mos_row(drawing, "nmos", "nmos", TVC_NMOS + holdbuf_rows(HOLDBUF_NMOS) + MIRROR_NMOS),
         *(mos_row(drawing, f"turnaround {i}", "nmos", part) for i, part in enumerate(TURNAROUND_BLOCK)),
         cell_row(drawing, "cells", [(TVC_CELLS, "vddl"), (SELECT_CELLS, "vdd")], kit),
+        mos_row(drawing, "gates", "pmos", TVC_GATES, body="vddl"),
         mos_row(drawing, "pmos", "pmos", TVC_PMOS + holdbuf_rows(HOLDBUF_PMOS) + MIRROR_PMOS),
         mos_row(drawing, "fine", "pmos", FINE_ROW),
         mos_row(drawing, "coarse", "pmos", COARSE_ROW),
-        passive_row(drawing, "compensation", DIVIDER_BOTTOM + holdbuf_rows(HOLDBUF_MILLER)),
-        passive_row(drawing, "divider", DIVIDER_TOP),
+        passive_row(drawing, "compensation", FILTER_CAPS + holdbuf_rows(HOLDBUF_MILLER)),
+        passive_row(drawing, "lower divider", DIVIDER_BOTTOM),
+        passive_row(drawing, "upper divider", DIVIDER_TOP),
     ]
     assemble(drawing, rows)
 

@@ -88,8 +88,8 @@ TVC_NMOS = [
     ("xtvc.xsnkch",      2.0, 0.5,  1, "vdump",  "ncas",  "nsh"),
     ("xtvc.xswnc",       1.0, 0.13, 1, "nsc",    "gdis",  "snk"),
     ("xtvc.xswnh",       1.0, 0.13, 1, "nsh",    "gnds",  "snk"),
-    ("xtvc.xchpn",       0.74, 0.13, 1, "chg",   "vddl",  "chgp"),
-    ("xtvc.xdispn",      0.74, 0.13, 1, "dis",   "vddl",  "disp"),
+    ("xtvc.xchpn",       0.4,  0.13, 1, "chg",   "vddl",  "chgp"),
+    ("xtvc.xdispn",      0.4,  0.13, 1, "dis",   "vddl",  "disp"),
 ]
 
 MIRROR_NMOS = [
@@ -129,8 +129,8 @@ TVC_PMOS = [
 
 # transmission gates of the driver inputs, bodies on vddl
 TVC_GATES = [
-    ("xtvc.xchpp",       1.12, 0.13, 1, "chg",   "vss",   "chgp"),
-    ("xtvc.xdispp",      1.12, 0.13, 1, "dis",   "vss",   "disp"),
+    ("xtvc.xchpp",       0.5,  0.13, 1, "chg",   "vss",   "chgp"),
+    ("xtvc.xdispp",      0.5,  0.13, 1, "dis",   "vss",   "disp"),
 ]
 
 MIRROR_PMOS = [
@@ -322,12 +322,13 @@ def mos_row(drawing, name, kind, entries, body=None):
         row.grow(bbox.left + dx, bbox.bottom, bbox.right + dx, bbox.top)
         top = activ.top
 
-        # source and drain columns
+        # Source and drain columns. The pads are wider than the via needs, so
+        # the columns of the narrowest devices keep the Metal1 minimum area.
         columns = [b.bbox() for b in drawing.shapes_of(cell, METAL[1])
                    if b.bbox().top >= top - 10 and b.bbox().bottom <= 10]
         for i, column in enumerate(columns):
             cx = column.center().x + dx
-            row.add(METAL[1], cx - 105, top - 290, cx + 105, top)
+            row.add(METAL[1], cx - 130, max(0, top - 400), cx + 130, top)
             row.via1(cx, top - 145)
             row.pins.append((source if i % 2 == 0 else drain, cx, top - 145, "up"))
 

@@ -17,22 +17,25 @@ around it, tied to vss or vdd, and the PMOS rows lie in one NWell each. The
 kit cells carry their own taps. The following table lists the rows from the
 bottom of the cell.
 
-============  ===========================================================
-Row           Contents
-============  ===========================================================
-caps          integration capacitor, load capacitors of both hold buffers
-nmos          vcap's switches, NMOS of both hold buffers and the mirrors
-turnaround    NMOS turnaround and discharge sink, three rows of five
-cells         switch drivers on vddl, range select on vdd
-pmos          steering switches, cascodes, hold-buffer PMOS, bias PMOS
-fine          fine PMOS units on pgf
-coarse        coarse PMOS units on pgc
-compensation  lower divider resistor, Miller networks of both hold buffers
-divider       upper divider resistor
-============  ===========================================================
+=============  ==========================================================
+Row            Contents
+=============  ==========================================================
+caps           integration capacitor, load capacitors of both hold buffers
+nmos           vcap's cascodes and switches, NMOS of both hold buffers and
+               of the mirrors, NMOS of the driver input gates
+turnaround     NMOS turnaround and discharge sink, three rows of five
+cells          switch drivers on vddl, range select on vdd
+gates          PMOS of the driver input gates, in an NWell on vddl
+pmos           steering switches and cascodes, hold-buffer PMOS, bias PMOS
+fine           fine PMOS units on pgf
+coarse         coarse PMOS units on pgc
+compensation   vbase capacitor, Miller networks of both hold buffers
+lower divider  lower divider resistor
+upper divider  upper divider resistor
+=============  ==========================================================
 
 The integration capacitor is placed at the bottom left, directly below vcap's
-NMOS switches.
+NMOS cascode and reset switch.
 
 2 Matching
 ==========
@@ -64,30 +67,38 @@ cross-coupled in one row.
 Every pin is brought to Metal2 and runs straight to a Metal3 track in the
 channel next to its row. Sources and drains go up to the channel above, gates
 go down to the channel below. A net that has tracks in more than one channel
-is joined on a Metal4 spine to the left of the rows. Capacitor plates reach
+is joined on a Metal4 spine to the left of the rows. The spine of vcap runs
+between those of vss and vdd, which keeps its coupling to vhold under 10 fF. Capacitor plates reach
 Metal2 through via stacks at their corners, and the top plates leave on
 TopMetal1. Every port of core is labelled on its Metal3 track.
 
 4 Results
 =========
 
-The following table gives the results of the core's sign-off configuration
-(extracted with capacitance only, typical corner).
+The following table gives the results of the core's sign-off configuration.
+The ratio bench runs at the typical corner on the netlist extracted with
+capacitance only, and beside it on the schematic.
 
 ========================================  ==============================
 Figure                                    Value
 ========================================  ==============================
 DRC, kit deck                             no violation
-LVS                                       123 devices and 14 ports match
-area                                      26,890 um2
-wiring capacitance                        1,775 fF
-ratio, fine, extracted                    15.743
-ratio, fine, schematic                    15.782
-ratio, coarse, extracted                  1.9642
-ratio, coarse, schematic                  1.9591
+LVS                                       146 devices and 14 ports match
+area                                      29,884 um2
+wiring capacitance                        2,270 fF
+ratio, fine, extracted                    15.937
+ratio, fine, schematic                    16.018
+ratio, coarse, extracted                  1.9862
+ratio, coarse, schematic                  1.9959
 ratio sigma/mean, fine, 30 samples        0.58 %
-ratio sigma/mean, coarse, 30 samples      0.62 %
+ratio sigma/mean, coarse, 30 samples      0.64 %
 ========================================  ==============================
+
+The extracted ratio reads 0.5 percent below the schematic's in both ranges.
+The extracted wiring adds about 65 fF to vcap, so both ramps are 6 percent
+slower, which cancels in the ratio. The mismatch samples were run before the
+window-driver gates took their present size, which moves no device of the
+charge or discharge path.
 
 .. image:: core_layout.png
    :width: 60 %

@@ -95,7 +95,7 @@ ratio sigma/mean, coarse, 30 samples      0.64 %
 ========================================  ==============================
 
 The extracted ratio reads 0.5 percent below the schematic's in both ranges.
-The extracted wiring adds about 65 fF to vcap, so both ramps are 6 percent
+The extracted wiring adds about 70 fF to vcap, so both ramps are 6 percent
 slower, which cancels in the ratio. The mismatch samples were run before the
 window-driver gates took their present size, which moves no device of the
 charge or discharge path.

@@ -3,6 +3,7 @@
 # =============================================================================
 
 CONFIG  := signoff/pyrtic.toml
+CONFIGS := signoff/pyrtic.toml signoff/core.toml
 SIGNOFF ?= signoff
 
 .PHONY: all test signoff pending count
@@ -17,10 +18,17 @@ count: ctrl
 	$(SIGNOFF) sim $(CONFIG) delay_2ns --corner tt --samples 0 | grep -o "count=[0-9]*"
 
 # what CI runs
-test: ctrl logic-bench signoff
+test: ctrl logic-bench layout signoff
 
-signoff: ctrl
-	$(SIGNOFF) run $(CONFIG)
+# Each configuration's last line is its verdict; the target fails unless
+# every one ends in SIGNOFF PASS or SIGNOFF OPEN.
+signoff: ctrl layout
+	@mkdir -p build
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config 2>&1 | tee build/signoff-$$name.log; \
+	  tail -n 1 build/signoff-$$name.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; exit $$status
 
 pending:
 	@cat signoff/pending

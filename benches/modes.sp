@@ -44,7 +44,7 @@ xr2    vin2 q4d vdrvb vss bench_ramp trise={trise}
 
 xtb    cnt done ovr ready vin1 vin2 enin mode1 mode0 range vdd vdrv vbn vss bench_dut
 
-.tran 100p 520n 0 100p
+.tran 100p 460n 0 100p
 .save v(cnt) v(done) v(ovr) v(ready) v(vin1) v(vin2) v(xtb.xdut.vcap) v(xtb.xdut.vhold)
 +     v(xtb.xdut.xcore.xtvc.gchg) v(xtb.xdut.xcore.xtvc.gidl)
 

@@ -35,7 +35,8 @@ xeod   vcap vhold eod_clk eod_clr dis eod ena nbias vdd vss cmp_eod
 * event lines run from the comparators across the logic to the window flops
 cw1    start_evt vss 8f
 cw2    stop_evt  vss 8f
-* the core sits beside cmp_eod; vcap and vhold are short and shielded
+* The core sits beside cmp_eod, so vcap and vhold are short and shielded.
+* These two routes lie outside the drawn core and its extraction.
 cw3    vcap      vss 5f
 cw4    vhold     vss 5f
 cw5    eod_clk   vss 10f

@@ -46,10 +46,10 @@ module ctrl (
   // Wake and a re-arm that changes the range wait for the mirrors and the
   // hold buffer, about 100 ns at ss_cold. A re-arm on the same range resets
   // the capacitor from up to 44 mV below vhold, which shares charge onto
-  // vhold, so it waits 24 clocks (60 ns) for vhold to come back within 1 mV
-  // at ss_cold.
+  // vhold. vhold needs 27.5 ns at ss_cold to come back within 1 mV, so the
+  // re-arm waits 16 clocks (40 ns).
   localparam logic [5:0] SETTLE_LAST     = 6'd39;  // 40 clocks
-  localparam logic [5:0] SETTLE_SHORT    = 6'd16;  // 24 clocks
+  localparam logic [5:0] SETTLE_SHORT    = 6'd24;  // 16 clocks
   // A proper stop is synchronised at most 2 (fine) or 16 (coarse) clocks
   // after the start, and one clock more covers synchroniser resolution.
   localparam logic [5:0] TIMEOUT_FINE    = 6'd2;   // 3 clocks

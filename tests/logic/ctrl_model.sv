@@ -14,7 +14,7 @@ package ctrl_model;
   localparam int  SYNC_EDGES    = 2;
   localparam int  N_WAKE        = 40;
   localparam int  N_REARM       = 40;       // range changed
-  localparam int  N_REARM_SHORT = 24;       // same range
+  localparam int  N_REARM_SHORT = 16;       // same range
   localparam int  HOLD_CLOCKS   = 2;
   localparam int  COUNT_MAX     = 63;
 

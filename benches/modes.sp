@@ -46,7 +46,7 @@ xtb    cnt done ovr ready vin1 vin2 enin mode1 mode0 range vdd vdrv vbn vss benc
 
 .tran 100p 460n 0 100p
 .save v(cnt) v(done) v(ovr) v(ready) v(vin1) v(vin2) v(xtb.xdut.vcap) v(xtb.xdut.vhold)
-+     v(xtb.xdut.xcore.xtvc.gchg) v(xtb.xdut.xcore.xtvc.gidl)
++     v(xtb.xdut.xcore.xtvc_gchg) v(xtb.xdut.xcore.xtvc_gidl)
 
 .control
 run
@@ -83,8 +83,8 @@ let offsets = vector(4)
 let step = 1
 while step <= 4
   meas tran tarm  when v(ready)=vmid rise=$&step
-  meas tran gopen when v(xtb.xdut.xcore.xtvc.gchg)=vmid fall=1 td=$&tarm
-  meas tran iopen when v(xtb.xdut.xcore.xtvc.gidl)=vmid rise=1 td=$&tarm
+  meas tran gopen when v(xtb.xdut.xcore.xtvc_gchg)=vmid fall=1 td=$&tarm
+  meas tran iopen when v(xtb.xdut.xcore.xtvc_gidl)=vmid rise=1 td=$&tarm
   let topen = (gopen + iopen) / 2
   meas tran vcopen find v(xtb.xdut.vcap) at=$&topen
   meas tran vhopen find v(xtb.xdut.vhold) at=$&topen

@@ -43,8 +43,8 @@ xtb    cnt done ovr ready vin1 vin2 enin mode1 mode0 range vdd vdrv vbn vss benc
 .tran 100p {tsim} 0 100p
 .save v(cnt) v(done) v(ovr) v(ready) v(vin1) v(xtb.clk)
 +     v(xtb.xdut.vcap) v(xtb.xdut.vhold) v(xtb.xdut.rst) v(xtb.xdut.eod) v(xtb.xdut.eod_clk)
-+     v(xtb.xdut.start_evt) v(xtb.xdut.stop_evt) v(xtb.xdut.xcore.xtvc.gchg) v(xtb.xdut.xcore.xtvc.gidl)
-+     v(xtb.xdut.xcore.xtvc.gdis) v(xtb.xdut.xcore.xtvc.gnds)
++     v(xtb.xdut.start_evt) v(xtb.xdut.stop_evt) v(xtb.xdut.xcore.xtvc_gchg) v(xtb.xdut.xcore.xtvc_gidl)
++     v(xtb.xdut.xcore.xtvc_gdis) v(xtb.xdut.xcore.xtvc_gnds)
 
 .control
 run
@@ -63,10 +63,10 @@ let error_lsb = count - width / lsb
 meas tran tready when v(ready)=vmid rise=1
 meas tran tstart when v(xtb.xdut.start_evt)=vmid rise=1 td=$&tready
 meas tran tstop  when v(xtb.xdut.stop_evt)=vmid rise=1 td=$&tready
-meas tran gopen  when v(xtb.xdut.xcore.xtvc.gchg)=vmid fall=1 td=$&tready
-meas tran iopen  when v(xtb.xdut.xcore.xtvc.gidl)=vmid rise=1 td=$&tready
-meas tran gclose when v(xtb.xdut.xcore.xtvc.gchg)=vmid rise=1 td=$&gopen
-meas tran iclose when v(xtb.xdut.xcore.xtvc.gidl)=vmid fall=1 td=$&iopen
+meas tran gopen  when v(xtb.xdut.xcore.xtvc_gchg)=vmid fall=1 td=$&tready
+meas tran iopen  when v(xtb.xdut.xcore.xtvc_gidl)=vmid rise=1 td=$&tready
+meas tran gclose when v(xtb.xdut.xcore.xtvc_gchg)=vmid rise=1 td=$&gopen
+meas tran iclose when v(xtb.xdut.xcore.xtvc_gidl)=vmid fall=1 td=$&iopen
 let window_skew_ps = 1e12 * ((gclose + iclose - gopen - iopen) / 2 - (tstop - tstart))
 
 * hold node from the reset's release to the last decision
@@ -94,8 +94,8 @@ while edges < 64
 end
 
 * rounding point: the sink's steering midpoint to the first decision
-meas tran tsnkon  when v(xtb.xdut.xcore.xtvc.gdis)=vmid rise=1 td=$&topen
-meas tran tsnkoff when v(xtb.xdut.xcore.xtvc.gnds)=vmid fall=1 td=$&topen
+meas tran tsnkon  when v(xtb.xdut.xcore.xtvc_gdis)=vmid rise=1 td=$&topen
+meas tran tsnkoff when v(xtb.xdut.xcore.xtvc_gnds)=vmid fall=1 td=$&topen
 let tsink = (tsnkon + tsnkoff) / 2
 meas tran tfirst  when v(xtb.xdut.eod_clk)=vmid rise=1 td=$&tsink
 let rounding_ns = 1e9 * (tfirst - tsink)

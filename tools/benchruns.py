@@ -8,10 +8,10 @@ import subprocess
 RESULT = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<at>(?: \w+=\S+)*): (?P<figures>.*)$")
 
 
-def simulate(root, config, bench, corner, out, at=(), cores=1):
+def simulate(root, config, bench, corner, out, at=(), cores=1, schematic=False):
     """One signoff sim call, one ngspice run a core; returns (runs, failed, log)."""
     args = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0",
-            "-j", str(cores), "--out", out]
+            "-j", str(cores), "--out", out] + (["--schematic"] if schematic else [])
     for item in at:
         args += ["--at", item]
     result = subprocess.run(args, cwd=root, capture_output=True, text=True)

@@ -94,8 +94,11 @@ passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
 | delay_2ns_stretch (stretch) | delay_2ns | within 1 LSB | -0.8 | +0.2 | -0.8 | met |
 
 Of the two planted faults, `signoff run` catches the count without its latency compensation: the
-logic bench fails with 42 failures. The header driven by en is not caught yet. Its leakage run at
-ff_hot does not finish within the time-out, so it gives no figure (design failure note "Faulted leakage run that does not finish").
+logic bench fails with 42 failures. The header driven by en is caught by the leakage row: the
+leakage bench runs on Sparse 1.3, and the faulted run at ff_hot reads 828,571 nA against 500 nA in
+5 minutes (`signoff sim` of the patched copy, schematic). Under KLU the same run stalled and never
+finished (design failure note "Faulted leakage run that does not finish"). The unfaulted figure on
+Sparse 1.3 is 339.96 nA at ff_hot.
 The open items, with their reasons, are in signoff/pending.
 
 ## 5 Sign-off

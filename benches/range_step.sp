@@ -14,7 +14,8 @@ Pyrtic range changes on one enable
 .func hi(x) {0.5 * (1 + tanh((x - 0.5*vdd) / 0.02))}
 .csparam vmid={vdd/2} v50={0.5*vdrv} lsbf=156.25p lsbc=1.25n
 
-* Sparse 1.3 for this deck alone, because KLU stalled this run at ss_cold.
+* Sparse 1.3 for this deck alone. On KLU this run at ss_cold did not end
+* within 30 minutes.
 .option sparse
 
 * supplies; the bench's own drivers sit on separate rails

@@ -4,8 +4,8 @@ Pyrtic core wake-up after enable
 * =============================================================================
 
 .param coarse=0
-.param ton=10n tend=400n
-.csparam ton={ton} tend={tend}
+.param ton=10n tend=400n tready=110n
+.csparam ton={ton} tend={tend} tready={ton+tready}
 
 * -----------------------------------------------------------------------------
 * Supplies and controls
@@ -77,7 +77,19 @@ end
 let wake_ns = 1e9 * (wake - $&ton)
 let ich_ua = 1e6 * ich_end
 let idis_ua = 1e6 * idis_end
-print wake_ns ich_ua idis_ua
+
+* hold level at ready, 40 clocks after rst_n
+meas tran va_ready find v(vholda) at=$&tready
+meas tran vb_ready find v(vholdb) at=$&tready
+let vhold_ready_mv = 1e3 * abs(va_ready - va_end)
+if abs(vb_ready - vb_end) > abs(va_ready - va_end)
+  let vhold_ready_mv = 1e3 * abs(vb_ready - vb_end)
+end
+let vhold_settle_ns = 1e9 * (t_va - $&ton)
+if t_vb > t_va
+  let vhold_settle_ns = 1e9 * (t_vb - $&ton)
+end
+print wake_ns ich_ua idis_ua vhold_ready_mv vhold_settle_ns
 .endc
 
 .end

@@ -7,7 +7,7 @@ Pyrtic 2.0 ns delay at the fine range, started at ready
 .include build/ctrl/ctrl.spice
 .include benches/fixture.spice
 
-.param tdelay=2n lsb=156.25p ten=2n
+.param tdelay=2n lsb=156.25p ten=2n tlaunch=0
 .csparam tdelay={tdelay} lsb={lsb} ten={ten} vmid={vdd/2}
 
 * supplies; the bench's own drivers sit on separate rails
@@ -24,17 +24,25 @@ vm1    mode1 0 {vdd}
 vm0    mode0 0 {vdd}
 vrng   range 0 0
 
-* edges launched by ready, the second one 2.0 ns later
-xarm   trig1 ready brst vbn vss bench_latch
+* edges launched at ready, the second one 2.0 ns later
+* A tlaunch above 0 holds them until that time, long after ready, to tell
+* settling errors from steady-state ones.
+vlate  lstep 0 pwl(0 0 {tlaunch+1n} 0 {tlaunch+1.1n} {vdd})
+xarm   armr  ready brst vbn vss bench_latch
+xlate  arml  lstep brst vbn vss bench_latch
+xlaun  trig1 armr arml vbn vss  sg13g2_and2_1
 xd2    trig2 trig1 vss bench_delay td={tdelay}
 xe1    vin1 trig1 vdrvb vss bench_edge
 xe2    vin2 trig2 vdrvb vss bench_edge
 
 xtb    cnt done ovr ready vin1 vin2 enin mode1 mode0 range vdd vdrv vbn vss bench_dut
 
-.tran 100p 180n 0 100p
-.save v(cnt) v(done) v(ovr) v(ready) v(vin1) v(vin2) v(xtb.en) v(xtb.xdut.vcap)
-+     v(xtb.xdut.start_evt) v(xtb.xdut.stop_evt) v(xtb.xdut.xcore.xtvc.gchg) v(xtb.xdut.xcore.xtvc.gidl)
+.param tsim='tlaunch > 0 ? tlaunch + 70n : 180n'
+.tran 100p {tsim} 0 100p
+.save v(cnt) v(done) v(ovr) v(ready) v(vin1) v(vin2) v(xtb.en) v(xtb.clk)
++     v(xtb.xdut.vcap) v(xtb.xdut.vhold) v(xtb.xdut.rst) v(xtb.xdut.eod) v(xtb.xdut.eod_clk)
++     v(xtb.xdut.start_evt) v(xtb.xdut.stop_evt) v(xtb.xdut.xcore.xtvc_gchg) v(xtb.xdut.xcore.xtvc_gidl)
++     v(xtb.xdut.xcore.xtvc_gdis) v(xtb.xdut.xcore.xtvc_gnds)
 
 .control
 run
@@ -47,10 +55,10 @@ meas tran t1     when v(vin1)=vmid rise=1
 meas tran t2     when v(vin2)=vmid rise=1
 meas tran tstart when v(xtb.xdut.start_evt)=vmid rise=1 td=$&tready
 meas tran tstop  when v(xtb.xdut.stop_evt)=vmid rise=1 td=$&tready
-meas tran gopen  when v(xtb.xdut.xcore.xtvc.gchg)=vmid fall=1 td=$&tready
-meas tran iopen  when v(xtb.xdut.xcore.xtvc.gidl)=vmid rise=1 td=$&tready
-meas tran gclose when v(xtb.xdut.xcore.xtvc.gchg)=vmid rise=1 td=$&gopen
-meas tran iclose when v(xtb.xdut.xcore.xtvc.gidl)=vmid fall=1 td=$&iopen
+meas tran gopen  when v(xtb.xdut.xcore.xtvc_gchg)=vmid fall=1 td=$&tready
+meas tran iopen  when v(xtb.xdut.xcore.xtvc_gidl)=vmid rise=1 td=$&tready
+meas tran gclose when v(xtb.xdut.xcore.xtvc_gchg)=vmid rise=1 td=$&gopen
+meas tran iclose when v(xtb.xdut.xcore.xtvc_gidl)=vmid fall=1 td=$&iopen
 let count     = floor(code + 0.5)
 let ovr_flag = 0
 if vovr > vmid
@@ -62,10 +70,43 @@ let skew_ps   = 1e12 * (t2 - t1 - tdelay)
 let vpeak_mv  = 1000 * vpk
 * the current changes sides midway between the two gate edges of the pair
 let window_skew_ps = 1e12 * ((gclose + iclose - gopen - iopen) / 2 - (tstop - tstart))
+
+* hold node from the reset's release to the last decision
+meas tran trel   when v(xtb.xdut.rst)=vmid fall=1
+meas tran vhrel  find v(xtb.xdut.vhold) at=$&trel
+let topen = (gopen + iopen) / 2
+meas tran vcopen find v(xtb.xdut.vcap) at=$&topen
+meas tran vhopen find v(xtb.xdut.vhold) at=$&topen
+meas tran teod   when v(xtb.xdut.eod)=vmid fall=1 td=$&topen
+let reset_offset_mv = 1000 * (vcopen - vhopen)
+let vhold_drift_mv = 0
+let tnext = topen
+let edges = 0
+while edges < 64
+  meas tran tedge when v(xtb.clk)=vmid rise=1 td=$&tnext
+  if tedge > teod
+    break
+  end
+  meas tran vhedge find v(xtb.xdut.vhold) at=$&tedge
+  if abs(vhedge - vhrel) > vhold_drift_mv / 1000
+    let vhold_drift_mv = 1000 * abs(vhedge - vhrel)
+  end
+  let tnext = tedge + 0.1n
+  let edges = edges + 1
+end
+
+* rounding point: the sink's steering midpoint to the first decision
+meas tran tsnkon  when v(xtb.xdut.xcore.xtvc_gdis)=vmid rise=1 td=$&topen
+meas tran tsnkoff when v(xtb.xdut.xcore.xtvc_gnds)=vmid fall=1 td=$&topen
+let tsink = (tsnkon + tsnkoff) / 2
+meas tran tfirst  when v(xtb.xdut.eod_clk)=vmid rise=1 td=$&tsink
+let rounding_ns = 1e9 * (tfirst - tsink)
+
 if abs(error_lsb) > 2
   let wake_ns = 1000
 end
 print count ovr_flag skew_ps vpeak_mv window_skew_ps
+print reset_offset_mv vhold_drift_mv rounding_ns
 print error_lsb wake_ns
 .endc
 .end

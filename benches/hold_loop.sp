@@ -32,13 +32,14 @@ vcapsrc vcapx 0  {0.5*vdd}
 rcap    vcap  vcapx 1
 
 * -----------------------------------------------------------------------------
-* Core blocks, wired as in core with both loops opened
+* Core blocks, wired as in core with both loops opened. Each buffer follows
+* vbase on its own, so each loop sees only its own load.
 * -----------------------------------------------------------------------------
-xmir    iref ena enb fsel csel pgf pgc pcasf pcasc ncas ngl nbias pbias vbase vdd vss
-+       mirrors
+xmir    iref ena enb fsel csel pgf pgc pcasf pcasc ncas ngl nbias pbias pdump vbase
++       vdd vss  mirrors
 xtvc    chg dis rst pgf pgc pcasf pcasc ncas ngl vcap vhold vdump vdd vdd vss  tvc
 xhold   vbase vfbh vhold pbias enb vdd vss  holdbuf pull=6
-xdump   vhold vfbd vdump pbias enb vdd vss  holdbuf pull=3
+xdump   vbase vfbd vdump pdump enb vdd vss  holdbuf pull=3
 * est. wire: cmp_eod input and routing on vhold
 cwhold  vhold vss  20f
 
@@ -50,6 +51,9 @@ lbrd    vdump vfbd 1k
 cinjd   vfbd  injd 1
 vinjd   injd  0    dc 0 ac 0
 
+* KLU lands on a railed operating point at ss_cold, because the switched-off
+* branches leave cascode sources floating. Sparse 1.3 converges.
+.option sparse
 .csparam vhigh={vdd}
 .ac dec 40 1k 10g
 

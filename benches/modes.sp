@@ -44,8 +44,9 @@ xr2    vin2 q4d vdrvb vss bench_ramp trise={trise}
 
 xtb    cnt done ovr ready vin1 vin2 enin mode1 mode0 range vdd vdrv vbn vss bench_dut
 
-.tran 100p 420n 0 100p
-.save v(cnt) v(done) v(ovr) v(ready) v(vin1) v(vin2)
+.tran 100p 460n 0 100p
+.save v(cnt) v(done) v(ovr) v(ready) v(vin1) v(vin2) v(xtb.xdut.vcap) v(xtb.xdut.vhold)
++     v(xtb.xdut.xcore.xtvc_gchg) v(xtb.xdut.xcore.xtvc_gidl)
 
 .control
 run
@@ -76,7 +77,27 @@ end
 if abs(error_delay) > max_abs_error_lsb
   let max_abs_error_lsb = abs(error_delay)
 end
+
+* vcap less vhold as each window opens, the steering midpoint
+let offsets = vector(4)
+let step = 1
+while step <= 4
+  meas tran tarm  when v(ready)=vmid rise=$&step
+  meas tran gopen when v(xtb.xdut.xcore.xtvc_gchg)=vmid fall=1 td=$&tarm
+  meas tran iopen when v(xtb.xdut.xcore.xtvc_gidl)=vmid rise=1 td=$&tarm
+  let topen = (gopen + iopen) / 2
+  meas tran vcopen find v(xtb.xdut.vcap) at=$&topen
+  meas tran vhopen find v(xtb.xdut.vhold) at=$&topen
+  let offsets[step-1] = 1000 * (vcopen - vhopen)
+  let step = step + 1
+end
+let reset_offset_rise_mv  = offsets[0]
+let reset_offset_fall_mv  = offsets[1]
+let reset_offset_pulse_mv = offsets[2]
+let reset_offset_delay_mv = offsets[3]
+
 print code1 code2 code3 code4
+print reset_offset_rise_mv reset_offset_fall_mv reset_offset_pulse_mv reset_offset_delay_mv
 print error_rise error_fall error_pulse error_delay
 print max_abs_error_lsb
 .endc

@@ -7,7 +7,8 @@ Pyrtic 20 ns pulse width at the coarse range
 .include build/ctrl/ctrl.spice
 .include benches/fixture.spice
 
-.param twidth=20n lsb=1.25n ten=2n
+.param twidth=20n coarse=1 ten=2n tlaunch=0
+.param lsb='coarse > 0.5 ? 1.25n : 156.25p'
 .csparam lsb={lsb} vmid={vdd/2} vref={vdrv/2}
 
 * supplies; the bench's own drivers sit on separate rails
@@ -18,14 +19,19 @@ vbench vbn   0 {vdd}
 vdrvb  vdrvb 0 {vdrv}
 vbrst  brst  0 pwl(0 0 0.5n 0 0.6n {vdd})
 
-* host pins: pulse mode, coarse range
+* host pins: pulse mode, coarse range unless a sweep sets coarse=0
 ven    enin  0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
 vm1    mode1 0 {vdd}
 vm0    mode0 0 0
-vrng   range 0 {vdd}
+vrng   range 0 {vdd*coarse}
 
-* 20 ns pulse launched by ready
-xarm   trig1 ready brst vbn vss bench_latch
+* 20 ns pulse launched at ready
+* A tlaunch above 0 holds it until that time, long after ready, to tell
+* settling errors from steady-state ones.
+vlate  lstep 0 pwl(0 0 {tlaunch+1n} 0 {tlaunch+1.1n} {vdd})
+xarm   armr  ready brst vbn vss bench_latch
+xlate  arml  lstep brst vbn vss bench_latch
+xlaun  trig1 armr arml vbn vss  sg13g2_and2_1
 xd2    trig2 trig1 vss bench_delay td={twidth}
 xgate  ptrig trig2 trig1 vbn vss  sg13g2_nor2b_1
 xe1    vin1 ptrig vdrvb vss bench_edge
@@ -33,8 +39,12 @@ vin2   vin2  0 0
 
 xtb    cnt done ovr ready vin1 vin2 enin mode1 mode0 range vdd vdrv vbn vss bench_dut
 
-.tran 100p 215n 0 100p
-.save v(cnt) v(done) v(ovr) v(vin1)
+.param tsim='tlaunch > 0 ? tlaunch + 100n : 215n'
+.tran 100p {tsim} 0 100p
+.save v(cnt) v(done) v(ovr) v(ready) v(vin1) v(xtb.clk)
++     v(xtb.xdut.vcap) v(xtb.xdut.vhold) v(xtb.xdut.rst) v(xtb.xdut.eod) v(xtb.xdut.eod_clk)
++     v(xtb.xdut.start_evt) v(xtb.xdut.stop_evt) v(xtb.xdut.xcore.xtvc_gchg) v(xtb.xdut.xcore.xtvc_gidl)
++     v(xtb.xdut.xcore.xtvc_gdis) v(xtb.xdut.xcore.xtvc_gnds)
 
 .control
 run
@@ -48,7 +58,50 @@ if vovr > vmid
 end
 let width_ns  = 1e9 * width
 let error_lsb = count - width / lsb
-print count ovr_flag width_ns
+
+* window at the steering pair against the comparator outputs
+meas tran tready when v(ready)=vmid rise=1
+meas tran tstart when v(xtb.xdut.start_evt)=vmid rise=1 td=$&tready
+meas tran tstop  when v(xtb.xdut.stop_evt)=vmid rise=1 td=$&tready
+meas tran gopen  when v(xtb.xdut.xcore.xtvc_gchg)=vmid fall=1 td=$&tready
+meas tran iopen  when v(xtb.xdut.xcore.xtvc_gidl)=vmid rise=1 td=$&tready
+meas tran gclose when v(xtb.xdut.xcore.xtvc_gchg)=vmid rise=1 td=$&gopen
+meas tran iclose when v(xtb.xdut.xcore.xtvc_gidl)=vmid fall=1 td=$&iopen
+let window_skew_ps = 1e12 * ((gclose + iclose - gopen - iopen) / 2 - (tstop - tstart))
+
+* hold node from the reset's release to the last decision
+meas tran trel   when v(xtb.xdut.rst)=vmid fall=1
+meas tran vhrel  find v(xtb.xdut.vhold) at=$&trel
+let topen = (gopen + iopen) / 2
+meas tran vcopen find v(xtb.xdut.vcap) at=$&topen
+meas tran vhopen find v(xtb.xdut.vhold) at=$&topen
+meas tran teod   when v(xtb.xdut.eod)=vmid fall=1 td=$&topen
+let reset_offset_mv = 1000 * (vcopen - vhopen)
+let vhold_drift_mv = 0
+let tnext = topen
+let edges = 0
+while edges < 64
+  meas tran tedge when v(xtb.clk)=vmid rise=1 td=$&tnext
+  if tedge > teod
+    break
+  end
+  meas tran vhedge find v(xtb.xdut.vhold) at=$&tedge
+  if abs(vhedge - vhrel) > vhold_drift_mv / 1000
+    let vhold_drift_mv = 1000 * abs(vhedge - vhrel)
+  end
+  let tnext = tedge + 0.1n
+  let edges = edges + 1
+end
+
+* rounding point: the sink's steering midpoint to the first decision
+meas tran tsnkon  when v(xtb.xdut.xcore.xtvc_gdis)=vmid rise=1 td=$&topen
+meas tran tsnkoff when v(xtb.xdut.xcore.xtvc_gnds)=vmid fall=1 td=$&topen
+let tsink = (tsnkon + tsnkoff) / 2
+meas tran tfirst  when v(xtb.xdut.eod_clk)=vmid rise=1 td=$&tsink
+let rounding_ns = 1e9 * (tfirst - tsink)
+
+print count ovr_flag width_ns window_skew_ps
+print reset_offset_mv vhold_drift_mv rounding_ns
 print error_lsb
 .endc
 .end

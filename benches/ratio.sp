@@ -8,10 +8,11 @@ Pyrtic core charge-to-discharge current ratio
 .param tch='coarse > 0.5 ? 40n : 4n'
 .param tgap=5n
 .param tdis='coarse > 0.5 ? 70n : 60n'
+.param ratio_nom='coarse > 0.5 ? 2 : 16'
 .param tc={trst+10n}
 .param td={trst+10n+tch+tgap}
 .param tend={trst+10n+tch+tgap+tdis+10n}
-.csparam tch={tch} tdis={tdis} tc={tc} td={td} tpre={tc-1n} tpost={tc+tch+4n}
+.csparam ratio_nom={ratio_nom} tch={tch} tdis={tdis} tc={tc} td={td} tpre={tc-1n} tpost={tc+tch+4n}
 
 * -----------------------------------------------------------------------------
 * Supplies and reference
@@ -66,9 +67,12 @@ meas tran cg1 find v(gauge) at=1n
 meas tran cg2 find v(gauge) at=11n
 let cap = 10u * 10n / (cg2 - cg1)
 
-* two-point slopes over the middle of each ramp
-meas tran vc1 find v(vcap) at=$&tc+0.25*$&tch
-meas tran vc2 find v(vcap) at=$&tc+0.75*$&tch
+* two-point slopes over the linear part of each ramp
+* The charge slope starts 1.6 ns into the fine window, because the cascode
+* source of the capacitor side is recharged for up to 1 ns after the window
+* opens at ss_cold. That charge belongs to the window error, not to the ratio.
+meas tran vc1 find v(vcap) at=$&tc+0.4*$&tch
+meas tran vc2 find v(vcap) at=$&tc+0.9*$&tch
 meas tran vd1 find v(vcap) at=$&td+0.2*$&tdis
 meas tran vd2 find v(vcap) at=$&td+0.8*$&tdis
 
@@ -80,6 +84,7 @@ meas tran vpost find v(vcap) at=$&tpost
 let slope_ch = (vc2 - vc1) / (0.5 * $&tch)
 let slope_dis = (vd1 - vd2) / (0.6 * $&tdis)
 let ratio = slope_ch / slope_dis
+let ratio_error_pct = 100 * (ratio / $&ratio_nom - 1)
 * Currents use the gauge capacitance alone, so they read about 3 percent low
 * against the whole vcap node.
 let ich_ua = 1e6 * cap * slope_ch
@@ -89,7 +94,7 @@ let cint_pf = 1e12 * cap
 * edges and their injection included
 let window_error_ps = 1e12 * ((vpost - vpre) / slope_ch - $&tch)
 let reset_offset_mv = 1e3 * (vpre - hpre)
-print ratio ich_ua idis_ua cint_pf window_error_ps reset_offset_mv
+print ratio ratio_error_pct ich_ua idis_ua cint_pf window_error_ps reset_offset_mv
 .endc
 
 .end

@@ -1,5 +1,5 @@
 * =============================================================================
-* core.spice                    converter core: TVC, mirrors, hold buffer
+* core.spice                    converter core: TVC, mirrors, hold buffers
 * =============================================================================
 
 .include mirrors.spice
@@ -20,17 +20,16 @@ xcsel   csel  enb  coarseb  vdd vss  sg13g2_nor2_1
 * -----------------------------------------------------------------------------
 * Blocks
 * -----------------------------------------------------------------------------
-xmir    iref ena enb fsel csel pgf pgc pcasf pcasc ncas ngl nbias pbias vbase vdd vss
-+       mirrors
+xmir    iref ena enb fsel csel pgf pgc pcasf pcasc ncas ngl nbias pbias pdump vbase
++       vdd vss  mirrors
 xtvc    chg dis rst pgf pgc pcasf pcasc ncas ngl vcap vhold vdump vddl vdd vss  tvc
 
-* The steered currents land on vdump, never on vhold. An 80 uA step on the
-* buffer that also sets the reset level and the cmp_eod reference pulled it
-* down by 100 mV for the whole window and kicked vbase through the input
-* pair, so the two jobs have a buffer each.
+* Each buffer follows vbase on its own, so vhold carries the reset switch
+* and the cmp_eod input and nothing else.
 * vhold: 30 uA pull-up, enough to charge vcap through the reset at wake
 xhold   vbase vhold vhold pbias enb vdd vss  holdbuf pull=6
-* vdump follows vhold; 15 uA pull-up keeps 60 degrees while it sources Idis
-xdump   vhold vdump vdump pbias enb vdd vss  holdbuf pull=3
+
+* vdump: 15 uA pull-up keeps 60 degrees while it sources Idis
+xdump   vbase vdump vdump pdump enb vdd vss  holdbuf pull=3
 
 .ends core

@@ -2,8 +2,8 @@
 * mirrors.spice                 reference input, mirror bank and bias lines
 * =============================================================================
 
-.subckt mirrors iref ena enb fsel csel pgf pgc pcasf pcasc ncas ngl nbias pbias vbase
-+ vdd vss
+.subckt mirrors iref ena enb fsel csel pgf pgc pcasf pcasc ncas ngl nbias pbias pdump
++ vbase vdd vss
 
 * -----------------------------------------------------------------------------
 * Reference input
@@ -26,6 +26,13 @@ xpbser  pbias ena   pbleg vss  sg13_lv_nmos w=1u l=0.13u
 xpbdio  pbias pbias vdd   vdd  sg13_lv_pmos w=12u l=1u
 * parks pbias and every PMOS leg off; minimum size, no DC current
 xpbpk   pbias ena   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
+
+* dump buffer bias: its own copy of pbias, because the steps of vdump reach
+* the bias line through the buffer's pull-up and would move vhold
+xpdleg  pdleg nbias vss   vss  sg13_lv_nmos w=4u l=1u
+xpdser  pdump ena   pdleg vss  sg13_lv_nmos w=1u l=0.13u
+xpddio  pdump pdump vdd   vdd  sg13_lv_pmos w=12u l=1u
+xpdpk   pdump ena   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
 
 * -----------------------------------------------------------------------------
 * Pre-mirror
@@ -60,15 +67,19 @@ xpkc    pgc   csel  vdd   vdd  sg13_lv_pmos w=1u l=0.13u
 * fine tap: 40 uA, two 22.5u/1.5u units, 0.26 % sigma
 xtapf1  tapf  pgf   vdd   vdd  sg13_lv_pmos w=22.5u l=1.5u
 xtapf2  tapf  pgf   vdd   vdd  sg13_lv_pmos w=22.5u l=1.5u
-* cascode fingers and density (2 uA/um) as the fine Ich cascode
-xtapfc  ngl   pcasf tapf  vdd  sg13_lv_pmos w=20u l=0.5u ng=2
+* replica of the closed fine charge switch, at its density
+xtapfs  tapf  vss   tapfs vdd  sg13_lv_pmos w=6u l=0.13u ng=2
+* cascode density (8 uA/um) and length as the fine Ich cascode
+xtapfc  ngl   pcasf tapfs vdd  sg13_lv_pmos w=5u l=0.25u
 * coarse tap: 32 uA, four 15u/2.5u units, 0.18 % sigma
 xtapc1  tapc  pgc   vdd   vdd  sg13_lv_pmos w=15u l=2.5u
 xtapc2  tapc  pgc   vdd   vdd  sg13_lv_pmos w=15u l=2.5u
 xtapc3  tapc  pgc   vdd   vdd  sg13_lv_pmos w=15u l=2.5u
 xtapc4  tapc  pgc   vdd   vdd  sg13_lv_pmos w=15u l=2.5u
-* cascode fingers and density as the coarse Ich cascode
-xtapcc  ngl   pcasc tapc  vdd  sg13_lv_pmos w=16u l=0.5u ng=4
+* replica of the closed coarse charge switch
+xtapcs  tapc  vss   tapcs vdd  sg13_lv_pmos w=6u l=0.13u ng=4
+* cascode fingers, density and length as the coarse Ich cascode
+xtapcc  ngl   pcasc tapcs vdd  sg13_lv_pmos w=4u l=0.25u ng=4
 
 * -----------------------------------------------------------------------------
 * NMOS turnaround
@@ -83,19 +94,22 @@ xnd5    nturn ngl   vss   vss  sg13_lv_nmos w=3u l=10u
 xnd6    nturn ngl   vss   vss  sg13_lv_nmos w=3u l=10u
 xnd7    nturn ngl   vss   vss  sg13_lv_nmos w=3u l=10u
 xnd8    nturn ngl   vss   vss  sg13_lv_nmos w=3u l=10u
+* replica of the closed sink switch, at its density
+xnds    ndsw  vdd   nturn vss  sg13_lv_nmos w=8u l=0.13u ng=8
 * cascode fingers and density as the sink cascode
-xndc    ngl   ncas  nturn vss  sg13_lv_nmos w=16u l=0.5u ng=8
+xndc    ngl   ncas  ndsw  vss  sg13_lv_nmos w=16u l=0.5u ng=8
 * parks the line off; minimum size, no DC current
 xngpk   ngl   enb   vss   vss  sg13_lv_nmos w=0.5u l=0.13u
 
 * -----------------------------------------------------------------------------
 * Cascode gates
 * -----------------------------------------------------------------------------
-* pcas: 5 uA into a narrow diode, whose length leaves 0.25 V across the
-* PMOS units at tt
-xpcleg  pcleg nbias vss   vss  sg13_lv_nmos w=4u l=1u
-xpcser  pcas  ena   pcleg vss  sg13_lv_nmos w=1u l=0.13u
-xpcdio  pcas  pcas  vdd   vdd  sg13_lv_pmos w=1u l=2u
+* pcas: 20 uA into a 2 um by 2 um diode, which leaves about 0.23 V across
+* the PMOS units at ss_cold. The current keeps the line stiff against the
+* cascodes that turn on at each window edge.
+xpcleg  pcleg nbias vss   vss  sg13_lv_nmos w=16u l=1u ng=4
+xpcser  pcas  ena   pcleg vss  sg13_lv_nmos w=2u l=0.13u
+xpcdio  pcas  pcas  vdd   vdd  sg13_lv_pmos w=2u l=2u ng=2
 * parks pcas off; minimum size, no DC current
 xpcpk   pcas  ena   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
 
@@ -125,5 +139,8 @@ xvbt    vdd   vbase vss  rhigh w=1u l=95u
 xvbb    vbase vbot  vss  rhigh w=1u l=51u
 * opens the divider in power-down, 2 um for a 1 mV drop
 xvbsw   vbot  ena   vss   vss  sg13_lv_nmos w=2u l=0.13u
+* 0.1 pF on the 45 kOhm tap damps the kicks of the dump buffer's input
+* pair at each window edge
+xvbc    vbase vss   cap_cmim w=8.2u l=8.2u
 
 .ends mirrors

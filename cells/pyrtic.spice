@@ -29,13 +29,14 @@ xstop  stopp  stopn  stop_evt  ena nbias pbias vdd vss cmp_ct
 
 * converter core and end-of-discharge comparator
 xcore  iref ena enb chg dis rst coarse vcap vhold nbias pbias vddl vdd vss core
-xeod   vcap vhold eod_clk eod_clr eod ena vdd vss cmp_eod
+xeod   vcap vhold eod_clk eod_clr dis eod ena nbias vdd vss cmp_eod
 
 * estimated wire loads
 * event lines run from the comparators across the logic to the window flops
 cw1    start_evt vss 8f
 cw2    stop_evt  vss 8f
-* the core sits beside cmp_eod; vcap and vhold are short and shielded
+* The core sits beside cmp_eod, so vcap and vhold are short and shielded.
+* These two routes lie outside the drawn core and its extraction.
 cw3    vcap      vss 5f
 cw4    vhold     vss 5f
 cw5    eod_clk   vss 10f

@@ -15,47 +15,65 @@ xichf4  srcf  pgf   vdd   vdd  sg13_lv_pmos w=22.5u l=1.5u
 * coarse Ich: one 8 uA unit of the coarse array, 0.36 % sigma
 xichc   srcc  pgc   vdd   vdd  sg13_lv_pmos w=15u l=2.5u
 
-* cascodes at 2 uA/um in 10 um fingers, short to keep the steering node small
-xcasf   psteer pcasf srcf vdd  sg13_lv_pmos w=40u l=0.5u ng=4
-xcasc   psteer pcasc srcc vdd  sg13_lv_pmos w=4u l=0.5u
+* -----------------------------------------------------------------------------
+* Charge steering
+* -----------------------------------------------------------------------------
+* The switches sit between the units and a cascode on each side, so no node
+* that carries charge current follows vcap. The tap in the mirror bank has a
+* replica switch of the same density.
+* fine pair at 6.7 uA/um in 3 um fingers
+xswfc   srcf  gchg  cfc   vdd  sg13_lv_pmos w=12u l=0.13u ng=4
+xswfh   srcf  gidl  cfh   vdd  sg13_lv_pmos w=12u l=0.13u ng=4
+* coarse pair at 5.3 uA/um
+xswcc   srcc  gchg  ccc   vdd  sg13_lv_pmos w=1.5u l=0.13u
+xswch   srcc  gidl  cch   vdd  sg13_lv_pmos w=1.5u l=0.13u
+
+* Cascodes at 8 uA/um and 0.25 um, as the tap cascodes. A cascode turns on
+* at every window edge and kicks pcasf with its gate charge, so its gate is
+* kept small.
+xcasfc  vcap  pcasf cfc   vdd  sg13_lv_pmos w=10u l=0.25u ng=1
+xcasfh  vdump pcasf cfh   vdd  sg13_lv_pmos w=10u l=0.25u ng=1
+xcascc  vcap  pcasc ccc   vdd  sg13_lv_pmos w=1u l=0.25u
+xcasch  vdump pcasc cch   vdd  sg13_lv_pmos w=1u l=0.25u
 
 * -----------------------------------------------------------------------------
 * Discharge sink
 * -----------------------------------------------------------------------------
 * one unit of the turnaround array: 5 uA fine, 4 uA coarse, 0.46 % sigma
 xsink   snk   ngl   vss   vss  sg13_lv_nmos w=3u l=10u
-* cascode at 2.5 uA/um, as the turnaround cascode
-xsinkc  nsteer ncas snk   vss  sg13_lv_nmos w=2u l=0.5u
 
-* -----------------------------------------------------------------------------
-* Steering pairs
-* -----------------------------------------------------------------------------
-* The idle side of each pair lands on vdump, so vhold carries no steered
-* current.
-* Minimum length for low charge injection. 6 um keeps the PMOS steering
-* node within 0.1 V of vcap at the top of the ramp with 80 uA flowing.
-* Wider switches track vcap sooner and cost gain at the top of the ramp.
-xswpc   vcap  gchg  psteer vdd  sg13_lv_pmos w=6u l=0.13u
-xswph   vdump gidl  psteer vdd  sg13_lv_pmos w=6u l=0.13u
-* 5 uA needs little width; the NMOS pair sees at least 0.3 V of overdrive
-xswnc   vcap  gdis  nsteer vss  sg13_lv_nmos w=1u l=0.13u
-xswnh   vdump gnds  nsteer vss  sg13_lv_nmos w=1u l=0.13u
+* pair at 5 uA/um; the turnaround diode has a replica of the same density
+xswnc   nsc   gdis  snk   vss  sg13_lv_nmos w=1u l=0.13u
+xswnh   nsh   gnds  snk   vss  sg13_lv_nmos w=1u l=0.13u
+
+* cascodes at 2.5 uA/um, as the turnaround cascode
+xsnkcc  vcap  ncas  nsc   vss  sg13_lv_nmos w=2u l=0.5u
+xsnkch  vdump ncas  nsh   vss  sg13_lv_nmos w=2u l=0.5u
 
 * -----------------------------------------------------------------------------
 * Switch drivers on the logic rail
 * -----------------------------------------------------------------------------
-* Cross-coupled NOR and NAND pairs make each switch close before its
-* partner opens, so the steered current never stops. Both window edges
-* pass three gate delays. Kit cells of the smallest drive are enough for
-* the few femtofarads of each switch gate.
+* Cross-coupled NOR and NAND pairs make each switch close before its partner
+* opens, so the steered current never stops. The two gates of a pair take
+* complementary inputs of equal delay: the true input passes two inverters,
+* the complement an always-on transmission gate and one inverter. The gate
+* is sized so that both window edges reach the steering midpoint within
+* 3 ps of each other at every corner.
 xchb    chgb  chg   vddl vss  sg13g2_inv_1
-xchd    chgd  chgb  vddl vss  sg13g2_inv_1
-xgchg   gchg  chgd  gidl  vddl vss  sg13g2_nor2_1
-xgidl   gidl  chgb  gchg  vddl vss  sg13g2_nor2_1
+xcht    chgt  chgb  vddl vss  sg13g2_inv_1
+xchpn   chg   vddl  chgp  vss  sg13_lv_nmos w=0.4u l=0.13u
+xchpp   chg   vss   chgp  vddl sg13_lv_pmos w=0.5u l=0.13u
+xchf    chgf  chgp  vddl vss  sg13g2_inv_1
+xgchg   gchg  chgt  gidl  vddl vss  sg13g2_nor2_1
+xgidl   gidl  chgf  gchg  vddl vss  sg13g2_nor2_1
 
 xdisb   disb  dis   vddl vss  sg13g2_inv_1
-xgdis   gdis  disb  gnds  vddl vss  sg13g2_nand2_1
-xgnds   gnds  dis   gdis  vddl vss  sg13g2_nand2_1
+xdist   dist  disb  vddl vss  sg13g2_inv_1
+xdispn  dis   vddl  disp  vss  sg13_lv_nmos w=0.4u l=0.13u
+xdispp  dis   vss   disp  vddl sg13_lv_pmos w=0.5u l=0.13u
+xdisf   disf  disp  vddl vss  sg13g2_inv_1
+xgdis   gdis  disf  gnds  vddl vss  sg13g2_nand2_1
+xgnds   gnds  dist  gdis  vddl vss  sg13g2_nand2_1
 
 * -----------------------------------------------------------------------------
 * Reset switch and integrator

@@ -44,10 +44,12 @@ module ctrl (
   // Constants
   // ---------------------------------------------------------------------------
   // Wake and a re-arm that changes the range wait for the mirrors and the
-  // hold buffer, about 100 ns at ss_cold. A re-arm on the same range only
-  // resets the capacitor and settles the matrix, so its counter starts late.
+  // hold buffer, about 100 ns at ss_cold. A re-arm on the same range resets
+  // the capacitor from up to 44 mV below vhold, which shares charge onto
+  // vhold. vhold needs 27.5 ns at ss_cold to come back within 1 mV, so the
+  // re-arm waits 16 clocks (40 ns).
   localparam logic [5:0] SETTLE_LAST     = 6'd39;  // 40 clocks
-  localparam logic [5:0] SETTLE_SHORT    = 6'd28;  // 12 clocks
+  localparam logic [5:0] SETTLE_SHORT    = 6'd24;  // 16 clocks
   // A proper stop is synchronised at most 2 (fine) or 16 (coarse) clocks
   // after the start, and one clock more covers synchroniser resolution.
   localparam logic [5:0] TIMEOUT_FINE    = 6'd2;   // 3 clocks
@@ -222,7 +224,7 @@ module ctrl (
   // the start by 0 ps still finds the stop flop armed.
   logic start_late, stop_late, start_mid, stop_mid;
   logic armed, armed_n;
-  logic start_seen, start_seen_n, stop_seen, stop_seen_n;
+  logic start_seen, start_seen_n, stop_seen, stop_seen_n, stop_open;
 
   (* keep *) sg13g2_dlygate4sd3_1 start_delay0 (.A(start_evt), .X(start_mid));
   (* keep *) sg13g2_dlygate4sd3_1 start_delay1 (.A(start_mid), .X(start_late));
@@ -239,9 +241,14 @@ module ctrl (
     .CLK(stop_late), .D(armed), .RESET_B(listen), .Q(stop_seen), .Q_N(stop_seen_n)
   );
 
-  // listen low closes a timed-out window and masks the flops while they reset
+  // Both window edges leave their flops on Q. The stop edge then passes an
+  // inverter into the gate's C input, which balances the faster Q_N output and
+  // the and3's fast falling path: the window at chg is within 17 ps of the
+  // event interval at every corner, against 73 to 164 ps through Q_N.
+  // listen low closes a timed-out window and masks the flops while they reset.
+  (* keep *) sg13g2_inv_1 stop_invert (.A(stop_seen), .Y(stop_open));
   (* keep *) sg13g2_and3_1 window_gate (
-    .A(start_seen), .B(stop_seen_n), .C(listen), .X(chg)
+    .A(start_seen), .B(listen), .C(stop_open), .X(chg)
   );
 
   // ---------------------------------------------------------------------------

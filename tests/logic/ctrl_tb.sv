@@ -518,7 +518,7 @@ module ctrl_tb;
       steps  = '{"re-arm fine to fine", "re-arm fine to coarse", "re-arm coarse to coarse",
                  "re-arm coarse to fine"};
       ranges = '{1'b0, 1'b1, 1'b1, 1'b0};
-      clocks = '{12, 40, 12, 40};
+      clocks = '{N_REARM_SHORT, N_REARM, N_REARM_SHORT, N_REARM};
       for (int i = 0; i < 4; i++) begin
         fork
           delay_edges(4.0, 1.0);

@@ -1,0 +1,104 @@
+=====================================
+Converter core layout
+=====================================
+
+1 Design
+========
+
+The converter core (mirror bank, TVC, both hold buffers and the 1 pF
+integration capacitor) is drawn as one cell, core, by a klayout.db script.
+Every MOS, cap_cmim and rhigh is a kit PCell placed one at a time, and the
+inverters and gates of the switch drivers and range select are the kit's own
+cells, read from the standard-cell GDS. The script routes the core with
+straight wires that it places itself.
+
+The devices sit in rows. Each MOS row has a ring of substrate or well taps
+around it, tied to vss or vdd, and the PMOS rows lie in one NWell each. The
+kit cells carry their own taps. The following table lists the rows from the
+bottom of the cell.
+
+=============  ==========================================================
+Row            Contents
+=============  ==========================================================
+caps           integration capacitor, load capacitors of both hold buffers
+nmos           vcap's cascodes and switches, NMOS of both hold buffers and
+               of the mirrors, NMOS of the driver input gates
+turnaround     NMOS turnaround and discharge sink, three rows of five
+cells          switch drivers on vddl, range select on vdd
+gates          PMOS of the driver input gates, in an NWell on vddl
+pmos           steering switches and cascodes, hold-buffer PMOS, bias PMOS
+fine           fine PMOS units on pgf
+coarse         coarse PMOS units on pgc
+compensation   vbase capacitor, Miller networks of both hold buffers
+lower divider  lower divider resistor
+upper divider  upper divider resistor
+=============  ==========================================================
+
+The integration capacitor is placed at the bottom left, directly below vcap's
+NMOS cascode and reset switch.
+
+2 Matching
+==========
+
+Every matched unit is a PCell of its own, so each has its own mismatch draw
+in the extracted netlist. The following table gives the order of each
+matched group from left to right (D dummy, C line diode, S charge source,
+T discharge tap, N turnaround unit, K sink, A and B the halves of a hold
+buffer's two input devices).
+
+==============  ===================================  ======================================
+Group           Order                                Centroid
+==============  ===================================  ======================================
+fine PMOS       D C S T S S T S C D                  every group at the middle
+coarse PMOS     D C T C T C S D T C T C D             S and T at the middle, C 0.2 unit off
+turnaround      D N N N D / D N K N D / D N N N D    N and K at the centre
+hold pair       D A B B A D, in each buffer          both halves at the middle
+==============  ===================================  ======================================
+
+The coarse line diode has five units and the charge source one, so both would
+need the middle slot. The source takes it, because the diode drops out of
+the ratio. Dummies have gate, source and drain on their own rail. Each input
+device of a hold buffer is drawn as two 2 um halves, so its pair is
+cross-coupled in one row.
+
+3 Routing
+=========
+
+Every pin is brought to Metal2 and runs straight to a Metal3 track in the
+channel next to its row. Sources and drains go up to the channel above, gates
+go down to the channel below. A net that has tracks in more than one channel
+is joined on a Metal4 spine to the left of the rows. The spine of vcap runs
+between those of vss and vdd, which keeps its coupling to vhold under 10 fF. Capacitor plates reach
+Metal2 through via stacks at their corners, and the top plates leave on
+TopMetal1. Every port of core is labelled on its Metal3 track.
+
+4 Results
+=========
+
+The following table gives the results of the core's sign-off configuration.
+The ratio bench runs at the typical corner on the netlist extracted with
+capacitance only, and beside it on the schematic.
+
+========================================  ==============================
+Figure                                    Value
+========================================  ==============================
+DRC, kit deck                             no violation
+LVS                                       146 devices and 14 ports match
+area                                      29,884 um2
+wiring capacitance                        2,270 fF
+ratio, fine, extracted                    15.937
+ratio, fine, schematic                    16.018
+ratio, coarse, extracted                  1.9862
+ratio, coarse, schematic                  1.9959
+ratio sigma/mean, fine, 30 samples        0.58 %
+ratio sigma/mean, coarse, 30 samples      0.64 %
+========================================  ==============================
+
+The extracted ratio reads 0.5 percent below the schematic's in both ranges.
+The extracted wiring adds about 70 fF to vcap, so both ramps are 6 percent
+slower, which cancels in the ratio. The mismatch samples were run before the
+window-driver gates took their present size, which moves no device of the
+charge or discharge path.
+
+.. image:: core_layout.png
+   :width: 60 %

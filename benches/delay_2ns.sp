@@ -72,7 +72,7 @@ let vpeak_mv  = 1000 * vpk
 let window_skew_ps = 1e12 * ((gclose + iclose - gopen - iopen) / 2 - (tstop - tstart))
 
 * hold node from the reset's release to the last decision
-meas tran trel   when v(xtb.xdut.rst)=vmid fall=1
+meas tran trel   when v(xtb.xdut.rst)=vmid fall=last to=$&gopen
 meas tran vhrel  find v(xtb.xdut.vhold) at=$&trel
 let topen = (gopen + iopen) / 2
 meas tran vcopen find v(xtb.xdut.vcap) at=$&topen

@@ -35,10 +35,10 @@ rcap    vcap  vcapx 1
 * Core blocks, wired as in core with both loops opened. Each buffer follows
 * vbase on its own, so each loop sees only its own load.
 * -----------------------------------------------------------------------------
-xmir    iref ena enb fsel csel pgf pgc pcasf pcasc ncas ngl nbias pbias pdump vbase
-+       vdd vss  mirrors
+xmir    iref ena enb fsel csel pgf pgc pcasf pcasc ncas ngl nbias pbias pdump phold
++       vbase vdd vss  mirrors
 xtvc    chg dis rst pgf pgc pcasf pcasc ncas ngl vcap vhold vdump vdd vdd vss  tvc
-xhold   vbase vfbh vhold pbias enb vdd vss  holdbuf pull=6
+xhold   vbase vfbh vhold phold enb vdd vss  holdbuf pull=6
 xdump   vbase vfbd vdump pdump enb vdd vss  holdbuf pull=3
 * est. wire: cmp_eod input and routing on vhold
 cwhold  vhold vss  20f

@@ -20,14 +20,14 @@ xcsel   csel  enb  coarseb  vdd vss  sg13g2_nor2_1
 * -----------------------------------------------------------------------------
 * Blocks
 * -----------------------------------------------------------------------------
-xmir    iref ena enb fsel csel pgf pgc pcasf pcasc ncas ngl nbias pbias pdump vbase
-+       vdd vss  mirrors
+xmir    iref ena enb fsel csel pgf pgc pcasf pcasc ncas ngl nbias pbias pdump phold
++       vbase vdd vss  mirrors
 xtvc    chg dis rst pgf pgc pcasf pcasc ncas ngl vcap vhold vdump vddl vdd vss  tvc
 
 * Each buffer follows vbase on its own, so vhold carries the reset switch
 * and the cmp_eod input and nothing else.
 * vhold: 30 uA pull-up, enough to charge vcap through the reset at wake
-xhold   vbase vhold vhold pbias enb vdd vss  holdbuf pull=6
+xhold   vbase vhold vhold phold enb vdd vss  holdbuf pull=6
 
 * vdump: 15 uA pull-up keeps 60 degrees while it sources Idis
 xdump   vbase vdump vdump pdump enb vdd vss  holdbuf pull=3

@@ -3,7 +3,7 @@
 * =============================================================================
 
 .subckt mirrors iref ena enb fsel csel pgf pgc pcasf pcasc ncas ngl nbias pbias pdump
-+ vbase vdd vss
++ phold vbase vdd vss
 
 * -----------------------------------------------------------------------------
 * Reference input
@@ -33,6 +33,14 @@ xpdleg  pdleg nbias vss   vss  sg13_lv_nmos w=4u l=1u
 xpdser  pdump ena   pdleg vss  sg13_lv_nmos w=1u l=0.13u
 xpddio  pdump pdump vdd   vdd  sg13_lv_pmos w=12u l=1u
 xpdpk   pdump ena   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
+
+* hold buffer bias: a third copy. On pbias, whose 5 uA leg slews the gates of
+* both comparators, the hold buffer woke 20 ns late at ss_cold and vhold had
+* not settled when ready rose; the comparators' steps stay off vhold too.
+xphleg  phleg nbias vss   vss  sg13_lv_nmos w=4u l=1u
+xphser  phold ena   phleg vss  sg13_lv_nmos w=1u l=0.13u
+xphdio  phold phold vdd   vdd  sg13_lv_pmos w=12u l=1u
+xphpk   phold ena   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
 
 * -----------------------------------------------------------------------------
 * Pre-mirror

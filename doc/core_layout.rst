@@ -68,7 +68,11 @@ Every pin is brought to Metal2 and runs straight to a Metal3 track in the
 channel next to its row. Sources and drains go up to the channel above, gates
 go down to the channel below. A net that has tracks in more than one channel
 is joined on a Metal4 spine to the left of the rows. The spine of vcap runs
-between those of vss and vdd, which keeps its coupling to vhold under 10 fF. Capacitor plates reach
+between those of vss and vdd. vhold and vbase are shielded: each of their
+tracks has a vss track on both sides, and each of their spines a vss line on
+Metal4, so vhold takes 0.73 fF from vdump and 3.4 fF from vcap in the
+extracted netlist (design failure note "Coupling onto vhold in the drawn
+core"). Capacitor plates reach
 Metal2 through via stacks at their corners, and the top plates leave on
 TopMetal1. Every port of core is labelled on its Metal3 track.
 

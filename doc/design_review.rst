@@ -147,8 +147,8 @@ each, with the fix and the run that covers it.
      - ctrl samples and applies mode and range at the start of wake and of
        every re-arm. A re-arm that changes the range waits 40 clocks, which
        covers the settling of the mirrors and the hold buffer; one that keeps
-       it waits 12 clocks
-     - logic bench (re-arm of 12 and 40 clocks in both directions), the
+       it waits 16 clocks, until vhold is back within 1 mV at ss_cold
+     - logic bench (re-arm of 16 and 40 clocks in both directions), the
        range_step run (Section 3)
 
 3 Recorded runs

@@ -103,6 +103,8 @@ MIRROR_NMOS = [
     ("xmir.xpbser",      1.0, 0.13, 1, "pbias", "ena",   "pbleg"),
     ("xmir.xpdleg",      4.0, 1.0,  1, "pdleg", "nbias", "vss"),
     ("xmir.xpdser",      1.0, 0.13, 1, "pdump", "ena",   "pdleg"),
+    ("xmir.xphleg",      4.0, 1.0,  1, "phleg", "nbias", "vss"),
+    ("xmir.xphser",      1.0, 0.13, 1, "phold", "ena",   "phleg"),
     ("xmir.xpresf",      0.5, 0.13, 1, "pgf",   "fsel",  "prem"),
     ("xmir.xpresc",      0.5, 0.13, 1, "pgc",   "csel",  "prem"),
     ("xmir.xnds",        8.0, 0.13, 8, "ndsw",  "vdd",   "nturn"),
@@ -139,6 +141,8 @@ MIRROR_PMOS = [
     ("xmir.xpbpk",       0.5, 0.13, 1, "pbias", "ena",   "vdd"),
     ("xmir.xpddio",     12.0, 1.0,  1, "pdump", "pdump", "vdd"),
     ("xmir.xpdpk",       0.5, 0.13, 1, "pdump", "ena",   "vdd"),
+    ("xmir.xphdio",     12.0, 1.0,  1, "phold", "phold", "vdd"),
+    ("xmir.xphpk",       0.5, 0.13, 1, "phold", "ena",   "vdd"),
     ("xmir.xpkf",        1.0, 0.13, 1, "pgf",   "fsel",  "vdd"),
     ("xmir.xpkc",        1.0, 0.13, 1, "pgc",   "csel",  "vdd"),
     ("xmir.xtapfs",      6.0, 0.13, 2, "tapf",  "vss",   "tapfs"),
@@ -155,7 +159,7 @@ MIRROR_PMOS = [
 # a net of its own. The input pair is split into halves and cross-coupled.
 HOLDBUFS = [
     # instance  vbase    vfb      vhold    pbias    pull
-    ("xhold",   "vbase", "vhold", "vhold", "pbias", 6),
+    ("xhold",   "vbase", "vhold", "vhold", "phold", 6),
     ("xdump",   "vbase", "vdump", "vdump", "pdump", 3),
 ]
 
@@ -242,6 +246,11 @@ SPINE_GAP = 1500     # leftmost row edge to the first spine
 
 # vcap's spine runs between the two supplies, away from vhold and vdump
 SPINES_FIRST = ["vss", "vcap", "vdd"]
+
+# Quiet nets get a vss line on both sides of each track and spine. Unshielded,
+# vhold's spine beside vdump's took 44 fF from it and vbase's beside the fine
+# source node 7 fF, enough to move vhold by 30 mV at ss_cold.
+SHIELDED = ["vhold", "vbase"]
 
 
 def um(value):
@@ -513,7 +522,12 @@ def assemble(drawing, rows):
             for net, *_rest, pin_side in row.pins:
                 if pin_side == side and net not in part:
                     part.append(net)
-            nets += [(net, side) for net in part]
+            for net in part:
+                if net in SHIELDED:
+                    nets += [("vss", f"shield {net} {side} below"), (net, side),
+                             ("vss", f"shield {net} {side} above")]
+                else:
+                    nets.append((net, side))
         base = y + CLEAR
         tracks = {key: base + TRACK * i for i, key in enumerate(nets)}
         top = base + TRACK * max(len(nets) - 1, 0) + CLEAR
@@ -543,6 +557,14 @@ def assemble(drawing, rows):
                 span = spans.setdefault((net, ty), [x, x])
                 span[0], span[1] = min(span[0], x), max(span[1], x)
 
+    # shield tracks as long as the track they guard
+    for up, down, tracks in channels:
+        for (net, side), ty in tracks.items():
+            if net != "vss" or not side.startswith("shield"):
+                continue
+            _, guarded, guarded_side, _ = side.split()
+            spans[(net, ty)] = list(spans[(guarded, tracks[(guarded, guarded_side)])])
+
     # row contents
     for row in rows:
         for layer, x0, y0, x1, y1 in row.shapes:
@@ -557,14 +579,32 @@ def assemble(drawing, rows):
         count[net] = count.get(net, 0) + 1
     spined = [net for net in dict.fromkeys(net for net, _ in spans) if count[net] > 1]
     spined = [net for net in SPINES_FIRST if net in spined] + [n for n in spined if n not in SPINES_FIRST]
-    spine_x = {net: left - TRACK * i for i, net in enumerate(spined)}
+    columns = []
+    for net in spined:
+        if net in SHIELDED:
+            if not columns or columns[-1] is not None:
+                columns.append(None)
+            columns += [net, None]
+        else:
+            columns.append(net)
+    spine_x = {net: left - TRACK * i for i, net in enumerate(columns) if net is not None}
+    shield_x = [left - TRACK * i for i, net in enumerate(columns) if net is None]
+
+    # vss tracks reach over to the shield spines
     for (net, ty), (x0, x1) in spans.items():
         if net in spine_x:
             x0 = spine_x[net]
+        if net == "vss" and shield_x:
+            x0 = min(shield_x)
+            for sx in shield_x:
+                drawing.square(VIA[3], sx, ty, 190)
         x1 = max(x1, x0 + 600)
         drawing.box(METAL[3], x0 - 200, ty - 100, x1 + 200, ty + 100)
         if net in spine_x:
-            drawing.square(VIA[3], x0, ty, 190)
+            drawing.square(VIA[3], spine_x[net], ty, 190)
+    ys = [ty for (n, ty) in spans]
+    for sx in shield_x:
+        drawing.box(METAL[4], sx - 100, min(ys) - 145, sx + 100, max(ys) + 145)
     for net, sx in spine_x.items():
         ys = [ty for (n, ty) in spans if n == net]
         drawing.box(METAL[4], sx - 100, min(ys) - 145, sx + 100, max(ys) + 145)

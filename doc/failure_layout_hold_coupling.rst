@@ -1,0 +1,34 @@
+==========================================
+Coupling onto vhold in the drawn core
+==========================================
+
+1 Failure
+=========
+
+With the extracted core, delay_2ns at ss_cold gave no result: vcap was still
+above vhold when the run ended. The extracted netlist held 43.5 fF between
+vhold and vdump, 9.3 fF between vhold and vcap and 7.0 fF between vbase and
+the fine source node srcf, against about 0.55 pF on vhold and 0.1 pF on
+vbase.
+
+2 Cause
+=======
+
+The layout script joins every net that has more than one channel track on a
+Metal4 spine left of the rows, at a 500 nm pitch. The spines of vhold and
+vdump lay side by side over the full height of the core (about 220 um), and
+their channel tracks were neighbours in three channels. vbase's spine lay
+next to srcf's. Every step of vdump at the window's edges therefore reached
+vhold, and every step of srcf reached the reference of both buffers.
+
+3 Fix
+=====
+
+vhold and vbase are shielded: a vss track runs on both sides of each of their
+channel tracks, and a vss line on Metal4 on both sides of each of their
+spines. The vss tracks reach across to the shield lines. In the extracted
+netlist the coupling fell to 0.73 fF (vdump), 3.4 fF (vcap) and below 0.1 fF
+(srcf), and the core grew from 29,884 to 31,485 um2. DRC stays clean and LVS
+matches. The whole-circuit run at ss_cold still missed its result after this
+fix, which is described in the design failure note "Hold level not settled
+at ready".

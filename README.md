@@ -61,7 +61,7 @@ settle. It then arms the event flip-flops and asserts ready. The start event ope
 the stop event closes it. After two clocks of hold, the discharge starts on a falling clock edge
 and the count is the number of rising-edge samples that saw the capacitor above the hold node.
 The result and a one-clock done pulse follow, and the converter re-arms while en stays high:
-after 12 clocks when the range is unchanged, after 40 clocks when it changed. Mode and range are
+after 16 clocks when the range is unchanged, after 40 clocks when it changed. Mode and range are
 sampled at the start of each re-arm, so the host sets them for the next conversion before done.
 A window that stays open past full scale is closed by a time-out and sets ovr, and so does a count
 above full scale (code 26 fine, 32 coarse). When en falls, biases, ladder and matrix switch off

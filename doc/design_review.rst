@@ -151,7 +151,93 @@ each, with the fix and the run that covers it.
      - logic bench (re-arm of 16 and 40 clocks in both directions), the
        range_step run (Section 3)
 
-3 Recorded runs
+3 Review of the first circuit
+=============================
+
+The first whole circuit was reviewed again with more nodes saved. The
+following table gives each finding, the repair taken into the design, and the
+run that covers it. Whole-circuit figures are from `signoff sim` on the
+extracted core unless the entry says otherwise, and block figures from the
+block's own bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - No.
+     - Finding
+     - Repair
+     - Covered by, with the figures
+   * - 14
+     - cmp_eod kicked vcap and vhold at every clock by up to 31 mV
+     - A continuous-time PMOS preamplifier, on while en is high, ahead of a
+       latch whose second stage runs only during the discharge
+     - cmp_eod bench: kick 0.30, 0.21 and 0.29 mV at tt, ss_cold and ff_hot
+       against 1 mV
+   * - 15
+     - vhold unsettled at the start of a conversion and moved by vdump
+     - vhold and vdump have their own buffers of vbase, vhold its own bias
+       line, and the layout shields vhold and vbase
+     - core_conv: drift 0.79, 0.64 and 0.79 mV and reset offset -0.31,
+       -0.39 and -0.46 mV. Whole circuit: delay_2ns drift 2.38 mV and
+       reset offset 2.69 mV at tt, 1.97 and 3.27 mV at ss_cold, so the
+       budget of 1 mV is not met there and the row stays in signoff/pending
+   * - 16
+     - The window driver shortened the window by one gate delay
+     - Equal-depth complementary inputs on both cross-coupled pairs, and the
+       window closed on the stop flop's Q through an inverter
+     - delay_2ns: window_skew_ps -34.8 at tt and -6.6 at ss_cold against
+       30 ps
+   * - 17, 22
+     - Rows met by cancelling errors, and a hidden error of about +1 LSB at
+       ss_cold
+     - Each error term measured on its own
+     - delay_2ns and pulse_20ns print the terms that the benches can read
+       (window skew, drift, reset offset, rounding point). The table of all
+       terms at each corner, and the runs launched 300 ns after ready, are
+       not made yet and are listed in signoff/pending
+   * - 18
+     - KLU stalled the faulted leakage run
+     - The leakage bench selects Sparse 1.3
+     - The header_gate_en fault is caught by the leakage row in `signoff run`
+   * - 19
+     - The systematic ratio was 3.3 to 3.6 percent low at ff_hot
+     - Range switches placed ahead of the cascodes, so the matched units'
+       drains sit at the same voltage in both ranges
+     - ratio bench: within 0.7 percent of 16 and 2 at every corner on the
+       schematic core (design failure note "Systematic error of the current
+       ratio"). The gain error of -2.1 percent at ss_cold in core_conv is open
+   * - 20
+     - Delays under about 150 ps read 0
+     - Not repaired; the offset window of the replica correction is not built
+     - short_delay in signoff/pending
+   * - 21
+     - A continuous-time comparator alone lags the ramp by about 4 ns
+     - The preamplifier feeds a clocked latch
+     - cmp_eod bench: lag 0.28, 0.28 and 0.25 ns at tt, ss_cold and ff_hot
+       against 0.3 ns at ss_cold
+   * - 23
+     - The rounding point depends on two unmatched paths
+     - Not repaired
+     - delay_2ns prints rounding_ns: the first decision comes 0.27 ns after
+       the sink switches at tt and 1.99 ns at ss_cold (pulse_20ns), against
+       1.25 ns within 60 ps; listed in signoff/pending
+   * - 24
+     - A same-range re-arm could start before vhold returned
+     - The same-range re-arm waits 16 clocks; vhold returns within 1 mV in
+       27.5 ns at ss_cold (core_conv)
+     - logic bench, and modes printing the reset offset of each of its four
+       conversions
+   * - 25
+     - The fault that moves a model figure was aimed at the slowest bench
+     - The fault waits for the model and will be aimed at delay_2ns
+     - fault_model in signoff/pending
+   * - 26
+     - A 0.8 ns fine pulse read overrange at tt
+     - See the pulse-width record
+     - short_pulse in signoff/pending
+
+4 Recorded runs
 ===============
 
 The following runs cover findings that no row judges. Each was made with

@@ -15,25 +15,36 @@ def simulate(root, config, bench, corner, out, at=(), cores=1, schematic=False):
     for item in at:
         args += ["--at", item]
     result = subprocess.run(args, cwd=root, capture_output=True, text=True)
-    runs = parse(bench, result.stdout)
-    failed = result.returncode != 0 or not runs or "gave no value" in result.stdout
+    runs, unread = parse(bench, result.stdout)
+    failed = (result.returncode != 0 or not runs or bool(unread)
+              or "gave no value" in result.stdout)
     return runs, failed, result.stdout + result.stderr
 
 
 def parse(bench, text):
-    """Figures of each run of one bench, keyed by its --at values."""
-    runs = {}
+    """Figures of each run of one bench, keyed by its --at values, and the runs not read.
+
+    A run whose summary holds a value that is not a number (a fault, 'none', or a
+    line cut short as '867.94 and 9 more') is left out of the figures and counted
+    as not read, so its caller treats it as failed.
+    """
+    runs, unread = {}, []
     for line in text.splitlines():
         match = RESULT.match(line.strip())
         if not match or match["bench"] != bench:
             continue
+        at = tuple(sorted(dict(item.split("=", 1) for item in match["at"].split()).items()))
         figures = {}
         for item in match["figures"].split(", "):
             key, _, value = item.partition("=")
-            figures[key] = float(value)
-        at = dict(item.split("=", 1) for item in match["at"].split())
-        runs[tuple(sorted(at.items()))] = figures
-    return runs
+            try:
+                figures[key] = float(value)
+            except ValueError:
+                unread.append(at)
+                break
+        else:
+            runs[at] = figures
+    return runs, unread
 
 
 def table(rows):

@@ -3,43 +3,100 @@
 # =============================================================================
 """Read fine-range pulses of 0.3 to 4 ns and write doc/pulse_sweep.rst.
 
-Usage: python3 tools/sweep_pulse.py [--corner tt] [--jobs N]
+Usage: python3 tools/sweep_pulse.py [--corner tt] [--jobs N] [--from-runs]
 """
 
 import argparse
 import pathlib
+import re
 import sys
+import textwrap
 
 from benchruns import revision, simulate, table
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "doc" / "pulse_sweep.rst"
 WIDTHS_NS = [0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2, 1.5, 2.0, 3.0, 4.0]
+BENCH = "pulse_20ns"
+FIGURE = re.compile(r"^(?P<name>\w+)\s+=\s+(?P<value>\S+)")
 
+
+# -----------------------------------------------------------------------------
+# Run logs
+# -----------------------------------------------------------------------------
+# signoff sim cuts its summary line after 30 figures, so count and error_lsb
+# are read from each run's own log. The last value printed under a name wins.
+
+def logged(log):
+    figures = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            figures[match["name"]] = float(match["value"])
+        except ValueError:
+            pass
+    return figures
+
+
+def run_folder(out, width):
+    folders = [folder for folder in (out / "spec" / BENCH).glob(f"*_twidth_{width}n")
+               if folder.is_dir()]
+    return folders[0] if len(folders) == 1 else None
+
+
+def row(width, folder):
+    """Table row of one width; the second item is True when the run gave a count."""
+    if folder is None or not (folder / "run.log").exists():
+        return [f"{width}", "", "", "", "", "no run"], False
+    figures = logged(folder / "run.log")
+    events = [name for name, key in (("start", "tstart"), ("stop", "tstop")) if key not in figures]
+    note = f"no {' or '.join(events)} event" if events else ""
+    pin = f"{figures['width_ns']:.3f}" if "width_ns" in figures else "not crossed"
+    if not {"count", "ovr_flag", "error_lsb"} <= figures.keys():
+        return [f"{width}", pin, "no value", "", "", note or "no value"], False
+    return [f"{width}", pin, f"{figures['count']:.0f}", f"{figures['ovr_flag']:.0f}",
+            f"{figures['error_lsb']:+.2f}", note], True
+
+
+# -----------------------------------------------------------------------------
+# Sweep and record
+# -----------------------------------------------------------------------------
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--from-runs", action="store_true",
+                        help="write the record from the runs already in build/sweep_pulse")
     args = parser.parse_args()
 
-    widths = ",".join(f"{width}n" for width in WIDTHS_NS)
-    runs, failed, log = simulate(ROOT, "signoff/pyrtic.toml", "pulse_20ns", args.corner,
-                                 f"build/sweep_pulse/{args.corner}",
-                                 ["coarse=0", f"twidth={widths}"], cores=args.jobs)
-    by_width = {dict(at)["twidth"]: figures for at, figures in runs.items()}
+    out = ROOT / "build" / "sweep_pulse" / args.corner
+    stamp = out / "revision"
+    if not args.from_runs:
+        widths = ",".join(f"{width}n" for width in WIDTHS_NS)
+        # Rows outside their limits make signoff sim exit 1, and its cut summary
+        # lines read as failed runs, so only the run logs decide below.
+        _, _, log = simulate(ROOT, "signoff/pyrtic.toml", BENCH, args.corner,
+                             str(out.relative_to(ROOT)), ["coarse=0", f"twidth={widths}"],
+                             cores=args.jobs)
+        stamp.write_text(revision(ROOT) + "\n")
+        (out / "signoff.log").write_text(log)
+    if not stamp.exists():
+        print(f"no sweep in {out.relative_to(ROOT)}", file=sys.stderr)
+        return 1
 
-    rows = [["width (ns)", "width at the pin (ns)", "count", "ovr", "error (LSB)"]]
+    rows = [["width (ns)", "width at the pin (ns)", "count", "ovr", "error (LSB)", "note"]]
+    within = []
+    missing = 0
     for width in WIDTHS_NS:
-        figures = by_width.get(f"{width}n")
-        if figures is None:
-            rows.append([f"{width}", "no value", "", "", ""])
-            continue
-        rows.append([f"{width}", f"{figures['width_ns']:.3f}", f"{figures['count']:.0f}",
-                     f"{figures['ovr_flag']:.0f}", f"{figures['error_lsb']:+.2f}"])
-    within = [width for width in WIDTHS_NS
-              if f"{width}n" in by_width and abs(by_width[f"{width}n"]["error_lsb"]) <= 1
-              and by_width[f"{width}n"]["ovr_flag"] < 0.5]
+        cells, counted = row(width, run_folder(out, width))
+        rows.append(cells)
+        missing += not counted
+        if counted and cells[3] == "0" and abs(float(cells[4])) <= 1:
+            within.append(width)
+
     # the shortest width from which every longer one reads within 1 LSB
     from_width = None
     for width in reversed(WIDTHS_NS):
@@ -47,11 +104,15 @@ def main():
             break
         from_width = width
 
-    lines = ["==========================", "Fine-range pulse widths",
-             "==========================", "",
-             "Generated by tools/sweep_pulse.py (make sweep-pulse) from signoff sim runs of",
-             f"the pulse_20ns bench with coarse=0 at {args.corner}, revision {revision(ROOT)}, on the",
-             "schematic. The error is count less the width at the pin over 156.25 ps.", "",
+    intro = (f"Generated by tools/sweep_pulse.py (make sweep-pulse) from signoff sim runs of "
+             f"the pulse_20ns bench with coarse=0 at {args.corner}, revision "
+             f"{stamp.read_text().strip()}, on the extracted core (build/gds/core.gds), because "
+             "the bench probes the core's flat net names. Width is the pulse that the bench "
+             "launches, and width at the pin is the time vin1 spends above 50 percent of vdrv. "
+             "The error is the count less the width at the pin over 156.25 ps. A start or stop "
+             "event is missing when its comparator output does not rise after ready.")
+    lines = ["=======================", "Fine-range pulse widths",
+             "=======================", "", *textwrap.wrap(intro, 78), "",
              "The following table gives the count of each width.", ""]
     lines += table(rows) + [""]
     if from_width is None:
@@ -59,10 +120,9 @@ def main():
     else:
         lines.append(f"Every width from {from_width} ns up reads within 1 LSB with no overrange.")
     OUTPUT.write_text("\n".join(lines) + "\n")
-    print(f"{len(by_width)} of {len(WIDTHS_NS)} widths gave figures; wrote doc/pulse_sweep.rst")
-    if failed:
-        print(log, file=sys.stderr)
-    return 1 if failed or len(by_width) != len(WIDTHS_NS) else 0
+    print(f"{len(WIDTHS_NS) - missing} of {len(WIDTHS_NS)} widths gave a count; "
+          f"wrote doc/pulse_sweep.rst")
+    return 1 if missing else 0
 
 
 if __name__ == "__main__":

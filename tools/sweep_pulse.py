@@ -19,6 +19,7 @@ OUTPUT = ROOT / "doc" / "pulse_sweep.rst"
 WIDTHS_NS = [0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2, 1.5, 2.0, 3.0, 4.0]
 BENCH = "pulse_20ns"
 FIGURE = re.compile(r"^(?P<name>\w+)\s+=\s+(?P<value>\S+)")
+ABORT = re.compile(r"Timestep too small; time = (?P<time>\S+),")
 
 
 # -----------------------------------------------------------------------------
@@ -27,9 +28,9 @@ FIGURE = re.compile(r"^(?P<name>\w+)\s+=\s+(?P<value>\S+)")
 # signoff sim cuts its summary line after 30 figures, so count and error_lsb
 # are read from each run's own log. The last value printed under a name wins.
 
-def logged(log):
+def logged(text):
     figures = {}
-    for line in log.read_text(errors="replace").splitlines():
+    for line in text.splitlines():
         match = FIGURE.match(line)
         if not match:
             continue
@@ -50,10 +51,16 @@ def row(width, folder):
     """Table row of one width; the second item is True when the run gave a count."""
     if folder is None or not (folder / "run.log").exists():
         return [f"{width}", "", "", "", "", "no run"], False
-    figures = logged(folder / "run.log")
+    text = (folder / "run.log").read_text(errors="replace")
+    figures = logged(text)
     events = [name for name, key in (("start", "tstart"), ("stop", "tstop")) if key not in figures]
     note = f"no {' or '.join(events)} event" if events else ""
-    pin = f"{figures['width_ns']:.3f}" if "width_ns" in figures else "not crossed"
+    if abort := ABORT.search(text):
+        note = f"aborted at {1e9 * float(abort['time']):.1f} ns, timestep too small"
+    # width_ns is printed with count, so a run with no count keeps only the measure
+    pin = (f"{figures['width_ns']:.3f}" if "width_ns" in figures
+           else f"{1e9 * figures['width']:.3f}" if "width" in figures
+           else "" if abort else "not crossed")
     if not {"count", "ovr_flag", "error_lsb"} <= figures.keys():
         return [f"{width}", pin, "no value", "", "", note or "no value"], False
     return [f"{width}", pin, f"{figures['count']:.0f}", f"{figures['ovr_flag']:.0f}",

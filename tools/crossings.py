@@ -3,37 +3,96 @@
 # =============================================================================
 """Run each block's shortest bench at the crossings and write doc/crossings.rst.
 
-Usage: python3 tools/crossings.py [--jobs N]
+Usage: python3 tools/crossings.py [--jobs N] [--again]
 """
 
 import argparse
 import concurrent.futures
 import pathlib
+import re
+import shlex
+import subprocess
 import sys
 
-from benchruns import revision, simulate, table
+from benchruns import Spread, collect, command, revision, simulate, table, verdicts
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SIGNOFF = "signoff/pyrtic.toml"
 PASSIVES = "crossings/pyrtic_crossings.toml"
 OUTPUT = ROOT / "doc" / "crossings.rst"
+RUNS = "build/crossings"
+CIRCUIT = ["cells", "benches", "signoff", "crossings", "layout", "rtl", "mk", "Makefile", "tools"]
 
 BLOCKS = ["inmux", "cmp_ct", "cmp_eod", "core_conv", "core_wake", "hold_loop", "ratio"]
 SWEEPS = {"ratio": ["coarse=0,1"]}
 
-# name, description, configuration, corner, --at values, benches
+# Whole-circuit benches probe the extracted core's flat net names, so they
+# run on the layout. Block benches probe nets inside core's schematic.
+EXTRACTED = {"delay_2ns"}
+
+# -----------------------------------------------------------------------------
+# Crossings
+# -----------------------------------------------------------------------------
+# name, configuration, corner, --at values, benches, and the conditions
+# (process, temperature, vdd, vdrv, passives) for the table
 CROSSINGS = [
-    ("ss_cold_1v32", "ss, -40 C, vdd and vdrv 1.32 V", SIGNOFF, "ss_cold",
-     ["vdd=1.32", "vdrv=1.32"], BLOCKS),
-    ("ff_hot_1v08", "ff, 85 C, vdd and vdrv 1.08 V", SIGNOFF, "ff_hot",
-     ["vdd=1.08", "vdrv=1.08"], BLOCKS),
-    ("ss_cold_bcs", "ss_cold with passives bcs", PASSIVES, "ss_cold_bcs", [], BLOCKS),
-    ("ff_hot_wcs", "ff_hot with passives wcs", PASSIVES, "ff_hot_wcs", [], BLOCKS),
-    ("ss_cold_vdrv_1v32", "ss_cold, vdd 1.08 V, vdrv 1.32 V", SIGNOFF, "ss_cold",
-     ["vdrv=1.32"], ["inmux", "cmp_ct", "delay_2ns"]),
-    ("ff_hot_vdrv_1v08", "ff_hot, vdd 1.32 V, vdrv 1.08 V", SIGNOFF, "ff_hot",
-     ["vdrv=1.08"], ["inmux", "cmp_ct", "delay_2ns"]),
+    ("ss_cold_1v32", SIGNOFF, "ss_cold", ["vdd=1.32", "vdrv=1.32"], BLOCKS,
+     ("ss", "-40", "1.32", "1.32", "wcs")),
+    ("ff_hot_1v08", SIGNOFF, "ff_hot", ["vdd=1.08", "vdrv=1.08"], BLOCKS,
+     ("ff", "85", "1.08", "1.08", "bcs")),
+    ("ss_cold_bcs", PASSIVES, "ss_cold_bcs", [], BLOCKS,
+     ("ss", "-40", "1.08", "1.08", "bcs")),
+    ("ff_hot_wcs", PASSIVES, "ff_hot_wcs", [], BLOCKS,
+     ("ff", "85", "1.32", "1.32", "wcs")),
+    ("ss_cold_vdrv_1v32", SIGNOFF, "ss_cold", ["vdrv=1.32"], ["delay_2ns", "inmux", "cmp_ct"],
+     ("ss", "-40", "1.08", "1.32", "wcs")),
+    ("ff_hot_vdrv_1v08", SIGNOFF, "ff_hot", ["vdrv=1.08"], ["delay_2ns", "inmux", "cmp_ct"],
+     ("ff", "85", "1.32", "1.08", "bcs")),
 ]
+
+# -----------------------------------------------------------------------------
+# Budgets
+# -----------------------------------------------------------------------------
+# bench, figure, least, greatest, and the budget as the plan states it. A
+# sweep point in the figure's name (ratio_error_pct coarse=1) narrows a row.
+INF = float("inf")
+BUDGETS = [
+    ("inmux", "settle_ns", -INF, 110, "taps within 1 mV by ready, 110 ns after enable"),
+    ("inmux", "tg_match_ps", -20, 20, "start and stop path mismatch, 20 ps"),
+    ("cmp_ct", "pulse_skew_ps", -375, 375, "pulse-mode start and stop, 0.3 coarse LSB"),
+    ("cmp_ct", "slow_pulse_skew_ps", -375, 375, "pulse-mode start and stop, 0.3 coarse LSB"),
+    ("cmp_ct", "rise_skew_ps", -150, 150, "PMOS pair at r10 against NMOS pair at r90, 150 ps"),
+    ("cmp_eod", "kick_mv", -1, 1, "kick at the decision instant, 1 mV"),
+    ("cmp_eod", "lag_ns", -INF, 0.3, "lag behind the discharge ramp, 0.3 ns"),
+    ("cmp_eod", "offset_mv", -5, 5, "offset, 5 mV"),
+    ("cmp_eod", "first_ok", 1, 1, "first decisions after the enable correct"),
+    ("core_conv", "window_loss_ps", -30, 30, "window forming, 30 ps"),
+    ("core_conv", "gain_error_pct", -2.5, 2.5,
+     "current ratio (1 percent) and steering injection (30 ps) at 2 ns, 2.5 percent"),
+    ("core_conv", "reset_offset_mv", -1, 1, "reset offset, 1 mV"),
+    ("core_conv", "vhold_drift_mv", -1, 1, "vhold drift to the last decision, 1 mV"),
+    ("core_conv", "vhold_return_ns", -INF, 40, "vhold within 1 mV in the 16-clock re-arm, 40 ns"),
+    ("core_wake", "wake_ns", -INF, 110, "currents to 0.1 percent and vhold to 1 mV by ready, 110 ns"),
+    ("core_wake", "vhold_ready_mv", -1, 1, "vhold at ready, 1 mV"),
+    ("hold_loop", "phase_margin_deg", 60, INF, "phase margin, 60 deg"),
+    ("ratio", "ratio_error_pct", -1, 1, "systematic current ratio, 1 percent"),
+    ("delay_2ns", "error_lsb", -2, 2, "2 ns delay, 2 LSB"),
+    ("delay_2ns", "wake_ns", -INF, 150, "enable to a valid conversion, 150 ns"),
+    ("delay_2ns", "window_skew_ps", -30, 30, "window forming, 30 ps"),
+    ("delay_2ns", "reset_offset_mv", -1, 1, "reset offset, 1 mV"),
+    ("delay_2ns", "vhold_drift_mv", -1, 1, "vhold drift to the last decision, 1 mV"),
+    ("delay_2ns", "rounding_ns", 1.19, 1.31, "discharge start to the first decision, 1.25 ns within 60 ps"),
+]
+
+
+def arguments(crossing, bench):
+    """The --at values and netlist of one run."""
+    name, config, corner, at, _, _ = crossing
+    return at + SWEEPS.get(bench, []), bench not in EXTRACTED
+
+
+def folder(crossing, bench):
+    return f"{RUNS}/{crossing[0]}/{bench}"
 
 
 def shown(figures):
@@ -41,58 +100,233 @@ def shown(figures):
     return [key for key in figures if "_" in key or key == "ratio"]
 
 
-def report(results, commit):
-    lines = ["==============================", "Block benches at the crossings",
-             "==============================", "",
-             "Generated by tools/crossings.py (make crossings) from signoff sim runs of",
-             f"revision {commit} on the schematic (--schematic), one run for each row. A run that gave",
-             "no value is listed as failed. The crossings are:", ""]
-    lines += [f"- {name}: {description}" for name, description, *_ in CROSSINGS] + [""]
-    benches = list(dict.fromkeys(bench for crossing in CROSSINGS for bench in crossing[5]))
-    for number, bench in enumerate(benches, 1):
-        entries = [(c, results[(c[0], bench)]) for c in CROSSINGS if bench in c[5]]
-        names = list(dict.fromkeys(key for _, (runs, _) in entries
-                                   for figures in runs.values() for key in shown(figures)))
-        title = f"{number} {bench}"
-        lines += [title, "=" * len(title), "",
-                  f"The following table gives the figures of the {bench} bench.", ""]
-        rows = [["crossing", "sweep"] + names]
-        for crossing, (runs, failed) in entries:
-            if failed:
-                rows.append([crossing[0], "failed"] + [""] * len(names))
-                continue
-            for at, figures in runs.items():
-                sweep = " ".join(f"{k}={v}" for k, v in at if f"{k}={v}" not in crossing[4])
-                rows.append([crossing[0], sweep or "-"] +
-                            [f"{figures[key]:.4g}" if key in figures else "" for key in names])
+def number(value, digits=4):
+    return f"{value:.{digits}g}"
+
+
+def within(value, low, high):
+    values = value if isinstance(value, Spread) else (value,)
+    return all(low <= one <= high for one in values)
+
+
+def limit(low, high):
+    if low == high:
+        return f"= {number(low)}"
+    if low == -high:
+        return f"within +-{number(high)}"
+    if high == INF:
+        return f"at least {number(low)}"
+    if low == -INF:
+        return f"at most {number(high)}"
+    return f"{number(low)} to {number(high)}"
+
+
+def sweep_of(at, crossing):
+    return " ".join(f"{k}={v}" for k, v in at if f"{k}={v}" not in crossing[3])
+
+
+def netlist_of(log):
+    """What signoff sim says it simulated as schematics."""
+    found = re.search(r"^Not a sign-off\. (.*?); runs in", log, re.M)
+    return found[1] if found else "not stated (the call did not finish)"
+
+
+# -----------------------------------------------------------------------------
+# Record
+# -----------------------------------------------------------------------------
+def report(results, commits):
+    lines = ["=================================", "Pyrtic block benches at crossings",
+             "=================================", ""]
+    lines += [
+        "The sign-off corners pair slow transistors with low supply and cold, and fast",
+        "transistors with high supply and hot. The block benches were also run where",
+        "the specification's ranges cross those pairs, and where the passives lean",
+        "against the transistors. This record was generated by tools/crossings.py",
+        f"(make crossings) from signoff sim runs of revision {' and '.join(commits)}, one run",
+        "for each row, with no mismatch sample. A run that gave no value, or a value that",
+        "could not be read, is listed as failed and judged as missed.", ""]
+
+    lines += section(1, "Crossings")
+    lines += ["The following table gives the conditions of each crossing. ss_cold and ff_hot",
+              "are the sign-off corners, and the bcs and wcs corners come from the crossing",
+              "configuration, which CI never runs.", ""]
+    rows = [["crossing", "process", "temp (C)", "vdd (V)", "vdrv (V)", "passives", "corner",
+             "configuration"]]
+    for name, config, corner, at, _, conditions in CROSSINGS:
+        rows.append([name, *conditions, corner + "".join(f" --at {item}" for item in at), config])
+    lines += table(rows) + [""]
+
+    lines += section(2, "Runs")
+    lines += ["Block benches probe nets inside the core, so they ran on the core's schematic",
+              "(--schematic). delay_2ns probes the extracted core's flat net names, so it ran",
+              "on the core extracted from build/gds/core.gds, with the other blocks as",
+              "schematics and ctrl as kit cells. The following table gives the command and",
+              "the netlists of every run, as signoff sim reported them.", ""]
+    rows = [["run", "result", "netlist", "command"]]
+    for crossing in CROSSINGS:
+        for bench in crossing[4]:
+            at, schematic = arguments(crossing, bench)
+            args = command(crossing[1], bench, crossing[2], folder(crossing, bench), at, 1, schematic)
+            _, failed, log = results[(crossing[0], bench)]
+            rows.append([f"{crossing[0]}/{bench}", "failed" if failed else "figures",
+                         netlist_of(log), shlex.join(args)])
+    lines += table(rows) + [""]
+
+    benches = list(dict.fromkeys(bench for crossing in CROSSINGS for bench in crossing[4]))
+    for index, bench in enumerate(benches, 3):
+        lines += figures_section(index, bench, results)
+
+    lines += budgets_section(len(benches) + 3, results)
+    return "\n".join(lines) + "\n"
+
+
+def section(index, title):
+    heading = f"{index} {title}"
+    return [heading, "=" * len(heading), ""]
+
+
+def figures_section(index, bench, results):
+    crossings = [crossing for crossing in CROSSINGS if bench in crossing[4]]
+    columns, names = [], []
+    for crossing in crossings:
+        runs, failed, _ = results[(crossing[0], bench)]
+        for at, figures in (runs or {(): None}).items():
+            columns.append((crossing, at, figures))
+            names += shown(figures or {})
+    names = list(dict.fromkeys(names))
+    lines = section(index, bench)
+    lines += [f"The following table gives the figures of the {bench} bench at each crossing.", ""]
+    sweeps = {sweep_of(at, crossing) for crossing, at, _ in columns}
+    header = ["figure"] + [crossing[0] + (f" {sweep_of(at, crossing)}" if sweeps != {""} else "")
+                           for crossing, at, _ in columns]
+    rows = [header]
+    for name in names:
+        rows.append([name] + [number(figures[name]) if figures and name in figures else
+                              "failed" if figures is None else "" for _, _, figures in columns])
+    if not names:
+        rows.append(["(no figure)"] + ["failed"] * len(columns))
+    lines += table(rows) + [""]
+
+    judged = [(crossing[0], row, status, figure) for crossing in crossings
+              for row, status, figure in verdicts(results[(crossing[0], bench)][2])]
+    if judged:
+        lines += [f"signoff sim judged the specification's rows of {bench} as follows.", ""]
+        rows = [["crossing", "row", "status", "figure"]]
+        rows += [list(entry) for entry in judged]
         lines += table(rows) + [""]
-    return "\n".join(lines)
+    return lines
+
+
+def misses(results):
+    """(bench, crossing, sweep, figure, value, budget) of every figure outside its budget."""
+    found = []
+    for bench, name, low, high, text in BUDGETS:
+        for crossing in CROSSINGS:
+            if bench not in crossing[4]:
+                continue
+            runs, _, _ = results[(crossing[0], bench)]
+            for at, figures in (runs or {(): None}).items():
+                sweep = sweep_of(at, crossing)
+                if figures is None or name not in figures:
+                    found.append((bench, crossing[0], sweep, name, "failed", text))
+                elif not within(figures[name], low, high):
+                    found.append((bench, crossing[0], sweep, name, number(figures[name]), text))
+    return found
+
+
+def budgets_section(index, results):
+    lines = section(index, "Budgets")
+    lines += ["Each figure is held to its term of the error budget in the architecture's",
+              "budget section, or to the bench's own condition for working. The following",
+              "table gives the limits and the worst reading over the crossings.", ""]
+    rows = [["bench", "figure", "limit", "least", "greatest", "budget"]]
+    for bench, name, low, high, text in BUDGETS:
+        values = []
+        for crossing in CROSSINGS:
+            if bench in crossing[4]:
+                for figures in (results[(crossing[0], bench)][0] or {(): None}).values():
+                    if figures and name in figures:
+                        value = figures[name]
+                        values += list(value) if isinstance(value, Spread) else [value]
+        rows.append([bench, name, limit(low, high),
+                     number(min(values)) if values else "failed",
+                     number(max(values)) if values else "failed", text])
+    lines += table(rows) + [""]
+
+    found = misses(results)
+    heading = f"{index}.1 Blocks that miss a budget or stop working"
+    lines += [heading, "-" * len(heading), ""]
+    if not found:
+        lines += ["Every block works and holds every budget of the table at every crossing.", ""]
+        return lines
+    lines += ["The following table lists every figure outside its budget, and every run that",
+              "failed, with its crossing.", ""]
+    rows = [["bench", "crossing", "figure", "value", "budget"]]
+    rows += [[bench, crossing + (f" {sweep}" if sweep else ""), name, value, text]
+             for bench, crossing, sweep, name, value, text in found]
+    lines += table(rows) + [""]
+    return lines
+
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+def tree(root):
+    """The revision, and whether the circuit differs from it."""
+    changed = subprocess.run(["git", "status", "--porcelain", "--", *CIRCUIT], cwd=root,
+                             capture_output=True, text=True).stdout.strip()
+    return revision(root) + " with uncommitted changes" * bool(changed)
+
+
+def layout_ready():
+    """Build the drawn core; the extracted runs cannot start without it."""
+    result = subprocess.run(["make", "-s", "build/gds/core.gds"], cwd=ROOT,
+                            capture_output=True, text=True)
+    return result.returncode == 0, result.stdout + result.stderr
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--jobs", type=int, default=2, help="signoff sim calls at once, one ngspice each")
+    parser.add_argument("--again", action="store_true",
+                        help="write the record again from the finished runs in build/crossings")
     args = parser.parse_args()
 
-    jobs = [(crossing, bench) for crossing in CROSSINGS for bench in crossing[5]]
+    jobs = [(crossing, bench) for crossing in CROSSINGS for bench in crossing[4]]
+    # the whole-circuit runs are the longest, so they start first
+    jobs.sort(key=lambda job: job[1] not in EXTRACTED)
+
+    ready, message = (True, "") if args.again else layout_ready()
+    commit = tree(ROOT)
 
     def work(job):
         crossing, bench = job
-        out = f"build/crossings/{crossing[0]}/{bench}"
-        # block benches probe nets inside the core, so they run on its schematic
-        return simulate(ROOT, crossing[2], bench, crossing[3], out,
-                        crossing[4] + SWEEPS.get(bench, []), schematic=True)
+        at, schematic = arguments(crossing, bench)
+        out = folder(crossing, bench)
+        if args.again:
+            return collect(ROOT, bench, out)
+        if not schematic and not ready:
+            return {}, True, f"build/gds/core.gds could not be built:\n{message}"
+        (ROOT / out).mkdir(parents=True, exist_ok=True)
+        (ROOT / out / "revision").write_text(commit + "\n")
+        return simulate(ROOT, crossing[1], bench, crossing[2], out, at, schematic=schematic)
 
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        for (crossing, bench), (runs, failed, log) in zip(jobs, pool.map(work, jobs)):
-            results[(crossing[0], bench)] = (runs, failed)
-            print(f"{crossing[0]} {bench}: {'failed' if failed else 'done'}", flush=True)
-            if failed:
-                print(log, file=sys.stderr)
+        for (crossing, bench), result in zip(jobs, pool.map(work, jobs)):
+            results[(crossing[0], bench)] = result
+            print(f"{crossing[0]} {bench}: {'failed' if result[1] else 'done'}", flush=True)
+            if result[1]:
+                print(result[2], file=sys.stderr)
 
-    OUTPUT.write_text(report(results, revision(ROOT)))
-    failures = sum(failed for _, failed in results.values())
+    commits = []
+    for crossing, bench in jobs:
+        try:
+            commits.append((ROOT / folder(crossing, bench) / "revision").read_text().strip())
+        except OSError:
+            commits.append("unknown")
+    OUTPUT.write_text(report(results, list(dict.fromkeys(commits))))
+    failures = sum(failed for _, failed, _ in results.values())
     print(f"{len(jobs) - failures} of {len(jobs)} runs gave figures; wrote doc/crossings.rst")
     return 1 if failures else 0
 

@@ -42,11 +42,16 @@ def simulate(root, config, bench, corner, out, at=(), cores=1, schematic=False):
     """One signoff sim call, one ngspice run a core; returns (runs, failed, log)."""
     args = command(config, bench, corner, out, at, cores, schematic)
     result = subprocess.run(args, cwd=root, capture_output=True, text=True)
-    folder = pathlib.Path(root) / out
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "signoff.out").write_text(result.stdout + result.stderr)
-    (folder / "signoff.rc").write_text(f"{result.returncode}\n")
+    record(root, out, "out").write_text(result.stdout + result.stderr)
+    record(root, out, "rc").write_text(f"{result.returncode}\n")
     return collect(root, bench, out)
+
+
+def record(root, out, kind):
+    """A file kept beside the call's folder, since signoff sim takes no foreign file in it."""
+    folder = pathlib.Path(root) / out
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    return folder.parent / f"{folder.name}.{kind}"
 
 
 def command(config, bench, corner, out, at=(), cores=1, schematic=False):
@@ -65,8 +70,8 @@ def collect(root, bench, out):
     """
     folder = pathlib.Path(root) / out
     try:
-        text = (folder / "signoff.out").read_text()
-        code = int((folder / "signoff.rc").read_text())
+        text = record(root, out, "out").read_text()
+        code = int(record(root, out, "rc").read_text())
     except (OSError, ValueError) as error:
         return {}, True, f"no finished signoff sim call in {out}: {error}"
     runs, problems = parse(bench, text, folder / "spec" / bench)

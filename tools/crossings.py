@@ -14,7 +14,7 @@ import shlex
 import subprocess
 import sys
 
-from benchruns import Spread, collect, command, revision, simulate, table, verdicts
+from benchruns import Spread, collect, command, record, revision, simulate, table, verdicts
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SIGNOFF = "signoff/pyrtic.toml"
@@ -307,9 +307,9 @@ def main():
             return collect(ROOT, bench, out)
         if not schematic and not ready:
             return {}, True, f"build/gds/core.gds could not be built:\n{message}"
-        (ROOT / out).mkdir(parents=True, exist_ok=True)
-        (ROOT / out / "revision").write_text(commit + "\n")
-        return simulate(ROOT, crossing[1], bench, crossing[2], out, at, schematic=schematic)
+        result = simulate(ROOT, crossing[1], bench, crossing[2], out, at, schematic=schematic)
+        record(ROOT, out, "revision").write_text(commit + "\n")
+        return result
 
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
@@ -322,7 +322,7 @@ def main():
     commits = []
     for crossing, bench in jobs:
         try:
-            commits.append((ROOT / folder(crossing, bench) / "revision").read_text().strip())
+            commits.append(record(ROOT, folder(crossing, bench), "revision").read_text().strip())
         except OSError:
             commits.append("unknown")
     OUTPUT.write_text(report(results, list(dict.fromkeys(commits))))

@@ -48,7 +48,13 @@ CROSSINGS = [
      ("ss", "-40", "1.08", "1.32", "wcs")),
     ("ff_hot_vdrv_1v08", SIGNOFF, "ff_hot", ["vdrv=1.08"], ["delay_2ns", "inmux", "cmp_ct"],
      ("ff", "85", "1.32", "1.08", "bcs")),
+    ("ss_cold", SIGNOFF, "ss_cold", [], ["delay_2ns"], ("ss", "-40", "1.08", "1.08", "wcs")),
+    ("ff_hot", SIGNOFF, "ff_hot", [], ["delay_2ns"], ("ff", "85", "1.32", "1.32", "bcs")),
 ]
+
+# The sign-off corners themselves, run on the same netlists, tell a crossing's
+# own misses from those the corner already has. They are not judged.
+REFERENCES = {"ss_cold", "ff_hot"}
 
 # -----------------------------------------------------------------------------
 # Budgets
@@ -86,8 +92,14 @@ BUDGETS = [
 
 
 def arguments(crossing, bench):
-    """The --at values and netlist of one run."""
-    name, config, corner, at, _, _ = crossing
+    """The --at values and netlist of one run.
+
+    signoff sim refuses to set a parameter that the deck never uses, so vdrv
+    is set only where the bench has it.
+    """
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    at = [item for item in crossing[3]
+          if re.search(rf"\b{item.split('=')[0]}\b", deck) or item.startswith("vdd=")]
     return at + SWEEPS.get(bench, []), bench not in EXTRACTED
 
 
@@ -222,7 +234,7 @@ def misses(results):
     found = []
     for bench, name, low, high, text in BUDGETS:
         for crossing in CROSSINGS:
-            if bench not in crossing[4]:
+            if bench not in crossing[4] or crossing[0] in REFERENCES:
                 continue
             runs, _, _ = results[(crossing[0], bench)]
             for at, figures in (runs or {(): None}).items():
@@ -243,7 +255,7 @@ def budgets_section(index, results):
     for bench, name, low, high, text in BUDGETS:
         values = []
         for crossing in CROSSINGS:
-            if bench in crossing[4]:
+            if bench in crossing[4] and crossing[0] not in REFERENCES:
                 for figures in (results[(crossing[0], bench)][0] or {(): None}).values():
                     if figures and name in figures:
                         value = figures[name]
@@ -290,6 +302,8 @@ def main():
     parser.add_argument("--jobs", type=int, default=2, help="signoff sim calls at once, one ngspice each")
     parser.add_argument("--again", action="store_true",
                         help="write the record again from the finished runs in build/crossings")
+    parser.add_argument("--missing", action="store_true",
+                        help="run only the calls that have no finished record in build/crossings")
     args = parser.parse_args()
 
     jobs = [(crossing, bench) for crossing in CROSSINGS for bench in crossing[4]]
@@ -303,7 +317,7 @@ def main():
         crossing, bench = job
         at, schematic = arguments(crossing, bench)
         out = folder(crossing, bench)
-        if args.again:
+        if args.again or args.missing and record(ROOT, out, "rc").exists():
             return collect(ROOT, bench, out)
         if not schematic and not ready:
             return {}, True, f"build/gds/core.gds could not be built:\n{message}"

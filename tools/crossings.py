@@ -48,8 +48,8 @@ CROSSINGS = [
      ("ss", "-40", "1.08", "1.32", "wcs")),
     ("ff_hot_vdrv_1v08", SIGNOFF, "ff_hot", ["vdrv=1.08"], ["delay_2ns", "inmux", "cmp_ct"],
      ("ff", "85", "1.32", "1.08", "bcs")),
-    ("ss_cold", SIGNOFF, "ss_cold", [], ["delay_2ns"], ("ss", "-40", "1.08", "1.08", "wcs")),
-    ("ff_hot", SIGNOFF, "ff_hot", [], ["delay_2ns"], ("ff", "85", "1.32", "1.32", "bcs")),
+    ("ss_cold", SIGNOFF, "ss_cold", [], ["delay_2ns"] + BLOCKS, ("ss", "-40", "1.08", "1.08", "wcs")),
+    ("ff_hot", SIGNOFF, "ff_hot", [], ["delay_2ns"] + BLOCKS, ("ff", "85", "1.32", "1.32", "bcs")),
 ]
 
 # The sign-off corners themselves, run on the same netlists, tell a crossing's
@@ -107,9 +107,14 @@ def folder(crossing, bench):
     return f"{RUNS}/{crossing[0]}/{bench}"
 
 
-def shown(figures):
-    """Named results (with a unit suffix) and the ratio, not raw measures."""
-    return [key for key in figures if "_" in key or key == "ratio"]
+def shown(bench, figures):
+    """The results that the bench prints as its figures, not its raw measures."""
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    printed = set()
+    for line in re.findall(r"(?im)^print\s+(.*(?:\n\+.*)*)", deck):
+        printed.update(re.findall(r"\w+", line.replace("\n+", " ")))
+    printed.update(name.lower() for name in re.findall(r'(?im)^echo\s+"(\w+) = ', deck))
+    return [key for key in figures if key in printed]
 
 
 def number(value, digits=4):
@@ -137,10 +142,28 @@ def sweep_of(at, crossing):
     return " ".join(f"{k}={v}" for k, v in at if f"{k}={v}" not in crossing[3])
 
 
-def netlist_of(log):
-    """What signoff sim says it simulated as schematics."""
-    found = re.search(r"^Not a sign-off\. (.*?); runs in", log, re.M)
-    return found[1] if found else "not stated (the call did not finish)"
+def core_of(crossing, bench):
+    """Which netlist of core the run simulated, read from the cells it was given."""
+    texts = [path.read_text(errors="replace")
+             for path in (ROOT / folder(crossing, bench)).glob(f"spec/{bench}/*/cells.spice")]
+    if not texts:
+        return "unknown"
+    if all(re.search(r"(?m)^\* core, extracted by", text) for text in texts):
+        return "extracted"
+    if all(re.search(r"(?im)^\.subckt core\s", text) for text in texts):
+        return "schematic"
+    if not any(re.search(r"(?im)^\.subckt core\s", text) for text in texts):
+        return "not in the bench"
+    return "mixed"
+
+
+def fault_of(bench, log):
+    """The reason that signoff sim gave for a run without figures."""
+    for line in log.splitlines():
+        match = re.match(rf"^{bench} [^:]*: (.*)$", line)
+        if match and not re.match(r"\w+=", match[1]):
+            return re.sub(r"; see \S+$", "", match[1])
+    return log.strip().splitlines()[-1] if log.strip() else "no output"
 
 
 # -----------------------------------------------------------------------------
@@ -172,16 +195,17 @@ def report(results, commits):
     lines += ["Block benches probe nets inside the core, so they ran on the core's schematic",
               "(--schematic). delay_2ns probes the extracted core's flat net names, so it ran",
               "on the core extracted from build/gds/core.gds, with the other blocks as",
-              "schematics and ctrl as kit cells. The following table gives the command and",
-              "the netlists of every run, as signoff sim reported them.", ""]
-    rows = [["run", "result", "netlist", "command"]]
+              "schematics and ctrl as kit cells. The following table gives the command of",
+              "every run and the netlist of core that the run was given. inmux and cmp_ct",
+              "hold no core. vdrv is set only in the benches that use it.", ""]
+    rows = [["run", "result", "core", "command"]]
     for crossing in CROSSINGS:
         for bench in crossing[4]:
             at, schematic = arguments(crossing, bench)
             args = command(crossing[1], bench, crossing[2], folder(crossing, bench), at, 1, schematic)
             _, failed, log = results[(crossing[0], bench)]
             rows.append([f"{crossing[0]}/{bench}", "failed" if failed else "figures",
-                         netlist_of(log), shlex.join(args)])
+                         core_of(crossing, bench), shlex.join(args)])
     lines += table(rows) + [""]
 
     benches = list(dict.fromkeys(bench for crossing in CROSSINGS for bench in crossing[4]))
@@ -204,7 +228,7 @@ def figures_section(index, bench, results):
         runs, failed, _ = results[(crossing[0], bench)]
         for at, figures in (runs or {(): None}).items():
             columns.append((crossing, at, figures))
-            names += shown(figures or {})
+            names += shown(bench, figures or {})
     names = list(dict.fromkeys(names))
     lines = section(index, bench)
     lines += [f"The following table gives the figures of the {bench} bench at each crossing.", ""]
@@ -229,6 +253,30 @@ def figures_section(index, bench, results):
     return lines
 
 
+def reference_of(crossing):
+    """The sign-off corner of the crossing's process."""
+    return {"ss": "ss_cold", "ff": "ff_hot"}[crossing[5][0]]
+
+
+def reading(results, name, bench, sweep, figure):
+    """One figure of one run as the record prints it."""
+    crossing = next(entry for entry in CROSSINGS if entry[0] == name)
+    if (name, bench) not in results:
+        return "not run"
+    for at, figures in (results[(name, bench)][0] or {(): None}).items():
+        if sweep_of(at, crossing) == sweep:
+            if figures is None:
+                return "failed"
+            return number(figures[figure]) if figure in figures else "failed"
+    return "failed"
+
+
+def run_state(results, name, bench):
+    if (name, bench) not in results:
+        return "not run"
+    return "failed" if results[(name, bench)][1] else "gave figures"
+
+
 def misses(results):
     """(bench, crossing, sweep, figure, value, budget) of every figure outside its budget."""
     found = []
@@ -236,10 +284,14 @@ def misses(results):
         for crossing in CROSSINGS:
             if bench not in crossing[4] or crossing[0] in REFERENCES:
                 continue
-            runs, _, _ = results[(crossing[0], bench)]
+            runs, _, log = results[(crossing[0], bench)]
             for at, figures in (runs or {(): None}).items():
                 sweep = sweep_of(at, crossing)
-                if figures is None or name not in figures:
+                if figures is None:
+                    entry = (bench, crossing[0], sweep, "(run)", "failed", fault_of(bench, log))
+                    if entry not in found:
+                        found.append(entry)
+                elif name not in figures:
                     found.append((bench, crossing[0], sweep, name, "failed", text))
                 elif not within(figures[name], low, high):
                     found.append((bench, crossing[0], sweep, name, number(figures[name]), text))
@@ -272,10 +324,19 @@ def budgets_section(index, results):
         lines += ["Every block works and holds every budget of the table at every crossing.", ""]
         return lines
     lines += ["The following table lists every figure outside its budget, and every run that",
-              "failed, with its crossing.", ""]
-    rows = [["bench", "crossing", "figure", "value", "budget"]]
-    rows += [[bench, crossing + (f" {sweep}" if sweep else ""), name, value, text]
-             for bench, crossing, sweep, name, value, text in found]
+              "failed, with its crossing. The last column gives the same figure at the",
+              "sign-off corner of the crossing's process, so a miss that the corner already",
+              "has can be told from one that the crossing brings.", ""]
+    rows = [["bench", "crossing", "figure", "value", "sign-off corner", "budget or fault"]]
+    for bench, crossing, sweep, name, value, text in found:
+        entry = next(one for one in CROSSINGS if one[0] == crossing)
+        reference = reference_of(entry)
+        if name == "(run)":
+            other = run_state(results, reference, bench)
+        else:
+            other = reading(results, reference, bench, sweep, name)
+        rows.append([bench, crossing + (f" {sweep}" if sweep else ""), name, value,
+                     f"{reference} {other}", text])
     lines += table(rows) + [""]
     return lines
 

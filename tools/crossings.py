@@ -3,7 +3,7 @@
 # =============================================================================
 """Run each block's shortest bench at the crossings and write doc/crossings.rst.
 
-Usage: python3 tools/crossings.py [--jobs N] [--again]
+Usage: python3 tools/crossings.py [--jobs N] [--missing] [--bench NAME] [--again]
 """
 
 import argparse
@@ -27,8 +27,11 @@ BLOCKS = ["inmux", "cmp_ct", "cmp_eod", "core_conv", "core_wake", "hold_loop", "
 SWEEPS = {"ratio": ["coarse=0,1"]}
 
 # Whole-circuit benches probe the extracted core's flat net names, so they
-# run on the layout. Block benches probe nets inside core's schematic.
+# run on the layout. Block benches probe nets inside core's schematic. Those
+# that hold core and probe none of its nets run once more on the layout, as
+# "NAME extracted".
 EXTRACTED = {"delay_2ns"}
+LAYOUT = ["cmp_eod extracted", "core_wake extracted", "ratio extracted"]
 
 # -----------------------------------------------------------------------------
 # Crossings
@@ -36,20 +39,22 @@ EXTRACTED = {"delay_2ns"}
 # name, configuration, corner, --at values, benches, and the conditions
 # (process, temperature, vdd, vdrv, passives) for the table
 CROSSINGS = [
-    ("ss_cold_1v32", SIGNOFF, "ss_cold", ["vdd=1.32", "vdrv=1.32"], BLOCKS,
+    ("ss_cold_1v32", SIGNOFF, "ss_cold", ["vdd=1.32", "vdrv=1.32"], BLOCKS + LAYOUT,
      ("ss", "-40", "1.32", "1.32", "wcs")),
-    ("ff_hot_1v08", SIGNOFF, "ff_hot", ["vdd=1.08", "vdrv=1.08"], BLOCKS,
+    ("ff_hot_1v08", SIGNOFF, "ff_hot", ["vdd=1.08", "vdrv=1.08"], BLOCKS + LAYOUT,
      ("ff", "85", "1.08", "1.08", "bcs")),
-    ("ss_cold_bcs", PASSIVES, "ss_cold_bcs", [], BLOCKS,
+    ("ss_cold_bcs", PASSIVES, "ss_cold_bcs", [], BLOCKS + LAYOUT,
      ("ss", "-40", "1.08", "1.08", "bcs")),
-    ("ff_hot_wcs", PASSIVES, "ff_hot_wcs", [], BLOCKS,
+    ("ff_hot_wcs", PASSIVES, "ff_hot_wcs", [], BLOCKS + LAYOUT,
      ("ff", "85", "1.32", "1.32", "wcs")),
     ("ss_cold_vdrv_1v32", SIGNOFF, "ss_cold", ["vdrv=1.32"], ["delay_2ns", "inmux", "cmp_ct"],
      ("ss", "-40", "1.08", "1.32", "wcs")),
     ("ff_hot_vdrv_1v08", SIGNOFF, "ff_hot", ["vdrv=1.08"], ["delay_2ns", "inmux", "cmp_ct"],
      ("ff", "85", "1.32", "1.08", "bcs")),
-    ("ss_cold", SIGNOFF, "ss_cold", [], ["delay_2ns"] + BLOCKS, ("ss", "-40", "1.08", "1.08", "wcs")),
-    ("ff_hot", SIGNOFF, "ff_hot", [], ["delay_2ns"] + BLOCKS, ("ff", "85", "1.32", "1.32", "bcs")),
+    ("ss_cold", SIGNOFF, "ss_cold", [], ["delay_2ns"] + BLOCKS + LAYOUT,
+     ("ss", "-40", "1.08", "1.08", "wcs")),
+    ("ff_hot", SIGNOFF, "ff_hot", [], ["delay_2ns"] + BLOCKS + LAYOUT,
+     ("ff", "85", "1.32", "1.32", "bcs")),
 ]
 
 # The sign-off corners themselves, run on the same netlists, tell a crossing's
@@ -59,8 +64,9 @@ REFERENCES = {"ss_cold", "ff_hot"}
 # -----------------------------------------------------------------------------
 # Budgets
 # -----------------------------------------------------------------------------
-# bench, figure, least, greatest, and the budget as the plan states it. A
-# sweep point in the figure's name (ratio_error_pct coarse=1) narrows a row.
+# bench, figure, least, greatest, and the term of the error budget (Pyrtic
+# architecture, Section 4) or the bench's own condition for working. The
+# budgets for settling use ready, 40 clocks after rst_n and 110 ns after en.
 INF = float("inf")
 BUDGETS = [
     ("inmux", "settle_ns", -INF, 110, "taps within 1 mV by ready, 110 ns after enable"),
@@ -91,25 +97,29 @@ BUDGETS = [
 ]
 
 
+def deck_of(bench):
+    return bench.split()[0]
+
+
 def arguments(crossing, bench):
     """The --at values and netlist of one run.
 
     signoff sim refuses to set a parameter that the deck never uses, so vdrv
     is set only where the bench has it.
     """
-    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    deck = (ROOT / "benches" / f"{deck_of(bench)}.sp").read_text()
     at = [item for item in crossing[3]
           if re.search(rf"\b{item.split('=')[0]}\b", deck) or item.startswith("vdd=")]
-    return at + SWEEPS.get(bench, []), bench not in EXTRACTED
+    return at + SWEEPS.get(deck_of(bench), []), bench not in EXTRACTED and bench not in LAYOUT
 
 
 def folder(crossing, bench):
-    return f"{RUNS}/{crossing[0]}/{bench}"
+    return f"{RUNS}/{crossing[0]}/{bench.replace(' ', '_')}"
 
 
 def shown(bench, figures):
     """The results that the bench prints as its figures, not its raw measures."""
-    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    deck = (ROOT / "benches" / f"{deck_of(bench)}.sp").read_text()
     printed = set()
     for line in re.findall(r"(?im)^print\s+(.*(?:\n\+.*)*)", deck):
         printed.update(re.findall(r"\w+", line.replace("\n+", " ")))
@@ -145,7 +155,7 @@ def sweep_of(at, crossing):
 def core_of(crossing, bench):
     """Which netlist of core the run simulated, read from the cells it was given."""
     texts = [path.read_text(errors="replace")
-             for path in (ROOT / folder(crossing, bench)).glob(f"spec/{bench}/*/cells.spice")]
+             for path in (ROOT / folder(crossing, bench)).glob(f"spec/{deck_of(bench)}/*/cells.spice")]
     if not texts:
         return "unknown"
     if all(re.search(r"(?m)^\* core, extracted by", text) for text in texts):
@@ -160,7 +170,7 @@ def core_of(crossing, bench):
 def fault_of(bench, log):
     """The reason that signoff sim gave for a run without figures."""
     for line in log.splitlines():
-        match = re.match(rf"^{bench} [^:]*: (.*)$", line)
+        match = re.match(rf"^{deck_of(bench)} [^:]*: (.*)$", line)
         if match and not re.match(r"\w+=", match[1]):
             return re.sub(r"; see \S+$", "", match[1])
     return log.strip().splitlines()[-1] if log.strip() else "no output"
@@ -174,17 +184,19 @@ def report(results, commits):
              "=================================", ""]
     lines += [
         "The sign-off corners pair slow transistors with low supply and cold, and fast",
-        "transistors with high supply and hot. The block benches were also run where",
-        "the specification's ranges cross those pairs, and where the passives lean",
-        "against the transistors. This record was generated by tools/crossings.py",
-        f"(make crossings) from signoff sim runs of revision {' and '.join(commits)}, one run",
-        "for each row, with no mismatch sample. A run that gave no value, or a value that",
-        "could not be read, is listed as failed and judged as missed.", ""]
+        "transistors with high supply and hot. This record holds the block testbenches",
+        "run where the specification's ranges of supply and temperature cross those",
+        "pairs, and where the passives lean against the transistors. The sign-off",
+        "corners ss_cold and ff_hot were run beside them for reference and are not",
+        "judged. The record was generated by tools/crossings.py (make crossings) from",
+        f"signoff sim runs of revision {' and '.join(commits)}, one run for each column, with",
+        "no mismatch sample. A run that gave no value, or a value that could not be",
+        "read, is listed as failed and counts as a miss.", ""]
 
     lines += section(1, "Crossings")
-    lines += ["The following table gives the conditions of each crossing. ss_cold and ff_hot",
-              "are the sign-off corners, and the bcs and wcs corners come from the crossing",
-              "configuration, which CI never runs.", ""]
+    lines += ["The following table gives the conditions of each crossing. The corners",
+              "ss_cold_bcs and ff_hot_wcs come from the crossing configuration, which CI",
+              "never runs.", ""]
     rows = [["crossing", "process", "temp (C)", "vdd (V)", "vdrv (V)", "passives", "corner",
              "configuration"]]
     for name, config, corner, at, _, conditions in CROSSINGS:
@@ -192,17 +204,21 @@ def report(results, commits):
     lines += table(rows) + [""]
 
     lines += section(2, "Runs")
-    lines += ["Block benches probe nets inside the core, so they ran on the core's schematic",
-              "(--schematic). delay_2ns probes the extracted core's flat net names, so it ran",
-              "on the core extracted from build/gds/core.gds, with the other blocks as",
-              "schematics and ctrl as kit cells. The following table gives the command of",
-              "every run and the netlist of core that the run was given. inmux and cmp_ct",
-              "hold no core. vdrv is set only in the benches that use it.", ""]
+    lines += ["Block testbenches that probe nets inside the core ran on the core's schematic",
+              "(--schematic). cmp_eod, core_wake and ratio probe none of those nets, so they",
+              "ran a second time on the core extracted from build/gds/core.gds (named",
+              "extracted below). delay_2ns probes the extracted core's flat net names, so it",
+              "ran on the extracted core only, with the other blocks as schematics and ctrl",
+              "as kit cells. The following table gives the command of every run and the",
+              "netlist of core that it was given. inmux and cmp_ct hold no core. vdrv is set",
+              "only in the testbenches that use it, because signoff sim refuses a parameter",
+              "that a deck never uses.", ""]
     rows = [["run", "result", "core", "command"]]
     for crossing in CROSSINGS:
         for bench in crossing[4]:
             at, schematic = arguments(crossing, bench)
-            args = command(crossing[1], bench, crossing[2], folder(crossing, bench), at, 1, schematic)
+            args = command(crossing[1], deck_of(bench), crossing[2], folder(crossing, bench), at, 1,
+                           schematic)
             _, failed, log = results[(crossing[0], bench)]
             rows.append([f"{crossing[0]}/{bench}", "failed" if failed else "figures",
                          core_of(crossing, bench), shlex.join(args)])
@@ -230,8 +246,9 @@ def figures_section(index, bench, results):
             columns.append((crossing, at, figures))
             names += shown(bench, figures or {})
     names = list(dict.fromkeys(names))
-    lines = section(index, bench)
-    lines += [f"The following table gives the figures of the {bench} bench at each crossing.", ""]
+    title = bench.replace(" extracted", " on the extracted core")
+    lines = section(index, title)
+    lines += [f"The following table gives the figures of the {title} bench at each crossing.", ""]
     sweeps = {sweep_of(at, crossing) for crossing, at, _ in columns}
     header = ["figure"] + [crossing[0] + (f" {sweep_of(at, crossing)}" if sweeps != {""} else "")
                            for crossing, at, _ in columns]
@@ -246,7 +263,7 @@ def figures_section(index, bench, results):
     judged = [(crossing[0], row, status, figure) for crossing in crossings
               for row, status, figure in verdicts(results[(crossing[0], bench)][2])]
     if judged:
-        lines += [f"signoff sim judged the specification's rows of {bench} as follows.", ""]
+        lines += [f"signoff sim judged the specification's rows of {title} as follows.", ""]
         rows = [["crossing", "row", "status", "figure"]]
         rows += [list(entry) for entry in judged]
         lines += table(rows) + [""]
@@ -277,10 +294,16 @@ def run_state(results, name, bench):
     return "failed" if results[(name, bench)][1] else "gave figures"
 
 
+def budgets():
+    """The budget rows for every bench of the record, layout runs included."""
+    labels = list(dict.fromkeys(bench for crossing in CROSSINGS for bench in crossing[4]))
+    return [(label, *entry[1:]) for label in labels for entry in BUDGETS if entry[0] == deck_of(label)]
+
+
 def misses(results):
     """(bench, crossing, sweep, figure, value, budget) of every figure outside its budget."""
     found = []
-    for bench, name, low, high, text in BUDGETS:
+    for bench, name, low, high, text in budgets():
         for crossing in CROSSINGS:
             if bench not in crossing[4] or crossing[0] in REFERENCES:
                 continue
@@ -300,11 +323,15 @@ def misses(results):
 
 def budgets_section(index, results):
     lines = section(index, "Budgets")
-    lines += ["Each figure is held to its term of the error budget in the architecture's",
-              "budget section, or to the bench's own condition for working. The following",
-              "table gives the limits and the worst reading over the crossings.", ""]
+    lines += ["Each figure is held to its term of the error budget in Pyrtic architecture,",
+              "Section 4, or to the bench's own condition for working. Settling is held to",
+              "ready, which ctrl asserts 40 clocks after rst_n, 110 ns after en. The gain",
+              "error of core_conv at 2 ns carries the current ratio (1 percent) and the",
+              "steering injection (30 ps), so it is held to 2.5 percent. The following",
+              "table gives the limits and the least and greatest reading over the",
+              "crossings, the sign-off corners left out.", ""]
     rows = [["bench", "figure", "limit", "least", "greatest", "budget"]]
-    for bench, name, low, high, text in BUDGETS:
+    for bench, name, low, high, text in budgets():
         values = []
         for crossing in CROSSINGS:
             if bench in crossing[4] and crossing[0] not in REFERENCES:
@@ -365,6 +392,8 @@ def main():
                         help="write the record again from the finished runs in build/crossings")
     parser.add_argument("--missing", action="store_true",
                         help="run only the calls that have no finished record in build/crossings")
+    parser.add_argument("--bench", action="append",
+                        help="run only this bench (as named in the record); the rest are read back")
     args = parser.parse_args()
 
     jobs = [(crossing, bench) for crossing in CROSSINGS for bench in crossing[4]]
@@ -378,11 +407,12 @@ def main():
         crossing, bench = job
         at, schematic = arguments(crossing, bench)
         out = folder(crossing, bench)
-        if args.again or args.missing and record(ROOT, out, "rc").exists():
-            return collect(ROOT, bench, out)
+        if args.again or args.missing and record(ROOT, out, "rc").exists() \
+                or args.bench and bench not in args.bench:
+            return collect(ROOT, deck_of(bench), out)
         if not schematic and not ready:
             return {}, True, f"build/gds/core.gds could not be built:\n{message}"
-        result = simulate(ROOT, crossing[1], bench, crossing[2], out, at, schematic=schematic)
+        result = simulate(ROOT, crossing[1], deck_of(bench), crossing[2], out, at, schematic=schematic)
         record(ROOT, out, "revision").write_text(commit + "\n")
         return result
 

@@ -38,13 +38,13 @@ class Spread(tuple):
         return f"{format(self.low, spec)}..{format(self.high, spec)}"
 
 
-def simulate(root, config, bench, corner, out, at=(), cores=1, schematic=False):
+def simulate(root, config, bench, corner, out, at=(), cores=1, schematic=False, keep=False):
     """One signoff sim call, one ngspice run a core; returns (runs, failed, log)."""
     args = command(config, bench, corner, out, at, cores, schematic)
     result = subprocess.run(args, cwd=root, capture_output=True, text=True)
     record(root, out, "out").write_text(result.stdout + result.stderr)
     record(root, out, "rc").write_text(f"{result.returncode}\n")
-    return collect(root, bench, out)
+    return collect(root, bench, out, keep)
 
 
 def record(root, out, kind):
@@ -63,10 +63,11 @@ def command(config, bench, corner, out, at=(), cores=1, schematic=False):
     return args
 
 
-def collect(root, bench, out):
+def collect(root, bench, out, keep=False):
     """Figures of a finished call, read again from its folder; returns (runs, failed, log).
 
-    A run whose figures cannot be read stands in runs as None.
+    A run whose figures cannot be read marks the call failed and is named in
+    the log. With keep, it also stands in runs as None.
     """
     folder = pathlib.Path(root) / out
     try:
@@ -79,6 +80,8 @@ def collect(root, bench, out):
     # signoff sim also exits 1 when a row is missed; that run still has its figures
     failed = bool(problems) or not runs or "gave no value" in text or code != 0 and not missed
     log = text + "".join(f"unreadable run {problem}\n" for problem in problems)
+    if not keep:
+        runs = {at: figures for at, figures in runs.items() if figures is not None}
     return runs, failed, log
 
 

@@ -39,7 +39,7 @@ pending:
 .PHONY: crossings sweep-pulse
 
 crossings: ctrl
-	$(PYTHON) tools/crossings.py --jobs 4
+	$(PYTHON) tools/crossings.py --jobs 2
 
 sweep-pulse: ctrl
-	$(PYTHON) tools/sweep_pulse.py --corner $(or $(CORNER),tt) --jobs 4
+	$(PYTHON) tools/sweep_pulse.py --corner $(or $(CORNER),tt) --jobs 2

@@ -172,7 +172,7 @@ block's own bench.
      - cmp_eod kicked vcap and vhold at every clock by up to 31 mV
      - A continuous-time PMOS preamplifier, on while en is high, ahead of a
        latch whose second stage runs only during the discharge
-     - cmp_eod bench: kick 0.30, 0.21 and 0.29 mV at tt, ss_cold and ff_hot
+     - cmp_eod bench, schematic core: kick 0.30, 0.21 and 0.29 mV at tt, ss_cold and ff_hot
        against 1 mV. On the extracted core with the shielded layout the kick is
        -0.50 mV and the lag 0.261 ns at tt
    * - 15

@@ -19,12 +19,14 @@ package ctrl_model;
   localparam int  COUNT_MAX     = 63;
 
   // Event paths of the timed cell models: two delay gates plus the flop,
-  // then the window gate. The window closes on the stop flop's Q_N.
+  // then the window gate. The window closes on the stop flop's Q through an
+  // inverter.
   localparam real CHAIN        = 2 * 0.464;
   localparam real OPEN_DELAY   = CHAIN + 0.287 + 0.170;
-  localparam real CLOSE_DELAY  = CHAIN + 0.276 + 0.150;
+  localparam real CLOSE_DELAY  = CHAIN + 0.287 + 0.040 + 0.150;
   localparam real SEEN_DELAY   = CHAIN + 0.287;
   localparam real GATE_FALL    = 0.150;
+  localparam real GATE_RISE    = 0.170;
   localparam real GCLK_DELAY   = 0.175;
 
   // cmp_eod decides 0.3 ns after its clock edge with a large overdrive and
@@ -117,8 +119,9 @@ package ctrl_model;
     window_end = t_stop < 0.0 ? 1.0e9 : t_stop + CLOSE_DELAY;
     if (timeout && close_edge + GATE_FALL < window_end)
       window_end = close_edge + GATE_FALL;
+    // the window gate swallows a pulse shorter than its rising delay
     width = window_end - (t_start + OPEN_DELAY);
-    if (width < 0.0) width = 0.0;
+    if (width < GATE_RISE) width = 0.0;
 
     count = count_for(stuck ? 1.0e9 : width * ratio(coarse));
     ovr   = timeout || count > full_scale(coarse);

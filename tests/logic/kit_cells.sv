@@ -10,6 +10,10 @@ module sg13g2_dlygate4sd3_1 (output X, input A);
   assign #(0.464, 0.480) X = A;
 endmodule
 
+module sg13g2_inv_1 (output Y, input A);
+  assign #(0.040, 0.040) Y = ~A;
+endmodule
+
 module sg13g2_and3_1 (output X, input A, input B, input C);
   assign #(0.170, 0.150) X = A & B & C;
 endmodule

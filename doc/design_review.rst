@@ -156,7 +156,7 @@ each, with the fix and the run that covers it.
 
 The first whole circuit was reviewed again with more nodes saved. The
 following table gives each finding, the repair taken into the design, and the
-run that covers it. Whole-circuit figures are from `signoff sim` on the
+run that covers it. Whole-circuit figures are from the sign-off run on the
 extracted core unless the entry says otherwise, and block figures from the
 block's own bench.
 
@@ -180,15 +180,18 @@ block's own bench.
      - vhold and vdump have their own buffers of vbase, vhold its own bias
        line, and the layout shields vhold and vbase
      - core_conv: drift 0.79, 0.64 and 0.79 mV and reset offset -0.31,
-       -0.39 and -0.46 mV. Whole circuit: delay_2ns drift 2.38 mV and
-       reset offset 2.69 mV at tt, 1.97 and 3.27 mV at ss_cold, so the
-       budget of 1 mV is not met there and the row stays in signoff/pending
+       -0.39 and -0.46 mV. Whole circuit: delay_2ns drift 2.44, 2.04 and
+       2.34 mV and reset offset 2.61, 3.41 and 2.98 mV at tt, ss_cold and
+       ff_hot, so the budget of 1 mV is not met there and the item stays in
+       signoff/pending
    * - 16
      - The window driver shortened the window by one gate delay
      - Equal-depth complementary inputs on both cross-coupled pairs, and the
        window closed on the stop flop's Q through an inverter
-     - delay_2ns: window_skew_ps -34.8 at tt and -6.6 at ss_cold against
-       30 ps
+     - delay_2ns: window_skew_ps +54.3, +136.1 and +39.8 at tt, ss_cold and
+       ff_hot against 30 ps. ctrl's own share is within 16 ps and the core's
+       schematic within 3 ps, so the rest lies in the drawn drivers; listed
+       in signoff/pending
    * - 17, 22
      - Rows met by cancelling errors, and a hidden error of about +1 LSB at
        ss_cold
@@ -220,9 +223,9 @@ block's own bench.
    * - 23
      - The rounding point depends on two unmatched paths
      - Not repaired
-     - delay_2ns prints rounding_ns: the first decision comes 0.27 ns after
-       the sink switches at tt and 1.99 ns at ss_cold (pulse_20ns), against
-       1.25 ns within 60 ps; listed in signoff/pending
+     - delay_2ns prints rounding_ns: the first decision comes 0.27, 2.00
+       and 0.60 ns after the sink switches at tt, ss_cold and ff_hot,
+       against 1.25 ns within 60 ps; listed in signoff/pending
    * - 24
      - A same-range re-arm could start before vhold returned
      - The same-range re-arm waits 16 clocks; vhold returns within 1 mV in

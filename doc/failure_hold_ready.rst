@@ -31,6 +31,7 @@ line carries the core's own load only, settled within 1 mV at 80 ns.
 The hold buffer gets its own bias line, phold: a third 5 uA leg from nbias
 into a 12u/1u diode, parked at vdd in power-down like pdump. The hold loop is
 unchanged (phase margin 74.7, 82.4 and 69.0 degrees at tt, ss_cold and
-ff_hot). On the extracted core at ss_cold, delay_2ns now reads 13
-(+0.2 LSB). vhold at the reset's release is 0.3758 V, the level that the
-core alone settles to, and the reset offset is 3.3 mV.
+ff_hot). On the extracted core at ss_cold, delay_2ns now converts and reads
+14 (+1.2 LSB) in the sign-off run. vhold at the reset's release is 0.3758 V,
+the level that the core alone settles to, and the reset offset is 3.4 mV,
+which is still open in signoff/pending.

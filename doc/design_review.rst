@@ -252,7 +252,7 @@ The window residual of finding 6 is read by delay_2ns as window_skew_ps: the
 width of the charge window at the steering pair of the TVC, timed midway
 between the gate edges of the pair, less the interval between the rising
 outputs of the start and stop comparators. The following table gives it for
-the 2.0 ns delay.
+the 2.0 ns delay on the first circuit.
 
 =========  ==============  =============
 Corner     window_skew_ps  delay_2ns LSB

@@ -69,37 +69,42 @@ at once and the logic rail is discharged, so the count is read before en falls.
 
 ## 4 Results
 
-The following table gives each row of the specification's limits with its figure at each corner.
-Every figure is from the schematic, simulated with `signoff sim signoff/pyrtic.toml BENCH --corner
-CORNER` on the whole circuit (ctrl as its kit cells) unless the row names a block bench, on the
-revision that carries this table. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C,
-passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
+The following table gives each row of the specification's limits with its figure at each corner,
+on the whole circuit with the drawn core simulated from its extracted layout (capacitance only)
+and ctrl as its kit cells. Unless the row says otherwise, every figure is from the clean-clone
+sign-off run of revision c55292d (`signoff run signoff/pyrtic.toml`, time-outs of 60 minutes),
+whose circuit is the one of this revision. That run was stopped after its specification runs, so
+its faults and the core's configuration ran only in the later sign-off run. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
+-40 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| delay_2ns | delay_2ns | within 2 LSB | -0.8 | +0.2 | -0.8 | met |
-| delay_2ns_mismatch | delay_2ns, 10 fixed-seed samples at tt | within 2 LSB | -1.8 to +1.2 | | | met |
-| pulse_20ns | pulse_20ns | within 1 LSB | +0.10 | +1.15 | +0.06 | not met at ss_cold, pending |
-| rise_1ns | rise_1ns | within 3 LSB | +0.53 | +0.44 | +0.55 | met |
-| ratio_mismatch | ratio (core alone), 30 samples at tt | sigma/mean at most 1 % | fine 0.64 %, coarse 0.57 % | | | met |
-| power | power | at most 2.5 uW | 1.89 uW | | | met |
-| wake | delay_2ns | at most 150 ns | 109.6 ns | 110.0 ns | 106.9 ns | met |
-| leakage | leakage | at most 500 nA | | | 339.9 nA | met |
-| hold_stability | hold_loop (core alone) | at least 60 deg | 74.4 | 81.5 | 69.3 | met |
-| function_tt, function | modes | at most 3 LSB | 0.83 | 0.83 | 1.57 | met; ss_cold from `signoff run` in the clean-clone CI run of commit 55bdbd3 |
+| delay_2ns | delay_2ns | within 2 LSB | +0.2 | +1.2 | +0.2 | met |
+| delay_2ns_mismatch | delay_2ns, 10 fixed-seed samples at tt | within 2 LSB | +0.2 to +2.2 (sample 5) | | | not met, pending |
+| pulse_20ns | pulse_20ns | within 1 LSB | +1.10 | +1.13 | +1.06 | not met, pending |
+| rise_1ns | rise_1ns | within 3 LSB | +1.54 | +0.45 | +1.55 | met |
+| ratio_mismatch | ratio (core alone), 30 samples at tt | sigma/mean at most 1 % | fine 0.65 % | | | fine met; coarse in the sign-off run of this revision |
+| power | power | at most 2.5 uW | 4.49 uW | | | not met, pending; KLU stops the run, the figure is from a copy of the deck on Sparse 1.3 (`signoff sim`) |
+| wake | delay_2ns | at most 150 ns | 109.6 ns | 109.9 ns | 106.9 ns | met |
+| leakage | leakage | at most 500 nA | | | 368.8 nA | met |
+| hold_stability | hold_loop (core schematic, loops opened between its blocks) | at least 60 deg | 74.7 | 82.4 | 69.0 | met (`signoff sim --schematic`) |
+| function_tt, function | modes | at most 3 LSB | stopped at 60 min | stopped at 60 min | 1.57 | not met, pending: the runs do not end within the time-out |
 | logic_bench | logic (Icarus) | 0 failures | 0 | | | met |
 | logic_reset | logic (Icarus) | 0 unknown outputs | 0 | | | met |
 | model_agreement | model | at most 1 LSB | | | | not built, pending |
 | flow_setup, flow_hold, flow_violations | flow | slack at least 0, no violation | | | | not built, pending |
-| delay_2ns_stretch (stretch) | delay_2ns | within 1 LSB | -0.8 | +0.2 | -0.8 | met |
+| delay_2ns_stretch (stretch) | delay_2ns | within 1 LSB | +0.2 | +1.2 | +0.2 | printed, ss_cold outside |
+| core_area (stretch) | layout | reported | 32,611 um2 | | | printed |
 
-Of the two planted faults, `signoff run` catches the count without its latency compensation: the
-logic bench fails with 42 failures. The header driven by en is caught by the leakage row: the
-leakage bench runs on Sparse 1.3, and the faulted run at ff_hot reads 828,571 nA against 500 nA in
-5 minutes (`signoff sim` of the patched copy, schematic). Under KLU the same run stalled and never
-finished (design failure note "Faulted leakage run that does not finish"). The unfaulted figure on
-Sparse 1.3 is 339.96 nA at ff_hot.
-The open items, with their reasons, are in signoff/pending.
+The drawn core has its own configuration, signoff/core.toml, with DRC, LVS, extraction and the
+row core_ratio_mismatch on the extracted core at every corner (design note "Converter core
+layout"). Its area, core.area_um2, is 32,611 um2.
+
+The three planted faults are caught by `signoff run`: the count without its latency compensation
+fails the logic bench (42 failures), the header driven by en fails the leakage row (828,571 nA
+against 500 nA at ff_hot on Sparse 1.3, `signoff sim` of the patched copy on the schematic core), and the layout script that routes one fine charge unit's
+drain to vdump fails LVS of the core. The open items, with their reasons and best figures, are in
+signoff/pending.
 
 ## 5 Sign-off
 
@@ -112,10 +117,10 @@ The two commands are:
 
 ```
 make        # synthesises ctrl and runs the 2 ns conversion at typical, printing the count
-make test   # what CI runs: synthesis, the logic bench and signoff run signoff/pyrtic.toml
+make test   # what CI runs: synthesis, the logic bench, the core layout and signoff run of both configurations
 ```
 
-`make test` needs ngspice 45, Yosys with read_slang, Icarus Verilog, Python 3, the IHP SG13G2 kit
+`make test` needs ngspice 45, Yosys with read_slang, Icarus Verilog, Python 3 with the klayout module, the IHP SG13G2 kit
 under PDK_ROOT and `signoff` on the PATH. .ci/run checks for them and installs make and Python 3
 where they are missing.
 

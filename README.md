@@ -132,8 +132,10 @@ The following table lists the folders.
 |---|---|
 | cells | one hand-written SPICE subcircuit a block, and the top level pyrtic.spice |
 | rtl | ctrl.sv, the conversion control |
-| tools | Yosys script and the generator of build/ctrl/ctrl.spice |
+| tools | Yosys script, the generator of build/ctrl/ctrl.spice, and the scripts of the crossing and pulse-width records (`make crossings`, `make sweep-pulse`) |
 | benches | ngspice decks, one a row figure, and the shared bench drivers |
+| layout | core.py, which draws the converter core with the kit's PCells into build/gds/core.gds, and plot.py, which makes doc/core_layout.png from it |
+| crossings | the configuration of the passive crossing corners, outside CI |
 | tests | the Icarus logic bench and the planted faults |
-| signoff | sign-off configuration, the locked limits and the pending list |
-| doc | design review findings and the notes on design failures |
+| signoff | both sign-off configurations (pyrtic and core), the locked limits and the pending list |
+| doc | design review findings, the core layout note, the crossing and pulse-width records and the notes on design failures |

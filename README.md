@@ -83,7 +83,7 @@ its faults and the core's configuration ran only in the later sign-off run. The 
 | delay_2ns_mismatch | delay_2ns, 10 fixed-seed samples at tt | within 2 LSB | +0.2 to +2.2 (sample 5) | | | not met, pending |
 | pulse_20ns | pulse_20ns | within 1 LSB | +1.10 | +1.13 | +1.06 | not met, pending |
 | rise_1ns | rise_1ns | within 3 LSB | +1.54 | +0.45 | +1.55 | met |
-| ratio_mismatch | ratio (core alone), 30 samples at tt | sigma/mean at most 1 % | fine 0.65 % | | | fine met; coarse in the sign-off run of this revision |
+| ratio_mismatch | ratio (core alone), 30 samples at tt | sigma/mean at most 1 % | fine 0.65 %, coarse 0.78 % | | | met (coarse from the clean-clone CI run of 7122215) |
 | power | power | at most 2.5 uW | 4.49 uW | | | not met, pending; KLU stops the run, the figure is from a copy of the deck on Sparse 1.3 (`signoff sim`) |
 | wake | delay_2ns | at most 150 ns | 109.6 ns | 109.9 ns | 106.9 ns | met |
 | leakage | leakage | at most 500 nA | | | 368.8 nA | met |
@@ -98,7 +98,10 @@ its faults and the core's configuration ran only in the later sign-off run. The 
 
 The drawn core has its own configuration, signoff/core.toml, with DRC, LVS, extraction and the
 row core_ratio_mismatch on the extracted core at every corner (design note "Converter core
-layout"). Its area, core.area_um2, is 32,611 um2.
+layout"). Its area, core.area_um2, is 32,611 um2. In the clean-clone CI run of 7122215 it ended in
+SIGNOFF PASS: DRC and LVS clean, core_ratio_mismatch 0.53 % (fine) and 0.62 % (coarse) over 30
+samples at tt on the extracted core, and the layout fault failing LVS. That CI run took 67 minutes
+on 8 cores, and the pyrtic configuration ended in SIGNOFF OPEN.
 
 The three planted faults are caught by `signoff run`: the count without its latency compensation
 fails the logic bench (42 failures), the header driven by en fails the leakage row (828,571 nA

@@ -6,7 +6,7 @@ Coupling onto vhold in the drawn core
 =========
 
 With the extracted core, delay_2ns at ss_cold gave no result: vcap was still
-above vhold when the run ended. The extracted netlist held 43.5 fF between
+above vhold when the run ended. Tracing that run, the extracted netlist held 43.5 fF between
 vhold and vdump, 9.3 fF between vhold and vcap and 7.0 fF between vbase and
 the fine source node srcf, against about 0.55 pF on vhold and 0.1 pF on
 vbase.
@@ -30,5 +30,7 @@ spines. The vss tracks reach across to the shield lines. In the extracted
 netlist the coupling fell to 0.73 fF (vdump), 3.4 fF (vcap) and below 0.1 fF
 (srcf), and the core grew from 29,884 to 31,485 um2. DRC stays clean and LVS
 matches. The whole-circuit run at ss_cold still missed its result after this
-fix, which is described in the design failure note "Hold level not settled
-at ready".
+fix. Its main cause is described in the design failure note "Hold level not
+settled at ready", and the share of the coupling in the failed run was not
+isolated. The shield lines add about 0.1 pF to vbase beside its own 0.1 pF
+capacitor, which slows vbase's settling at wake (listed in signoff/pending).

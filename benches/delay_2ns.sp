@@ -96,17 +96,43 @@ while edges < 64
 end
 
 * rounding point: the sink's steering midpoint to the first decision
+* The first gated clock edge of the discharge is counted even when it comes
+* before the sink switches, so the interval can be negative.
 meas tran tsnkon  when v(xtb.xdut.xcore.xtvc_gdis)=vmid rise=1 td=$&topen
 meas tran tsnkoff when v(xtb.xdut.xcore.xtvc_gnds)=vmid fall=1 td=$&topen
 let tsink = (tsnkon + tsnkoff) / 2
-meas tran tfirst  when v(xtb.xdut.eod_clk)=vmid rise=1 td=$&tsink
+meas tran tfirst  when v(xtb.xdut.eod_clk)=vmid rise=1 td=$&topen
 let rounding_ns = 1e9 * (tfirst - tsink)
+
+* error terms in LSB of the count; together they make up code_analog - true
+let vdiff = v(xtb.xdut.vcap) - v(xtb.xdut.vhold)
+meas tran tcross  when vdiff=0 fall=1 td=$&tsink
+meas tran vhcross find v(xtb.xdut.vhold) at=$&tcross
+meas tran tclk    trig v(xtb.clk) val=vmid rise=1 td=$&tsink targ v(xtb.clk) val=vmid rise=2 td=$&tsink
+let tslope0 = tsink + 2n
+let tslope1 = tcross - 1n
+meas tran vslope0 find v(xtb.xdut.vcap) at=$&tslope0
+meas tran vslope1 find v(xtb.xdut.vcap) at=$&tslope1
+let slope = (vslope0 - vslope1) / (tslope1 - tslope0)
+let code_analog  = (tcross - tfirst) / tclk + 0.5
+let ramp_lsb     = (tcross - tsink) / tclk - tdelay / lsb
+let window_lsb   = 1e-12 * window_skew_ps / lsb
+let reset_lsb    = (vcopen - vhopen) / slope / tclk
+let drift_lsb    = (vhopen - vhcross) / slope / tclk
+let pin_lsb      = (t2 - t1 - tdelay) / lsb
+let compare_lsb  = (tstop - tstart - (t2 - t1)) / lsb
+let residual_lsb = ramp_lsb - pin_lsb - window_lsb - compare_lsb - reset_lsb - drift_lsb
+let rounding_lsb = (tclk / 2 - (tfirst - tsink)) / tclk
+* the decision adds its lag and kick to the quantisation
+let quantised_lsb = count - code_analog
+let slope_mv_ns  = 1e-6 * slope
 
 if abs(error_lsb) > 2
   let wake_ns = 1000
 end
 print count ovr_flag skew_ps vpeak_mv window_skew_ps
 print reset_offset_mv vhold_drift_mv rounding_ns
+print code_analog ramp_lsb pin_lsb window_lsb compare_lsb reset_lsb drift_lsb residual_lsb rounding_lsb quantised_lsb slope_mv_ns
 print error_lsb wake_ns
 .endc
 .end

@@ -250,7 +250,7 @@ SPINES_FIRST = ["vss", "vcap", "vdd"]
 # Quiet nets get a vss line on both sides of each track and spine. Unshielded,
 # vhold's spine beside vdump's took 44 fF from it and vbase's beside the fine
 # source node 7 fF.
-SHIELDED = ["vhold", "vbase", "phold"]
+SHIELDED = ["vhold", "vbase"]
 
 
 def um(value):

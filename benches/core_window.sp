@@ -5,7 +5,7 @@ Pyrtic charge window of the extracted core
 
 .param twin=2n
 .param ton=5n
-.param trst={ton+60n}
+.param trst={ton+110n}
 .param tc={trst+5n}
 .param tend={tc+twin+5n}
 .csparam tc={tc} tend={tend} vmid={vdd/2}
@@ -55,8 +55,10 @@ cwhold  vhold vss  20f
 
 .tran 10p {tend}
 
+* The probes use the extracted core's flat names (xcore.xtvc_gchg), so the
+* bench does not run on the schematic core.
 .control
-save v(chg) v(start_seen) v(stop_open) v(vcap)
+save v(chg) v(start_seen) v(stop_open) v(vcap) v(vhold) v(rst) v(xcore.vdump)
 +    v(xcore.xtvc_chgb) v(xcore.xtvc_chgt) v(xcore.xtvc_chgp) v(xcore.xtvc_chgf)
 +    v(xcore.xtvc_gchg) v(xcore.xtvc_gidl)
 run
@@ -73,14 +75,10 @@ meas tran tidl_off  when v(xcore.xtvc_gidl)=$&vmid rise=1 from=$&tc
 meas tran tidl_on   when v(xcore.xtvc_gidl)=$&vmid fall=1 from=tpin_off
 meas tran tcap_off  when v(xcore.xtvc_gchg)=$&vmid rise=1 from=tpin_off
 
-* inner nodes of both driver paths
-meas tran tb_fall   when v(xcore.xtvc_chgb)=$&vmid fall=1 from=$&tc
+* inputs of the NOR pair
 meas tran tt_rise   when v(xcore.xtvc_chgt)=$&vmid rise=1 from=$&tc
-meas tran tp_rise   when v(xcore.xtvc_chgp)=$&vmid rise=1 from=$&tc
 meas tran tf_fall   when v(xcore.xtvc_chgf)=$&vmid fall=1 from=$&tc
-meas tran tb_rise   when v(xcore.xtvc_chgb)=$&vmid rise=1 from=tpin_off
 meas tran tt_fall   when v(xcore.xtvc_chgt)=$&vmid fall=1 from=tpin_off
-meas tran tp_fall   when v(xcore.xtvc_chgp)=$&vmid fall=1 from=tpin_off
 meas tran tf_rise   when v(xcore.xtvc_chgf)=$&vmid rise=1 from=tpin_off
 
 * -----------------------------------------------------------------------------
@@ -98,8 +96,16 @@ let comp_open_ps = 1e12 * (tf_fall - tpin_on)
 let comp_close_ps = 1e12 * (tf_rise - tpin_off)
 let pin_open_ps = 1e12 * (tpin_on - tgate_on)
 let pin_close_ps = 1e12 * (tpin_off - tgate_off)
+
+* hold node after the opening, against its level at the reset's release
+meas tran trel when v(rst)=$&vmid fall=1
+meas tran hold_rel find v(vhold) at=trel
+let hold_dev = abs(v(vhold) - hold_rel)
+meas tran hold_dev_max max hold_dev from=tpin_on to=$&tend
+let vhold_dip_mv = 1e3 * hold_dev_max
 print window_error_ps gate_error_ps open_delay_ps close_delay_ps
 print true_open_ps true_close_ps comp_open_ps comp_close_ps pin_open_ps pin_close_ps
+print vhold_dip_mv
 .endc
 
 .end

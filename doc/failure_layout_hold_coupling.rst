@@ -34,3 +34,23 @@ fix. Its main cause is described in the design failure note "Hold level not
 settled at ready", and the share of the coupling in the failed run was not
 isolated. The shield lines add about 0.1 pF to vbase beside its own 0.1 pF
 capacitor, which slows vbase's settling at wake (listed in signoff/pending).
+
+4 Kicks through the hold buffer's bias
+=======================================
+
+With vhold shielded, pulse_20ns at tt still moved vhold by -4.3 mV as the
+window opened and by +5.6 mV as it closed, while vbase stayed within 0.5 mV
+(a copy of the bench with the bias lines written out, revision 4a03b13).
+phold, the hold buffer's bias line, stepped by +12 mV and -6 mV at the same
+edges. In the extracted netlist phold ran beside gidl, one of the two gates of
+the charge pair, with 4.3 fF between them, so each 1.2 V gate edge changed the
+buffer's bias current for some nanoseconds.
+
+Shielding phold as vhold is shielded cut that coupling below 0.3 fF, and
+pulse_20ns at tt read 16 (+0.10 LSB, vhold drift 4.2 mV). The shield added
+0.1 pF to phold, which slewed down from vdd at enable later, and delay_2ns
+at ss_cold read 15 (+2.2 LSB) with vcap 10.8 mV above vhold as the window
+opened. The shield was taken out again. The window-driver routes were moved
+onto short Metal4 jumpers beside their cells afterwards (design failure note
+"Charge window lengthened by the drawn core"), which brought the coupling between phold
+and gidl to 0.72 fF without a shield.

@@ -24,8 +24,6 @@ caps           integration capacitor, load capacitors of both hold buffers
 nmos           vcap's cascodes and switches, NMOS of both hold buffers and
                of the mirrors, NMOS of the driver input gates
 turnaround     NMOS turnaround and discharge sink, three rows of five
-chg gate       NMOS and, mirrored, PMOS of chg's transmission gate, beside
-               the switch drivers
 cells          switch drivers on vddl, range select on vdd
 gates          PMOS of the driver input gates, in an NWell on vddl
 pmos           steering switches and cascodes, hold-buffer PMOS, bias PMOS
@@ -74,23 +72,16 @@ between those of vss and vdd. vhold and vbase are shielded: each of their
 tracks has a vss track on both sides, and each of their spines a vss line on
 Metal4, so vhold takes 0.73 fF from vdump and 3.4 fF from vcap in the
 extracted netlist (design failure note "Coupling onto vhold in the drawn
-core"). chg, its complement after the transmission gate and the two gates of
-the charge pair do not go to the spines. They meet on short Metal4 jumpers at
-their leftmost pin beside the driver cells, so each carries 5 to 10 fF of
-wiring instead of about 40 fF, and the two gates of the pair 1.6 fF between
-them (design failure note "Charge window lengthened by the drawn core").
-Capacitor plates reach
+core"). Capacitor plates reach
 Metal2 through via stacks at their corners, and the top plates leave on
 TopMetal1. Every port of core is labelled on its Metal3 track.
 
 4 Results
 =========
 
-The following table gives the results of the core's sign-off configuration
-for the layout before the shields and the jumpers were added. The ratio bench
-runs at the typical corner on the netlist extracted with capacitance only,
-and beside it on the schematic. The present layout measures 33,033 um2, and
-its DRC, LVS and ratio mismatch are those of the sign-off run in the README.
+The following table gives the results of the core's sign-off configuration.
+The ratio bench runs at the typical corner on the netlist extracted with
+capacitance only, and beside it on the schematic.
 
 ========================================  ==============================
 Figure                                    Value

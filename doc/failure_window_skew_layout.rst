@@ -139,3 +139,25 @@ does not show (0.6 mV at tt), so its source lies outside the core. On the
 failed layout vhold fell by up to 2.2 mV in the window instead. The dis
 drivers' nets still run to the spines (gdis and gnds 50 fF each, 24 fF
 between them), and the taller core added 3.4 fF to each.
+
+5 Taken out
+===========
+
+The repaired layout was not kept. With it, pulse_20ns read 17, 18 and 17
+(+1.09, +2.14 and +1.05 LSB) at tt, ss_cold and ff_hot (signoff sim of
+revision 8974536), where the earlier layout read 17 at every corner, and the
+part of its error that no other term explains (residual_lsb) rose from 0.27 to
+0.40 LSB to 1.10 to 1.20 LSB. A copy of the bench with vcap written out at tt
+shows the cause. In the first 1.5 ns after gdis rises, vcap fell by 1.1 mV on
+the repaired layout and by 4.1 mV on the earlier one, so the discharge on
+vcap begins about 1.3 ns later against the same gate edges. The gate edges of
+the window moved by the right amount while the charge did not. Why the sink
+takes longer to carry its current on the taller core was not isolated.
+
+A second attempt on the repaired layout closed the window through a nand2
+gated by listen in place of ctrl's stop inverter (sg13g2_nand2_1, stop_seen
+on its lower input), which lengthens the close path by about 20 ps at tt.
+window_skew_ps then read +2.05, +29.3 and +18.5 ps, inside the budget at every
+corner, and delay_2ns read 14, 14 and 13. It rests on the same layout and was
+not taken either. The window skew stays open in signoff/pending with the
+figures of the earlier layout.

@@ -88,13 +88,8 @@ TVC_NMOS = [
     ("xtvc.xsnkch",      2.0, 0.5,  1, "vdump",  "ncas",  "nsh"),
     ("xtvc.xswnc",       1.0, 0.13, 1, "nsc",    "gdis",  "snk"),
     ("xtvc.xswnh",       1.0, 0.13, 1, "nsh",    "gnds",  "snk"),
-    ("xtvc.xdispn",      0.4, 0.13, 1, "dis",    "vddl",  "disp"),
-]
-
-# The NMOS of chg's transmission gate sits in a row of its own below the
-# driver cells, so chgp stays short.
-TVC_PASS_NMOS = [
     ("xtvc.xchpn",       0.4, 0.13, 1, "chg",    "vddl",  "chgp"),
+    ("xtvc.xdispn",      0.4, 0.13, 1, "dis",    "vddl",  "disp"),
 ]
 
 MIRROR_NMOS = [
@@ -134,14 +129,9 @@ TVC_PMOS = [
     ("xtvc.xcasch",      1.0, 0.25, 1, "vdump",  "pcasc", "cch"),
 ]
 
-# PMOS of chg's transmission gate, in a row turned upside down between the
-# NMOS and the driver cells
-TVC_PASS_PMOS = [
-    ("xtvc.xchpp",       0.5, 0.13, 1, "chg",    "vss",   "chgp"),
-]
-
-# transmission gate of the discharge driver input, body on vddl
+# transmission gates of the driver inputs, bodies on vddl
 TVC_GATES = [
+    ("xtvc.xchpp",       0.5, 0.13, 1, "chg",    "vss",   "chgp"),
     ("xtvc.xdispp",      0.5, 0.13, 1, "dis",    "vss",   "disp"),
 ]
 
@@ -213,12 +203,11 @@ DIVIDER_BOTTOM = [
     ("xmir.xvbb",  "rhigh", 1.0, 51.0, "vbase", "vbot"),
 ]
 
-# Kit cells: (name, cell, net of each pin). A pin given as (net, side) leaves
-# on that side instead of its usual one.
+# kit cells: (name, cell, net of each pin)
 TVC_CELLS = [
-    ("xtvc.xchb",  "sg13g2_inv_1",   {"Y": "chgb", "A": ("chg", "down")}),
+    ("xtvc.xchb",  "sg13g2_inv_1",   {"Y": "chgb", "A": "chg"}),
     ("xtvc.xcht",  "sg13g2_inv_1",   {"Y": "chgt", "A": "chgb"}),
-    ("xtvc.xchf",  "sg13g2_inv_1",   {"Y": "chgf", "A": ("chgp", "down")}),
+    ("xtvc.xchf",  "sg13g2_inv_1",   {"Y": "chgf", "A": "chgp"}),
     ("xtvc.xgchg", "sg13g2_nor2_1",  {"Y": "gchg", "A": "chgt", "B": "gidl"}),
     ("xtvc.xgidl", "sg13g2_nor2_1",  {"Y": "gidl", "A": "chgf", "B": "gchg"}),
     ("xtvc.xdisb", "sg13g2_inv_1",   {"Y": "disb", "A": "dis"}),
@@ -258,11 +247,6 @@ SPINE_GAP = 1500     # leftmost row edge to the first spine
 # vcap's spine runs between the two supplies, away from vhold and vdump
 SPINES_FIRST = ["vss", "vcap", "vdd"]
 
-# Window-driver nets join their tracks on a Metal4 jumper at their leftmost
-# pin. Run out to the spines, chg and chgp took 20 fF from each other and
-# 18 fF from disp, and gchg and gidl 18 fF from each other.
-LOCAL = ["chg", "chgp", "gchg", "gidl"]
-
 # Quiet nets get a vss line on both sides of each track and spine. Unshielded,
 # vhold's spine beside vdump's took 44 fF from it and vbase's beside the fine
 # source node 7 fF.
@@ -291,8 +275,7 @@ class Drawing:
         self.box(layer, x - half, y - half, x + half, y + half)
 
     def place(self, cell, x, y, rotation=0):
-        # codes 4 to 7 mirror at the x axis first, as in KLayout
-        self.top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(rotation % 4, rotation >= 4, x, y)))
+        self.top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(rotation, False, x, y)))
 
     def pcell(self, kind, **params):
         key = (kind, tuple(sorted(params.items())))
@@ -372,18 +355,6 @@ def mos_row(drawing, name, kind, entries, body=None):
     return row
 
 
-def flip(row):
-    """The row mirrored at its x axis, sources and drains down, gates up."""
-    turned = Row(row.name, row.rail)
-    for layer, x0, y0, x1, y1 in row.shapes:
-        turned.add(layer, x0, -y1, x1, -y0)
-    turned.cells = [(cell, x, -y, (rotation + 4) % 8) for cell, x, y, rotation in row.cells]
-    turned.pins = [(net, x, -y, "down" if side == "up" else "up") for net, x, y, side in row.pins]
-    x0, y0, x1, y1 = row.extent
-    turned.extent = (x0, -y1, x1, -y0)
-    return turned
-
-
 def ring(row, kind):
     """Substrate or well ring around the row, tied at its top left corner."""
     x0, y0, x1, y1 = row.extent
@@ -434,8 +405,6 @@ def cell_row(drawing, name, groups, kit):
             row.cells.append((cell, x, 0, 0))
             for pin, net in pins.items():
                 px, py, side = CELL_PINS[cell_name][pin]
-                if isinstance(net, tuple):
-                    net, side = net
                 row.via1(x + px, py)
                 row.pins.append((net, x + px, py, side))
             row.grow(x - 240, -240, x + cell.bbox().right, 4170)
@@ -609,12 +578,6 @@ def assemble(drawing, rows):
     for net, _ in spans:
         count[net] = count.get(net, 0) + 1
     spined = [net for net in dict.fromkeys(net for net, _ in spans) if count[net] > 1]
-    jumpers = {net: min(x0 for (n, _), (x0, _) in spans.items() if n == net)
-               for net in LOCAL if net in spined}
-    # jumpers closer than one track apart would touch on Metal4
-    places = sorted(jumpers.values())
-    assert all(b - a >= TRACK for a, b in zip(places, places[1:])), jumpers
-    spined = [net for net in spined if net not in jumpers]
     spined = [net for net in SPINES_FIRST if net in spined] + [n for n in spined if n not in SPINES_FIRST]
     columns = []
     for net in spined:
@@ -626,7 +589,6 @@ def assemble(drawing, rows):
             columns.append(net)
     spine_x = {net: left - TRACK * i for i, net in enumerate(columns) if net is not None}
     shield_x = [left - TRACK * i for i, net in enumerate(columns) if net is None]
-    spine_x.update(jumpers)
 
     # vss tracks reach over to the shield spines
     for (net, ty), (x0, x1) in spans.items():
@@ -668,8 +630,6 @@ def main(path):
         passive_row(drawing, "caps", CORE_CAPS + holdbuf_rows(HOLDBUF_LOAD)),
         mos_row(drawing, "nmos", "nmos", TVC_NMOS + holdbuf_rows(HOLDBUF_NMOS) + MIRROR_NMOS),
         *(mos_row(drawing, f"turnaround {i}", "nmos", part) for i, part in enumerate(TURNAROUND_BLOCK)),
-        mos_row(drawing, "pass nmos", "nmos", TVC_PASS_NMOS),
-        flip(mos_row(drawing, "pass pmos", "pmos", TVC_PASS_PMOS, body="vddl")),
         cell_row(drawing, "cells", [(TVC_CELLS, "vddl"), (SELECT_CELLS, "vdd")], kit),
         mos_row(drawing, "gates", "pmos", TVC_GATES, body="vddl"),
         mos_row(drawing, "pmos", "pmos", TVC_PMOS + holdbuf_rows(HOLDBUF_PMOS) + MIRROR_PMOS),

@@ -5,6 +5,7 @@ Pyrtic rise, fall, pulse and delay in turn on one enable
 * Each conversion is launched by ready. The mode pins move on to the next
 * measurement while the current one converts, before ctrl samples them at
 * re-arm. All edges are 1 ns ramps; the true times are read at the pins.
+* The run stops just after the fourth done falls.
 
 .include cells/pyrtic.spice
 .include build/ctrl/ctrl.spice
@@ -13,6 +14,18 @@ Pyrtic rise, fall, pulse and delay in turn on one enable
 .param twin=2n lsb=156.25p ten=2n trise=1n
 .func hi(x) {0.5 * (1 + tanh((x - 0.5*vdd) / 0.02))}
 .csparam lsb={lsb} vmid={vdd/2} v10={0.1*vdrv} v50={0.5*vdrv} v90={0.9*vdrv}
+
+* delayed copy of a step
+* A node slewed at vdd / (2 td) crosses mid-rail td after the step. The
+* transmission line of bench_delay is not used, because it sets a breakpoint
+* td after every small change of slope at its input, which made this run
+* take four times as many timepoints.
+.subckt step_delay out trig vdd vss params: td=2n
+btgt   tgt  vss  v = v(vdd) * 0.5 * (1 + tanh((v(trig) - 0.5*v(vdd)) / 0.02))
+bchg   vss  r    i = 1p * v(vdd) / (2 * {td}) * tanh((v(tgt) - v(r)) / 0.01)
+cint   r    vss  1p
+bout   out  vss  v = v(vdd) * 0.5 * (1 + tanh((v(r) - 0.5*v(vdd)) / 0.02))
+.ends step_delay
 
 * supplies; the bench's own drivers sit on separate rails
 vdd    vdd   0 {vdd}
@@ -28,8 +41,12 @@ xq1    q1 ready brst vbn vss bench_latch
 xq2    q2 q1 ready brst vbn vss bench_stage
 xq3    q3 q2 ready brst vbn vss bench_stage
 xq4    q4 q3 ready brst vbn vss bench_stage
-xq3d   q3d q3 vss bench_delay td={twin}
-xq4d   q4d q4 vss bench_delay td={twin}
+xq3d   q3d q3 vbn vss step_delay td={twin}
+xq4d   q4d q4 vbn vss step_delay td={twin}
+
+* end of run, set as done falls with the fourth step on
+bdoneb doneb 0 v = v(vbn) * (1 - hi(v(done)))
+xq5    q5 q4 doneb brst vbn vss bench_stage
 
 * host pins: 00 rise, 01 fall, 10 pulse, 11 delay, fine range
 * smooth logic on the steps, so no source jumps in one timestep
@@ -44,11 +61,12 @@ xr2    vin2 q4d vdrvb vss bench_ramp trise={trise}
 
 xtb    cnt done ovr ready vin1 vin2 enin mode1 mode0 range vdd vdrv vbn vss bench_dut
 
-.tran 100p 460n 0 100p
-.save v(cnt) v(done) v(ovr) v(ready) v(vin1) v(vin2) v(xtb.xdut.vcap) v(xtb.xdut.vhold)
+.tran 100p 500n 0 100p
+.save v(q5) v(cnt) v(done) v(ovr) v(ready) v(vin1) v(vin2) v(xtb.xdut.vcap) v(xtb.xdut.vhold)
 +     v(xtb.xdut.xcore.xtvc_gchg) v(xtb.xdut.xcore.xtvc_gidl)
 
 .control
+stop when v(q5) > $&vmid
 run
 meas tran code1 find v(cnt) when v(done)=vmid fall=1
 meas tran code2 find v(cnt) when v(done)=vmid fall=2

@@ -44,10 +44,6 @@ xq4    q4 q3 ready brst vbn vss bench_stage
 xq3d   q3d q3 vbn vss step_delay td={twin}
 xq4d   q4d q4 vbn vss step_delay td={twin}
 
-* end of run, set as done falls with the fourth step on
-bdoneb doneb 0 v = v(vbn) * (1 - hi(v(done)))
-xq5    q5 q4 doneb brst vbn vss bench_stage
-
 * host pins: 00 rise, 01 fall, 10 pulse, 11 delay, fine range
 * smooth logic on the steps, so no source jumps in one timestep
 bm1    mode1 0 v = v(vbn) * hi(v(q2))
@@ -62,12 +58,25 @@ xr2    vin2 q4d vdrvb vss bench_ramp trise={trise}
 xtb    cnt done ovr ready vin1 vin2 enin mode1 mode0 range vdd vdrv vbn vss bench_dut
 
 .tran 100p 500n 0 100p
-.save v(q5) v(cnt) v(done) v(ovr) v(ready) v(vin1) v(vin2) v(xtb.xdut.vcap) v(xtb.xdut.vhold)
+.save v(q4) v(cnt) v(done) v(ovr) v(ready) v(vin1) v(vin2) v(xtb.xdut.vcap) v(xtb.xdut.vhold)
 +     v(xtb.xdut.xcore.xtvc_gchg) v(xtb.xdut.xcore.xtvc_gidl)
 
 .control
-stop when v(q5) > $&vmid
+* stop as done falls after the fourth ready
+* Each stage resumes only from a stop, because a resume after the end of the
+* transient would start it again.
+stop when v(q4) > $&vmid
 run
+if time[length(time) - 1] < 499n
+  delete all
+  stop when v(done) > $&vmid
+  resume
+  if time[length(time) - 1] < 499n
+    delete all
+    stop when v(done) < $&vmid
+    resume
+  end
+end
 meas tran code1 find v(cnt) when v(done)=vmid fall=1
 meas tran code2 find v(cnt) when v(done)=vmid fall=2
 meas tran code3 find v(cnt) when v(done)=vmid fall=3

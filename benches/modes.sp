@@ -110,9 +110,15 @@ let offsets = vector(4)
 let step = 1
 while step <= 4
   meas tran tarm  when v(ready)=vmid rise=$&step
-  meas tran gopen when v(xtb.xdut.xcore.xtvc_gchg)=vmid fall=1 td=$&tarm
-  meas tran iopen when v(xtb.xdut.xcore.xtvc_gidl)=vmid rise=1 td=$&tarm
+  meas tran gopen  when v(xtb.xdut.xcore.xtvc_gchg)=vmid fall=1 td=$&tarm
+  meas tran gclose when v(xtb.xdut.xcore.xtvc_gchg)=vmid rise=1 td=$&gopen
+  meas tran iopen  when v(xtb.xdut.xcore.xtvc_gidl)=vmid rise=1 td=$&tarm
   let topen = (gopen + iopen) / 2
+  * At ss_cold the 1 ns windows leave gidl below mid-rail, and the crossing
+  * found is a later conversion's, so the charge gate's edge is taken alone.
+  if iopen > gclose
+    let topen = gopen
+  end
   meas tran vcopen find v(xtb.xdut.vcap) at=$&topen
   meas tran vhopen find v(xtb.xdut.vhold) at=$&topen
   let offsets[step-1] = 1000 * (vcopen - vhopen)

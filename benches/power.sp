@@ -2,16 +2,34 @@ Pyrtic average power at 10 kS/s of 40 ns coarse conversions
 * =============================================================================
 * power.sp                          conversion energy and idle power, typical
 * =============================================================================
-* One 40 ns coarse conversion from en rising to en falling, then en low. The
-* average is the conversion energy times 10 kHz plus the idle power for the
-* rest of each 100 us period.
 
 .include cells/pyrtic.spice
 .include build/ctrl/ctrl.spice
 .include benches/fixture.spice
 
-.param tdelay=40n ten=2n rate=10k
-.csparam ten={ten} rate={rate} vdd={vdd} vdrv={vdrv} vmid={vdd/2}
+* Idle power is read in power-down before en rises, where the supply current
+* has settled within 10 ns of the first clock edge. After en falls the core
+* draws a tail that reaches the idle level only some 300 ns later, too late
+* for the time-out. Energy is integrated until tsettle after en falls, when
+* about 0.02 pJ (0.01 percent) of the tail is left.
+.param tdelay=40n ten=60n tidle=20n tsettle=150n rate=10k
+.csparam ten={ten} tidle={tidle} tsettle={tsettle} rate={rate}
+.csparam vdd={vdd} vdrv={vdrv} vmid={vdd/2}
+
+* second edge
+* An event-driven buffer holds the delay. The fixture's transmission line
+* sets a breakpoint tdelay after each time point at which the slope of its
+* input turns, and the microvolt ripple on trig1 turns it at almost every
+* point. Each busy stretch of the conversion came back 40 ns later as a
+* crowd of breakpoints, and KLU stopped in one with 'timestep too small'.
+.subckt bench_wait out trig vdd vss params: td=2n
+aadc   [trig] [dtrig]  waitadc
+abuf   dtrig  dout     waitbuf
+adac   [dout] [out]    waitdac
+.model waitadc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model waitbuf d_buffer(rise_delay={td} fall_delay={td} input_load=0)
+.model waitdac dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+.ends bench_wait
 
 * supplies; the bench's own drivers sit on separate rails
 vdd    vdd   0 {vdd}
@@ -31,32 +49,44 @@ vrng   range 0 {vdd}
 
 * edges launched by ready, the second one 40 ns later
 xarm   trig1 ready brst vbn vss bench_latch
-xd2    trig2 trig1 vss bench_delay td={tdelay}
+xd2    trig2 trig1 vbn vss bench_wait td={tdelay}
 xe1    vin1 trig1 vdrvb vss bench_edge
 xe2    vin2 trig2 vdrvb vss bench_edge
 
 xtb    cnt done ovr ready vin1 vin2 enin mode1 mode0 range vdd vdrv vbn vss bench_dut
 
-.tran 100p 345n 0 100p
+.tran 100p 480n 0 100p
 .save v(done) v(xtb.en) i(vdd) i(vdrv)
 
 .control
 run
+
+* windows
 meas tran ton   when v(xtb.en)=vmid rise=1
 meas tran toff  when v(xtb.en)=vmid fall=1
 let t0 = ton - 1n
-let t1 = toff + 1n
-let t2 = toff + 20n
-let t3 = toff + 80n
+let t1 = toff + tsettle
+let ta = t0 - tidle
+let tb = t1 - tidle
+
+* conversion energy, tail included
 meas tran qdd  integ i(vdd)  from=$&t0 to=$&t1
 meas tran qdrv integ i(vdrv) from=$&t0 to=$&t1
-meas tran idd  avg i(vdd)  from=$&t2 to=$&t3
-meas tran idrv avg i(vdrv) from=$&t2 to=$&t3
+
+* idle power over eight clock periods
+meas tran idd  avg i(vdd)  from=$&ta to=$&t0
+meas tran idrv avg i(vdrv) from=$&ta to=$&t0
+
+* what is left of the tail
+meas tran itd  avg i(vdd)  from=$&tb to=$&t1
+meas tran itdr avg i(vdrv) from=$&tb to=$&t1
+
 let energy_pj  = -1e12 * (vdd * qdd + vdrv * qdrv)
 let idle_nw    = -1e9 * (vdd * idd + vdrv * idrv)
+let tail_nw    = -1e9 * (vdd * itd + vdrv * itdr)
 let active_ns  = 1e9 * (t1 - t0)
 let average_uw = 1e6 * (energy_pj * 1e-12 * rate + idle_nw * 1e-9 * (1 - rate * (t1 - t0)))
-print active_ns energy_pj idle_nw
+print active_ns energy_pj idle_nw tail_nw
 print average_uw
 .endc
 .end

@@ -71,30 +71,34 @@ at once and the logic rail is discharged, so the count is read before en falls.
 
 The following table gives each row of the specification's limits with its figure at each corner,
 on the whole circuit with the drawn core simulated from its extracted layout (capacitance only)
-and ctrl as its kit cells. Unless the row says otherwise, every figure is from the clean-clone
-sign-off run of revision c55292d (`signoff run signoff/pyrtic.toml`, time-outs of 60 minutes),
-whose circuit is the one of this revision. That run was stopped after its specification runs, so
-its faults and the core's configuration ran only in the later sign-off run. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
--40 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
+and ctrl as its kit cells. Each figure names its run. "sim 11d487d" is `signoff sim
+signoff/pyrtic.toml BENCH --corner CORNER --samples 0` of revision 11d487d, whose circuit is the
+one of this revision, and "sign-off c55292d" the clean-clone sign-off run of revision c55292d,
+which holds the same circuit. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C,
+passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| delay_2ns | delay_2ns | within 2 LSB | +0.2 | +1.2 | +0.2 | met |
-| delay_2ns_mismatch | delay_2ns, 10 fixed-seed samples at tt | within 2 LSB | +0.2 to +2.2 (sample 5) | | | not met, pending |
-| pulse_20ns | pulse_20ns | within 1 LSB | +1.10 | +1.13 | +1.06 | not met, pending |
-| rise_1ns | rise_1ns | within 3 LSB | +1.54 | +0.45 | +1.55 | met |
-| ratio_mismatch | ratio (core alone), 30 samples at tt | sigma/mean at most 1 % | fine 0.65 %, coarse 0.78 % | | | met (coarse from the clean-clone CI run of 7122215) |
-| power | power | at most 2.5 uW | 4.49 uW | | | not met, pending; KLU stops the run, the figure is from a copy of the deck on Sparse 1.3 (`signoff sim`) |
-| wake | delay_2ns | at most 150 ns | 109.6 ns | 109.9 ns | 106.9 ns | met |
-| leakage | leakage | at most 500 nA | | | 368.8 nA | met |
+| delay_2ns | delay_2ns | within 2 LSB | +0.2 | +1.2 | +0.2 | met (sim 11d487d) |
+| delay_2ns_mismatch | delay_2ns, 10 fixed-seed samples at tt | within 2 LSB | +0.2 to +2.2 (sample 5) | | | not met, pending (sign-off c55292d) |
+| pulse_20ns | pulse_20ns | within 1 LSB | +1.10 | +1.13 | +1.06 | not met, pending (sim 11d487d) |
+| rise_1ns | rise_1ns | within 3 LSB | +1.54 | +0.45 | +1.55 | met (sign-off c55292d) |
+| ratio_mismatch | ratio (core alone), 30 samples at tt | sigma/mean at most 1 % | fine 0.65 %, coarse 0.78 % | | | met (sign-off c55292d, coarse from the CI run of 7122215) |
+| power | power | at most 2.5 uW | 1.90 uW | | | met (`signoff sim` of revision 2797391: 189.0 pJ a conversion and 5.9 nW idle) |
+| wake | delay_2ns | at most 150 ns | 109.6 ns | 109.9 ns | 106.9 ns | met (sign-off c55292d) |
+| leakage | leakage | at most 500 nA | | | 368.8 nA | met (sign-off c55292d) |
 | hold_stability | hold_loop (core schematic, loops opened between its blocks) | at least 60 deg | 74.7 | 82.4 | 69.0 | met (`signoff sim --schematic`) |
-| function_tt, function | modes | at most 3 LSB | stopped at 60 min | stopped at 60 min | 1.57 | not met, pending: the runs do not end within the time-out |
+| function_tt, function | modes | at most 3 LSB | 1.54 | 2.47 | 1.57 | met (`signoff sim` of revision 4c8baef, one run at a time) |
 | logic_bench | logic (Icarus) | 0 failures | 0 | | | met |
 | logic_reset | logic (Icarus) | 0 unknown outputs | 0 | | | met |
 | model_agreement | model | at most 1 LSB | | | | not built, pending |
 | flow_setup, flow_hold, flow_violations | flow | slack at least 0, no violation | | | | not built, pending |
 | delay_2ns_stretch (stretch) | delay_2ns | within 1 LSB | +0.2 | +1.2 | +0.2 | printed, ss_cold outside |
 | core_area (stretch) | layout | reported | 32,611 um2 | | | printed |
+
+delay_2ns and pulse_20ns also print each term of the error budget. The record "Pyrtic conversion
+error terms" gives them at every corner, and finds the rounding point of the discharge the largest
+term at every corner (+0.26 to +0.70 LSB), ahead of the window at ss_cold.
 
 The drawn core has its own configuration, signoff/core.toml, with DRC, LVS, extraction and the
 row core_ratio_mismatch on the extracted core at every corner (design note "Converter core
@@ -141,4 +145,4 @@ The following table lists the folders.
 | crossings | the configuration of the passive crossing corners, outside CI |
 | tests | the Icarus logic bench and the planted faults |
 | signoff | both sign-off configurations (pyrtic and core), the locked limits and the pending list |
-| doc | design review findings, the core layout note, the crossing and pulse-width records and the notes on design failures |
+| doc | design review findings, the core layout note, the crossing, pulse-width and error-term records and the notes on design failures |

@@ -189,17 +189,19 @@ block's own bench.
      - Equal-depth complementary inputs on both cross-coupled pairs, and the
        window closed on the stop flop's Q through an inverter
      - delay_2ns: window_skew_ps +54.3, +136.1 and +39.8 at tt, ss_cold and
-       ff_hot against 30 ps. ctrl's own share is within 16 ps and the core's
-       schematic within 3 ps, so the rest lies in the drawn drivers; listed
-       in signoff/pending
+       ff_hot against 30 ps, listed in signoff/pending. A layout with the
+       driver nets on short jumpers, and a nand2 close path in ctrl, read
+       +2.05, +29.3 and +18.5 ps, but delayed the discharge on vcap by about
+       1.3 ns and were taken out (design failure note "Charge window
+       lengthened by the drawn core")
    * - 17, 22
      - Rows met by cancelling errors, and a hidden error of about +1 LSB at
        ss_cold
      - Each error term measured on its own
-     - delay_2ns and pulse_20ns print the terms that the benches can read
-       (window skew, drift, reset offset, rounding point). The table of all
-       terms at each corner, and the runs launched 300 ns after ready, are
-       not made yet and are listed in signoff/pending
+     - delay_2ns and pulse_20ns print every term in LSB. The record "Pyrtic
+       conversion error terms" gives them at each corner and at ss_cold
+       launched 300 ns after ready, which reads the same count, so the
+       errors are steady-state ones. The rounding point is the largest term
    * - 18
      - KLU stalled the faulted leakage run
      - The leakage bench selects Sparse 1.3
@@ -223,9 +225,10 @@ block's own bench.
    * - 23
      - The rounding point depends on two unmatched paths
      - Not repaired
-     - delay_2ns prints rounding_ns: the first decision comes 0.27, 2.00
-       and 0.60 ns after the sink switches at tt, ss_cold and ff_hot,
-       against 1.25 ns within 60 ps; listed in signoff/pending
+     - delay_2ns prints rounding_ns: the first counted decision comes 0.27 ns
+       after, 0.51 ns before and 0.60 ns after the sink switches at tt,
+       ss_cold and ff_hot, against 1.25 ns within 60 ps (design failure note
+       "Rounding point of the discharge"); listed in signoff/pending
    * - 24
      - A same-range re-arm could start before vhold returned
      - The same-range re-arm waits 16 clocks; vhold returns within 1 mV in

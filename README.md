@@ -71,24 +71,23 @@ at once and the logic rail is discharged, so the count is read before en falls.
 
 The following table gives each row of the specification's limits with its figure at each corner,
 on the whole circuit with the drawn core simulated from its extracted layout (capacitance only)
-and ctrl as its kit cells. Each figure names its run. "sim 11d487d" is `signoff sim
-signoff/pyrtic.toml BENCH --corner CORNER --samples 0` of revision 11d487d, whose circuit is the
-one of this revision, and "sign-off c55292d" the clean-clone sign-off run of revision c55292d,
-which holds the same circuit. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C,
-passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
+and ctrl as its kit cells. Every figure is from the clean-clone CI run of revision cc229d1
+(`signoff run signoff/pyrtic.toml` inside `.ci/run`), whose circuit and benches are those of this
+revision, unless the row names another run. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
+-40 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| delay_2ns | delay_2ns | within 2 LSB | +0.2 | +1.2 | +0.2 | met (sim 11d487d) |
-| delay_2ns_mismatch | delay_2ns, 10 fixed-seed samples at tt | within 2 LSB | +0.2 to +2.2 (sample 5) | | | not met, pending (sign-off c55292d) |
-| pulse_20ns | pulse_20ns | within 1 LSB | +1.10 | +1.13 | +1.06 | not met, pending (sim 11d487d) |
-| rise_1ns | rise_1ns | within 3 LSB | +1.54 | +0.45 | +1.55 | met (sign-off c55292d) |
-| ratio_mismatch | ratio (core alone), 30 samples at tt | sigma/mean at most 1 % | fine 0.65 %, coarse 0.78 % | | | met (sign-off c55292d, coarse from the CI run of 7122215) |
-| power | power | at most 2.5 uW | 1.90 uW | | | met (`signoff sim` of revision 2797391: 189.0 pJ a conversion and 5.9 nW idle) |
-| wake | delay_2ns | at most 150 ns | 109.6 ns | 109.9 ns | 106.9 ns | met (sign-off c55292d) |
-| leakage | leakage | at most 500 nA | | | 368.8 nA | met (sign-off c55292d) |
-| hold_stability | hold_loop (core schematic, loops opened between its blocks) | at least 60 deg | 74.7 | 82.4 | 69.0 | met (`signoff sim --schematic`) |
-| function_tt, function | modes | at most 3 LSB | 1.54 | 2.47 | 1.57 | met (`signoff sim` of revision 4c8baef, one run at a time) |
+| delay_2ns | delay_2ns | within 2 LSB | +0.2 | +1.2 | +0.2 | met |
+| delay_2ns_mismatch | delay_2ns, 10 fixed-seed samples at tt | within 2 LSB | +0.2 to +2.2 (sample 5) | | | not met, pending |
+| pulse_20ns | pulse_20ns | within 1 LSB | +1.10 | +1.13 | +1.06 | not met, pending |
+| rise_1ns | rise_1ns | within 3 LSB | +1.54 | +0.45 | +1.55 | met (worst +1.55, the other two from the sign-off run of c55292d, same circuit) |
+| ratio_mismatch | ratio (core alone), 30 samples at tt | sigma/mean at most 1 % | worst 0.78 % (coarse); fine 0.65 % in the sign-off run of c55292d | | | met |
+| power | power | at most 2.5 uW | 1.90 uW | | | met (189.0 pJ a conversion and 5.9 nW idle in `signoff sim` of revision 2797391) |
+| wake | delay_2ns | at most 150 ns | 109.6 ns | 109.9 ns | 106.9 ns | met (worst 109.9 ns; the other two from the sign-off run of c55292d) |
+| leakage | leakage | at most 500 nA | | | 368.8 nA | met |
+| hold_stability | hold_loop (loops opened between its blocks) | at least 60 deg | 74.7 | 82.4 | 69.0 | met (worst 69.0; tt and ss_cold from `signoff sim --schematic`) |
+| function_tt, function | modes | at most 3 LSB | 1.54 | 2.47 | 1.57 | met |
 | logic_bench | logic (Icarus) | 0 failures | 0 | | | met |
 | logic_reset | logic (Icarus) | 0 unknown outputs | 0 | | | met |
 | model_agreement | model | at most 1 LSB | | | | not built, pending |
@@ -102,10 +101,10 @@ term at every corner (+0.26 to +0.70 LSB), ahead of the window at ss_cold.
 
 The drawn core has its own configuration, signoff/core.toml, with DRC, LVS, extraction and the
 row core_ratio_mismatch on the extracted core at every corner (design note "Converter core
-layout"). Its area, core.area_um2, is 32,611 um2. In the clean-clone CI run of 7122215 it ended in
-SIGNOFF PASS: DRC and LVS clean, core_ratio_mismatch 0.53 % (fine) and 0.62 % (coarse) over 30
-samples at tt on the extracted core, and the layout fault failing LVS. That CI run took 67 minutes
-on 8 cores, and the pyrtic configuration ended in SIGNOFF OPEN.
+layout"). Its area, core.area_um2, is 32,611 um2. In the same CI run it ended in SIGNOFF PASS: DRC
+and LVS clean, core_ratio_mismatch 0.62 % at worst over 30 samples at tt on the extracted core,
+and the layout fault failing LVS. The pyrtic configuration ended in SIGNOFF OPEN, with every
+failed row on the pending list. The whole CI run took 37.5 minutes on 8 cores.
 
 The three planted faults are caught by `signoff run`: the count without its latency compensation
 fails the logic bench (42 failures), the header driven by en fails the leakage row (828,571 nA

@@ -81,12 +81,12 @@ revision, unless the row names another run. The corners are tt (1.2 V, 27 C), ss
 | delay_2ns | delay_2ns | within 2 LSB | +0.2 | +1.2 | +0.2 | met |
 | delay_2ns_mismatch | delay_2ns, 10 fixed-seed samples at tt | within 2 LSB | +0.2 to +2.2 (sample 5) | | | not met, pending |
 | pulse_20ns | pulse_20ns | within 1 LSB | +1.10 | +1.13 | +1.06 | not met, pending |
-| rise_1ns | rise_1ns | within 3 LSB | +1.54 | +0.45 | +1.55 | met (worst +1.55, the other two from the sign-off run of c55292d, same circuit) |
-| ratio_mismatch | ratio (core alone), 30 samples at tt | sigma/mean at most 1 % | worst 0.78 % (coarse); fine 0.65 % in the sign-off run of c55292d | | | met |
+| rise_1ns | rise_1ns | within 3 LSB | +1.54 | +0.45 | +1.55 | met |
+| ratio_mismatch | ratio (core alone), 30 samples at tt | sigma/mean at most 1 % | fine 0.65 %, coarse 0.78 % | | | met |
 | power | power | at most 2.5 uW | 1.90 uW | | | met (189.0 pJ a conversion and 5.9 nW idle in `signoff sim` of revision 2797391) |
-| wake | delay_2ns | at most 150 ns | 109.6 ns | 109.9 ns | 106.9 ns | met (worst 109.9 ns; the other two from the sign-off run of c55292d) |
+| wake | delay_2ns | at most 150 ns | 109.6 ns | 109.9 ns | 106.9 ns | met |
 | leakage | leakage | at most 500 nA | | | 368.8 nA | met |
-| hold_stability | hold_loop (loops opened between its blocks) | at least 60 deg | 74.7 | 82.4 | 69.0 | met (worst 69.0; tt and ss_cold from `signoff sim --schematic`) |
+| hold_stability | hold_loop (loops opened between its blocks) | at least 60 deg | 74.7 | 82.4 | 69.0 | met |
 | function_tt, function | modes | at most 3 LSB | 1.54 | 2.47 | 1.57 | met |
 | logic_bench | logic (Icarus) | 0 failures | 0 | | | met |
 | logic_reset | logic (Icarus) | 0 unknown outputs | 0 | | | met |

@@ -86,7 +86,7 @@ revision, unless the row names another run. The corners are tt (1.2 V, 27 C), ss
 | power | power | at most 2.5 uW | 1.90 uW | | | met (189.0 pJ a conversion and 5.9 nW idle in `signoff sim` of revision 2797391) |
 | wake | delay_2ns | at most 150 ns | 109.6 ns | 109.9 ns | 106.9 ns | met |
 | leakage | leakage | at most 500 nA | | | 368.8 nA | met |
-| hold_stability | hold_loop (loops opened between its blocks) | at least 60 deg | 74.7 | 82.4 | 69.0 | met |
+| hold_stability | hold_loop (core schematic, loops opened between its blocks) | at least 60 deg | 74.7 | 82.4 | 69.0 | met |
 | function_tt, function | modes | at most 3 LSB | 1.54 | 2.47 | 1.57 | met |
 | logic_bench | logic (Icarus) | 0 failures | 0 | | | met |
 | logic_reset | logic (Icarus) | 0 unknown outputs | 0 | | | met |

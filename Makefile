@@ -8,14 +8,15 @@ SIGNOFF ?= signoff
 
 .PHONY: all test signoff pending count
 
-all: ctrl count build/gds/core.gds
+all: ctrl layout count
 
 include mk/logic.mk
 include mk/layout.mk
 
-# 2 ns conversion at typical
-count: ctrl
-	$(SIGNOFF) sim $(CONFIG) delay_2ns --corner tt --samples 0 | grep -o "count=[0-9]*"
+# 2 ns conversion at typical, on the extracted core
+# Its own run folder keeps it apart from a sign-off run beside it.
+count: ctrl layout
+	$(SIGNOFF) sim $(CONFIG) delay_2ns --corner tt --samples 0 --out build/count | grep -o "count=[0-9]*"
 
 # what CI runs
 test: ctrl logic-bench layout signoff

@@ -143,8 +143,8 @@ xncpk   ncas  enb   vss   vss  sg13_lv_nmos w=0.5u l=0.13u
 * vbase = 0.35 vdd from an rhigh divider, so both current stacks keep
 * their headroom as the supply moves. 146 squares draw 6 uA, which keeps
 * the tap fast.
-xvbt    vdd   vbase vss  rhigh w=1u l=95u
-xvbb    vbase vbot  vss  rhigh w=1u l=51u
+xvbt    vdd   vbase vss  rhigh w=1u l=24u
+xvbb    vbase vbot  vss  rhigh w=1u l=13u
 * opens the divider in power-down, 2 um for a 1 mV drop
 xvbsw   vbot  ena   vss   vss  sg13_lv_nmos w=2u l=0.13u
 * 0.1 pF on the 45 kOhm tap damps the kicks of the dump buffer's input

@@ -197,10 +197,10 @@ FILTER_CAPS = [
     ("xmir.xvbc",  "cmim",  8.2,  8.2, "vbase",  "vss"),
 ]
 DIVIDER_TOP = [
-    ("xmir.xvbt",  "rhigh", 1.0, 95.0, "vdd",   "vbase"),
+    ("xmir.xvbt",  "rhigh", 1.0, 24.0, "vdd",   "vbase"),
 ]
 DIVIDER_BOTTOM = [
-    ("xmir.xvbb",  "rhigh", 1.0, 51.0, "vbase", "vbot"),
+    ("xmir.xvbb",  "rhigh", 1.0, 13.0, "vbase", "vbot"),
 ]
 
 # kit cells: (name, cell, net of each pin)
@@ -250,7 +250,7 @@ SPINES_FIRST = ["vss", "vcap", "vdd"]
 # Quiet nets get a vss line on both sides of each track and spine. Unshielded,
 # vhold's spine beside vdump's took 44 fF from it and vbase's beside the fine
 # source node 7 fF.
-SHIELDED = ["vhold", "vbase"]
+SHIELDED = ["vhold", "vbase", "pbias", "nbias", "ncas"]
 
 
 def um(value):

@@ -35,7 +35,10 @@ xlaun  trig1 armr arml vbn vss  sg13g2_and2_1
 xd2    trig2 trig1 vss bench_delay td={twidth}
 xgate  ptrig trig2 trig1 vbn vss  sg13g2_nor2b_1
 xe1    vin1 ptrig vdrvb vss bench_edge
-vin2   vin2  0 0
+* The idle input is held low through 1 kOhm, as a driven pin is. A 0 V
+* source on it stopped pulse_20ns at ff_hot with 'timestep too small' at a
+* clock edge on the extracted core.
+rvin2  vin2  0 1k
 
 xtb    cnt done ovr ready vin1 vin2 enin mode1 mode0 range vdd vdrv vbn vss bench_dut
 

@@ -141,14 +141,15 @@ xncpk   ncas  enb   vss   vss  sg13_lv_nmos w=0.5u l=0.13u
 * Reset level
 * -----------------------------------------------------------------------------
 * vbase = 0.35 vdd from an rhigh divider, so both current stacks keep
-* their headroom as the supply moves. 146 squares draw 6 uA, which keeps
-* the tap fast.
+* their headroom as the supply moves. 37 squares draw 24 uA, so the 11 kOhm
+* tap settles within the wake at ss_cold with the layout's wire on it.
 xvbt    vdd   vbase vss  rhigh w=1u l=24u
 xvbb    vbase vbot  vss  rhigh w=1u l=13u
-* opens the divider in power-down, 2 um for a 1 mV drop
+* opens the divider in power-down; its 7 mV drop at 24 uA only lifts the
+* rest level
 xvbsw   vbot  ena   vss   vss  sg13_lv_nmos w=2u l=0.13u
-* 0.1 pF on the 45 kOhm tap damps the kicks of the dump buffer's input
-* pair at each window edge
+* 0.1 pF on the tap damps the kicks of the dump buffer's input pair at
+* each window edge
 xvbc    vbase vss   cap_cmim w=8.2u l=8.2u
 
 .ends mirrors

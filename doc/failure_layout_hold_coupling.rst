@@ -54,3 +54,27 @@ opened. The shield was taken out again. The window-driver routes were moved
 onto short Metal4 jumpers beside their cells afterwards (design failure note
 "Charge window lengthened by the drawn core"), which brought the coupling between phold
 and gidl to 0.72 fF without a shield.
+
+5 Kicks through the hold buffer's gain node
+===========================================
+
+With the bias lines pbias, nbias and ncas shielded (design failure note
+"Current ratio on the extracted core"), delay_2ns at tt still moved vhold by
+about +4 mV as the window closed. The waveforms show the hold buffer's first
+stage output out1, the gate of its output device, stepping by +7 mV at the
+same edge, while the mirror node of the dump buffer stepped by +28 mV. The
+extracted netlist holds 29.7 fF between those two nodes, because both
+buffers' devices share the rows and their nets share the channels.
+
+Shielding out1, the hold buffer's mirror node and phold took that coupling
+below 0.5 fF and kept core_wake at ss_cold within its budget (108.5 ns,
+vhold 0.17 mV off at ready). pulse_20ns at tt then read 16 (+0.10 LSB), but
+the reset offset of the whole circuit at ss_cold rose to 18.0 mV (delay_2ns,
+count 15, +2.2 LSB) and 12.4 mV (pulse_20ns, count 18, +2.13 LSB). In the
+pulse run vhold fell by 5.8 mV between the reset's release and the window's
+opening, so the buffer was still settling with the integrator on vhold.
+core_wake holds vcap with a source and keeps the reset switch open, so it
+does not see that settling.
+The shields were taken out again (`signoff sim` runs on a branch of revision
+dbf9f8b with the bias lines shielded). Keeping the two buffers' nets apart
+needs a placement of their own, which this channel layout does not give.

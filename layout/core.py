@@ -249,7 +249,8 @@ SPINES_FIRST = ["vss", "vcap", "vdd"]
 
 # Quiet nets get a vss line on both sides of each track and spine. Unshielded,
 # vhold's spine beside vdump's took 44 fF from it and vbase's beside the fine
-# source node 7 fF.
+# source node 7 fF. The couplings of pbias, nbias and ncas to the enable,
+# reset and dump nets moved the current ratio by up to 0.7 percent.
 SHIELDED = ["vhold", "vbase", "pbias", "nbias", "ncas"]
 
 

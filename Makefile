@@ -39,8 +39,9 @@ pending:
 # -----------------------------------------------------------------------------
 .PHONY: crossings sweep-pulse
 
-crossings: ctrl
+crossings: ctrl layout
 	$(PYTHON) tools/crossings.py --jobs 2
 
-sweep-pulse: ctrl
-	$(PYTHON) tools/sweep_pulse.py --corner $(or $(CORNER),tt) --jobs 2
+# CORNER="tt ss_cold=1.5,1.7" sweeps other corners or widths than the recorded ones
+sweep-pulse: ctrl layout
+	$(PYTHON) tools/sweep_pulse.py$(foreach corner,$(CORNER), --corner $(corner)) --jobs 2

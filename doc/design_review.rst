@@ -180,10 +180,14 @@ block's own bench.
      - vhold and vdump have their own buffers of vbase, vhold its own bias
        line, and the layout shields vhold and vbase
      - core_conv: drift 0.79, 0.64 and 0.79 mV and reset offset -0.31,
-       -0.39 and -0.46 mV. Whole circuit: delay_2ns drift 2.44, 2.04 and
-       2.34 mV and reset offset 2.61, 3.41 and 2.98 mV at tt, ss_cold and
-       ff_hot, so the budget of 1 mV is not met there and the item stays in
-       signoff/pending
+       -0.39 and -0.46 mV (schematic core). Whole circuit on the extracted
+       core (signoff sim, revision a8d7871): delay_2ns drift 3.43, 3.76 and
+       2.74 mV and reset offset 2.83, 2.11 and 3.99 mV at tt, ss_cold and
+       ff_hot; pulse_20ns drift 8.70, 8.51 and 8.05 mV. The budget of 1 mV
+       is not met there and the item stays in signoff/pending with its three
+       attempts (design failure note "Coupling onto vhold in the drawn
+       core"). core_wake at ss_cold: vhold within 1 mV 106.5 ns after
+       enable, 0.34 mV off at ready
    * - 16
      - The window driver shortened the window by one gate delay
      - Equal-depth complementary inputs on both cross-coupled pairs, and the
@@ -212,7 +216,11 @@ block's own bench.
        drains sit at the same voltage in both ranges
      - ratio bench: within 0.7 percent of 16 and 2 at every corner on the
        schematic core (design failure note "Systematic error of the current
-       ratio"). The gain error of -2.1 percent at ss_cold in core_conv is open
+       ratio"). On the extracted core the coupling onto the bias lines took
+       the coarse ratio to -1.38 percent at ff_hot. With pbias, nbias and ncas
+       shielded it is within 0.78 percent at every corner in both ranges
+       (design failure note "Current ratio on the extracted core"). The gain
+       error of -2.1 percent at ss_cold in core_conv is open
    * - 20
      - Delays under about 150 ps read 0
      - Not repaired; the offset window of the replica correction is not built

@@ -127,8 +127,9 @@ make test   # what CI runs: synthesis, the logic bench, the core layout and sign
 ```
 
 `make test` needs ngspice 45, Yosys with read_slang, Icarus Verilog, Python 3 with the klayout module, the IHP SG13G2 kit
-under PDK_ROOT and `signoff` on the PATH. .ci/run checks for them and installs make and Python 3
-where they are missing.
+under PDK_ROOT and `signoff` on the PATH. .ci/run checks for them and installs make, Python 3 and
+git where they are missing. It runs `make test`, and beside it `make` on a fresh clone of the
+commit in build/fresh, so the first command is checked as a new user runs it.
 
 ## 6 Files
 

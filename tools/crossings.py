@@ -278,7 +278,10 @@ def figures_section(index, bench, results):
     judged = [(crossing[0], row, status, figure) for crossing in crossings
               for row, status, figure in verdicts(results[(crossing[0], bench)][2])]
     if judged:
-        lines += [f"signoff sim judged the specification's rows of {title} as follows.", ""]
+        lines += [f"signoff sim judged the specification's rows of {title} as follows. The",
+                  "status is signoff sim's own wording, which says 'on the schematic' for",
+                  "every run of signoff sim; the core netlist that each run was given is",
+                  "the one named in Section 2.", ""]
         rows = [["crossing", "row", "status", "figure"]]
         rows += [list(entry) for entry in judged]
         lines += table(rows) + [""]

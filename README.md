@@ -71,7 +71,7 @@ at once and the logic rail is discharged, so the count is read before en falls.
 
 The following table gives each row of the specification's limits with its figure at each corner,
 on the whole circuit with the drawn core simulated from its extracted layout (capacitance only)
-and ctrl as its kit cells. Every figure is from the clean-clone CI run of revision cc229d1
+and ctrl as its kit cells. Every figure is from the clean-clone CI run of revision 4ec0462
 (`signoff run signoff/pyrtic.toml` inside `.ci/run`), whose circuit and benches are those of this
 revision, unless the row names another run. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
 -40 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
@@ -80,36 +80,45 @@ revision, unless the row names another run. The corners are tt (1.2 V, 27 C), ss
 |---|---|---|---|---|---|---|
 | delay_2ns | delay_2ns | within 2 LSB | +0.2 | +1.2 | +0.2 | met |
 | delay_2ns_mismatch | delay_2ns, 10 fixed-seed samples at tt | within 2 LSB | +0.2 to +2.2 (sample 5) | | | not met, pending |
-| pulse_20ns | pulse_20ns | within 1 LSB | +1.10 | +1.13 | +1.06 | not met, pending |
-| rise_1ns | rise_1ns | within 3 LSB | +1.54 | +0.45 | +1.55 | met |
-| ratio_mismatch | ratio (core alone), 30 samples at tt | sigma/mean at most 1 % | fine 0.65 %, coarse 0.78 % | | | met |
-| power | power | at most 2.5 uW | 1.90 uW | | | met (189.0 pJ a conversion and 5.9 nW idle in `signoff sim` of revision 2797391) |
+| pulse_20ns | pulse_20ns | within 1 LSB | +1.10 | +1.14 | +1.06 | not met, pending |
+| rise_1ns | rise_1ns | within 3 LSB | +1.54 | -0.55 | +1.55 | met |
+| ratio_mismatch | ratio (core alone), 30 samples at tt | sigma/mean at most 1 % | fine 0.51 %, coarse 0.71 % | | | met |
+| power | power | at most 2.5 uW | 1.93 uW | | | met (192.9 pJ a conversion, 5.6 nW idle) |
 | wake | delay_2ns | at most 150 ns | 109.6 ns | 109.9 ns | 106.9 ns | met |
-| leakage | leakage | at most 500 nA | | | 368.8 nA | met |
-| hold_stability | hold_loop (core schematic, loops opened between its blocks) | at least 60 deg | 74.7 | 82.4 | 69.0 | met |
-| function_tt, function | modes | at most 3 LSB | 1.54 | 2.47 | 1.57 | met |
+| leakage | leakage | at most 500 nA | | | 368.3 nA | met |
+| hold_stability | hold_loop (core schematic, loops opened between its blocks) | at least 60 deg | 75.2 | 82.6 | 69.5 | met |
+| function_tt, function | modes | at most 3 LSB | 1.54 | 2.32 | 1.57 | met |
 | logic_bench | logic (Icarus) | 0 failures | 0 | | | met |
 | logic_reset | logic (Icarus) | 0 unknown outputs | 0 | | | met |
 | model_agreement | model | at most 1 LSB | | | | not built, pending |
 | flow_setup, flow_hold, flow_violations | flow | slack at least 0, no violation | | | | not built, pending |
 | delay_2ns_stretch (stretch) | delay_2ns | within 1 LSB | +0.2 | +1.2 | +0.2 | printed, ss_cold outside |
-| core_area (stretch) | layout | reported | 32,611 um2 | | | printed |
+| core_area (stretch) | layout | reported | 34,420 um2 | | | printed |
 
 delay_2ns and pulse_20ns also print each term of the error budget. The record "Pyrtic conversion
 error terms" gives them at every corner, and finds the rounding point of the discharge the largest
-term at every corner (+0.26 to +0.70 LSB), ahead of the window at ss_cold.
+term at every corner (+0.26 to +0.70 LSB), ahead of the window at ss_cold. In the same CI run the
+window at the steering pair of delay_2ns was 56.9, 117.55 and 47.9 ps longer than the interval
+between the comparator outputs, vhold drifted 3.43, 3.76 and 2.74 mV and the reset left vcap 2.83,
+2.11 and 3.99 mV off vhold at tt, ss_cold and ff_hot, against budgets of 30 ps and 1 mV; these are
+on the pending list.
 
 The drawn core has its own configuration, signoff/core.toml, with DRC, LVS, extraction and the
 row core_ratio_mismatch on the extracted core at every corner (design note "Converter core
-layout"). Its area, core.area_um2, is 32,611 um2. In the same CI run it ended in SIGNOFF PASS: DRC
-and LVS clean, core_ratio_mismatch 0.62 % at worst over 30 samples at tt on the extracted core,
+layout"). Its area, core.area_um2, is 34,420 um2. In the same CI run it ended in SIGNOFF PASS: DRC
+and LVS clean, core_ratio_mismatch 0.73 % at worst over 30 samples at tt on the extracted core,
 and the layout fault failing LVS. The pyrtic configuration ended in SIGNOFF OPEN, with every
-failed row on the pending list. The whole CI run took 37.5 minutes on 8 cores.
+failed row on the pending list. The whole CI run took 44.5 minutes on 8 cores.
+
+The block benches were also run where the supply and temperature ranges cross the sign-off
+corners (`make crossings`, outside CI, record "Pyrtic block benches at crossings"); the budgets
+missed there are on the pending list under crossings.
 
 The three planted faults are caught by `signoff run`: the count without its latency compensation
-fails the logic bench (42 failures), the header driven by en fails the leakage row (828,571 nA
-against 500 nA at ff_hot on Sparse 1.3, `signoff sim` of the patched copy on the schematic core), and the layout script that routes one fine charge unit's
-drain to vdump fails LVS of the core. The open items, with their reasons and best figures, are in
+fails the logic bench (42 failures), the header driven by en fails the leakage row (828,588 nA
+against 500 nA at ff_hot on Sparse 1.3), and the layout script that routes one fine charge unit's
+drain to vdump fails LVS of the core (64 PMOS in the layout against 63 in the schematic), all in
+the same CI run. The open items, with their reasons and best figures, are in
 signoff/pending.
 
 ## 5 Sign-off

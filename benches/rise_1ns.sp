@@ -28,9 +28,9 @@ vrng   range 0 0
 * 1 ns edge launched by ready
 xarm   trig1 ready brst vbn vss bench_latch
 xr1    vin1 trig1 vdrvb vss bench_ramp trise={trise}
-* The idle input is held low through 1 kOhm, as a driven pin is. A 0 V
-* source on it stopped pulse_20ns at ff_hot with 'timestep too small' at a
-* clock edge on the extracted core.
+* The idle input is held low through 1 kOhm, as a driven pin is, and as in
+* pulse_20ns, where a 0 V source on it stopped the run at ff_hot with
+* 'timestep too small' at a clock edge on the extracted core.
 rvin2  vin2  0 1k
 
 xtb    cnt done ovr ready vin1 vin2 enin mode1 mode0 range vdd vdrv vbn vss bench_dut

@@ -17,7 +17,7 @@ PRINTED = re.compile(r"\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S*)(.
 
 
 class Unreadable(ValueError):
-    """A figure of a run that cannot be taken as a number."""
+    """A figure or output file of a run that cannot be read."""
 
 
 class Spread(tuple):
@@ -175,6 +175,21 @@ def same(listed, value):
         return False
     pairs = zip(listed, value) if isinstance(listed, Spread) else [(listed, value)]
     return all(math.isclose(a, b, rel_tol=1e-4, abs_tol=1e-12) for a, b in pairs)
+
+
+def section(index, title):
+    """A numbered reST section heading."""
+    heading = f"{index} {title}"
+    return [heading, "=" * len(heading), ""]
+
+
+def last_logged(text):
+    """{name: value} of an ngspice log, the last value printed under each name.
+
+    A name whose last value is not a number is left out, so a reader finds
+    that figure missing."""
+    return {name: values[-1] for name, values in logged(text).items()
+            if not math.isnan(values[-1])}
 
 
 def table(rows):

@@ -15,7 +15,7 @@ import subprocess
 import sys
 import textwrap
 
-from benchruns import Spread, collect, command, record, revision, simulate, table, verdicts
+from benchruns import Spread, collect, command, record, revision, section, simulate, table, verdicts
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SIGNOFF = "signoff/pyrtic.toml"
@@ -245,11 +245,6 @@ def alike(commits):
     same = all(subprocess.run(["git", "diff", "--quiet", names[0], name, "--", *CIRCUIT],
                               cwd=ROOT).returncode == 0 for name in names[1:])
     return " (which differ in tools/ alone)" if same else " (which differ in the circuit)"
-
-
-def section(index, title):
-    heading = f"{index} {title}"
-    return [heading, "=" * len(heading), ""]
 
 
 def figures_section(index, bench, results):

@@ -19,7 +19,7 @@ import subprocess
 import sys
 import textwrap
 
-from benchruns import command, record, revision, simulate, table
+from benchruns import Unreadable, command, last_logged, record, revision, section, simulate, table
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "doc" / "pulse_sweep.rst"
@@ -34,7 +34,6 @@ WIDTHS_NS = [0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2, 1.5, 2.0, 3.0, 4.0]
 SWEEP = {"tt":      WIDTHS_NS,
          "ss_cold": [0.8, 1.0, 1.2, 1.5, 1.7, 2.0, 3.0],
          "ff_hot":  [0.8, 1.0, 1.2, 1.5, 2.0, 3.0]}
-FIGURE = re.compile(r"^(?P<name>\w+)\s+=\s+(?P<value>\S+)")
 ABORT = re.compile(r"Timestep too small; time = (?P<time>\S+),")
 
 
@@ -43,19 +42,6 @@ ABORT = re.compile(r"Timestep too small; time = (?P<time>\S+),")
 # -----------------------------------------------------------------------------
 # signoff sim cuts its summary line after 30 figures, so count and error_lsb
 # are read from each run's own log. The last value printed under a name wins.
-
-def logged(text):
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        try:
-            figures[match["name"]] = float(match["value"])
-        except ValueError:
-            pass
-    return figures
-
 
 def run_folder(out, width):
     folders = [folder for folder in (out / "spec" / BENCH).glob(f"*_twidth_{width}n")
@@ -68,7 +54,7 @@ def row(width, folder):
     if folder is None or not (folder / "run.log").exists():
         return [f"{width}", "", "", "", "", "no run"], False
     text = (folder / "run.log").read_text(errors="replace")
-    figures = logged(text)
+    figures = last_logged(text)
     events = [name for name, key in (("start", "tstart"), ("stop", "tstop")) if key not in figures]
     note = f"no {' or '.join(events)} event" if events else ""
     if abort := ABORT.search(text):
@@ -134,10 +120,6 @@ def finished(corner, width):
 
 EVENT_PATH = ["xtb.xdut.xctrl.listen", "xtb.xdut.xctrl.stop_mid", "xtb.xdut.xctrl.stop_seen",
               "xtb.xdut.chg"]
-
-
-class Unreadable(ValueError):
-    """A raw file that cannot be read."""
 
 
 def waves_folder(corner, width):
@@ -216,11 +198,11 @@ def event_path(corner, width):
     waves = waveforms(folder / "waves.raw")
 
     # the second run must read the pulse exactly as the first
-    again = logged((folder / "run.log").read_text(errors="replace")).get("width")
+    again = last_logged((folder / "run.log").read_text(errors="replace")).get("width")
     source = run_folder(ROOT / call_folder(corner, width), width)
     if source is None:
         raise Unreadable(f"{folder}: no first run")
-    once = logged((source / "run.log").read_text(errors="replace")).get("width")
+    once = last_logged((source / "run.log").read_text(errors="replace")).get("width")
     if again is None or again != once:
         raise Unreadable(f"{folder}: the second run reads the pulse as {again}, the first as {once}")
 
@@ -345,11 +327,6 @@ def corner_section(index, corner, widths, rows, from_width, revisions):
                                          arguments(width)))
               for width in widths]
     return lines + [""], unread
-
-
-def section(index, title):
-    heading = f"{index} {title}"
-    return [heading, "=" * len(heading), ""]
 
 
 def main():

@@ -1,0 +1,24 @@
+# =============================================================================
+# corners.tcl                          final slack at each corner
+# =============================================================================
+# Runs after the flow's final report, on the routed block with its extracted
+# parasitics. flow/report.py reads the slack report that it writes.
+
+set slack_report $::env(REPORTS_DIR)/6_corner_slack.rpt
+set paths_report $::env(REPORTS_DIR)/6_corner_paths.rpt
+set out [open $slack_report w]
+foreach corner $::env(CORNERS) {
+  set setup [sta::worst_slack -corner $corner -max]
+  set hold  [sta::worst_slack -corner $corner -min]
+  puts $out [format "corner %s setup %.4f" $corner $setup]
+  puts $out [format "corner %s hold %.4f" $corner $hold]
+}
+close $out
+
+file delete $paths_report
+foreach corner $::env(CORNERS) {
+  foreach side {max min} {
+    report_checks -path_delay $side -scenes $corner -format full_clock_expanded \
+      >> $paths_report
+  }
+}

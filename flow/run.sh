@@ -1,0 +1,43 @@
+#!/usr/bin/env bash
+# =============================================================================
+# run.sh                               ctrl through the stock OpenROAD flow
+# =============================================================================
+# Usage: flow/run.sh [--work DIR] [TARGET...]
+# Without targets it runs the flow to finish and the block DRC. DIR defaults
+# to build/flow. The flow runs from DIR, because some of its tools write to
+# the working folder.
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+flow_home=${FLOW_HOME:-/opt/orfs/flow}
+work=$root/build/flow
+if [ "${1:-}" = "--work" ]; then
+  work=$(mkdir -p "$2" && cd "$2" && pwd)
+  shift 2
+fi
+mkdir -p "$work"
+cd "$work"
+
+orfs() {
+  make --no-print-directory -f "$flow_home/Makefile" \
+    FLOW_HOME="$flow_home" DESIGN_CONFIG="$root/flow/config.mk" \
+    WORK_HOME="$work" NUM_CORES=2 "$@"
+}
+
+if [ $# -gt 0 ]; then
+  orfs "$@"
+  exit
+fi
+
+orfs finish
+
+# Block DRC with the platform's deck. Its density rules (global and 800 um
+# windows) are left to the chip's fill, so they are switched off.
+results=$work/results/ihp-sg13g2/ctrl/base
+reports=$work/reports/ihp-sg13g2/ctrl/base
+logs=$work/logs/ihp-sg13g2/ctrl/base
+klayout -zz -rd in_gds="$results/6_final.gds" \
+  -rd report_file="$reports/6_drc_block.lyrdb" \
+  -rd densityRules=false -rd threads=2 \
+  -r "$flow_home/platforms/ihp-sg13g2/drc/sg13g2_minimal.lydrc" \
+  > "$logs/6_drc_block.log" 2>&1

@@ -1,0 +1,29 @@
+# =============================================================================
+# flow.mk                              ctrl through the stock OpenROAD flow
+# =============================================================================
+
+FLOW_BUILD    := build/flow
+
+.PHONY: flow flow-bench flow-tests
+
+# -----------------------------------------------------------------------------
+# Flow run and its figures
+# -----------------------------------------------------------------------------
+flow:
+	flow/run.sh
+
+# The bench starts from an empty build/flow, so its figures belong to the
+# sources as they are.
+flow-bench:
+	@rm -rf $(FLOW_BUILD)
+	@mkdir -p $(FLOW_BUILD)
+	@flow/run.sh > $(FLOW_BUILD)/run.log 2>&1 || \
+	  { tail -n 30 $(FLOW_BUILD)/run.log >&2; exit 1; }
+	@$(PYTHON) flow/report.py $(FLOW_BUILD)
+
+# -----------------------------------------------------------------------------
+# Tests of the report parser
+# -----------------------------------------------------------------------------
+# pytest exits non-zero when no test ran, so an empty collection fails too.
+flow-tests:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/flow

@@ -14,6 +14,13 @@ LOGIC_BUILD   := build/logic
 LOGIC_TB      := tests/logic/kit_cells.sv tests/logic/ctrl_model.sv $(CTRL_RTL) \
                  tests/logic/ctrl_tb.sv
 
+KIT_VERILOG   := $(STDCELL_DIR)/verilog
+GATE_BUILD    := $(LOGIC_BUILD)/gate
+GATE_NETLIST  := $(GATE_BUILD)/flow/results/ihp-sg13g2/ctrl/base/1_2_yosys.v
+GATE_TB       := $(GATE_BUILD)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v \
+                 tests/logic/ctrl_model.sv $(GATE_NETLIST) tests/logic/ctrl_tb.sv \
+                 tests/logic/kept_cells_sdf.sv
+
 .PHONY: ctrl logic-bench
 
 # -----------------------------------------------------------------------------
@@ -32,13 +39,36 @@ $(CTRL_BUILD)/ctrl.spice: $(CTRL_BUILD)/ctrl.json tools/ctrl_spice.py
 # -----------------------------------------------------------------------------
 # Self-checking bench and reset test
 # -----------------------------------------------------------------------------
-# The figures are printed only when the bench ran to its end, so their absence
-# fails the target.
+# The bench runs on the RTL with the timed kit-cell models, then on the flow's
+# synthesised netlist with the kit's own models. The kept cells of that
+# netlist take their delays from kept_cells.sdf, since the kit's models have
+# none and the event chain needs them. The figures add up both runs and are
+# printed only when each run reached its end, so their absence fails the
+# target.
 logic-bench:
 	@mkdir -p $(LOGIC_BUILD)
 	@iverilog -g2012 -o $(LOGIC_BUILD)/ctrl_tb.vvp $(LOGIC_TB)
 	@vvp -n $(LOGIC_BUILD)/ctrl_tb.vvp > $(LOGIC_BUILD)/ctrl_tb.log
-	@grep -E '^(failures|unknown_outputs) = [0-9]+$$' $(LOGIC_BUILD)/ctrl_tb.log > $(LOGIC_BUILD)/figures.txt
-	@test $$(wc -l < $(LOGIC_BUILD)/figures.txt) -eq 2
-	@grep -E '^(FAIL|UNKNOWN)' $(LOGIC_BUILD)/ctrl_tb.log >&2 || true
+	@rm -rf $(GATE_BUILD)
+	@mkdir -p $(GATE_BUILD)
+	@flow/run.sh --work $(GATE_BUILD)/flow synth > $(GATE_BUILD)/synth.log 2>&1 || \
+	  { tail -n 20 $(GATE_BUILD)/synth.log >&2; exit 1; }
+	@$(PYTHON) tools/kit_models.py $(KIT_VERILOG)/sg13g2_stdcell.v $(GATE_BUILD)/sg13g2_stdcell.v
+	@iverilog -g2012 -gspecify -DKEPT_CELLS_SDF='"tests/logic/kept_cells.sdf"' \
+	  -o $(GATE_BUILD)/ctrl_tb.vvp $(GATE_TB) 2> $(GATE_BUILD)/iverilog.log || \
+	  { grep -v 'Timing checks are not supported' $(GATE_BUILD)/iverilog.log >&2; exit 1; }
+	@vvp -n $(GATE_BUILD)/ctrl_tb.vvp > $(GATE_BUILD)/ctrl_tb.log
+	@! grep '^SDF' $(GATE_BUILD)/ctrl_tb.log >&2
+	@for run in rtl gate; do \
+	  log=$(LOGIC_BUILD)/ctrl_tb.log; [ $$run = rtl ] || log=$(GATE_BUILD)/ctrl_tb.log; \
+	  for name in failures unknown_outputs; do \
+	    test $$(grep -cE "^$$name = [0-9]+$$" $$log) -eq 1 || \
+	      { echo "logic-bench: $$run run gave no $$name" >&2; exit 1; }; \
+	  done; \
+	  grep -E '^(FAIL|UNKNOWN)' $$log | sed "s/^/$$run: /" >&2 || true; \
+	done
+	@cat $(LOGIC_BUILD)/ctrl_tb.log $(GATE_BUILD)/ctrl_tb.log | \
+	  awk '/^(failures|unknown_outputs) = [0-9]+$$/ { sum[$$1] += $$3 } \
+	       END { print "failures = " sum["failures"]; print "unknown_outputs = " sum["unknown_outputs"] }' \
+	  > $(LOGIC_BUILD)/figures.txt
 	@cat $(LOGIC_BUILD)/figures.txt

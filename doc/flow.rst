@@ -1,0 +1,127 @@
+=====================================
+Control logic in the OpenROAD flow
+=====================================
+
+1 Design
+========
+
+ctrl is taken from rtl/ctrl.sv to a routed block by the stock
+OpenROAD-flow-scripts flow of the ihp-sg13g2 platform. flow/run.sh runs the
+flow's own Makefile with flow/config.mk and the constraints flow/ctrl.sdc,
+and every output is written under build/flow. The flow reads the RTL with
+its slang front end and synthesises it onto sg13g2_stdcell.
+
+The kit cells that rtl/ctrl.sv instantiates by name form the event path and
+the charge window. The delay gates, the three event flops, stop_invert and
+window_gate are marked dont-touch before the floorplan, so no repair step
+resizes, removes or buffers them. The clock gate eod_clock_gate stays
+unmarked, because the tree builder rewires its clock pin. It exists in one
+size only. Before the cells are marked, the kept loads of listen get a
+buffered copy of it, and the kept cells' supplies are connected. The clock
+tree is built on clk alone. The event clocks reach their flops through the
+kept delay gates only. The design failure note "Kept cells in the OpenROAD
+flow" gives the failures that led to this.
+
+2 Settings
+==========
+
+The following table lists the flow settings that differ from the
+platform's defaults.
+
+==========================  ==================================================
+Setting                     Value
+==========================  ==================================================
+SYNTH_HDL_FRONTEND          slang
+CORNERS                     slow fast
+SLOW_LIB_FILES              kit Liberty sg13g2_stdcell_slow_1p08V_125C
+FAST_LIB_FILES              kit Liberty sg13g2_stdcell_fast_1p32V_m40C
+HOLD_SLACK_MARGIN           0.10 ns
+CORE_UTILIZATION            45 percent
+PLACE_DENSITY               0.60
+MAKE_TRACKS                 pitch 0.48 um (x) and 0.42 um (y), Metal1 to Metal5
+FASTROUTE_TCL               layer adjustment 0.3, Metal2 to Metal5
+CTS_CLUSTER_SIZE            8
+CTS_BUF_DISTANCE            100 um
+CTS_ARGS                    the settings above, with -clk_nets clk
+SKIP_CTS_REPAIR_TIMING      1
+POST_CTS_TCL                set ::clock_tree_built 1, source the SDC,
+                            repair_timing_helper, detailed_placement
+PRE_FLOORPLAN_TCL           dont-touch on the kept cells
+FILL_CELLS                  sg13g2_fill_1 sg13g2_fill_2, no decap cells
+POST_FINAL_REPORT_TCL       worst setup and hold slack at each corner
+NUM_CORES                   2
+==========================  ==================================================
+
+3 Constraints
+=============
+
+clk is a 400 MHz clock (2.5 ns). start_evt and stop_evt clock the event
+flops and are clocks of their own, in one group that is asynchronous to
+clk. start_meta and stop_meta synchronise the event flops into clk. armed
+is set up at stop_flop against the same event edge (a multicycle of 0), so
+a stop that follows the start by 0 ps still finds the flop armed. It has
+no hold check, since the order of the events is the data that stop_flop
+samples. eod_clk is a clock generated from clk through the clock gate.
+OpenSTA times no path into that port, so check_setup lists it as the one
+unconstrained output.
+
+The derate is 0.95 early and 1.05 late on cells and nets. Clock uncertainty
+is 0.10 ns for setup and 0.05 ns for hold. Inputs are driven by sg13g2_buf_4
+and outputs load 10 fF. Once the tree is built, the port budgets count from
+the mean clock arrival at the registers. The following table gives the
+budgets against clk.
+
+==================================  ========  ========
+Ports                               max (ns)  min (ns)
+==================================  ========  ========
+rst_n, mode1, mode0, range (input)  0.5       0.0
+eod (input)                         1.8       0.3
+every output but eod_clk            0.5       0.0
+==================================  ========  ========
+
+The eod budget is the latest decision of cmp_eod, 0.7 ns before the next
+rising edge, and its earliest, 0.3 ns after its clock.
+
+4 Results
+=========
+
+The following table gives the figures of ``make -s flow-bench``, the command
+of the flow bench, run through
+``signoff sim signoff/pyrtic.toml flow --out /tmp/flowsim`` on this
+revision. Slack is the worst of the slow and fast corners after routing,
+with parasitics extracted by the flow. Violations add the detailed router's
+DRC errors, the antenna-violating nets after routing and the items of the
+platform's KLayout deck on the final GDS.
+
+==============================  ==============================================
+Figure                          Value
+==============================  ==============================================
+setup_slack_ns                  0.1556 (fast corner, arm_flop to stop_flop)
+hold_slack_ns                   0.1118 (fast corner)
+violations                      0 (routing 0, antenna 0, DRC 0)
+cells after synthesis           180, 3,357 um2
+instances after routing         242, 3,923 um2, fill aside
+die                             121.5 um x 121.5 um, core 7,145 um2
+run time                        1 min 45 s for the bench, 57 s in the flow steps
+==============================  ==============================================
+
+The slow corner's worst setup slack is 0.2092 ns, on the half-clock path
+into the falling-edge flop of dis. The deck runs without its density rules.
+Those rules take the global density and 800 um windows, which are met by the
+chip's fill and not by a block alone. The design failure note "Density rules
+on the routed control block" gives the 15 items that they report here.
+
+5 Gate-level bench
+==================
+
+The logic bench (``make logic-bench``) runs the self-checking bench and the
+reset test twice: on the RTL with the timed cell models of
+tests/logic/kit_cells.sv, and on 1_2_yosys.v from the flow's synthesis step
+with the kit's own Verilog models. failures and unknown_outputs add up both
+runs. The kit's models have no delays, so the kept instances take the
+delays of kit_cells.sv from tests/logic/kept_cells.sdf (Icarus -gspecify).
+The design failure note "Gate-level bench on the kit's models" gives why.
+
+Both runs read 0 failures and 0 unknown outputs, and the bench takes 7 s,
+6 s of it in synthesis. With the planted fault no_latency_comp applied to a
+copy of the project, each run reads 42 failures (84 in all).

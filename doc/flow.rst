@@ -102,7 +102,7 @@ violations                      0 (routing 0, antenna 0, DRC 0)
 cells after synthesis           180, 3,357 um2
 instances after routing         242, 3,923 um2, fill aside
 die                             121.5 um x 121.5 um, core 7,145 um2
-run time                        1 min 45 s for the bench, 57 s in the flow steps
+run time                        1 min 45 s to 1 min 55 s for the bench, 57 s in flow steps
 ==============================  ==============================================
 
 The slow corner's worst setup slack is 0.2092 ns, on the half-clock path

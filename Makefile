@@ -37,7 +37,7 @@ pending:
 # -----------------------------------------------------------------------------
 # Records outside CI
 # -----------------------------------------------------------------------------
-.PHONY: crossings sweep-pulse
+.PHONY: crossings sweep-pulse sweep-delay plots
 
 crossings: ctrl layout
 	$(PYTHON) tools/crossings.py --jobs 2
@@ -45,3 +45,11 @@ crossings: ctrl layout
 # CORNER="tt ss_cold=1.5,1.7" sweeps other corners or widths than the recorded ones
 sweep-pulse: ctrl layout
 	$(PYTHON) tools/sweep_pulse.py$(foreach corner,$(CORNER), --corner $(corner)) --jobs 2
+
+# the datasheet's delay, supply, temperature and hold-node runs
+sweep-delay: ctrl layout
+	$(PYTHON) tools/sweep_delay.py --jobs 3
+
+# needs doc/model_transfer.csv from the model, and fails without it
+plots: doc/delay_sweep.csv
+	$(PYTHON) tools/plots.py

@@ -57,8 +57,8 @@ def read_model(path):
     try:
         rows = rows_of(path, ["delay_ns", "code"])
     except Missing as error:
-        raise Missing(f"the model's transfer curve is missing ({error}); "
-                      "model writes it, and the plots are not drawn without it") from None
+        raise Missing(f"the model's transfer curve is missing ({error}); the model "
+                      "writes it, and transfer_fine.png is not drawn without it") from None
     try:
         points = sorted((float(row["delay_ns"]), float(row["code"])) for row in rows)
     except ValueError as error:
@@ -100,7 +100,7 @@ def limits(axes, value, label):
 
 def transfer(pyplot, rows, model, path):
     chosen = select(rows, "transfer")
-    figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(6, 5.5), sharex=True,
+    figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(6, 6), sharex=True,
                                             gridspec_kw={"height_ratios": [2, 1]})
     delays = [number(row, "tdelay_ns") for row in chosen]
     span = [0, max(delays + [model[-1][0]])]
@@ -124,7 +124,7 @@ def transfer(pyplot, rows, model, path):
     bottom.grid(alpha=0.3)
 
     figure.suptitle("Fine-range transfer, delay_2ns at tt\n"
-                    f"signoff sim runs of revision {revisions(chosen)}, {SOURCE}", fontsize=9)
+                    f"signoff sim runs of revision {revisions(chosen)}\n{SOURCE}", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
     pyplot.close(figure)
@@ -134,7 +134,7 @@ def supply_temperature(pyplot, rows, path):
     reference = select(rows, "transfer", tdelay_ns=2.0)
     supply = select(rows, "supply") + reference
     temperature = select(rows, "temperature") + reference
-    figure, (left, right) = pyplot.subplots(1, 2, figsize=(7, 3.4), sharey=True)
+    figure, (left, right) = pyplot.subplots(1, 2, figsize=(7, 3.8), sharey=True)
     for axes, chosen, x, label in ((left, supply, "vdd", "vdd (V), 27 C"),
                                    (right, temperature, "temp", "temperature (C), vdd 1.2 V")):
         chosen = sorted(chosen, key=lambda row: number(row, x))
@@ -148,7 +148,7 @@ def supply_temperature(pyplot, rows, path):
     left.set_ylabel("error (LSB)")
     left.legend(fontsize=8)
     figure.suptitle("2 ns delay at tt against supply and temperature\n"
-                    f"signoff sim runs of revision {revisions(supply + temperature)}, {SOURCE}",
+                    f"signoff sim runs of revision {revisions(supply + temperature)}\n{SOURCE}",
                     fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
@@ -162,7 +162,7 @@ def hold_node(pyplot, rows, path):
     bars = [("cmp_eod kick", comparator, "kick_mv"),
             ("vhold drift, delay_2ns", delay, "vhold_drift_mv"),
             ("reset offset, delay_2ns", delay, "reset_offset_mv")]
-    figure, axes = pyplot.subplots(figsize=(6, 3.6))
+    figure, axes = pyplot.subplots(figsize=(6, 4))
     width = 0.26
     for index, (label, source, name) in enumerate(bars):
         places, values, failed = [], [], []
@@ -181,11 +181,12 @@ def hold_node(pyplot, rows, path):
     axes.axhline(0, color="black", linewidth=0.6)
     axes.set_xticks(range(len(CORNERS)), CORNERS)
     axes.set_ylabel("mV")
-    axes.legend(fontsize=8)
+    axes.set_ylim(top=1.35 * axes.get_ylim()[1])
+    axes.legend(fontsize=7, ncol=2, loc="upper left")
     axes.grid(axis="y", alpha=0.3)
     used = list(delay.values()) + list(comparator.values())
     axes.set_title("Hold node at the sign-off corners\n"
-                   f"signoff sim runs of revision {revisions(used)}, {SOURCE}", fontsize=9)
+                   f"signoff sim runs of revision {revisions(used)}\n{SOURCE}", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
     pyplot.close(figure)
@@ -198,22 +199,22 @@ def main():
     parser.add_argument("--out", default=ROOT / "doc", type=pathlib.Path)
     args = parser.parse_args()
 
-    # every input is read before anything is drawn
-    try:
-        rows = read_sweep(args.sweep)
-        model = read_model(args.model)
-    except Missing as error:
-        print(f"plots: {error}", file=sys.stderr)
-        return 1
-
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    transfer(pyplot, rows, model, args.out / "transfer_fine.png")
-    supply_temperature(pyplot, rows, args.out / "error_supply_temp.png")
-    hold_node(pyplot, rows, args.out / "hold_node.png")
-    print(f"wrote transfer_fine.png, error_supply_temp.png and hold_node.png in {args.out}")
+    try:
+        rows = read_sweep(args.sweep)
+        supply_temperature(pyplot, rows, args.out / "error_supply_temp.png")
+        hold_node(pyplot, rows, args.out / "hold_node.png")
+        print(f"wrote error_supply_temp.png and hold_node.png in {args.out}")
+
+        # The transfer plot is never drawn without the model's curve.
+        transfer(pyplot, rows, read_model(args.model), args.out / "transfer_fine.png")
+    except Missing as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote transfer_fine.png in {args.out}")
     return 0
 
 

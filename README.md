@@ -121,6 +121,8 @@ drain to vdump fails LVS of the core (64 PMOS in the layout against 63 in the sc
 the same CI run. The open items, with their reasons and best figures, are in
 signoff/pending.
 
+The datasheet, doc/datasheet.rst, gives these rows with the delay sweep, the shortest delay and the plots.
+
 ## 5 Sign-off
 
 The project needs `signoff`, the sign-off command of this workplace. It runs the benches at the

@@ -94,15 +94,16 @@ corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot
 (ff, 1.32 V, 85 C, passives bcs). Every figure is on the whole circuit with the
 core simulated from its extracted layout (capacitance only) and ctrl as its kit
 cells. The run CI 4ec0462 is the clean-clone CI run of revision 4ec0462
-(`signoff run signoff/pyrtic.toml`). The run sweep acdbd23 is
-`make sweep-delay` on revision acdbd23, record "Pyrtic delay sweep and hold
-node", Section 3, which reads the same delay_2ns figures.
+(`signoff run signoff/pyrtic.toml`). The run sweep is
+`make sweep-delay` on revisions acdbd23 and d822ddb, whose circuit and benches
+are the same (record "Pyrtic delay sweep and hold node"). Its Section 3 reads
+the same delay_2ns figures as CI 4ec0462.
 
 ======================  ==================================  =================  =========================  =========  =========  ==============  ====================================
 Row                     Parameter                           Limit              tt                         ss_cold    ff_hot     Run             Status
 ======================  ==================================  =================  =========================  =========  =========  ==============  ====================================
 delay_2ns               2.0 ns delay, fine range            within 2 LSB       +0.2                       +1.2       +0.2       CI 4ec0462,     met
-                                                                                                                                sweep acdbd23
+                                                                                                                                sweep
 delay_2ns_mismatch      2.0 ns delay, 10 fixed-seed         within 2 LSB       +0.2 to +2.2 (sample 5)                          CI 4ec0462      not met, pending
                         samples at tt
 pulse_20ns              20 ns pulse width, coarse range     within 1 LSB       +1.10                      +1.14      +1.06      CI 4ec0462      not met, pending
@@ -132,7 +133,7 @@ row's 1 LSB. The model and the routing flow are not built yet.
 6 Typical performance
 =====================
 
-The following table gives the fine-range count of a delay at tt (sweep acdbd23,
+The following table gives the fine-range count of a delay at tt (sweep,
 Section 1). The run at 0.5 ns was voided by signoff sim because the idle gate of
 the steering pair never crossed mid-supply, and its count is the one the bench
 read at done.
@@ -150,7 +151,7 @@ tdelay (ns)  count  error (LSB)
 ===========  =====  ===========
 
 The following table gives the 2 ns delay at tt with vdd or the temperature
-moved (sweep acdbd23, Section 2). vdd is set alone, so vdrv stays at 1.2 V.
+moved (sweep, Section 2). vdd is set alone, so vdrv stays at 1.2 V.
 
 ============  =====  ===========
 condition     count  error (LSB)
@@ -163,7 +164,7 @@ condition     count  error (LSB)
 ============  =====  ===========
 
 The following table gives the hold node and the window at the three corners
-against the budgets of the error terms (sweep acdbd23, Sections 3 and 4). None
+against the budgets of the error terms (sweep, Sections 3 and 4). None
 of the delay_2ns figures meets its budget, and they are on the pending list.
 
 ================  ======  ======  =======  ======
@@ -182,7 +183,7 @@ cmp_eod lag_ns    0.3     0.262   0.296    0.254
 
 On the extracted core at tt, 1.0 ns is the shortest delay of the sweep read
 within 1 LSB (7, +0.60 LSB), and 0.5 ns reads 2 (-1.20 LSB) in a run that
-signoff sim voided (sweep acdbd23, Section 1). On the core's schematic, 0.5 ns
+signoff sim voided (sweep, Section 1). On the core's schematic, 0.5 ns
 reads 3, 2 and 3 at tt, ss_cold and ff_hot (-0.2, -1.2 and -0.2 LSB), and 0.2
 ns reads 0 at every corner with no overrange, because the 127 to 162 ps window
 between the comparator outputs never opens the steering pair (pending list,
@@ -209,12 +210,12 @@ curve.
 
 .. image:: transfer_fine.png
 
-The 2 ns error against supply and temperature is shown below (sweep acdbd23).
+The 2 ns error against supply and temperature is shown below (sweep).
 
 .. image:: error_supply_temp.png
 
 The cmp_eod kick and the delay_2ns vhold drift and reset offset at the three
-corners are shown below against their 1 mV budgets (sweep acdbd23).
+corners are shown below against their 1 mV budgets (sweep).
 
 .. image:: hold_node.png
 

@@ -26,7 +26,7 @@ LIMITS = ROOT / "signoff" / "pyrtic.limits.toml"
 RUNS = "build/sweep_delay"
 OUTPUT = ROOT / "doc" / "delay_sweep.rst"
 NUMBERS = ROOT / "doc" / "delay_sweep.csv"
-CIRCUIT = ["cells", "benches", "signoff", "layout", "rtl", "mk", "Makefile"]
+CIRCUIT = ["cells", "benches", "signoff", "layout", "rtl"]
 
 # -----------------------------------------------------------------------------
 # Points

@@ -121,7 +121,7 @@ drain to vdump fails LVS of the core (64 PMOS in the layout against 63 in the sc
 the same CI run. The open items, with their reasons and best figures, are in
 signoff/pending.
 
-The datasheet, doc/datasheet.rst, gives these rows with the delay sweep, the shortest delay and the plots.
+The draft datasheet in doc ("Pyrtic datasheet") gives these rows with the delay sweep, the shortest delay and the plots.
 
 ## 5 Sign-off
 

@@ -1,0 +1,246 @@
+# =============================================================================
+# pyrtic_model.py                  dual-slope count from block figures
+# =============================================================================
+"""Count of the Pyrtic converter from the figures of its blocks.
+
+Times are in seconds and voltages in volts. A conversion of a delay T between
+the pins runs as follows.
+
+    input interval   Tin  = T + skew_matrix
+    event interval   Tev  = Tin + d(S_stop, Vod) + load_stop - d(S_start, Vod)
+    charge window    Tw   = Tev + skew_window
+    held voltage     Vh   = charge(Tw) + v_close + v_reset           (above vhold)
+    ramp             Tr   = t_sink_lag + integral of dV / s_dis(V) from 0 to Vh + v_drift
+    decision         t_x  = t_sink + Tr + lag_eod - v_offset / s_dis(0)
+    count            number of latch edges t_sink + r + k Tclk before t_x
+
+where d is the comparator delay for an input of slope S and overdrive Vod,
+r the rounding interval from the sink's switching to the first counted edge,
+and the count saturates at 63. ngspice has no periodic noise analysis and its
+devices are silent in transient, so the jitter is an estimate from .noise: the
+input-referred noise of each comparator and of the core over its bandwidth,
+divided by the slope that it sees.
+"""
+
+import dataclasses
+import math
+
+import numpy as np
+
+COUNT_LIMIT = 63
+FULL_FINE = 26
+TIMEOUT_CLOCKS = 3
+
+
+# -----------------------------------------------------------------------------
+# Parameters
+# -----------------------------------------------------------------------------
+@dataclasses.dataclass
+class Comparator:
+    """cmp_ct: delay d0 + t, where the input's flux over the threshold reaches k."""
+    d0: float
+    flux: float
+
+
+@dataclasses.dataclass
+class Front:
+    """Pins to comparator inputs at the source interval interval_source."""
+    interval_source: float
+    interval_input: float
+    slope_start: float
+    slope_stop: float
+    drive: float
+    load_stop: float
+
+
+@dataclasses.dataclass
+class Core:
+    """Charge curve from the window's opening, and discharge slopes against vcap."""
+    charge_time: np.ndarray
+    charge_rise: np.ndarray
+    discharge_level: np.ndarray
+    discharge_slope: np.ndarray
+    sink_lag: float
+
+
+@dataclasses.dataclass
+class Window:
+    """Window forming, injection and hold-node terms of the drawn core."""
+    skew: float
+    v_close: float
+    v_reset: float
+    v_drift: float
+    rounding: float
+
+
+@dataclasses.dataclass
+class EndOfDischarge:
+    """cmp_eod: lag behind the ramp, static offset and latch resolution."""
+    lag: float
+    offset: float
+    delay_a: float
+    delay_tau: float
+
+
+@dataclasses.dataclass
+class Noise:
+    """Input-referred rms noise from .noise, in volts."""
+    comparator: float
+    end_of_discharge: float
+    core: float
+
+
+@dataclasses.dataclass
+class Parameters:
+    tclk: float
+    comparator: Comparator
+    front: Front
+    core: Core
+    window: Window
+    eod: EndOfDischarge
+    noise: Noise
+
+
+# -----------------------------------------------------------------------------
+# Terms
+# -----------------------------------------------------------------------------
+def comparator_delay(comparator, slope, overdrive):
+    """Delay of cmp_ct for an input that ramps at slope up to overdrive.
+
+    The summing node integrates the overdrive, so the output turns once the
+    flux over the threshold reaches k: S t^2 / 2 on the ramp, then Vod t.
+    A step has a large slope and gives d0 + k / Vod."""
+    ramp_flux = overdrive ** 2 / (2 * slope)
+    if comparator.flux <= ramp_flux:
+        turn = math.sqrt(2 * comparator.flux / slope)
+    else:
+        turn = overdrive / slope + (comparator.flux - ramp_flux) / overdrive
+    return comparator.d0 + turn
+
+
+def event_interval(parameters, delay):
+    """Start-to-stop event interval for a delay between the pins."""
+    front = parameters.front
+    interval = delay + front.interval_input - front.interval_source
+    start = comparator_delay(parameters.comparator, front.slope_start, front.drive)
+    stop = comparator_delay(parameters.comparator, front.slope_stop, front.drive)
+    return interval + stop + front.load_stop - start
+
+
+def charge_window(parameters, events):
+    """Window at the steering pair; a time-out closes it after three clocks."""
+    limit = TIMEOUT_CLOCKS * parameters.tclk
+    window = events + parameters.window.skew
+    return min(window, limit), window > limit
+
+
+def charge(core, window):
+    """Rise of vcap over a window, read on the charge curve of the core.
+
+    Past the curve's end the last slope continues."""
+    times, rises = core.charge_time, core.charge_rise
+    if window <= times[-1]:
+        return float(np.interp(window, times, rises))
+    slope = (rises[-1] - rises[-2]) / (times[-1] - times[-2])
+    return float(rises[-1] + slope * (window - times[-1]))
+
+
+def held_voltage(parameters, window):
+    """vcap above vhold once the window has closed: charge, injection, reset."""
+    terms = parameters.window
+    return charge(parameters.core, window) + terms.v_close + terms.v_reset
+
+
+def discharge_slope(core, level):
+    """Discharge slope at a level above vhold, a straight fit of the spans."""
+    fit = np.polyfit(core.discharge_level, core.discharge_slope, 1)
+    return float(np.polyval(fit, level))
+
+
+def ramp_time(parameters, held):
+    """From the sink's switching to vcap's crossing of vhold."""
+    core = parameters.core
+    top = held + parameters.window.v_drift
+    levels = np.linspace(0.0, max(top, 0.0), 201)
+    rates = np.array([discharge_slope(core, level) for level in levels])
+    return core.sink_lag + float(np.trapezoid(1.0 / rates, levels))
+
+
+def decision_shift(parameters):
+    """cmp_eod's lag, less its offset over the slope at the crossing."""
+    eod = parameters.eod
+    return eod.lag - eod.offset / discharge_slope(parameters.core, 0.0)
+
+
+def latch_delay(eod, overdrive):
+    """Regenerative latch: a - tau ln(overdrive / 1 V)."""
+    return eod.delay_a - eod.delay_tau * math.log(overdrive)
+
+
+def metastable_overdrive(eod, available):
+    """Least overdrive that the latch resolves within the time available."""
+    return math.exp((eod.delay_a - available) / eod.delay_tau)
+
+
+def analog_code(parameters, delay):
+    """Position of the crossing on the counted edges, in clocks, plus one half.
+
+    Rounding this code gives the count, so the code is the model's
+    fractional count."""
+    events = event_interval(parameters, delay)
+    window, _ = charge_window(parameters, events)
+    ramp = ramp_time(parameters, held_voltage(parameters, window))
+    crossing = ramp + decision_shift(parameters) - parameters.window.rounding
+    return crossing / parameters.tclk + 0.5
+
+
+def counted_decisions(crossing, tclk):
+    """Latch edges at 0, Tclk, 2 Tclk ... that decide "above" before the crossing.
+
+    ctrl holds the discharge start for two clocks and counts from the first
+    gated edge, so the latency of the stale samples is compensated and the
+    first edge of the discharge is the first one counted."""
+    if crossing <= 0:
+        return 0
+    return math.floor(crossing / tclk) + 1
+
+
+def count(parameters, delay):
+    """Count and ovr for a delay between the pins, fine range."""
+    events = event_interval(parameters, delay)
+    window, timed_out = charge_window(parameters, events)
+    ramp = ramp_time(parameters, held_voltage(parameters, window))
+    crossing = ramp + decision_shift(parameters) - parameters.window.rounding
+    result = min(counted_decisions(crossing, parameters.tclk), COUNT_LIMIT)
+    return result, timed_out or result > FULL_FINE
+
+
+def quantisation(code):
+    """Count less the fractional code, within half an LSB."""
+    return math.floor(code + 0.5) - code
+
+
+def ratio_error(ratio, nominal):
+    """Relative error of a charge-to-discharge ratio."""
+    return ratio / nominal - 1
+
+
+def integral_nonlinearity(delays, codes):
+    """Largest distance of the codes from their least-squares line, in LSB."""
+    delays, codes = np.asarray(delays), np.asarray(codes)
+    fit = np.polyfit(delays, codes, 1)
+    return float(np.max(np.abs(codes - np.polyval(fit, delays))))
+
+
+def jitter(parameters, lsb):
+    """rms count jitter in LSB from the .noise estimate.
+
+    The comparators' noise moves each event by noise over the slope at its
+    input. cmp_eod's and the core's noise move the crossing by noise over the
+    discharge slope, in clocks."""
+    noise, front = parameters.noise, parameters.front
+    events = math.hypot(noise.comparator / front.slope_start,
+                        noise.comparator / front.slope_stop) / lsb
+    slope = discharge_slope(parameters.core, 0.0)
+    ramp = math.hypot(noise.end_of_discharge, noise.core) / slope / parameters.tclk
+    return math.hypot(events, ramp)

@@ -1,0 +1,121 @@
+# =============================================================================
+# test_pyrtic_model.py            known answers of the model's terms
+# =============================================================================
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "model"))
+
+import pyrtic_model as model  # noqa: E402
+
+TCLK = 2.5e-9
+
+
+def core(charge_slope=80e-3 / 1e-9, discharge_slope=5e-3 / 1e-9):
+    times = np.linspace(0, 4e-9, 41)
+    return model.Core(times, charge_slope * times, np.array([0.05, 0.15, 0.25]),
+                      np.full(3, discharge_slope), 0.0)
+
+
+def ideal():
+    return model.Parameters(
+        tclk=TCLK,
+        comparator=model.Comparator(d0=100e-12, flux=1e-12),
+        front=model.Front(2e-9, 2e-9, 2.0e9, 2.0e9, 0.6, 0.0),
+        core=core(),
+        window=model.Window(0.0, 0.0, 0.0, 0.0, TCLK / 2),
+        eod=model.EndOfDischarge(0.0, 0.0, 0.0, 50e-12),
+        noise=model.Noise(1e-3, 1e-3, 0.0))
+
+
+# comparator delay
+def test_step_delay_is_flux_over_overdrive():
+    comparator = model.Comparator(d0=100e-12, flux=20e-12)
+    assert model.comparator_delay(comparator, 1e15, 0.1) == pytest.approx(300e-12, rel=1e-3)
+
+
+def test_ramp_delay_is_root_of_twice_flux_over_slope():
+    comparator = model.Comparator(d0=0.0, flux=1e-10)
+    assert model.comparator_delay(comparator, 2e8, 0.6) == pytest.approx(1e-9, rel=1e-6)
+
+
+def test_slower_ramp_decides_later():
+    comparator = model.Comparator(d0=0.0, flux=1e-12)
+    assert model.comparator_delay(comparator, 1e9, 0.6) > model.comparator_delay(comparator, 2e9, 0.6)
+
+
+# event interval and window
+def test_stop_load_and_slopes_enter_with_their_signs():
+    parameters = ideal()
+    base = model.event_interval(parameters, 2e-9)
+    parameters.front.load_stop = -30e-12
+    assert model.event_interval(parameters, 2e-9) == pytest.approx(base - 30e-12)
+    parameters.front.slope_stop = 1.0e9
+    assert model.event_interval(parameters, 2e-9) > base - 30e-12
+
+
+def test_window_times_out_after_three_clocks():
+    assert model.charge_window(ideal(), 10e-9) == (3 * TCLK, True)
+    assert model.charge_window(ideal(), 2e-9) == (2e-9, False)
+
+
+# count
+def test_ideal_count_of_two_nanoseconds():
+    count, over = model.count(ideal(), 2e-9)
+    assert (count, over) == (13, False)
+    assert model.analog_code(ideal(), 2e-9) == pytest.approx(12.8, abs=1e-3)
+
+
+def test_ratio_of_half_doubles_the_count():
+    parameters = ideal()
+    parameters.core = core(discharge_slope=2.5e-3 / 1e-9)
+    assert model.analog_code(parameters, 2e-9) == pytest.approx(25.6, abs=1e-3)
+
+
+def test_positive_reset_offset_reads_high():
+    parameters = ideal()
+    parameters.window.v_reset = 12.5e-3
+    assert model.analog_code(parameters, 2e-9) == pytest.approx(13.8, abs=1e-3)
+
+
+def test_counted_decisions_edges():
+    assert model.counted_decisions(-1e-12, TCLK) == 0
+    assert model.counted_decisions(0.1e-9, TCLK) == 1
+    assert model.counted_decisions(TCLK + 1e-12, TCLK) == 2
+
+
+def test_count_saturates_and_sets_ovr_past_full_scale():
+    parameters = ideal()
+    assert model.count(parameters, 4.5e-9)[1]
+    parameters.core = core(discharge_slope=0.5e-3 / 1e-9)
+    assert model.count(parameters, 7e-9) == (63, True)
+
+
+def test_quantisation_within_half_an_lsb():
+    assert model.quantisation(12.8) == pytest.approx(0.2)
+    assert model.quantisation(13.3) == pytest.approx(-0.3)
+
+
+# worst and nonlinearity
+def test_integral_nonlinearity_of_a_bow():
+    delays = np.linspace(0, 1, 101)
+    codes = 10 * delays + 0.5 * (delays - 0.5) ** 2
+    assert model.integral_nonlinearity(delays, codes) == pytest.approx(0.0833, abs=2e-3)
+    assert model.integral_nonlinearity(delays, -codes) == pytest.approx(0.0833, abs=2e-3)
+
+
+def test_ratio_error_sign():
+    assert model.ratio_error(16.16, 16) == pytest.approx(0.01)
+    assert model.ratio_error(15.84, 16) == pytest.approx(-0.01)
+
+
+def test_jitter_of_comparators_alone():
+    parameters = ideal()
+    expected = math.hypot(1e-3 / 2e9, 1e-3 / 2e9) / 156.25e-12
+    parameters.noise = model.Noise(1e-3, 0.0, 0.0)
+    assert model.jitter(parameters, 156.25e-12) == pytest.approx(expected)

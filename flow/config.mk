@@ -1,8 +1,6 @@
 # =============================================================================
 # config.mk                            ctrl in the stock OpenROAD flow
 # =============================================================================
-# Read by the flow's Makefile through DESIGN_CONFIG; flow/run.sh sets
-# WORK_HOME, so every output lands under build/flow.
 
 CTRL_FLOW     := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 CTRL_ROOT     := $(patsubst %/,%,$(dir $(CTRL_FLOW)))
@@ -16,7 +14,7 @@ export SDC_FILE           = $(CTRL_FLOW)/ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # -----------------------------------------------------------------------------
-# Corners: the kit's slow and fast Liberty, repaired together
+# Corners
 # -----------------------------------------------------------------------------
 export CORNERS            = slow fast
 export SLOW_LIB_FILES     = $(STDCELL_LIBS)/sg13g2_stdcell_slow_1p08V_125C.lib
@@ -25,7 +23,7 @@ export TYP_LIB_FILES      = $(STDCELL_LIBS)/sg13g2_stdcell_typ_1p20V_25C.lib
 export HOLD_SLACK_MARGIN  = 0.10
 
 # -----------------------------------------------------------------------------
-# Kept kit cells of the event path
+# Kept cells
 # -----------------------------------------------------------------------------
 export PRE_FLOORPLAN_TCL  = $(CTRL_FLOW)/keep.tcl
 
@@ -38,21 +36,24 @@ export MAKE_TRACKS        = $(CTRL_FLOW)/tracks.tcl
 export FASTROUTE_TCL      = $(CTRL_FLOW)/fastroute.tcl
 
 # -----------------------------------------------------------------------------
-# Clock tree: the SDC is read again once the tree is built, then repair
+# Clock tree
 # -----------------------------------------------------------------------------
 export CTS_CLUSTER_SIZE       = 8
 export CTS_BUF_DISTANCE       = 100
-# Only clk gets a tree. The event clocks reach their flops through the kept
-# delay gates, and the tree builder would take arm_flop off start_evt.
+# Only clk gets a tree. The event clocks must reach their flops through the
+# kept delay gates, and a tree on start_evt would take arm_flop off it.
 export CTS_ARGS               = -sink_clustering_enable -repair_clock_nets \
                                 -distance_between_buffers $(CTS_BUF_DISTANCE) \
                                 -sink_clustering_size $(CTS_CLUSTER_SIZE) -clk_nets clk
+
+# The flow's own repair after the tree is skipped. post_cts.tcl repairs once
+# the SDC has been read again on the propagated clocks.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(CTRL_FLOW)/post_cts.tcl
 export CTRL_SDC               = $(CTRL_FLOW)/ctrl.sdc
 
 # -----------------------------------------------------------------------------
-# Fill and final reports
+# Fill cells and final reports
 # -----------------------------------------------------------------------------
 export FILL_CELLS             = sg13g2_fill_1 sg13g2_fill_2
 export POST_FINAL_REPORT_TCL  = $(CTRL_FLOW)/corners.tcl

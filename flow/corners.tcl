@@ -1,11 +1,11 @@
 # =============================================================================
 # corners.tcl                          final slack at each corner
 # =============================================================================
-# Runs after the flow's final report, on the routed block with its extracted
-# parasitics. flow/report.py reads the slack report that it writes.
 
 set slack_report $::env(REPORTS_DIR)/6_corner_slack.rpt
 set paths_report $::env(REPORTS_DIR)/6_corner_paths.rpt
+
+# worst slack, read by flow/report.py
 set out [open $slack_report w]
 foreach corner $::env(CORNERS) {
   set setup [sta::worst_slack -corner $corner -max]
@@ -15,6 +15,7 @@ foreach corner $::env(CORNERS) {
 }
 close $out
 
+# worst paths
 file delete $paths_report
 foreach corner $::env(CORNERS) {
   foreach side {max min} {

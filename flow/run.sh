@@ -2,10 +2,6 @@
 # =============================================================================
 # run.sh                               ctrl through the stock OpenROAD flow
 # =============================================================================
-# Usage: flow/run.sh [--work DIR] [TARGET...]
-# Without targets it runs the flow to finish and the block DRC. DIR defaults
-# to build/flow. The flow runs from DIR, because some of its tools write to
-# the working folder.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -15,6 +11,9 @@ if [ "${1:-}" = "--work" ]; then
   work=$(mkdir -p "$2" && cd "$2" && pwd)
   shift 2
 fi
+
+# Some of the flow's tools write to the working folder, so the flow runs
+# from the work folder.
 mkdir -p "$work"
 cd "$work"
 
@@ -24,15 +23,22 @@ orfs() {
     WORK_HOME="$work" NUM_CORES=2 "$@"
 }
 
+# named targets only
 if [ $# -gt 0 ]; then
   orfs "$@"
   exit
 fi
 
+# -----------------------------------------------------------------------------
+# Flow to finish
+# -----------------------------------------------------------------------------
 orfs finish
 
-# Block DRC with the platform's deck. Its density rules (global and 800 um
-# windows) are left to the chip's fill, so they are switched off.
+# -----------------------------------------------------------------------------
+# Block DRC
+# -----------------------------------------------------------------------------
+# The platform's deck runs with its density rules off. The global and 800 um
+# window densities are set by the chip's fill, not by this block alone.
 results=$work/results/ihp-sg13g2/ctrl/base
 reports=$work/reports/ihp-sg13g2/ctrl/base
 logs=$work/logs/ihp-sg13g2/ctrl/base

@@ -7,7 +7,7 @@ FLOW_BUILD    := build/flow
 .PHONY: flow flow-bench flow-tests
 
 # -----------------------------------------------------------------------------
-# Flow run and its figures
+# Flow run and figures
 # -----------------------------------------------------------------------------
 flow:
 	flow/run.sh
@@ -22,8 +22,7 @@ flow-bench:
 	@$(PYTHON) flow/report.py $(FLOW_BUILD)
 
 # -----------------------------------------------------------------------------
-# Tests of the report parser
+# Report parser tests
 # -----------------------------------------------------------------------------
-# pytest exits non-zero when no test ran, so an empty collection fails too.
 flow-tests:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests/flow

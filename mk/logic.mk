@@ -39,12 +39,9 @@ $(CTRL_BUILD)/ctrl.spice: $(CTRL_BUILD)/ctrl.json tools/ctrl_spice.py
 # -----------------------------------------------------------------------------
 # Self-checking bench and reset test
 # -----------------------------------------------------------------------------
-# The bench runs on the RTL with the timed kit-cell models, then on the flow's
-# synthesised netlist with the kit's own models. The kept cells of that
-# netlist take their delays from kept_cells.sdf, since the kit's models have
-# none and the event chain needs them. The figures add up both runs and are
-# printed only when each run reached its end, so their absence fails the
-# target.
+# The bench runs on the RTL, then on the flow's synthesised netlist. The
+# figures add up both runs and are printed only when each run reached its
+# end, so their absence fails the target.
 logic-bench:
 	@mkdir -p $(LOGIC_BUILD)
 	@iverilog -g2012 -o $(LOGIC_BUILD)/ctrl_tb.vvp $(LOGIC_TB)

@@ -2,21 +2,15 @@
 # =============================================================================
 # kit_models.py                        kit cell models readable by Icarus
 # =============================================================================
-"""Copy the kit's sg13g2_stdcell Verilog models into a form Icarus compiles.
-
-Usage: kit_models.py SG13G2_STDCELL.v OUTPUT.v
-
-Icarus stops on an ifnone condition before an edge-sensitive path ("sorry:
-ifnone with an edge-sensitive path is not supported"), so those default
-paths are dropped. Every model path has zero delay, and the conditional
-paths of the same arcs stay. The timescale becomes 1ns/10fs, as in the
-bench, so that annotated delays keep their picoseconds.
-"""
 
 import re
 import sys
 
+# Icarus stops on an ifnone condition ahead of an edge-sensitive path, so
+# those default paths are dropped. The conditional paths of the same arcs
+# stay, and every path keeps its zero delay.
 IFNONE    = re.compile(r"^[ \t]*ifnone[ \t]*\n[ \t]*\((?:posedge|negedge)[^;]*;[ \t]*\n", re.MULTILINE)
+# 1ns/10fs as in the bench, so annotated delays keep their picoseconds
 TIMESCALE = re.compile(r"^`timescale 1ns/10ps$", re.MULTILINE)
 
 

@@ -32,7 +32,7 @@ flow/keep.tcl gives the kept loads of listen their own copy of it through
 an sg13g2_buf_1, marks that copy dont-touch, connects the supplies of every
 cell with the platform's global connections and marks the cells after that.
 The copy only delays the fall of listen at the window gate, which closes a
-timed-out window whose result is overrange anyway.
+timed-out window whose result is overrange in any case.
 
 The clock gate is not marked, since the kit has it in one size only. The
 tree is built on clk alone (CTS_ARGS with -clk_nets clk and the flow's other

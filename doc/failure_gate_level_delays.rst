@@ -34,6 +34,6 @@ paths dropped and the timescale set to 1ns/10fs, as in the bench. The
 conditional paths of the same arcs stay, and every path still has zero
 delay. tests/logic/kept_cells.sdf gives the kept instances the delays of
 kit_cells.sv, and the gate-level run compiles with -gspecify and annotates
-it. Every other cell keeps zero delay. The run then reads 0 failures and 0
-unknown outputs. A missing or unreadable SDF file makes Icarus print an SDF
+it. Every other cell keeps zero delay. On revision 8a8abf9 the run read 0
+failures and 0 unknown outputs. A missing or unreadable SDF file makes Icarus print an SDF
 warning, which fails the bench.

@@ -14,13 +14,13 @@ its slang front end and synthesises it onto sg13g2_stdcell.
 The kit cells that rtl/ctrl.sv instantiates by name form the event path and
 the charge window. The delay gates, the three event flops, stop_invert and
 window_gate are marked dont-touch before the floorplan, so no repair step
-resizes, removes or buffers them. The clock gate eod_clock_gate stays
-unmarked, because the tree builder rewires its clock pin. It exists in one
-size only. Before the cells are marked, the kept loads of listen get a
-buffered copy of it, and the kept cells' supplies are connected. The clock
-tree is built on clk alone. The event clocks reach their flops through the
-kept delay gates only. The design failure note "Kept cells in the OpenROAD
-flow" gives the failures that led to this.
+resizes, removes or buffers them. The clock gate eod_clock_gate is left
+unmarked, because the tree builder rewires its clock pin and the kit has it
+in one size only. Before the cells are marked, the kept loads of listen get a
+buffered copy of it, and the supplies of the kept cells are connected. The
+clock tree is built on clk alone, and the event clocks reach their flops
+through the kept delay gates only. The design failure note "Kept cells in
+the OpenROAD flow" gives the failures that led to this.
 
 2 Settings
 ==========
@@ -79,19 +79,18 @@ eod (input)                         1.8       0.3
 every output but eod_clk            0.5       0.0
 ==================================  ========  ========
 
-The eod budget is the latest decision of cmp_eod, 0.7 ns before the next
-rising edge, and its earliest, 0.3 ns after its clock.
+The eod budgets are the latest decision of cmp_eod, 0.7 ns before the next
+rising edge, and the earliest, 0.3 ns after its clock.
 
 4 Results
 =========
 
-The following table gives the figures of ``make -s flow-bench``, the command
-of the flow bench, run through
-``signoff sim signoff/pyrtic.toml flow --out /tmp/flowsim`` on this
-revision. Slack is the worst of the slow and fast corners after routing,
-with parasitics extracted by the flow. Violations add the detailed router's
-DRC errors, the antenna-violating nets after routing and the items of the
-platform's KLayout deck on the final GDS.
+Slack is the worst of the slow and fast corners after routing, with the
+parasitics extracted by the flow. Violations add the detailed router's DRC
+errors, the antenna-violating nets after routing and the items of the
+platform's KLayout deck on the final GDS. The following table gives the
+figures of the flow bench (``make -s flow-bench``) from
+``signoff sim signoff/pyrtic.toml flow`` of revision 8a8abf9.
 
 ==============================  ==============================================
 Figure                          Value
@@ -102,26 +101,33 @@ violations                      0 (routing 0, antenna 0, DRC 0)
 cells after synthesis           180, 3,357 um2
 instances after routing         242, 3,923 um2, fill aside
 die                             121.5 um x 121.5 um, core 7,145 um2
-run time                        1 min 45 s to 1 min 55 s for the bench, 57 s in flow steps
+run time                        1 min 45 s for the bench, 59 s of it in flow steps
 ==============================  ==============================================
 
-The slow corner's worst setup slack is 0.2092 ns, on the half-clock path
-into the falling-edge flop of dis. The deck runs without its density rules.
-Those rules take the global density and 800 um windows, which are met by the
-chip's fill and not by a block alone. The design failure note "Density rules
-on the routed control block" gives the 15 items that they report here.
+The worst setup slack at the slow corner is 0.2092 ns, on the half-clock
+path into the falling-edge flop of dis.
+
+The deck runs with its density rules off, so the block DRC does not check
+density. Those rules take the global density and 800 um windows, which are
+set by the chip's fill and not by a block alone. With them on, the deck
+reports 15 items on the block of the same run. The skipped check is on the
+pending list under flow_density, and the design failure note "Density rules
+on the routed control block" gives the items and an attempt with the stock
+flow's fill.
 
 5 Gate-level bench
 ==================
 
 The logic bench (``make logic-bench``) runs the self-checking bench and the
-reset test twice: on the RTL with the timed cell models of
-tests/logic/kit_cells.sv, and on 1_2_yosys.v from the flow's synthesis step
-with the kit's own Verilog models. failures and unknown_outputs add up both
-runs. The kit's models have no delays, so the kept instances take the
-delays of kit_cells.sv from tests/logic/kept_cells.sdf (Icarus -gspecify).
-The design failure note "Gate-level bench on the kit's models" gives why.
+reset test twice, first on the RTL with the timed cell models of
+tests/logic/kit_cells.sv and then on 1_2_yosys.v from the flow's synthesis
+step with the kit's own Verilog models. The figures failures and
+unknown_outputs are the sums of both runs. The kit's models have no delays,
+so the kept instances take the delays of kit_cells.sv from
+tests/logic/kept_cells.sdf (Icarus -gspecify). The design failure note
+"Gate-level bench on the kit's models" gives the reason.
 
-Both runs read 0 failures and 0 unknown outputs, and the bench takes 7 s,
-6 s of it in synthesis. With the planted fault no_latency_comp applied to a
-copy of the project, each run reads 42 failures (84 in all).
+On revision 8a8abf9 both runs read 0 failures and 0 unknown outputs, and
+``make logic-bench`` took 5 s, synthesis included. With the planted fault
+no_latency_comp applied to a copy of that revision, each run read 42
+failures (84 in all) and no unknown output.

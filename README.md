@@ -91,7 +91,9 @@ revision, unless the row names another run. The corners are tt (1.2 V, 27 C), ss
 | logic_bench | logic (Icarus) | 0 failures | 0 | | | met |
 | logic_reset | logic (Icarus) | 0 unknown outputs | 0 | | | met |
 | model_agreement | model | at most 1 LSB | | | | not built, pending |
-| flow_setup, flow_hold, flow_violations | flow | slack at least 0, no violation | | | | not built, pending |
+| flow_setup | flow, worst of the kit's slow and fast Liberty (signoff sim of revision 8a8abf9) | slack at least 0 | 0.1556 ns | | | met |
+| flow_hold | flow, worst of the kit's slow and fast Liberty (signoff sim of revision 8a8abf9) | slack at least 0 | 0.1118 ns | | | met |
+| flow_violations | flow, routing, antenna and block DRC (signoff sim of revision 8a8abf9) | no violation | 0 | | | met, with the DRC deck's density rules off (flow_density, pending) |
 | delay_2ns_stretch (stretch) | delay_2ns | within 1 LSB | +0.2 | +1.2 | +0.2 | printed, ss_cold outside |
 | core_area (stretch) | layout | reported | 34,420 um2 | | | printed |
 
@@ -118,8 +120,10 @@ The three planted faults are caught by `signoff run`: the count without its late
 fails the logic bench (42 failures), the header driven by en fails the leakage row (828,588 nA
 against 500 nA at ff_hot on Sparse 1.3), and the layout script that routes one fine charge unit's
 drain to vdump fails LVS of the core (64 PMOS in the layout against 63 in the schematic), all in
-the same CI run. The open items, with their reasons and best figures, are in
-signoff/pending.
+the same CI run. The logic bench of that run simulated the RTL alone. It now also runs the
+synthesised netlist of the flow, and with the first fault applied to a copy of revision 8a8abf9,
+`make logic-bench` reads 84 failures (42 in each run). The open items, with their reasons and
+best figures, are in signoff/pending.
 
 The draft datasheet in doc ("Pyrtic datasheet") gives these rows with the delay sweep, the shortest delay and the plots.
 
@@ -134,13 +138,15 @@ The two commands are:
 
 ```
 make        # synthesises ctrl and runs the 2 ns conversion at typical, printing the count
-make test   # what CI runs: synthesis, the logic bench, the core layout and signoff run of both configurations
+make test   # what CI runs: synthesis, the logic bench, the flow's parser tests, the core layout and signoff run of both configurations
 ```
 
-`make test` needs ngspice 45, Yosys with read_slang, Icarus Verilog, Python 3 with the klayout module, the IHP SG13G2 kit
-under PDK_ROOT and `signoff` on the PATH. .ci/run checks for them and installs make, Python 3 and
-git where they are missing. It runs `make test`, and beside it `make` on a fresh clone of the
-commit in build/fresh, so the first command is checked as a new user runs it.
+`make test` needs ngspice 45, Yosys with read_slang, Icarus Verilog, OpenROAD, KLayout, the
+OpenROAD flow scripts under FLOW_HOME, Python 3 with the klayout module and pytest, the IHP SG13G2
+kit under PDK_ROOT and `signoff` on the PATH. .ci/run checks for them, installs make, Python 3 and
+git where they are missing and installs pytest with pip. It runs `make test`, and beside it `make`
+on a fresh clone of the commit in build/fresh, so the first command is checked as a new user runs
+it.
 
 ## 6 Files
 
@@ -150,10 +156,11 @@ The following table lists the folders.
 |---|---|
 | cells | one hand-written SPICE subcircuit a block, and the top level pyrtic.spice |
 | rtl | ctrl.sv, the conversion control |
-| tools | Yosys script, the generator of build/ctrl/ctrl.spice, and the scripts of the crossing and pulse-width records (`make crossings`, `make sweep-pulse`) |
+| flow | the OpenROAD flow configuration of ctrl, its constraints, its run script and the parser of its reports (`make flow`, `make flow-bench`) |
+| tools | Yosys script, the generator of build/ctrl/ctrl.spice, the copy of the kit's cell models that Icarus compiles, and the scripts of the crossing and pulse-width records (`make crossings`, `make sweep-pulse`) |
 | benches | ngspice decks, one a row figure, and the shared bench drivers |
 | layout | core.py, which draws the converter core with the kit's PCells into build/gds/core.gds, and plot.py, which makes doc/core_layout.png from it |
 | crossings | the configuration of the passive crossing corners, outside CI |
-| tests | the Icarus logic bench and the planted faults |
+| tests | the Icarus logic bench with the kept cells' delays for its gate-level run, the tests of the flow's report parser and the planted faults |
 | signoff | both sign-off configurations (pyrtic and core), the locked limits and the pending list |
-| doc | design review findings, the core layout note, the crossing, pulse-width and error-term records and the notes on design failures |
+| doc | design review findings, the core layout note, the flow note, the crossing, pulse-width and error-term records and the notes on design failures |

@@ -13,6 +13,7 @@ all: ctrl layout count
 include mk/logic.mk
 include mk/layout.mk
 include mk/flow.mk
+include mk/model.mk
 
 # 2 ns conversion at typical, on the extracted core
 # Its own run folder keeps it apart from a sign-off run beside it.
@@ -20,7 +21,7 @@ count: ctrl layout
 	$(SIGNOFF) sim $(CONFIG) delay_2ns --corner tt --samples 0 --out build/count | grep -o "count=[0-9]*"
 
 # what CI runs
-test: ctrl logic-bench flow-tests layout signoff
+test: ctrl logic-bench flow-tests model-tests layout signoff
 
 # Each configuration's last line is its verdict; the target fails unless
 # every one ends in SIGNOFF PASS or SIGNOFF OPEN.

@@ -37,7 +37,9 @@ xe2    vin2 trig2 vdrvb vss bench_edge
 
 xtb    cnt done ovr ready vin1 vin2 enin mode1 mode0 range vdd vdrv vbn vss bench_dut
 
-.param tsim='tlaunch > 0 ? tlaunch + 70n : 180n'
+* The run stops where done falls, so a full-scale count still ends in time.
+.param tsim='tlaunch > 0 ? tlaunch + 230n : 340n'
+.csparam tsim={tsim}
 .tran 100p {tsim} 0 100p
 .save v(cnt) v(done) v(ovr) v(ready) v(vin1) v(vin2) v(xtb.en) v(xtb.clk)
 +     v(xtb.xdut.vcap) v(xtb.xdut.vhold) v(xtb.xdut.rst) v(xtb.xdut.eod) v(xtb.xdut.eod_clk)
@@ -45,7 +47,15 @@ xtb    cnt done ovr ready vin1 vin2 enin mode1 mode0 range vdd vdrv vbn vss benc
 +     v(xtb.xdut.xcore.xtvc_gdis) v(xtb.xdut.xcore.xtvc_gnds)
 
 .control
+* A resume after the end of the transient would start it again, so each
+* stage resumes only from a stop.
+stop when v(done) > $&vmid
 run
+if time[length(time) - 1] < tsim - 1n
+  delete all
+  stop when v(done) < $&vmid
+  resume
+end
 meas tran ten50  when v(xtb.en)=vmid rise=1
 meas tran tready when v(ready)=vmid rise=1
 meas tran code   find v(cnt) when v(done)=vmid fall=1

@@ -11,11 +11,13 @@ the pins runs as follows.
     charge window    Tw   = Tev + skew_window
     held voltage     Vh   = charge(Tw) + v_close + v_reset           (above vhold)
     ramp             Tr   = t_sink_lag + integral of dV / s_dis(V) from 0 to Vh + v_drift
-    decision         t_x  = t_sink + Tr + lag_eod - v_offset / s_dis(0)
+    decision         t_x  = t_sink + Tr + lag_eod
     count            number of latch edges t_sink + r + k Tclk before t_x
 
 where d is the comparator delay for an input of slope S and overdrive Vod,
-r the rounding interval from the sink's switching to the first counted edge,
+lag_eod the time after the crossing from which a latch edge decides "below"
+at the discharge slope (preamplifier delay, latch aperture, kick and offset
+together), r the rounding interval from the sink's switching to the first counted edge,
 and the count saturates at 63. ngspice has no periodic noise analysis and its
 devices are silent in transient, so the jitter is an estimate from .noise: the
 input-referred noise of each comparator and of the core over its bandwidth,
@@ -37,9 +39,10 @@ TIMEOUT_CLOCKS = 3
 # -----------------------------------------------------------------------------
 @dataclasses.dataclass
 class Comparator:
-    """cmp_ct: delay d0 + t, where the input's flux over the threshold reaches k."""
+    """cmp_ct: delay d0 + t, where the order-fold integral of the overdrive reaches flux."""
     d0: float
     flux: float
+    order: float = 1.0
 
 
 @dataclasses.dataclass
@@ -75,9 +78,8 @@ class Window:
 
 @dataclasses.dataclass
 class EndOfDischarge:
-    """cmp_eod: lag behind the ramp, static offset and latch resolution."""
+    """cmp_eod: effective lag of the decision behind the crossing, latch resolution."""
     lag: float
-    offset: float
     delay_a: float
     delay_tau: float
 
@@ -107,15 +109,26 @@ class Parameters:
 def comparator_delay(comparator, slope, overdrive):
     """Delay of cmp_ct for an input that ramps at slope up to overdrive.
 
-    The summing node integrates the overdrive, so the output turns once the
-    flux over the threshold reaches k: S t^2 / 2 on the ramp, then Vod t.
-    A step has a large slope and gives d0 + k / Vod."""
-    ramp_flux = overdrive ** 2 / (2 * slope)
-    if comparator.flux <= ramp_flux:
-        turn = math.sqrt(2 * comparator.flux / slope)
-    else:
-        turn = overdrive / slope + (comparator.flux - ramp_flux) / overdrive
-    return comparator.d0 + turn
+    The gain stages act as a cascade of integrators of fractional order m, so
+    the output turns once S (t^(m+1) - (t - tr)^(m+1)) / Gamma(m+2) reaches
+    the flux, where tr = overdrive / slope ends the ramp. Order 1 is a single
+    integrating node: a step gives d0 + flux / Vod."""
+    order, rise = comparator.order, overdrive / slope
+    norm = math.gamma(order + 2)
+
+    def integral(t):
+        return slope * (t ** (order + 1) - max(t - rise, 0.0) ** (order + 1)) / norm
+
+    low, high = 0.0, 1e-12
+    while integral(high) < comparator.flux:
+        high *= 2
+    for _ in range(80):
+        middle = (low + high) / 2
+        if integral(middle) < comparator.flux:
+            low = middle
+        else:
+            high = middle
+    return comparator.d0 + (low + high) / 2
 
 
 def event_interval(parameters, delay):
@@ -167,9 +180,9 @@ def ramp_time(parameters, held):
 
 
 def decision_shift(parameters):
-    """cmp_eod's lag, less its offset over the slope at the crossing."""
-    eod = parameters.eod
-    return eod.lag - eod.offset / discharge_slope(parameters.core, 0.0)
+    """cmp_eod's effective lag at the discharge slope; negative when an edge
+    just before the crossing already decides "below"."""
+    return parameters.eod.lag
 
 
 def latch_delay(eod, overdrive):

@@ -5,7 +5,7 @@ Pyrtic core ramps against the capacitor voltage, fine range
 
 .include benches/fixture.spice
 
-.param ton=10n trst=300n tch=4n tgap=5n tdis=70n
+.param ton=10n trst=300n tch=4.6n tgap=5n tdis=90n
 .param tc={trst+10n} td={trst+10n+tch+tgap} tend={trst+10n+tch+tgap+tdis}
 .csparam tc={tc} td={td} tch={tch} vmid={vdd/2}
 

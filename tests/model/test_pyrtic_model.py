@@ -29,7 +29,7 @@ def ideal():
         front=model.Front(2e-9, 2e-9, 2.0e9, 2.0e9, 0.6, 0.0),
         core=core(),
         window=model.Window(0.0, 0.0, 0.0, 0.0, TCLK / 2),
-        eod=model.EndOfDischarge(0.0, 0.0, 0.0, 50e-12),
+        eod=model.EndOfDischarge(0.0, 0.0, 50e-12),
         noise=model.Noise(1e-3, 1e-3, 0.0))
 
 

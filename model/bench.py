@@ -1,0 +1,305 @@
+#!/usr/bin/env python3
+# =============================================================================
+# bench.py                      model fit and its 2 ns check
+# =============================================================================
+"""Fits the model to block runs at one corner and checks it on transistors.
+
+Run by signoff as the command bench model, in $SIGNOFF_DIR, with
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST set for the corner. With --ratio it
+runs the ratio bench alone and prints the model's ratio terms."""
+
+import argparse
+import concurrent.futures
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+from scipy.optimize import least_squares
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+import pyrtic_model as model  # noqa: E402
+import spice  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+TCLK = 2.5e-9
+LSB = 156.25e-12
+DELAY = 2e-9
+INL_DELAYS = np.arange(0.2e-9, 3.9e-9 + 1e-12, 0.1e-9)
+RATIO_NOMINAL = {0: 16.0, 1: 2.0}
+
+DECKS = {
+    "cmp_ct_drive": "model/decks/cmp_ct_drive.sp",
+    "front":        "model/decks/front.sp",
+    "timing":       "model/decks/timing.sp",
+    "core_ramp":    "model/decks/core_ramp.sp",
+    "noise":        "model/decks/noise.sp",
+    "eod_edge":     "model/decks/eod_edge.sp",
+    "ratio_fine":   "benches/ratio.sp",
+    "ratio_coarse": "benches/ratio.sp",
+    "delay_2ns":    "benches/delay_2ns.sp",
+}
+PARAMS = {"ratio_fine": {"coarse": "0"}, "ratio_coarse": {"coarse": "1"},
+          "delay_2ns": {"tdelay": "2n"}}
+
+
+# -----------------------------------------------------------------------------
+# Reading the runs
+# -----------------------------------------------------------------------------
+def drive_cases(text):
+    """cmp_ct cases as (overdrive V, slope V/s, delay s) and the stop's load."""
+    rows = spice.tagged(text, "drive_case", 4)
+    if len(rows) < 3:
+        raise spice.SimulationFailed(f"cmp_ct_drive: {len(rows)} cases in its log")
+    cases = np.array([[float(od), float(slope) * 1e9, float(delay) * 1e-12]
+                      for _, od, slope, delay in rows])
+    load = spice.figures("cmp_ct_drive", text, ["stop_load_ps"])["stop_load_ps"] * 1e-12
+    return cases, load
+
+
+def edge_cases(text):
+    """cmp_eod cases as (lead of the edge over the crossing s, below, settle s).
+
+    Every case must have decided "above" on the edge before."""
+    rows = spice.tagged(text, "edge_case", 5)
+    if len(rows) < 4:
+        raise spice.SimulationFailed(f"eod_edge: {len(rows)} cases in its log")
+    values = np.array(rows, dtype=float)
+    level = values[:, 2].max() / 2
+    if level <= 0 or np.any(values[:, 2] < level):
+        raise spice.SimulationFailed("eod_edge: a case decided below before its edge")
+    return [(lead * 1e-12, after < level, settle * 1e-12)
+            for _, lead, _, after, settle in values]
+
+
+def effective_lag(cases):
+    """Midpoint between the latest crossing still read "below" and the earliest
+    read "above", as the edge's lead over the crossing; the decisions must flip
+    exactly once along the lead."""
+    ordered = sorted(cases)
+    flags = [below for _, below, _ in ordered]
+    flips = sum(1 for a, b in zip(flags, flags[1:]) if a != b)
+    if flips != 1 or flags[0] or not flags[-1]:
+        raise spice.SimulationFailed("eod_edge: decisions do not flip once from above to below")
+    index = flags.index(True)
+    return (ordered[index - 1][0] + ordered[index][0]) / 2
+
+
+def charge_curve(text):
+    """Rise of vcap against time from the window's opening."""
+    rows = np.array(spice.tagged(text, "charge_point", 2), dtype=float)
+    if len(rows) < 4 or np.any(np.diff(rows[:, 0]) <= 0):
+        raise spice.SimulationFailed("core_ramp: charge curve missing or out of order")
+    return rows[:, 0] * 1e-9, rows[:, 1]
+
+
+def discharge_spans(text):
+    """Discharge slope (V/s) at each level (V) of vcap above vhold."""
+    rows = np.array(spice.tagged(text, "discharge_span", 2), dtype=float)
+    if len(rows) < 3:
+        raise spice.SimulationFailed("core_ramp: fewer than three discharge spans")
+    # The highest span holds the sink's turn-on, which the sink lag carries.
+    rows = rows[np.argsort(rows[:, 0])][:-1]
+    if np.any(rows[:, 1] <= 0):
+        raise spice.SimulationFailed("core_ramp: a discharge span does not fall")
+    return rows[:, 0], rows[:, 1] * 1e9
+
+
+# -----------------------------------------------------------------------------
+# Fits
+# -----------------------------------------------------------------------------
+def fit_comparator(cases):
+    """Least-squares d0, order and flux of the integrator law over every case.
+
+    The flux spans many decades with the order, so its logarithm is fitted,
+    from several starting orders. Returns the comparator and the rms residual
+    in seconds."""
+    def build(x):
+        return model.Comparator(d0=x[0] * 1e-9, flux=10.0 ** x[2], order=x[1])
+
+    def residual(x):
+        comparator = build(x)
+        return [(model.comparator_delay(comparator, slope, od) - delay) * 1e9
+                for od, slope, delay in cases]
+
+    best = None
+    for order in (0.5, 1.0, 1.5, 2.0):
+        start = [0.3, order, math.log10(1e-11) - 9 * (order - 1)]
+        solution = least_squares(residual, x0=start, bounds=([0, 0.2, -40], [5, 4, 0]))
+        if solution.success and (best is None or solution.cost < best.cost):
+            best = solution
+    if best is None:
+        raise spice.SimulationFailed("comparator fit did not converge")
+    rms = math.sqrt(np.mean(np.square(best.fun))) * 1e-9
+    return build(best.x), rms
+
+
+def fit_latch(overdrives, delays):
+    """Latch delay a - tau ln(Vod) through the decision delays."""
+    slope, intercept = np.polyfit(np.log(overdrives), delays, 1)
+    if slope >= 0:
+        raise spice.SimulationFailed("cmp_eod: decision delay does not fall with overdrive")
+    return intercept, -slope
+
+
+def sink_lag(core, top, ramp):
+    """Time a discharge from top to vhold takes beyond its slopes."""
+    levels = np.linspace(0.0, top, 201)
+    rates = np.array([model.discharge_slope(core, level) for level in levels])
+    return ramp - float(np.trapezoid(1.0 / rates, levels))
+
+
+def noise_density_ratio(density, ohms, kelvin):
+    """Tap noise density over that of the tap's resistance, sqrt(4kTR)."""
+    return density / math.sqrt(4 * BOLTZMANN * kelvin * ohms)
+
+
+# -----------------------------------------------------------------------------
+# Parameters from the runs
+# -----------------------------------------------------------------------------
+def parameters(logs):
+    """Model parameters and the figures that they come from."""
+    cases, load_stop = drive_cases(logs["cmp_ct_drive"])
+    comparator, fit_rms = fit_comparator(cases)
+
+    front_names = ["input_interval_ps", "start_slope_v_ns", "stop_slope_v_ns",
+                   "start_drive_v", "stop_drive_v", "event_interval_ps"]
+    f = spice.figures("front", logs["front"], front_names)
+    front = model.Front(interval_source=DELAY, interval_input=f["input_interval_ps"] * 1e-12,
+                        slope_start=f["start_slope_v_ns"] * 1e9,
+                        slope_stop=f["stop_slope_v_ns"] * 1e9,
+                        drive=(f["start_drive_v"] + f["stop_drive_v"]) / 2,
+                        load_stop=load_stop)
+
+    times, rises = charge_curve(logs["core_ramp"])
+    levels, slopes = discharge_spans(logs["core_ramp"])
+    core = model.Core(charge_time=times, charge_rise=rises, discharge_level=levels,
+                      discharge_slope=slopes, sink_lag=0.0)
+
+    # The sink's start is read where ctrl's cells drive it, in the timing run.
+    t = spice.figures("timing", logs["timing"],
+                      ["event_ps", "window_skew_ps", "reset_offset_mv", "charge_mv",
+                       "rounding_ns", "vhold_drift_mv", "ramp_ns"])
+    top = (t["charge_mv"] + t["reset_offset_mv"] + t["vhold_drift_mv"]) * 1e-3
+    core.sink_lag = sink_lag(core, top, t["ramp_ns"] * 1e-9)
+    window_timing = (t["event_ps"] + t["window_skew_ps"]) * 1e-12
+    window = model.Window(skew=t["window_skew_ps"] * 1e-12,
+                          v_close=t["charge_mv"] * 1e-3 - model.charge(core, window_timing),
+                          v_reset=t["reset_offset_mv"] * 1e-3,
+                          v_drift=t["vhold_drift_mv"] * 1e-3,
+                          rounding=t["rounding_ns"] * 1e-9)
+
+    cases = edge_cases(logs["eod_edge"])
+    lag = effective_lag(cases)
+    edge_slope = spice.figures("eod_edge", logs["eod_edge"], ["slope_mv_ns"])["slope_mv_ns"] * 1e6
+    below = [(edge_slope * (lead - lag), settle) for lead, is_below, settle in cases if is_below]
+    delay_a, delay_tau = fit_latch([od for od, _ in below], [settle for _, settle in below])
+    eod = model.EndOfDischarge(lag=lag, delay_a=delay_a, delay_tau=delay_tau)
+
+    n = spice.figures("noise", logs["noise"],
+                      ["ct_in_v", "eod_out_v", "eod_gain", "core_out_v", "tap_density", "tap_ohm"])
+    if n["eod_gain"] <= 0:
+        raise spice.SimulationFailed("noise: cmp_eod gain is not positive")
+    noise = model.Noise(comparator=n["ct_in_v"], end_of_discharge=n["eod_out_v"] / n["eod_gain"],
+                        core=n["core_out_v"])
+
+    found = model.Parameters(tclk=TCLK, comparator=comparator, front=front, core=core,
+                             window=window, eod=eod, noise=noise)
+    kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    terms = {
+        "comparator_d0_ps":      comparator.d0 * 1e12,
+        "comparator_order":      comparator.order,
+        "comparator_fit_rms_ps": fit_rms * 1e12,
+        "stop_load_ps":          load_stop * 1e12,
+        "event_model_ps":        model.event_interval(found, DELAY) * 1e12,
+        "event_front_ps":        f["event_interval_ps"],
+        "window_skew_ps":        t["window_skew_ps"],
+        "close_mv":              window.v_close * 1e3,
+        "reset_mv":              t["reset_offset_mv"],
+        "drift_mv":              t["vhold_drift_mv"],
+        "rounding_ns":           t["rounding_ns"],
+        "sink_lag_ns":           core.sink_lag * 1e9,
+        "eod_lag_ps":            lag * 1e12,
+        "eod_slope_mv_ns":       edge_slope * 1e-6,
+        "latch_tau_ps":          delay_tau * 1e12,
+        "tap_noise_ratio":       noise_density_ratio(n["tap_density"], n["tap_ohm"], kelvin),
+    }
+    return found, terms
+
+
+def ratio_terms(logs):
+    """Current ratio of both ranges through the model's ratio error."""
+    terms = {}
+    for coarse, name in ((0, "fine"), (1, "coarse")):
+        key = f"ratio_{name}"
+        if key not in logs:
+            continue
+        ratio = spice.figures(key, logs[key], ["ratio"])["ratio"]
+        terms[f"{key}"] = ratio
+        terms[f"{key}_error_pct"] = 100 * model.ratio_error(ratio, RATIO_NOMINAL[coarse])
+    return terms
+
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+def simulate(names):
+    """Every run, the whole circuit beside the blocks; any failure raises."""
+    logs = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        whole = [n for n in names if n == "delay_2ns"]
+        blocks = [n for n in names if n != "delay_2ns"]
+        futures = {n: pool.submit(spice.run, n, DECKS[n], PARAMS.get(n)) for n in whole}
+        for name in blocks:
+            logs[name] = spice.run(name, DECKS[name], PARAMS.get(name))
+        for name, future in futures.items():
+            logs[name] = future.result()
+    return logs
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--ratio", action="store_true", help="ratio bench and ratio terms only")
+    options = parser.parse_args(argv)
+
+    try:
+        if options.ratio:
+            report(ratio_terms(simulate(["ratio_fine"])))
+            return 0
+
+        logs = simulate(list(DECKS))
+        found, terms = parameters(logs)
+        terms.update(ratio_terms(logs))
+
+        code = model.analog_code(found, DELAY)
+        predicted, _ = model.count(found, DELAY)
+        whole = spice.figures("delay_2ns", logs["delay_2ns"], ["count", "code_analog"])
+        inl = model.integral_nonlinearity(INL_DELAYS,
+                                          [model.analog_code(found, d) for d in INL_DELAYS])
+        figures = {
+            "model_count":      predicted,
+            "model_code":       code,
+            "transistor_count": whole["count"],
+            "transistor_code":  whole["code_analog"],
+            "agreement_lsb":    abs(predicted - whole["count"]),
+            "code_gap_lsb":     code - whole["code_analog"],
+            "inl_lsb":          inl,
+            "jitter_lsb":       model.jitter(found, LSB),
+        }
+        report(terms)
+        report(figures)
+    except (spice.SimulationFailed, KeyError, ValueError) as failure:
+        print(f"model: {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -6,10 +6,15 @@
 
 Run by signoff as the command bench model, in $SIGNOFF_DIR, with
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST set for the corner. With --ratio it
-runs the ratio bench alone and prints the model's ratio terms."""
+runs the ratio bench alone and prints the model's ratio terms. With --sweep
+it leaves out the whole-circuit run and writes the model's fine-range
+transfer curve and its jitter against the input edge rate into
+$SIGNOFF_DIR, for the records of make model-sweep."""
 
 import argparse
 import concurrent.futures
+import csv
+import dataclasses
 import math
 import os
 import pathlib
@@ -28,6 +33,8 @@ TCLK = 2.5e-9
 LSB = 156.25e-12
 DELAY = 2e-9
 INL_DELAYS = np.arange(0.2e-9, 3.9e-9 + 1e-12, 0.1e-9)
+CURVE_DELAYS = np.arange(0.1e-9, 4.0e-9 + 1e-12, 0.05e-9)
+EDGE_SLOPES = [0.1e9, 0.2e9, 0.5e9, 1e9, 2e9, 5e9]
 RATIO_NOMINAL = {0: 16.0, 1: 2.0}
 
 DECKS = {
@@ -259,6 +266,52 @@ def simulate(names):
     return logs
 
 
+def gain_error(parameters):
+    """Slope of the codes over 0.2 to 3.9 ns against one code per LSB, in percent."""
+    codes = [model.analog_code(parameters, delay) for delay in INL_DELAYS]
+    slope = np.polyfit(INL_DELAYS, codes, 1)[0]
+    return 100 * (slope * LSB - 1)
+
+
+def jitter_against_slope(parameters):
+    """Jitter estimate with both comparator inputs at each edge rate."""
+    rows = []
+    for slope in EDGE_SLOPES:
+        front = dataclasses.replace(parameters.front, slope_start=slope, slope_stop=slope)
+        rows.append((slope * 1e-9, model.jitter(dataclasses.replace(parameters, front=front), LSB)))
+    return rows
+
+
+def write_rows(path, header, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        writer.writerows(rows)
+
+
+def sweep(folder):
+    """Block runs only; transfer curve and jitter rows go into folder."""
+    names = [name for name in DECKS if name != "delay_2ns"]
+    logs = simulate(names)
+    found, terms = parameters(logs)
+    terms.update(ratio_terms(logs))
+    write_rows(folder / "transfer.csv", ["delay_ns", "code"],
+               [(f"{delay * 1e9:.2f}", f"{model.analog_code(found, delay):.4f}")
+                for delay in CURVE_DELAYS])
+    write_rows(folder / "jitter.csv", ["edge_v_ns", "jitter_lsb"],
+               [(f"{slope:g}", f"{value:.4f}") for slope, value in jitter_against_slope(found)])
+    count, _ = model.count(found, DELAY)
+    terms.update({
+        "model_count": count,
+        "model_code":  model.analog_code(found, DELAY),
+        "inl_lsb":     model.integral_nonlinearity(
+            INL_DELAYS, [model.analog_code(found, delay) for delay in INL_DELAYS]),
+        "gain_pct":    gain_error(found),
+        "jitter_lsb":  model.jitter(found, LSB),
+    })
+    return terms
+
+
 def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -267,11 +320,15 @@ def report(figures):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--ratio", action="store_true", help="ratio bench and ratio terms only")
+    parser.add_argument("--sweep", action="store_true", help="block runs and records only")
     options = parser.parse_args(argv)
 
     try:
         if options.ratio:
             report(ratio_terms(simulate(["ratio_fine"])))
+            return 0
+        if options.sweep:
+            report(sweep(pathlib.Path(os.environ["SIGNOFF_DIR"])))
             return 0
 
         logs = simulate(list(DECKS))
@@ -289,8 +346,9 @@ def main(argv=None):
             "transistor_count": whole["count"],
             "transistor_code":  whole["code_analog"],
             "agreement_lsb":    abs(predicted - whole["count"]),
-            "code_gap_lsb":     code - whole["code_analog"],
+            "crossing_gap_lsb": code - model.decision_shift(found) / TCLK - whole["code_analog"],
             "inl_lsb":          inl,
+            "gain_pct":         gain_error(found),
             "jitter_lsb":       model.jitter(found, LSB),
         }
         report(terms)

@@ -15,3 +15,11 @@ model-tests:
 # -----------------------------------------------------------------------------
 model-ratio: layout
 	$(PYTHON) model/ratio_check.py
+
+# -----------------------------------------------------------------------------
+# Records: corners, supply and temperature
+# -----------------------------------------------------------------------------
+.PHONY: model-sweep
+
+model-sweep: ctrl layout
+	$(PYTHON) tools/model_sweep.py --jobs 3

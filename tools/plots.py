@@ -59,6 +59,9 @@ def read_model(path):
     except Missing as error:
         raise Missing(f"the model's transfer curve is missing ({error}); the model "
                       "writes it, and transfer_fine.png is not drawn without it") from None
+    # the typical corner at its own supply and temperature
+    rows = [row for row in rows if row.get("corner", "tt") == "tt"
+            and not row.get("vdd") and not row.get("temp")]
     try:
         points = sorted((float(row["delay_ns"]), float(row["code"])) for row in rows)
     except ValueError as error:

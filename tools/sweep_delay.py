@@ -33,8 +33,8 @@ CIRCUIT = ["cells", "benches", "signoff", "layout", "rtl"]
 # -----------------------------------------------------------------------------
 # group, bench, corner, --at values
 # vdd is set alone, so vdrv and the input swing stay at the corner's 1.2 V.
-# The bench stops at 180 ns, before done of a delay above about 2.2 ns at tt,
-# so the longer delays run to 210 ns.
+# These runs were made when the bench stopped at 180 ns, before done of a
+# delay above about 2.2 ns at tt, so the longer delays run to 210 ns.
 DELAYS_NS = [0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5]
 POINTS = ([("transfer", "delay_2ns", "tt", [f"tdelay={delay}n"] + ["tsim=210n"] * (delay > 2))
            for delay in DELAYS_NS]

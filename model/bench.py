@@ -73,9 +73,9 @@ def edge_cases(text):
     rows = spice.tagged(text, "edge_case", 5)
     if len(rows) < 4:
         raise spice.SimulationFailed(f"eod_edge: {len(rows)} cases in its log")
+    level = spice.figures("eod_edge", text, ["level_v"])["level_v"]
     values = np.array(rows, dtype=float)
-    level = values[:, 2].max() / 2
-    if level <= 0 or np.any(values[:, 2] < level):
+    if np.any(values[:, 2] < level):
         raise spice.SimulationFailed("eod_edge: a case decided below before its edge")
     return [(lead * 1e-12, after < level, settle * 1e-12)
             for _, lead, _, after, settle in values]

@@ -106,7 +106,8 @@ foreach case 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
   echo "edge_case $case $&lead_ps $&before $&after $&settle"
 end
 let clock_ps = 1e12 * (tedge - tprev)
-print slope_mv_ns clock_ps
+let level_v = vmid
+print slope_mv_ns clock_ps level_v
 .endc
 
 .end

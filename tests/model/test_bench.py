@@ -79,7 +79,7 @@ def edge_log():
             settle, after = 0, 1.19995
         lines += ["tcross              =  1.853716e-08",
                   f"edge_case {case} {lead} 1.1999 {after} {settle:.6f}"]
-    return "\n".join(lines) + "\n" + printed(slope_mv_ns=EDGE_SLOPE * 1e-6, clock_ps=2500)
+    return "\n".join(lines) + "\n" + printed(slope_mv_ns=EDGE_SLOPE * 1e-6, clock_ps=2500, level_v=0.6)
 
 
 def noise_log():
@@ -165,7 +165,8 @@ def test_edge_cases_in_seconds_with_the_after_decision():
     text = ("edge_case 1 533.21 1.1999 -9.85156E-06 1076.99\n"
             "edge_case 12 -21.22 1.1999 -9.84959E-06 1224.73\n"
             "edge_case 15 -174.33 1.1999 1.19995 0\n"
-            "edge_case 18 -407.22 1.1999 1.19995 0\n")
+            "edge_case 18 -407.22 1.1999 1.19995 0\n"
+            "level_v = 0.6\n")
     cases = bench.edge_cases(text)
     assert [below for _, below, _ in cases] == [True, True, False, False]
     assert [lead for lead, _, _ in cases] == pytest.approx([533.21e-12, -21.22e-12,
@@ -177,18 +178,23 @@ def test_edge_case_below_before_its_edge():
     text = ("edge_case 1 533.21 1.1999 -9.85E-06 1076.99\n"
             "edge_case 2 485.08 -9.8E-06 -9.85E-06 1083.61\n"
             "edge_case 15 -174.33 1.1999 1.19995 0\n"
-            "edge_case 18 -407.22 1.1999 1.19995 0\n")
+            "edge_case 18 -407.22 1.1999 1.19995 0\n"
+            "level_v = 0.6\n")
     with pytest.raises(Failed, match="below before its edge"):
         bench.edge_cases(text)
 
 
-@pytest.mark.xfail(strict=True, reason="edge_cases sets its level at half the largest 'before' "
-                   "reading, so a log in which every case already reads low before its edge "
-                   "passes when those readings sit a little above 0 V")
 def test_edge_cases_all_below_before_their_edges():
     text = "".join(f"edge_case {case} {lead} 2e-06 -9.85E-06 1100\n"
-                   for case, lead in enumerate([300, 100, -100, -300], start=1))
+                   for case, lead in enumerate([300, 100, -100, -300], start=1)) + "level_v = 0.6\n"
     with pytest.raises(Failed, match="below before its edge"):
+        bench.edge_cases(text)
+
+
+def test_edge_cases_without_their_level():
+    text = "".join(f"edge_case {case} {lead} 1.1999 1.19995 0\n"
+                   for case, lead in enumerate([300, 100, -100, -300], start=1))
+    with pytest.raises(Failed, match="level_v"):
         bench.edge_cases(text)
 
 

@@ -138,13 +138,14 @@ The two commands are:
 
 ```
 make        # synthesises ctrl and runs the 2 ns conversion at typical, printing the count
-make test   # what CI runs: synthesis, the logic bench, the flow's parser tests, the core layout and signoff run of both configurations
+make test   # what CI runs: synthesis, the logic bench, the flow's and the model's tests, the core layout and signoff run of both configurations
 ```
 
 `make test` needs ngspice 45, Yosys with read_slang, Icarus Verilog, OpenROAD, KLayout, the
-OpenROAD flow scripts under FLOW_HOME, Python 3 with the klayout module and pytest, the IHP SG13G2
-kit under PDK_ROOT and `signoff` on the PATH. .ci/run checks for them, installs make, Python 3 and
-git where they are missing and installs pytest with pip. It runs `make test`, and beside it `make`
+OpenROAD flow scripts under FLOW_HOME, Python 3 with the klayout module, numpy, scipy and pytest,
+the IHP SG13G2 kit under PDK_ROOT and `signoff` on the PATH. .ci/run checks for them, installs
+make, Python 3 and git where they are missing, and installs numpy, scipy and pytest with pip (or
+as Debian packages where pip is refused). It runs `make test`, and beside it `make`
 on a fresh clone of the commit in build/fresh, so the first command is checked as a new user runs
 it.
 
@@ -157,10 +158,11 @@ The following table lists the folders.
 | cells | one hand-written SPICE subcircuit a block, and the top level pyrtic.spice |
 | rtl | ctrl.sv, the conversion control |
 | flow | the OpenROAD flow configuration of ctrl, its constraints, its run script and the parser of its reports (`make flow`, `make flow-bench`) |
-| tools | Yosys script, the generator of build/ctrl/ctrl.spice, the copy of the kit's cell models that Icarus compiles, and the scripts of the crossing and pulse-width records (`make crossings`, `make sweep-pulse`) |
+| model | the converter model (pyrtic_model.py), its block decks, the command bench that fits it and checks it on transistors (bench.py) and the ratio check of the fine-tap fault |
+| tools | Yosys script, the generator of build/ctrl/ctrl.spice, the copy of the kit's cell models that Icarus compiles, the scripts of the crossing, pulse-width, delay and model records (`make crossings`, `make sweep-pulse`, `make sweep-delay`, `make model-sweep`) and of the datasheet's plots (`make plots`) |
 | benches | ngspice decks, one a row figure, and the shared bench drivers |
 | layout | core.py, which draws the converter core with the kit's PCells into build/gds/core.gds, and plot.py, which makes doc/core_layout.png from it |
 | crossings | the configuration of the passive crossing corners, outside CI |
-| tests | the Icarus logic bench with the kept cells' delays for its gate-level run, the tests of the flow's report parser and the planted faults |
+| tests | the Icarus logic bench with the kept cells' delays for its gate-level run, the tests of the flow's report parser and of the model, and the planted faults |
 | signoff | both sign-off configurations (pyrtic and core), the locked limits and the pending list |
 | doc | design review findings, the core layout note, the flow note, the crossing, pulse-width and error-term records and the notes on design failures |

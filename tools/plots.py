@@ -53,9 +53,11 @@ def read_sweep(path):
 
 
 def read_model(path):
-    """(delay in ns, fractional code) of the model's transfer curve, by delay."""
+    """(delay in ns, fractional code) of the model's transfer curve, by delay, and
+    the revision that its generator names."""
     try:
         rows = rows_of(path, ["delay_ns", "code"])
+        first = pathlib.Path(path).read_text().splitlines()[0]
     except Missing as error:
         raise Missing(f"the model's transfer curve is missing ({error}); the model "
                       "writes it, and transfer_fine.png is not drawn without it") from None
@@ -68,7 +70,9 @@ def read_model(path):
         raise Missing(f"{path}: {error}") from None
     if not points:
         raise Missing(f"{path}: no point of the model's transfer curve")
-    return points
+    if "revision" not in first:
+        raise Missing(f"{path}: its first line names no revision")
+    return points, first.split("revision")[-1].strip()
 
 
 def select(rows, group, **values):
@@ -102,8 +106,9 @@ def limits(axes, value, label):
 
 
 def transfer(pyplot, rows, model, path):
+    model, model_revision = model
     chosen = select(rows, "transfer")
-    figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(6, 6), sharex=True,
+    figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(6, 6.5), sharex=True,
                                             gridspec_kw={"height_ratios": [2, 1]})
     delays = [number(row, "tdelay_ns") for row in chosen]
     span = [0, max(delays + [model[-1][0]])]
@@ -111,14 +116,14 @@ def transfer(pyplot, rows, model, path):
     top.plot(span, [delay / LSB_NS for delay in span], color="0.5", linewidth=0.8,
              label="ideal, delay / 156.25 ps")
     top.plot([delay for delay, _ in model], [code for _, code in model], color="C1",
-             label="model")
+             label="model, fractional code")
     points(top, chosen, "tdelay_ns", "count")
     top.set_ylabel("count")
     top.legend(fontsize=8)
     top.grid(alpha=0.3)
 
     bottom.plot([delay for delay, _ in model], [code - delay / LSB_NS for delay, code in model],
-                color="C1", label="model")
+                color="C1", label="model, fractional code")
     points(bottom, chosen, "tdelay_ns", "error_lsb")
     limits(bottom, DELAY_LIMIT_LSB, "limit of delay_2ns")
     bottom.set_xlabel("delay (ns)")
@@ -126,8 +131,10 @@ def transfer(pyplot, rows, model, path):
     bottom.legend(fontsize=8)
     bottom.grid(alpha=0.3)
 
-    figure.suptitle("Fine-range transfer, delay_2ns at tt\n"
-                    f"signoff sim runs of revision {revisions(chosen)}\n{SOURCE}", fontsize=9)
+    figure.suptitle("Fine-range transfer at tt\n"
+                    f"transistors: delay_2ns, signoff sim runs of revision {revisions(chosen)}\n"
+                    f"{SOURCE}\nmodel: make model-sweep of revision {model_revision}",
+                    fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
     pyplot.close(figure)

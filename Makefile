@@ -6,7 +6,7 @@ CONFIG  := signoff/pyrtic.toml
 CONFIGS := signoff/pyrtic.toml signoff/core.toml
 SIGNOFF ?= signoff
 
-.PHONY: all test signoff pending count
+.PHONY: all test tool-tests signoff pending count
 
 all: ctrl layout count
 
@@ -21,7 +21,11 @@ count: ctrl layout
 	$(SIGNOFF) sim $(CONFIG) delay_2ns --corner tt --samples 0 --out build/count | grep -o "count=[0-9]*"
 
 # what CI runs
-test: ctrl logic-bench flow-tests model-tests layout signoff
+test: ctrl logic-bench flow-tests model-tests tool-tests layout signoff
+
+# tests of the record and plot scripts
+tool-tests:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/tools
 
 # Each configuration's last line is its verdict; the target fails unless
 # every one ends in SIGNOFF PASS or SIGNOFF OPEN.

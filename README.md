@@ -138,7 +138,7 @@ The two commands are:
 
 ```
 make        # synthesises ctrl and runs the 2 ns conversion at typical, printing the count
-make test   # what CI runs: synthesis, the logic bench, the flow's and the model's tests, the core layout and signoff run of both configurations
+make test   # what CI runs: synthesis, the logic bench, the tests of the flow, the model and the record scripts, the core layout and signoff run of both configurations
 ```
 
 `make test` needs ngspice 45, Yosys with read_slang, Icarus Verilog, OpenROAD, KLayout, the

@@ -89,18 +89,44 @@ the tap's 68.2 kOhm at tt (tap_noise_ratio 1.02).
 4 Results
 =========
 
-RESULTS
+The model bench's figures at the three corners are given in the datasheet,
+Section 10, and the model's sweeps at the supply and temperature ends in the
+record "Pyrtic model sweep". At every corner the model's count equals the
+transistors' count for the 2 ns delay, and its fractional code lies within
+0.05 LSB of the whole circuit's code_analog (13.438 against 13.479 at tt,
+13.915 against 13.952 at ss_cold, 13.043 against 13.028 at ff_hot). At
+ff_hot both codes lie within 0.05 LSB of a rounding boundary, so a change of
+either by that much can move one count and not the other.
 
 5 Limits of the model
 =====================
 
-The model reads each term from its own block run, not from the whole circuit.
-At tt the timing run gives a window skew of 35.1 ps, a reset offset of 4.39
-mV, a vhold drift of 1.17 mV and a rounding interval of 0.187 ns, where the
-whole circuit gives 56.9 ps, 2.83 mV, 3.43 mV and 0.246 ns (CI run of
-revision 4ec0462). The front-end deck biases the comparators from ideal 5 uA
-diodes, and its events are 1941 ps apart for a 2 ns source where the model's
-comparator law gives 1957 ps. The comparator law leaves an rms residual of
-68 ps over its nine cases at tt, most of it on the slowest ramp. Each of
-these terms is below 0.15 LSB, and together they leave the model's
-fractional code within 0.2 LSB of the transistors' at 2 ns.
+The model reads each term from its own block run, not from the whole
+circuit, and the terms do not each match the whole circuit. The following
+table compares them at tt, with the whole circuit's figures from the
+CI run of revision 70e1774 and the differences in LSB of the count.
+
+========================  ============  =============  ================
+Term                      Block run     Whole circuit  Difference (LSB)
+========================  ============  =============  ================
+window skew               35.1 ps       56.9 ps        -0.14
+reset offset              4.39 mV       2.83 mV        +0.14
+vhold drift               1.17 mV       3.43 mV        -0.20
+rounding interval         0.187 ns      0.246 ns       +0.02
+start-to-stop events      1957 ps       1959 ps        -0.01
+========================  ============  =============  ================
+
+These differences add up to -0.19 LSB, and the reset and drift terms cancel
+in part. The rest of the 0.04 LSB gap at tt is in the charge and discharge
+terms, which the block runs read on the same extracted core. The model's
+agreement at 2 ns is therefore not a check of each term. The hold-node terms
+differ because the timing deck drives the core from a rebuilt copy of ctrl's
+cells, without the logic's wake and sequencing, and the pending items
+hold_node and window_skew record the whole circuit's figures.
+
+The front-end deck biases the comparators from ideal 5 uA diodes, and its
+events are 1941 ps apart for a 2 ns source where the model's comparator law
+gives 1957 ps. The comparator law leaves an rms residual of 59 to 91 ps over
+its nine cases, most of it on the slowest ramp and the largest step. The
+model assumes that every window opens the steering pair, which a window
+shorter than 127 to 162 ps never does on transistors (short_delay).

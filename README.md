@@ -71,7 +71,7 @@ at once and the logic rail is discharged, so the count is read before en falls.
 
 The following table gives each row of the specification's limits with its figure at each corner,
 on the whole circuit with the drawn core simulated from its extracted layout (capacitance only)
-and ctrl as its kit cells. Every figure is from the clean-clone CI run of revision 4ec0462
+and ctrl as its kit cells. Every figure is from the clean-clone CI run of revision 70e1774
 (`signoff run signoff/pyrtic.toml` inside `.ci/run`), whose circuit and benches are those of this
 revision, unless the row names another run. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
 -40 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
@@ -90,11 +90,12 @@ revision, unless the row names another run. The corners are tt (1.2 V, 27 C), ss
 | function_tt, function | modes | at most 3 LSB | 1.54 | 2.32 | 1.57 | met |
 | logic_bench | logic (Icarus) | 0 failures | 0 | | | met |
 | logic_reset | logic (Icarus) | 0 unknown outputs | 0 | | | met |
-| model_agreement | model | at most 1 LSB | | | | not built, pending |
-| flow_setup | flow, worst of the kit's slow and fast Liberty (signoff sim of revision 8a8abf9) | slack at least 0 | 0.1556 ns | | | met |
-| flow_hold | flow, worst of the kit's slow and fast Liberty (signoff sim of revision 8a8abf9) | slack at least 0 | 0.1118 ns | | | met |
-| flow_violations | flow, routing, antenna and block DRC (signoff sim of revision 8a8abf9) | no violation | 0 | | | met, with the DRC deck's density rules off (flow_density, pending) |
+| model_agreement | model, fitted to its block runs, against its own whole-circuit 2 ns run | at most 1 LSB | 0 (13 and 13) | 0 (14 and 14) | 0 (13 and 13) | met |
+| flow_setup | flow, worst of the kit's slow and fast Liberty | slack at least 0 | 0.1556 ns | | | met |
+| flow_hold | flow, worst of the kit's slow and fast Liberty | slack at least 0 | 0.1118 ns | | | met |
+| flow_violations | flow, routing, antenna and block DRC | no violation | 0 | | | met, with the DRC deck's density rules off (flow_density, pending) |
 | delay_2ns_stretch (stretch) | delay_2ns | within 1 LSB | +0.2 | +1.2 | +0.2 | printed, ss_cold outside |
+| model_inl (stretch) | model, 0.2 to 3.9 ns | at most 1 LSB | 0.18 | 0.23 | 0.17 | printed, met |
 | core_area (stretch) | layout | reported | 34,420 um2 | | | printed |
 
 delay_2ns and pulse_20ns also print each term of the error budget. The record "Pyrtic conversion
@@ -110,22 +111,28 @@ row core_ratio_mismatch on the extracted core at every corner (design note "Conv
 layout"). Its area, core.area_um2, is 34,420 um2. In the same CI run it ended in SIGNOFF PASS: DRC
 and LVS clean, core_ratio_mismatch 0.73 % at worst over 30 samples at tt on the extracted core,
 and the layout fault failing LVS. The pyrtic configuration ended in SIGNOFF OPEN, with every
-failed row on the pending list. The whole CI run took 44.5 minutes on 8 cores.
+failed row on the pending list. The whole CI run took 75 minutes 45 seconds on 8 cores (specification
+group 2,816 s, faults 1,507 s), over the 75 minutes set for this stage and the 45 minutes of the
+project (pending list, run_time).
 
 The block benches were also run where the supply and temperature ranges cross the sign-off
 corners (`make crossings`, outside CI, record "Pyrtic block benches at crossings"); the budgets
 missed there are on the pending list under crossings.
 
-The three planted faults are caught by `signoff run`: the count without its latency compensation
-fails the logic bench (42 failures), the header driven by en fails the leakage row (828,588 nA
-against 500 nA at ff_hot on Sparse 1.3), and the layout script that routes one fine charge unit's
-drain to vdump fails LVS of the core (64 PMOS in the layout against 63 in the schematic), all in
-the same CI run. The logic bench of that run simulated the RTL alone. It now also runs the
-synthesised netlist of the flow, and with the first fault applied to a copy of revision 8a8abf9,
-`make logic-bench` reads 84 failures (42 in each run). The open items, with their reasons and
+The four planted faults are caught by `signoff run` in the same CI run. The count without its
+latency compensation fails the logic bench (84 failures, 42 in the RTL run and 42 in the run of
+the flow's synthesised netlist). The header driven by en fails the leakage row (828,588 nA against
+500 nA at ff_hot on Sparse 1.3). The layout script that routes one fine charge unit's drain to
+vdump fails LVS of the core. One unit of the fine discharge tap left out (in the mirror bank, with
+a dummy in its place in the drawn row) makes delay_2ns read 26, 27 and 25 at tt, ss_cold and
+ff_hot (+12.2 to +14.2 LSB), and moves the model's fine ratio to 31.89 (+99.3 percent), which
+fails `make model-ratio`. The open items, with their reasons and
 best figures, are in signoff/pending.
 
-The draft datasheet in doc ("Pyrtic datasheet") gives these rows with the delay sweep, the shortest delay and the plots.
+The model of the converter, its fits and its limits are described in the note "Pyrtic converter
+model", and its sweeps over supply and temperature in the record "Pyrtic model sweep". The
+datasheet in doc ("Pyrtic datasheet") gives these rows with the delay sweep, the model's figures,
+the shortest delay and the plots.
 
 ## 5 Sign-off
 

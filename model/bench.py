@@ -266,11 +266,20 @@ def simulate(names):
     return logs
 
 
-def gain_error(parameters):
-    """Slope of the codes over 0.2 to 3.9 ns against one code per LSB, in percent."""
+def predictions(parameters):
+    """The model's 2 ns count and code, and its fine-range linearity and jitter.
+
+    The gain is the slope of the codes over 0.2 to 3.9 ns against one code
+    per LSB, in percent."""
     codes = [model.analog_code(parameters, delay) for delay in INL_DELAYS]
-    slope = np.polyfit(INL_DELAYS, codes, 1)[0]
-    return 100 * (slope * LSB - 1)
+    count, _ = model.count(parameters, DELAY)
+    return {
+        "model_count": count,
+        "model_code":  model.analog_code(parameters, DELAY),
+        "inl_lsb":     model.integral_nonlinearity(INL_DELAYS, codes),
+        "gain_pct":    100 * (np.polyfit(INL_DELAYS, codes, 1)[0] * LSB - 1),
+        "jitter_lsb":  model.jitter(parameters, LSB),
+    }
 
 
 def jitter_against_slope(parameters):
@@ -300,15 +309,7 @@ def sweep(folder):
                 for delay in CURVE_DELAYS])
     write_rows(folder / "jitter.csv", ["edge_v_ns", "jitter_lsb"],
                [(f"{slope:g}", f"{value:.4f}") for slope, value in jitter_against_slope(found)])
-    count, _ = model.count(found, DELAY)
-    terms.update({
-        "model_count": count,
-        "model_code":  model.analog_code(found, DELAY),
-        "inl_lsb":     model.integral_nonlinearity(
-            INL_DELAYS, [model.analog_code(found, delay) for delay in INL_DELAYS]),
-        "gain_pct":    gain_error(found),
-        "jitter_lsb":  model.jitter(found, LSB),
-    })
+    terms.update(predictions(found))
     return terms
 
 
@@ -335,22 +336,15 @@ def main(argv=None):
         found, terms = parameters(logs)
         terms.update(ratio_terms(logs))
 
-        code = model.analog_code(found, DELAY)
-        predicted, _ = model.count(found, DELAY)
         whole = spice.figures("delay_2ns", logs["delay_2ns"], ["count", "code_analog"])
-        inl = model.integral_nonlinearity(INL_DELAYS,
-                                          [model.analog_code(found, d) for d in INL_DELAYS])
-        figures = {
-            "model_count":      predicted,
-            "model_code":       code,
+        figures = predictions(found)
+        crossing = figures["model_code"] - model.decision_shift(found) / TCLK
+        figures.update({
             "transistor_count": whole["count"],
             "transistor_code":  whole["code_analog"],
-            "agreement_lsb":    abs(predicted - whole["count"]),
-            "crossing_gap_lsb": code - model.decision_shift(found) / TCLK - whole["code_analog"],
-            "inl_lsb":          inl,
-            "gain_pct":         gain_error(found),
-            "jitter_lsb":       model.jitter(found, LSB),
-        }
+            "agreement_lsb":    abs(figures["model_count"] - whole["count"]),
+            "crossing_gap_lsb": crossing - whole["code_analog"],
+        })
         report(terms)
         report(figures)
     except (spice.SimulationFailed, KeyError, ValueError) as failure:

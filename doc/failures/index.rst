@@ -1,0 +1,49 @@
+===============================
+Pyrtic design failure notes
+===============================
+
+Each note gives one failure met during the design, its cause and its fix,
+with the run that showed it. The following table lists them by block.
+
+======================================================  ==============  ==========================================================================
+Note                                                    Block           Cause
+======================================================  ==============  ==========================================================================
+Power-down leakage of cmp_ct                            cmp_ct          output and summing nodes left high with the bias lines parked
+Saturated summing stage in cmp_ct                       cmp_ct          top sources smaller than both tails, so a cascode cut off
+Start and stop skew of cmp_ct on 1 ns edges             cmp_ct          the idle input pair helps the start and never the stop
+Conversion gain of the core                             core            steered currents landed on vhold, which dipped as the window opened
+Core budgets at the supply crossings                    core            headroom of the matched PMOS units at low supply, not isolated
+Systematic error of the current ratio                   core            switched-off cascode source recharged at each window edge
+Slow coarse current after wake                          core            idle range's cascode bled into the shared steering node
+Pre-mirror current and finger width                     mirrors         kit threshold moves with finger width, so one wide finger mirrored high
+Power-down leakage of the bias legs                     mirrors         legs parked at vdd held the full supply across 1 um devices
+Hold node moved by the dump buffer                      holdbuf         the dump buffer took vhold as its input
+Hold buffer settling after wake                         holdbuf         output gate slewed at the tail current over the Miller capacitor
+Hold level not settled at ready                         holdbuf         hold buffer biased from the comparators' slow pbias line
+Channel charge of a cmp_eod input pair switched on      cmp_eod         input pair switched on at the discharge took charge from vcap
+Clocked kick of the end-of-discharge latch              cmp_eod         clocked input pair sat directly on vcap and vhold
+Latch mismatch in a sample of the 2 ns delay            cmp_eod         preamplifier gain of about 2 leaves the latch offset undivided
+cmp_eod latch unresolved at the slow corner             cmp_eod         too little latch transconductance near the input common mode
+Offset spread of cmp_eod                                cmp_eod         second preamplifier stage gained about 1
+Count lost at the slow corner                           ctrl            eod used unsynchronised by the counter and state register
+Gate-level bench on the kit's models                    ctrl            zero-delay kit models against the timed reference model
+Kept cells in the OpenROAD flow                         ctrl flow       dont-touch cells on a net over the fanout limit and on clock pins
+Density rules on the routed control block               ctrl flow       no fill in the unfilled block for the deck's density rules
+Header leakage in power-down                            pwr             narrow header fingers leak far more than wide ones
+Operating point with en low                             pwr             the unpowered logic rail had no defined DC level
+Reference ladder settling at high vdrv                  inmux           the 1 mV band takes longer as the tap's final value grows
+Short pulses in pulse mode                              cmp_ct, ctrl    the stop comparator must fall and rise again before its event
+Charge window shortened by its driver                   tvc             one gate more on one side of the cross-coupled driver pair
+Rounding point of the discharge                         tvc, ctrl       first counted edge came before the sink switched at ss_cold
+Shorted ports in the first core layout                  layout          each PCell column counted twice by the script
+Off-grid vias and short tracks in the core              layout          pin offsets between grid points, single-pin tracks too short
+Coupling onto vhold in the drawn core                   layout          the spines of vhold and vdump ran side by side
+Metal1 area of the narrow driver gates                  layout          via pads on narrow columns under the minimum area
+Hold-node margins of the drawn core                     layout          capacitance on vhold and its neighbours, not isolated
+Current ratio on the extracted core                     layout          coupling of the bias lines to the switching nets
+Charge window lengthened by the drawn core              layout          window-driver nets routed through long channels and spines
+Decision lag of cmp_eod in the model                    model           lag read from the preamplifier, not from the latch's decision
+Faulted leakage run that does not finish                benches         KLU stalled with the logic rail on in power-down
+Four-conversion run beyond its time-out                 benches         timepoints of the whole-circuit run, spread over the run
+Power bench that stopped and read a tail                benches         breakpoints of the fixture's transmission-line delay
+======================================================  ==============  ==========================================================================

@@ -9,9 +9,12 @@ Pyrtic core charge-to-discharge current ratio
 .param tgap=5n
 .param tdis='coarse > 0.5 ? 70n : 60n'
 .param ratio_nom='coarse > 0.5 ? 2 : 16'
+.param ich_nom='coarse > 0.5 ? 8u : 80u'
+.param idis_nom='coarse > 0.5 ? 4u : 5u'
 .param tc={trst+10n}
 .param td={trst+10n+tch+tgap}
 .param tend={trst+10n+tch+tgap+tdis+10n}
+.csparam ich_nom={ich_nom} idis_nom={idis_nom} vhigh={vdd}
 .csparam ratio_nom={ratio_nom} tch={tch} tdis={tdis} tc={tc} td={td} tpre={tc-1n} tpost={tc+tch+4n}
 
 * -----------------------------------------------------------------------------
@@ -25,15 +28,18 @@ vvddl   vddl  0  {vdd}
 * bench PMOS mirror from an ideal 5 uA; its output collapses if iref opens
 iset    mdio  vss  5u
 xmdio   mdio  mdio vbn vbn  sg13_lv_pmos w=4u l=2u
-xmout   iref  mdio vbn vbn  sg13_lv_pmos w=4u l=2u
+xmout   irefm mdio vbn vbn  sg13_lv_pmos w=4u l=2u
+vmeas   irefm iref 0
 
 * -----------------------------------------------------------------------------
 * Controls through kit inverters; the sources carry the inverse
 * -----------------------------------------------------------------------------
-ven     enn   0  pwl(0 {vdd} {ton} {vdd} {ton+100p} 0)
-vrst    rstn  0  pwl(0 0 {trst} 0 {trst+100p} {vdd})
-vchg    chgn  0  pwl(0 {vdd} {tc} {vdd} {tc+100p} 0 {tc+tch} 0 {tc+tch+100p} {vdd})
-vdis    disn  0  pwl(0 {vdd} {td} {vdd} {td+100p} 0 {td+tdis} 0 {td+tdis+100p} {vdd})
+* The dc values set the held-current operating points after the transient:
+* enabled, out of reset, charging.
+ven     enn   0  dc 0 pwl(0 {vdd} {ton} {vdd} {ton+100p} 0)
+vrst    rstn  0  dc {vdd} pwl(0 0 {trst} 0 {trst+100p} {vdd})
+vchg    chgn  0  dc 0 pwl(0 {vdd} {tc} {vdd} {tc+100p} 0 {tc+tch} 0 {tc+tch+100p} {vdd})
+vdis    disn  0  dc {vdd} pwl(0 {vdd} {td} {vdd} {td+100p} 0 {td+tdis} 0 {td+tdis+100p} {vdd})
 vcrs    crsn  0  {vdd*(1-coarse)}
 
 xena    ena   enn   vdd vss  sg13g2_inv_2
@@ -50,6 +56,11 @@ xcore   iref ena enb chg dis rst coarse_in vcap vhold nbias pbias vddl vdd vss  
 * est. wire: cmp_eod inputs and routing on vcap and vhold
 cwcap   vcap  vss  20f
 cwhold  vhold vss  20f
+
+* vcap holder for the current readings: open in the transient, 1 mOhm in
+* the operating points that follow it
+vhold_v vforce 0  0.5
+rforce  vcap  vforce 1e15
 
 * capacitor gauge: the same cap_cmim charged by an ideal 10 uA, bench only
 igauge  0     gauge  10u
@@ -85,16 +96,39 @@ let slope_ch = (vc2 - vc1) / (0.5 * $&tch)
 let slope_dis = (vd1 - vd2) / (0.6 * $&tdis)
 let ratio = slope_ch / slope_dis
 let ratio_error_pct = 100 * (ratio / $&ratio_nom - 1)
-* Currents use the gauge capacitance alone, so they read about 3 percent low
-* against the whole vcap node.
-let ich_ua = 1e6 * cap * slope_ch
-let idis_ua = 1e6 * cap * slope_dis
 let cint_pf = 1e12 * cap
 * window error: the charge actually delivered over the nominal window,
 * edges and their injection included
 let window_error_ps = 1e12 * ((vpost - vpre) / slope_ch - $&tch)
 let reset_offset_mv = 1e3 * (vpre - hpre)
-print ratio ratio_error_pct ich_ua idis_ua cint_pf window_error_ps reset_offset_mv
+print ratio ratio_error_pct cint_pf window_error_ps reset_offset_mv
+
+* Currents are read with vcap held half a full scale above vhold, because
+* the slopes times the gauge alone read 3 to 8 percent low against the
+* whole vcap node with its wiring.
+save v(vhold) i(vhold_v) i(vmeas)
+op
+let vheld = v(vhold) + 0.16
+alter vhold_v dc = $&vheld
+alter rforce resistance = 1m
+op
+let ich_ua = 1e6 * i(vhold_v)
+let iref_ua = 1e6 * i(vmeas)
+set ich_held = $&ich_ua
+set iref_held = $&iref_ua
+alter vchg dc = $&vhigh
+alter vdis dc = 0
+op
+let idis_ua = -1e6 * i(vhold_v)
+let ich_ua = $ich_held
+let iref_ua = $iref_held
+let ich_error_pct = 100 * (ich_ua / (1e6 * $&ich_nom) - 1)
+let idis_error_pct = 100 * (idis_ua / (1e6 * $&idis_nom) - 1)
+let current_error_pct = abs(ich_error_pct)
+if abs(idis_error_pct) > abs(ich_error_pct)
+  let current_error_pct = abs(idis_error_pct)
+end
+print ich_ua idis_ua iref_ua ich_error_pct idis_error_pct current_error_pct
 .endc
 
 .end

@@ -8,13 +8,16 @@
 * -----------------------------------------------------------------------------
 * Reference input
 * -----------------------------------------------------------------------------
+* Cascoded diode stack. The upper diode gates the pre-mirror's cascodes, so
+* the copy's drain sits at the reference's whatever the supply and corner.
+* 16u/2u keeps the pin at 0.77 V at ss_cold, 0.05 V below a 4u/1u diode,
+* which left the bench mirror too little to deliver its 5 uA.
+xrefc   iref  iref  refs  vss  sg13_lv_nmos w=16u l=2u
+* Series switch opens the pin in power-down, so the bench mirror collapses.
+* It also stacks the off diode, which would leak with the pin at vdd.
+xrefsw  refs  ena   nbias vss  sg13_lv_nmos w=1u l=0.13u
 * the pin diode is also the comparators' nbias device
-xref    refd  nbias vss   vss  sg13_lv_nmos w=4u l=1u
-* Series switch and diode switch open the pin in power-down, so the bench
-* mirror collapses. The series switch also stacks the off diode, which
-* leaks 60 nA at ff_hot with the full supply across it.
-xrefser iref  ena   refd  vss  sg13_lv_nmos w=2u l=0.13u
-xrefsw  iref  ena   nbias vss  sg13_lv_nmos w=1u l=0.13u
+xref    nbias nbias vss   vss  sg13_lv_nmos w=4u l=1u
 * parks nbias and every NMOS leg off; minimum size, no DC current
 xrefpk  nbias enb   vss   vss  sg13_lv_nmos w=0.5u l=0.13u
 
@@ -49,19 +52,32 @@ xphpk   phold ena   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
 * diodes drop out of the ratio, so they only need current for speed.
 * 40 uA, eight fingers of the reference so the absolute current holds
 xpre    prem  nbias vss   vss  sg13_lv_nmos w=32u l=1u ng=8
-* Range steering. The narrow switch drops about 0.2 V at 40 uA, which brings
-* the pre-mirror drain near the reference's own. At 2 um the weak-inversion
-* reference saw 0.2 V more on the copy, and both currents read 10 % high at
-* tt and 25 % high at ff_hot.
-xpresf  pgf   fsel  prem  vss  sg13_lv_nmos w=0.5u l=0.13u
-xpresc  pgc   csel  prem  vss  sg13_lv_nmos w=0.5u l=0.13u
+* Range switches at the density of the pin's series switch, so prem sits at
+* nbias. A switch above the cascode would take the 80 mV that the cascode
+* has left at ss_cold. In power-down the cascodes hold the open switches'
+* drains near vdd, and each switch then leaks about 1.6 nA per um at ff_hot
+* whatever its length, so they are 1 um fingers.
+xpresf  prwf  fsel  prem  vss  sg13_lv_nmos w=8u l=0.13u ng=8
+xpresc  prwc  csel  prem  vss  sg13_lv_nmos w=8u l=0.13u ng=8
+* Cascodes at the density of the pin's upper diode. With the copy's drain
+* left at the line diode's gate less a switch drop, the fine charge current
+* read 58.7, 71.0 and 80.8 uA at ss_cold, tt and ff_hot.
+xprecf  pgf   iref  prwf  vss  sg13_lv_nmos w=128u l=2u ng=8
+xprecc  pgc   iref  prwc  vss  sg13_lv_nmos w=128u l=2u ng=8
 
 * Fingers match the unit width, because the kit model's threshold moves
 * with finger width and would upset the pre-mirror ratio.
+* Each line diode is closed through a replica of the charge switch and a
+* cascode, as the taps are, so its units see the drain voltage of the charge
+* units. As a plain diode at 0.6 V it set Ich 2 to 4 percent low.
 * fine line diode: two 20 uA units of the fine array
-xdiof   pgf   pgf   vdd   vdd  sg13_lv_pmos w=45u l=1.5u ng=2
+xdiof   pdf   pgf   vdd   vdd  sg13_lv_pmos w=45u l=1.5u ng=2
+xdiofs  pdf   vss   pdfs  vdd  sg13_lv_pmos w=6u l=0.13u ng=2
+xdiofc  pgf   pcasf pdfs  vdd  sg13_lv_pmos w=5u l=0.25u
 * coarse line diode: five 8 uA units of the coarse array
-xdioc   pgc   pgc   vdd   vdd  sg13_lv_pmos w=75u l=2.5u ng=5
+xdioc   pdc   pgc   vdd   vdd  sg13_lv_pmos w=75u l=2.5u ng=5
+xdiocs  pdc   vss   pdcs  vdd  sg13_lv_pmos w=7.5u l=0.13u ng=5
+xdiocc  pgc   pcasc pdcs  vdd  sg13_lv_pmos w=5u l=0.25u ng=5
 * park the unselected line at vdd so only one range draws current;
 * minimum length, 1 um to pull the line up within the wake time
 xpkf    pgf   fsel  vdd   vdd  sg13_lv_pmos w=1u l=0.13u

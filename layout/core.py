@@ -25,14 +25,14 @@ STDCELL_GDS = os.path.join(KIT, "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 # middle: line diode 1 and 8, charge source 2 4 5 7, discharge tap 3 6
 FINE_ROW = [
     ("dummy",           22.5, 1.5, 1, "vdd",   "vdd", "vdd"),
-    ("xmir.xdiof.1",    22.5, 1.5, 1, "pgf",   "pgf", "vdd"),
+    ("xmir.xdiof.1",    22.5, 1.5, 1, "pdf",   "pgf", "vdd"),
     ("xtvc.xichf1",     22.5, 1.5, 1, "srcf",  "pgf", "vdd"),
     ("xmir.xtapf1",     22.5, 1.5, 1, "tapf",  "pgf", "vdd"),
     ("xtvc.xichf2",     22.5, 1.5, 1, "srcf",  "pgf", "vdd"),
     ("xtvc.xichf3",     22.5, 1.5, 1, "srcf",  "pgf", "vdd"),
     ("xmir.xtapf2",     22.5, 1.5, 1, "tapf",  "pgf", "vdd"),
     ("xtvc.xichf4",     22.5, 1.5, 1, "srcf",  "pgf", "vdd"),
-    ("xmir.xdiof.2",    22.5, 1.5, 1, "pgf",   "pgf", "vdd"),
+    ("xmir.xdiof.2",    22.5, 1.5, 1, "pdf",   "pgf", "vdd"),
     ("dummy",           22.5, 1.5, 1, "vdd",   "vdd", "vdd"),
 ]
 
@@ -42,17 +42,17 @@ FINE_ROW = [
 # centroid lies 0.2 unit off the middle. The diode is outside the ratio.
 COARSE_ROW = [
     ("dummy",           15.0, 2.5, 1, "vdd",   "vdd", "vdd"),
-    ("xmir.xdioc.1",    15.0, 2.5, 1, "pgc",   "pgc", "vdd"),
+    ("xmir.xdioc.1",    15.0, 2.5, 1, "pdc",   "pgc", "vdd"),
     ("xmir.xtapc1",     15.0, 2.5, 1, "tapc",  "pgc", "vdd"),
-    ("xmir.xdioc.2",    15.0, 2.5, 1, "pgc",   "pgc", "vdd"),
+    ("xmir.xdioc.2",    15.0, 2.5, 1, "pdc",   "pgc", "vdd"),
     ("xmir.xtapc2",     15.0, 2.5, 1, "tapc",  "pgc", "vdd"),
-    ("xmir.xdioc.3",    15.0, 2.5, 1, "pgc",   "pgc", "vdd"),
+    ("xmir.xdioc.3",    15.0, 2.5, 1, "pdc",   "pgc", "vdd"),
     ("xtvc.xichc",      15.0, 2.5, 1, "srcc",  "pgc", "vdd"),
     ("dummy",           15.0, 2.5, 1, "vdd",   "vdd", "vdd"),
     ("xmir.xtapc3",     15.0, 2.5, 1, "tapc",  "pgc", "vdd"),
-    ("xmir.xdioc.4",    15.0, 2.5, 1, "pgc",   "pgc", "vdd"),
+    ("xmir.xdioc.4",    15.0, 2.5, 1, "pdc",   "pgc", "vdd"),
     ("xmir.xtapc4",     15.0, 2.5, 1, "tapc",  "pgc", "vdd"),
-    ("xmir.xdioc.5",    15.0, 2.5, 1, "pgc",   "pgc", "vdd"),
+    ("xmir.xdioc.5",    15.0, 2.5, 1, "pdc",   "pgc", "vdd"),
     ("dummy",           15.0, 2.5, 1, "vdd",   "vdd", "vdd"),
 ]
 
@@ -93,20 +93,22 @@ TVC_NMOS = [
 ]
 
 MIRROR_NMOS = [
-    ("xmir.xref",        4.0, 1.0,  1, "refd",  "nbias", "vss"),
+    ("xmir.xref",        4.0, 1.0,  1, "nbias", "nbias", "vss"),
     ("xmir.xpbleg",      4.0, 1.0,  1, "pbleg", "nbias", "vss"),
     ("xmir.xpcleg",     16.0, 1.0,  4, "pcleg", "nbias", "vss"),
     ("xmir.xpre",       32.0, 1.0,  8, "prem",  "nbias", "vss"),
-    ("xmir.xrefser",     2.0, 0.13, 1, "iref",  "ena",   "refd"),
-    ("xmir.xrefsw",      1.0, 0.13, 1, "iref",  "ena",   "nbias"),
+    ("xmir.xrefc",      16.0, 2.0,  1, "iref",  "iref",  "refs"),
+    ("xmir.xrefsw",      1.0, 0.13, 1, "refs",  "ena",   "nbias"),
     ("xmir.xrefpk",      0.5, 0.13, 1, "nbias", "enb",   "vss"),
     ("xmir.xpbser",      1.0, 0.13, 1, "pbias", "ena",   "pbleg"),
     ("xmir.xpdleg",      4.0, 1.0,  1, "pdleg", "nbias", "vss"),
     ("xmir.xpdser",      1.0, 0.13, 1, "pdump", "ena",   "pdleg"),
     ("xmir.xphleg",      4.0, 1.0,  1, "phleg", "nbias", "vss"),
     ("xmir.xphser",      1.0, 0.13, 1, "phold", "ena",   "phleg"),
-    ("xmir.xpresf",      0.5, 0.13, 1, "pgf",   "fsel",  "prem"),
-    ("xmir.xpresc",      0.5, 0.13, 1, "pgc",   "csel",  "prem"),
+    ("xmir.xpresf",      8.0, 0.13, 8, "prwf",  "fsel",  "prem"),
+    ("xmir.xpresc",      8.0, 0.13, 8, "prwc",  "csel",  "prem"),
+    ("xmir.xprecf",    128.0, 2.0,  8, "pgf",   "iref",  "prwf"),
+    ("xmir.xprecc",    128.0, 2.0,  8, "pgc",   "iref",  "prwc"),
     ("xmir.xnds",        8.0, 0.13, 8, "ndsw",  "vdd",   "nturn"),
     ("xmir.xndc",       16.0, 0.5,  8, "ngl",   "ncas",  "ndsw"),
     ("xmir.xngpk",       0.5, 0.13, 1, "ngl",   "enb",   "vss"),
@@ -149,6 +151,10 @@ MIRROR_PMOS = [
     ("xmir.xtapfc",      5.0, 0.25, 1, "ngl",   "pcasf", "tapfs"),
     ("xmir.xtapcs",      6.0, 0.13, 4, "tapc",  "vss",   "tapcs"),
     ("xmir.xtapcc",      4.0, 0.25, 4, "ngl",   "pcasc", "tapcs"),
+    ("xmir.xdiofs",      6.0, 0.13, 2, "pdf",   "vss",   "pdfs"),
+    ("xmir.xdiofc",      5.0, 0.25, 1, "pgf",   "pcasf", "pdfs"),
+    ("xmir.xdiocs",      7.5, 0.13, 5, "pdc",   "vss",   "pdcs"),
+    ("xmir.xdiocc",      5.0, 0.25, 5, "pgc",   "pcasc", "pdcs"),
     ("xmir.xpcdio",      2.0, 2.0,  2, "pcas",  "pcas",  "vdd"),
     ("xmir.xpcpk",       0.5, 0.13, 1, "pcas",  "ena",   "vdd"),
     ("xmir.xpcfpk",      0.5, 0.13, 1, "pcasf", "fsel",  "vdd"),

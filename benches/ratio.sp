@@ -103,10 +103,11 @@ let window_error_ps = 1e12 * ((vpost - vpre) / slope_ch - $&tch)
 let reset_offset_mv = 1e3 * (vpre - hpre)
 print ratio ratio_error_pct cint_pf window_error_ps reset_offset_mv
 
-* Currents are read with vcap held half a full scale above vhold, because
-* the slopes times the gauge alone read 3 to 8 percent low against the
-* whole vcap node with its wiring.
-save v(vhold) i(vhold_v) i(vmeas)
+* Currents are read with vcap held half a full scale above vhold. The slopes
+* times the gauge read them 5 percent low on the schematic and 11 percent
+* low on the extracted core at tt, because the gauge has none of vcap's
+* wiring and device capacitance.
+save v(vhold) v(iref) i(vhold_v) i(vmeas)
 op
 let vheld = v(vhold) + 0.16
 alter vhold_v dc = $&vheld
@@ -114,21 +115,24 @@ alter rforce resistance = 1m
 op
 let ich_ua = 1e6 * i(vhold_v)
 let iref_ua = 1e6 * i(vmeas)
+let iref_v = v(iref)
 set ich_held = $&ich_ua
 set iref_held = $&iref_ua
+set pin_held = $&iref_v
 alter vchg dc = $&vhigh
 alter vdis dc = 0
 op
 let idis_ua = -1e6 * i(vhold_v)
 let ich_ua = $ich_held
 let iref_ua = $iref_held
+let iref_v = $pin_held
 let ich_error_pct = 100 * (ich_ua / (1e6 * $&ich_nom) - 1)
 let idis_error_pct = 100 * (idis_ua / (1e6 * $&idis_nom) - 1)
 let current_error_pct = abs(ich_error_pct)
 if abs(idis_error_pct) > abs(ich_error_pct)
   let current_error_pct = abs(idis_error_pct)
 end
-print ich_ua idis_ua iref_ua ich_error_pct idis_error_pct current_error_pct
+print ich_ua idis_ua iref_ua iref_v ich_error_pct idis_error_pct current_error_pct
 .endc
 
 .end

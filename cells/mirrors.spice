@@ -10,9 +10,11 @@
 * -----------------------------------------------------------------------------
 * Cascoded diode stack. The upper diode gates the pre-mirror's cascodes, so
 * the copy's drain sits at the reference's whatever the supply and corner.
-* 16u/2u keeps the pin at 0.77 V at ss_cold, 0.05 V below a 4u/1u diode,
-* which left the bench mirror too little to deliver its 5 uA.
-xrefc   iref  iref  refs  vss  sg13_lv_nmos w=16u l=2u
+* The pin falls from vdd at each wake and only the 5 uA settles the cascode
+* gates, so they are kept to 128 um2. With 16u/2u and 128u/2u cascodes nbias
+* was still 1.6 mV high at 120 ns at tt. The pin sits at 0.61 V at tt and
+* 0.81 V at ss_cold.
+xrefc   iref  iref  refs  vss  sg13_lv_nmos w=8u l=1u
 * Series switch opens the pin in power-down, so the bench mirror collapses.
 * It also stacks the off diode, which would leak with the pin at vdd.
 xrefsw  refs  ena   nbias vss  sg13_lv_nmos w=1u l=0.13u
@@ -59,11 +61,11 @@ xpre    prem  nbias vss   vss  sg13_lv_nmos w=32u l=1u ng=8
 * whatever its length, so they are 1 um fingers.
 xpresf  prwf  fsel  prem  vss  sg13_lv_nmos w=8u l=0.13u ng=8
 xpresc  prwc  csel  prem  vss  sg13_lv_nmos w=8u l=0.13u ng=8
-* Cascodes at the density of the pin's upper diode. With the copy's drain
+* Cascodes at the density of the pin's upper diode, 8u fingers as it is. With the copy's drain
 * left at the line diode's gate less a switch drop, the fine charge current
 * read 58.7, 71.0 and 80.8 uA at ss_cold, tt and ff_hot.
-xprecf  pgf   iref  prwf  vss  sg13_lv_nmos w=128u l=2u ng=8
-xprecc  pgc   iref  prwc  vss  sg13_lv_nmos w=128u l=2u ng=8
+xprecf  pgf   iref  prwf  vss  sg13_lv_nmos w=64u l=1u ng=8
+xprecc  pgc   iref  prwc  vss  sg13_lv_nmos w=64u l=1u ng=8
 
 * Fingers match the unit width, because the kit model's threshold moves
 * with finger width and would upset the pre-mirror ratio.

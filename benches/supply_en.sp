@@ -14,7 +14,7 @@ Pyrtic supply current with en held high
 .param tdelay='coarse > 0 ? 40n : 2n'
 .param tback='tdelay + 20n'
 .param tsim='coarse > 0 ? 350n : 270n'
-.csparam tdelay={tdelay} tsim={tsim} vmid={vdd/2} vdd={vdd} vdrv={vdrv}
+.csparam tdelay={tdelay} tsim={tsim} vmid={vdd/2} vhalf={vdrv/2} vdd={vdd} vdrv={vdrv}
 
 * event-driven delay, as in the power bench
 .subckt bench_wait out trig vdd vss params: td=2n
@@ -68,11 +68,14 @@ meas tran code    find v(cnt) when v(done)=vmid fall=1
 meas tran vovr    find v(ovr) when v(done)=vmid fall=1
 meas tran vpk     max v(xtb.xdut.vcap) from=$&tready1 to=$&tdone
 meas tran vrest   find v(xtb.xdut.vcap) at=$&tready1
+meas tran t1      when v(vin1)=vhalf rise=1
+meas tran t2      when v(vin2)=vhalf rise=1
 
 * The armed wait starts 10 ns after the re-arm, clear of its last reset
 * charge, and lasts twelve clocks.
 let ta = tready2 + 10n
 let tb = tready2 + 40n
+let tm = tready2 + 25n
 meas tran rdymin  min v(ready) from=$&ta to=$&tb
 meas tran vinmax  max v(vin1) from=$&ta to=$&tb
 meas tran vin2max max v(vin2) from=$&ta to=$&tb
@@ -86,24 +89,28 @@ meas tran iconv  avg i(vdd)  from=$&tready1 to=$&tready2
 meas tran iconr  avg i(vdrv) from=$&tready1 to=$&tready2
 meas tran iarm   avg i(vdd)  from=$&ta      to=$&tb
 meas tran iarmr  avg i(vdrv) from=$&ta      to=$&tb
+meas tran iarm1  avg i(vdd)  from=$&ta      to=$&tm
+meas tran iarm2  avg i(vdd)  from=$&tm      to=$&tb
 
-let count        = floor(code + 0.5)
-let ovr_flag     = vovr gt vmid
-let armed        = (rdymin gt vmid) * (vinmax lt vmid) * (vin2max lt vmid)
-let vswing_mv    = 1000 * (vpk - vrest)
-let wake_ns      = 1e9 * (tready1 - ten50)
-let cycle_ns     = 1e9 * (tready2 - tready1)
-let idd_wake_ua  = -1e6 * iwake
-let idrv_wake_ua = -1e6 * iwakr
-let idd_conv_ua  = -1e6 * iconv
-let idrv_conv_ua = -1e6 * iconr
-let idd_armed_ua = -1e6 * iarm
-let idrv_armed_ua = -1e6 * iarmr
-let armed_uw     = vdd * idd_armed_ua + vdrv * idrv_armed_ua
-let conv_uw      = vdd * idd_conv_ua + vdrv * idrv_conv_ua
-let cycle_pj     = 1e-3 * conv_uw * cycle_ns
+let count          = floor(code + 0.5)
+let ovr_flag       = vovr gt vmid
+let armed          = (rdymin gt vmid) * (vinmax lt vmid) * (vin2max lt vmid)
+let vswing_mv      = 1000 * (vpk - vrest)
+let pins_ns        = 1e9 * (t2 - t1)
+let wake_ns        = 1e9 * (tready1 - ten50)
+let cycle_ns       = 1e9 * (tready2 - tready1)
+let idd_wake_ua    = -1e6 * iwake
+let idrv_wake_ua   = -1e6 * iwakr
+let idd_conv_ua    = -1e6 * iconv
+let idrv_conv_ua   = -1e6 * iconr
+let idd_armed_ua   = -1e6 * iarm
+let idrv_armed_ua  = -1e6 * iarmr
+let armed_drift_ua = -1e6 * (iarm2 - iarm1)
+let armed_uw       = vdd * idd_armed_ua + vdrv * idrv_armed_ua
+let conv_uw        = vdd * idd_conv_ua + vdrv * idrv_conv_ua
+let cycle_pj       = 1e-3 * conv_uw * cycle_ns
 
-print count ovr_flag vswing_mv armed wake_ns cycle_ns
+print count ovr_flag pins_ns vswing_mv armed armed_drift_ua wake_ns cycle_ns
 print idd_wake_ua idrv_wake_ua idd_conv_ua idrv_conv_ua idd_armed_ua idrv_armed_ua
 print armed_uw conv_uw cycle_pj
 .endc

@@ -4,38 +4,45 @@ Pyrtic datasheet
 
 Pyrtic is an on-die dead-time and edge-rate monitor for the gate drivers of a
 multiphase buck converter, on IHP SG13G2 with 1.2 V sg13_lv MOS. A dual-slope
-time-to-digital converter reads the delay, pulse width, or 10 to 90 percent
-rise or fall time of two gate-drive signals as a 6-bit count.
+time-to-digital converter reads the 10 to 90 percent rise or fall time or the
+high pulse width of the gate-drive signal vin1, or the delay from a rising edge
+of vin1 to a rising edge of vin2, as a 6-bit count. The delay mode reads rising
+edges only in this revision, so the dead time between a falling and a rising
+gate signal cannot be read yet (Section 4.2).
 
 1 Features
 ==========
 
-- Delay vin1 to vin2, pulse width, rise time or fall time of vin1, chosen by two mode pins
+- Rise time, fall time or high pulse width of vin1, or delay from vin1 rising to vin2 rising, chosen by two mode pins
+- Thresholds at 10, 50 and 90 percent of the gate-driver supply vdrv
 - Fine range of 156.25 ps steps up to 4 ns, coarse range of 1.25 ns steps up to 40 ns
 - Gain set by a current ratio and the 400 MHz clock alone
 - Overrange flag on a time-out or a count above full scale
-- Power-down by one enable pin, 1.93 uW average at 10 kS/s of 40 ns coarse conversions
+- Power-down by one enable pin, 1.93 uW average at 10 kS/s of 40 ns coarse conversions with en raised for each conversion
 
 2 Pins
 ======
 
-The following table lists the pins of the top cell pyrtic.
+The following table lists the pins of the top cell pyrtic. Every output is
+held low while en is low.
 
 =================  =========  ==========================================================================
 Pin                Direction  Description
 =================  =========  ==========================================================================
 vdd, vss           supply     1.08 to 1.32 V
-vdrv               supply     gate-driver supply, top of the reference ladder
+vdrv               supply     gate-driver supply, top of the reference ladder, 1.08 to 1.32 V and at
+                              most 19 mV above vdd (Section 5.1)
 vin1, vin2         in         gate-drive signals, 0 to vdrv
-iref               in         5 uA reference current, sunk to vss
+iref               in         5 uA reference current into the pin, sunk to vss
 clk                in         400 MHz count clock
 en                 in         1 converts, 0 powers down
-mode1, mode0       in         00 rise time of vin1, 01 fall time, 10 pulse width, 11 delay vin1 to vin2
+mode1, mode0       in         00 rise time of vin1, 01 fall time of vin1, 10 high pulse width of vin1,
+                              11 delay from vin1 rising to vin2 rising (Section 4.2)
 range              in         0 fine (80 uA / 5 uA), 1 coarse (8 uA / 4 uA)
 count5 to count0   out        result
 done               out        one-clock strobe of a new result
 ovr                out        overrange, held until the next result
-ready              out        armed for the next conversion
+ready              out        armed, edges are read from its rise
 =================  =========  ==========================================================================
 
 3 Block diagram
@@ -68,6 +75,9 @@ capacitor's rest voltage.
 4 Operation and timing
 ======================
 
+4.1 Conversion
+--------------
+
 When en rises, the header powers the logic rail and ctrl leaves reset once the
 rail is up. ctrl samples mode and range, applies them at once and waits 40
 clocks while the biases, the ladder and the hold buffer settle. It then arms
@@ -86,8 +96,74 @@ scale (26 fine, 32 coarse). ovr is held until the next result.
 When en falls, the biases, the ladder and the input matrix switch off at once
 and the logic rail is discharged, so the count must be read before en falls.
 
+The charge and discharge currents, the comparators and the clocked logic draw
+their full current for as long as en is high, whether or not a window is open.
+The average power of Section 5.2 therefore holds only when en is raised for
+each conversion and dropped after its result. The current with en held high is
+given in Section 5.3.
+
+4.2 Measurement modes
+---------------------
+
+ctrl decodes mode1 and mode0 into the selects of the input matrix, whose
+twelve transmission gates connect each comparator input to vin1, vin2 or a
+reference tap. The taps r10, r50 and r90 are the first, fifth and ninth nodes
+of a ladder of ten equal rhigh units from vdrv to vss, so every threshold is a
+fixed share of vdrv and not of the swing of the input. A gate-drive signal must
+swing from vss to vdrv for the thresholds to fall at 10, 50 and 90 percent of
+its edge. Each comparator's output rises when its + input comes above its
+minus input, so the start and stop events are rising edges in every mode. The
+following table gives the comparator inputs of each mode and the edge that
+each event reads.
+
+=====  =================  =======  =======  =======  =======  ======================  ======================
+mode   Measurement        start +  start -  stop +   stop -   Start event             Stop event
+=====  =================  =======  =======  =======  =======  ======================  ======================
+00     rise time          vin1     r10      vin1     r90      vin1 rises through r10  vin1 rises through r90
+01     fall time          r90      vin1     r10      vin1     vin1 falls through r90  vin1 falls through r10
+10     high pulse width   vin1     r50      r50      vin1     vin1 rises through r50  vin1 falls through r50
+11     delay              vin1     r50      vin2     r50      vin1 rises through r50  vin2 rises through r50
+=====  =================  =======  =======  =======  =======  ======================  ======================
+
+vin2 is read in the delay mode alone, and only on its rising edge. The edge
+selection of the delay mode (the falling edge of either input, and vin2
+starting while vin1 stops) is not built in this revision. The delay mode
+therefore reads the time from a rising edge of vin1 to the next rising edge of
+vin2, and the dead time of a half bridge, where one gate signal falls and the
+other rises, cannot be read yet. The pulse mode reads the high pulse of vin1
+only.
+
+Edges are read from the rise of ready on. An edge that has already passed when
+ready rises is not read, and the converter waits for the next one. A stop edge
+that comes before the start edge is ignored and the window waits for the next
+stop edge, in the delay mode too. A vin2 edge that leads vin1 is therefore
+not flagged as such, and unless a later vin2 edge comes, the time-out closes
+the window and sets ovr. Note that a stop edge that leads the start edge by
+less than the delay of the two kit delay cells in ctrl's event path is read as
+a count of 0 with ovr low.
+
 5 Electrical characteristics
 ============================
+
+5.1 Operating conditions
+------------------------
+
+The following table gives the conditions under which the figures of this
+section hold. Every sign-off corner sets vdrv equal to vdd.
+
+===========  =======  ===================  ===================================================
+Parameter    Min      Max                  Note
+===========  =======  ===================  ===================================================
+vdd          1.08 V   1.32 V
+vdrv         1.08 V   1.32 V, vdd + 19 mV  top of the ladder, equal to vdd in every corner run
+vin1, vin2   0 V      vdrv                 at most 19 mV above vdd (Section 5.4)
+temperature  -40 C    85 C
+iref         5 uA     5 uA                 into the pin from a current source
+clk          400 MHz  400 MHz
+===========  =======  ===================  ===================================================
+
+5.2 Specification rows
+----------------------
 
 The following table gives every row of the specification's limits at the three
 corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot
@@ -99,37 +175,160 @@ cells. The run CI 70e1774 is the clean-clone CI run of revision 70e1774
 are the same (record "Pyrtic delay sweep and hold node"). Its Section 3 reads
 the same delay_2ns figures as CI 70e1774.
 
-======================  ==================================  =================  =========================  =========  =========  ==============  ====================================
-Row                     Parameter                           Limit              tt                         ss_cold    ff_hot     Run             Status
-======================  ==================================  =================  =========================  =========  =========  ==============  ====================================
-delay_2ns               2.0 ns delay, fine range            within 2 LSB       +0.2                       +1.2       +0.2       CI 70e1774,     met
-                                                                                                                                sweep
-delay_2ns_mismatch      2.0 ns delay, 10 fixed-seed         within 2 LSB       +0.2 to +2.2 (sample 5)                          CI 70e1774      not met, pending
+======================  ==================================  =================  ==========================  =========  =========  ==============  ====================================
+Row                     Parameter                           Limit              tt                          ss_cold    ff_hot     Run             Status
+======================  ==================================  =================  ==========================  =========  =========  ==============  ====================================
+delay_2ns               2.0 ns delay, fine range            within 2 LSB       +0.2                        +1.2       +0.2       CI 70e1774,     met
+                                                                                                                                 sweep
+delay_2ns_mismatch      2.0 ns delay, 10 fixed-seed         within 2 LSB       +0.2 to +2.2 (sample 5)                           CI 70e1774      not met, pending
                         samples at tt
-pulse_20ns              20 ns pulse width, coarse range     within 1 LSB       +1.10                      +1.14      +1.06      CI 70e1774      not met, pending
-rise_1ns                10 to 90 percent rise of 1 ns       within 3 LSB       +1.54                      -0.55      +1.55      CI 70e1774      met
-ratio_mismatch          current ratio, 30 samples at tt     sigma/mean 1 %     fine 0.51 %, coarse 0.71 %                       CI 70e1774      met
-power                   average at 10 kS/s, 40 ns coarse    at most 2.5 uW     1.93 uW                                          CI 70e1774      met
-wake                    enable to a valid conversion        at most 150 ns     109.6 ns                   109.9 ns   106.9 ns   CI 70e1774      met
-leakage                 power-down supply current           at most 500 nA                                           368.3 nA   CI 70e1774      met
-hold_stability          hold buffer phase margin            at least 60 deg    75.2                       82.6       69.5       CI 70e1774      met
-function_tt, function   four modes in turn, fine range      at most 3 LSB      1.54                       2.32       1.57       CI 70e1774      met
-logic_bench             self-checking bench (Icarus)        0 failures         0                                                CI 70e1774      met
-logic_reset             outputs unknown after reset         0                  0                                                CI 70e1774      met
-model_agreement         model against transistors, 2 ns     at most 1 LSB      0                          0          0          CI 70e1774      met
-flow_setup, flow_hold   slack, slow and fast corners        at least 0 ns      0.1556, 0.1118 ns                                CI 70e1774      met
-flow_violations         violations after routing            0                  0                                                CI 70e1774      met, density rules off (pending)
-delay_2ns_stretch       2.0 ns delay (stretch)              within 1 LSB       +0.2                       +1.2       +0.2       CI 70e1774      printed, ss_cold outside
-model_inl               fine-range INL on the model         at most 1 LSB      0.18                       0.23       0.17       CI 70e1774      printed, met
+pulse_20ns              20 ns pulse width, coarse range     within 1 LSB       +1.10                       +1.14      +1.06      CI 70e1774      not met, pending
+rise_1ns                10 to 90 percent rise of 1 ns       within 3 LSB       +1.54                       -0.55      +1.55      CI 70e1774      met
+ratio_mismatch          current ratio, 30 samples at tt     sigma/mean 1 %     fine 0.51 %, coarse 0.71 %                        CI 70e1774      met
+power                   average at 10 kS/s, 40 ns coarse,   at most 2.5 uW     1.93 uW                                           CI 70e1774      met
+                        en raised for each conversion
+wake                    enable to a valid conversion        at most 150 ns     109.6 ns                    109.9 ns   106.9 ns   CI 70e1774      met
+leakage                 power-down supply current           at most 500 nA                                            368.3 nA   CI 70e1774      met
+hold_stability          hold buffer phase margin            at least 60 deg    75.2                        82.6       69.5       CI 70e1774      met
+function_tt, function   four modes in turn, fine range      at most 3 LSB      1.54                        2.32       1.57       CI 70e1774      met
+logic_bench             self-checking bench (Icarus)        0 failures         0                                                 CI 70e1774      met
+logic_reset             outputs unknown after reset         0                  0                                                 CI 70e1774      met
+model_agreement         model against transistors, 2 ns     at most 1 LSB      0                           0          0          CI 70e1774      met
+flow_setup, flow_hold   slack, slow and fast corners        at least 0 ns      0.1556, 0.1118 ns                                 CI 70e1774      met
+flow_violations         violations after routing            0                  0                                                 CI 70e1774      met, density rules off (pending)
+delay_2ns_stretch       2.0 ns delay (stretch)              within 1 LSB       +0.2                        +1.2       +0.2       CI 70e1774      printed, ss_cold outside
+model_inl               fine-range INL on the model         at most 1 LSB      0.18                        0.23       0.17       CI 70e1774      printed, met
                         (stretch)
-core_area               converter core area (stretch)       reported           34,420 um2                                       CI 70e1774      printed
-======================  ==================================  =================  =========================  =========  =========  ==============  ====================================
+core_area               converter core area (stretch)       reported           34,420 um2                                        CI 70e1774      printed
+======================  ==================================  =================  ==========================  =========  =========  ==============  ====================================
 
 Three rows are not met. pulse_20ns reads 17 where 15.86 to 15.90 is true, +1.06
 to +1.14 LSB against 1 LSB, and one mismatch sample of delay_2ns_mismatch reads
 +2.2 LSB against 2 LSB. delay_2ns reads +1.2 LSB at ss_cold, outside the stretch
 row's 1 LSB. The block DRC of the routed ctrl runs with the deck's density
 rules off, because the chip's fill sets the density (pending list, flow_density).
+
+The power row holds only when en is raised for each conversion. The power
+bench raises en, waits through the wake, converts one 40 ns coarse delay and
+drops en on done. Its 1.93 uW is the energy of that whole interval (192.9 pJ,
+wake included) at 10 kHz, plus the idle power in power-down between
+conversions. With en held high the monitor draws the enabled current of
+Section 5.3 all the time.
+
+5.3 Supply current with en held high
+------------------------------------
+
+The supply_en testbench runs the whole circuit in the delay mode with en held
+high and the clock running, with the core from its extracted layout and ctrl
+as its kit cells. The first rise of ready launches one pair of edges, 2 ns
+apart in the fine range (as delay_2ns) and 40 ns apart in the coarse range (as
+the power bench), and both inputs fall again before the re-arm. The bench
+averages the currents of vdd and vdrv over three intervals:
+
+- wake, from en rising to the first ready;
+- conversion cycle, from the first ready to the next (window, hold, discharge,
+  result and re-arm);
+- armed, twelve clocks of waiting for an edge, from 10 ns after the next ready,
+  with both inputs low.
+
+The 5 uA of iref and the clock's own driver are supplied by the host and are
+not included. The figures are from revision db85c6e, built with
+``make ctrl layout`` and run with ``signoff sim signoff/pyrtic.toml supply_en
+--corner CORNER --samples 0 --at coarse=0,1 -j 2 --out build/supply_CORNER``
+for each corner. The following table gives them for each range at each corner.
+
+===========================  =======  =========
+Figure                       tt fine  tt coarse
+===========================  =======  =========
+wake, vdd (uA)               620.5    560.8
+wake, vdrv (uA)              6.16     6.16
+conversion cycle, vdd (uA)   748.3    663.9
+conversion cycle, vdrv (uA)  4.56     4.56
+armed, vdd (uA)              627.1    548.5
+armed, vdrv (uA)             4.56     4.56
+armed power (uW)             758.0    663.7
+cycle power (uW)             903.4    802.1
+cycle length (ns)            102.5    187.5
+cycle energy (pJ)            92.6     150.4
+wake, en to ready (ns)       109.6    109.6
+delay at the pins (ns)       1.988    39.995
+count read                   14       33
+ovr                          0        1
+===========================  =======  =========
+
+The armed current is the one that an integrator sees for most of the time with
+en held high. It differs between the ranges by the charge current, which flows
+into the dump node whenever it is not on the capacitor. The 40 ns coarse delay
+is at full scale and reads 33 with ovr set, as in the power bench. The counts
+are given to show that each conversion ran, and they are not accuracy figures.
+
+In this revision the mirror bank's currents move with the process corner,
+although the reference current is fixed. The ratio bench
+(``signoff sim signoff/pyrtic.toml ratio --corner CORNER --samples 0 --at
+coarse=0,1``, revision db85c6e) reads the fine charge current as 58.74, 71.01
+and 80.81 uA at ss_cold, tt and ff_hot, where 80 uA is nominal. The figures of
+this section will move when the bank is corrected, and must then be run again.
+
+The average power at a conversion rate f follows from these figures. With en
+held high, the monitor draws the armed power between conversions and the cycle
+energy for each, so the average is P_armed + f (E_cycle - P_armed t_cycle).
+Converting continuously, with each pair of edges arriving at ready, it draws
+the cycle power at f = 1 / t_cycle. The following table gives both for each
+range at each corner, for the conversions of the table above. With en raised
+for each conversion instead, the average at 10 kS/s of 40 ns coarse
+conversions is the power bench's 1.93 uW at tt (Section 5.2).
+
+======  =============  ==========================  ===============  ======================
+Corner  Range, delay   en held high, 10 kS/s (uW)  continuous (uW)  continuous rate (MS/s)
+======  =============  ==========================  ===============  ======================
+tt      fine, 2 ns     758.1                       903.4            9.76
+tt      coarse, 40 ns  664.0                       802.1            5.33
+======  =============  ==========================  ===============  ======================
+
+5.4 Input range
+---------------
+
+The PMOS bulks of the matrix's transmission gates, and the PMOS gates of every
+opened switch, sit at vdd. An input above vdd therefore leaks through its
+opened gates into the reference tap that a closed gate holds on the same
+comparator input, and moves every tap of the ladder. The inmux_range testbench
+drives both inputs of the matrix (schematic, ladder enabled, selects of one
+mode) through 1 kOhm from a source swept from 0.3 V below vdd to 0.6 V above
+it, and finds the overshoot at the pins at which a tap has moved by 1 mV and
+by 10 mV from its value with the inputs at vdd. The 1 mV is the ladder's own
+settling tolerance at ready. A copy with en low gives the pins' current in
+power-down.
+
+The bench is not part of the sign-off configuration. It was run at revision
+db85c6e with ``signoff sim CONFIG inmux_range --corner CORNER --samples 0 --at
+mode=0,1,2,3 -j 1``, where CONFIG includes signoff/pyrtic.toml and adds the
+bench benches/inmux_range.sp. The run marked vdd 1.08 V adds ``--at vdd=1.08``
+at ff_hot, so vdrv stays at 1.32 V there. The following table gives the worst
+mode at each corner, which is the pulse mode (10), whose three opened gates
+lead to r50. The tap shift with the inputs at vdd is taken against the inputs
+0.3 V below vdd. The overshoots are those at which the worst tap has moved 1 mV
+and 10 mV beyond its value with the inputs at vdd. The currents are those into
+both pins together, at vdd and at the 1 mV overshoot, and into the pins of the
+copy with en low, and a negative current flows out of the pins.
+
+==================  =======  ========  ==========  =============================  ====================  =====================  ================  =================  =====================
+Corner              vdd (V)  vdrv (V)  Worst mode  Tap shift, inputs at vdd (mV)  Overshoot, 1 mV (mV)  Overshoot, 10 mV (mV)  Pins at vdd (nA)  Pins at 1 mV (nA)  Pins off, at vdd (nA)
+==================  =======  ========  ==========  =============================  ====================  =====================  ================  =================  =====================
+tt                  1.2      1.2       10          0.02                           118                   189                    0.6               19.5               0.34
+ss_cold             1.08     1.08      10          0.00                           266                   321                    0.0               13.0               0.01
+ff_hot              1.32     1.32      10          1.51                           19                    76                     43.8              72.5               27.26
+ff_hot, vdd 1.08 V  1.08     1.32      10          1.57                           22                    83                     -105.5            -76.2              19.81
+==================  =======  ========  ==========  =============================  ====================  =====================  ================  =================  =====================
+
+An input may therefore exceed vdd by at most 19 mV, which fast, hot silicon
+sets. vdrv, the input's high level, is held to the same bound, so vdrv and vdd
+should come from one rail. At ss_cold the bound is about 266 mV, and the
+crossing run of delay_2ns at ss_cold with vdrv at 1.32 V read +1.2 LSB, as at
+ss_cold itself (record "Pyrtic block benches at crossings", revision 0213787).
+At ff_hot with vdd at 1.08 V and vdrv at 1.32 V, an input at vdrv is 240 mV
+above vdd, far beyond the 22 mV found there. Note that even
+with the inputs at vdd, the opened gates at ff_hot hold r50 1.5 mV above its
+value with the inputs 0.3 V lower, which every sign-off run at ff_hot includes.
 
 6 Typical performance
 =====================

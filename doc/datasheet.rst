@@ -148,8 +148,9 @@ a count of 0 with ovr low.
 5.1 Operating conditions
 ------------------------
 
-The following table gives the conditions under which the figures of this
-section hold. Every sign-off corner sets vdrv equal to vdd.
+The following table gives the range in which the monitor may be operated. The
+sign-off corners set vdrv equal to vdd, and Section 5.4 gives the bound on
+the inputs.
 
 ===========  =======  ===================  ===================================================
 Parameter    Min      Max                  Note
@@ -229,7 +230,8 @@ averages the currents of vdd and vdrv over three intervals:
 - conversion cycle, from the first ready to the next (window, hold, discharge,
   result and re-arm);
 - armed, twelve clocks of waiting for an edge, from 10 ns after the next ready,
-  with both inputs low.
+  with both inputs low. Its drift is the second half's vdd current less the
+  first half's.
 
 The 5 uA of iref and the clock's own driver are supplied by the host and are
 not included. The figures are from revision db85c6e, built with
@@ -237,30 +239,32 @@ not included. The figures are from revision db85c6e, built with
 --corner CORNER --samples 0 --at coarse=0,1 -j 2 --out build/supply_CORNER``
 for each corner. The following table gives them for each range at each corner.
 
-===========================  =======  =========
-Figure                       tt fine  tt coarse
-===========================  =======  =========
-wake, vdd (uA)               620.5    560.8
-wake, vdrv (uA)              6.16     6.16
-conversion cycle, vdd (uA)   748.3    663.9
-conversion cycle, vdrv (uA)  4.56     4.56
-armed, vdd (uA)              627.1    548.5
-armed, vdrv (uA)             4.56     4.56
-armed power (uW)             758.0    663.7
-cycle power (uW)             903.4    802.1
-cycle length (ns)            102.5    187.5
-cycle energy (pJ)            92.6     150.4
-wake, en to ready (ns)       109.6    109.6
-delay at the pins (ns)       1.988    39.995
-count read                   14       33
-ovr                          0        1
-===========================  =======  =========
+===========================  =======  =========  ============  ==============  ===========  =============
+Figure                       tt fine  tt coarse  ss_cold fine  ss_cold coarse  ff_hot fine  ff_hot coarse
+===========================  =======  =========  ============  ==============  ===========  =============
+wake, vdd (uA)               620.5    560.8      489.4         446.1           780.8        704.7
+wake, vdrv (uA)              6.16     6.16       4.33          4.33            9.28         9.28
+conversion cycle, vdd (uA)   748.3    663.9      618.2         548.3           905.3        803.8
+conversion cycle, vdrv (uA)  4.56     4.56       2.83          2.83            7.62         7.62
+armed, vdd (uA)              627.1    548.5      519.7         455.7           757.5        665.0
+armed, vdrv (uA)             4.56     4.56       2.83          2.83            7.63         7.63
+armed, drift of vdd (uA)     +0.09    +0.94      -0.02         -1.06           +0.24        +0.72
+armed power (uW)             758.0    663.7      564.3         495.2           1010.0       887.8
+cycle power (uW)             903.4    802.1      670.7         595.2           1205.1       1071.1
+cycle length (ns)            102.5    187.5      102.5         187.5           97.5         182.5
+cycle energy (pJ)            92.6     150.4      68.8          111.6           117.5        195.5
+wake, en to ready (ns)       109.6    109.6      109.9         109.9           106.9        106.9
+delay at the pins (ns)       1.988    39.995     1.963         39.955          2.014        40.014
+count read                   14       33         14            33              13           32
+ovr                          0        1          0             1               0            0
+===========================  =======  =========  ============  ==============  ===========  =============
 
 The armed current is the one that an integrator sees for most of the time with
 en held high. It differs between the ranges by the charge current, which flows
 into the dump node whenever it is not on the capacitor. The 40 ns coarse delay
-is at full scale and reads 33 with ovr set, as in the power bench. The counts
-are given to show that each conversion ran, and they are not accuracy figures.
+is at full scale, so it reads 33 with ovr set at tt and ss_cold and 32 at
+ff_hot. The counts are given to show that each conversion ran, and they are
+not accuracy figures.
 
 In this revision the mirror bank's currents move with the process corner,
 although the reference current is fixed. The ratio bench
@@ -278,12 +282,16 @@ range at each corner, for the conversions of the table above. With en raised
 for each conversion instead, the average at 10 kS/s of 40 ns coarse
 conversions is the power bench's 1.93 uW at tt (Section 5.2).
 
-======  =============  ==========================  ===============  ======================
-Corner  Range, delay   en held high, 10 kS/s (uW)  continuous (uW)  continuous rate (MS/s)
-======  =============  ==========================  ===============  ======================
-tt      fine, 2 ns     758.1                       903.4            9.76
-tt      coarse, 40 ns  664.0                       802.1            5.33
-======  =============  ==========================  ===============  ======================
+=======  =============  ==========================  ===============  ======================
+Corner   Range, delay   en held high, 10 kS/s (uW)  continuous (uW)  continuous rate (MS/s)
+=======  =============  ==========================  ===============  ======================
+tt       fine, 2 ns     758.1                       903.4            9.76
+tt       coarse, 40 ns  664.0                       802.1            5.33
+ss_cold  fine, 2 ns     564.5                       670.7            9.76
+ss_cold  coarse, 40 ns  495.4                       595.2            5.33
+ff_hot   fine, 2 ns     1010.2                      1205.1           10.26
+ff_hot   coarse, 40 ns  888.1                       1071.1           5.48
+=======  =============  ==========================  ===============  ======================
 
 5.4 Input range
 ---------------
@@ -305,30 +313,31 @@ mode=0,1,2,3 -j 1``, where CONFIG includes signoff/pyrtic.toml and adds the
 bench benches/inmux_range.sp. The run marked vdd 1.08 V adds ``--at vdd=1.08``
 at ff_hot, so vdrv stays at 1.32 V there. The following table gives the worst
 mode at each corner, which is the pulse mode (10), whose three opened gates
-lead to r50. The tap shift with the inputs at vdd is taken against the inputs
-0.3 V below vdd. The overshoots are those at which the worst tap has moved 1 mV
-and 10 mV beyond its value with the inputs at vdd. The currents are those into
-both pins together, at vdd and at the 1 mV overshoot, and into the pins of the
-copy with en low, and a negative current flows out of the pins.
+lead to r50. The shift at vdd is the worst tap's move with the inputs at vdd
+against the inputs 0.3 V below vdd. The overshoots (over) are those at the
+pins at which the worst tap has moved 1 mV and 10 mV beyond its value with the
+inputs at vdd. The pin currents are those into both pins together, at vdd and
+at the 1 mV overshoot, and into the pins of the copy with en low (off) at vdd.
+A negative current flows out of the pins.
 
-==================  =======  ========  ==========  =============================  ====================  =====================  ================  =================  =====================
-Corner              vdd (V)  vdrv (V)  Worst mode  Tap shift, inputs at vdd (mV)  Overshoot, 1 mV (mV)  Overshoot, 10 mV (mV)  Pins at vdd (nA)  Pins at 1 mV (nA)  Pins off, at vdd (nA)
-==================  =======  ========  ==========  =============================  ====================  =====================  ================  =================  =====================
-tt                  1.2      1.2       10          0.02                           118                   189                    0.6               19.5               0.34
-ss_cold             1.08     1.08      10          0.00                           266                   321                    0.0               13.0               0.01
-ff_hot              1.32     1.32      10          1.51                           19                    76                     43.8              72.5               27.26
-ff_hot, vdd 1.08 V  1.08     1.32      10          1.57                           22                    83                     -105.5            -76.2              19.81
-==================  =======  ========  ==========  =============================  ====================  =====================  ================  =================  =====================
+==================  =======  ========  ====  =================  ===============  ================  ==============  ===============  =============
+Corner              vdd (V)  vdrv (V)  Mode  Shift at vdd (mV)  Over, 1 mV (mV)  Over, 10 mV (mV)  Pins, vdd (nA)  Pins, 1 mV (nA)  Off, vdd (nA)
+==================  =======  ========  ====  =================  ===============  ================  ==============  ===============  =============
+tt                  1.2      1.2       10    0.02               118              189               0.6             19.5             0.34
+ss_cold             1.08     1.08      10    0.00               266              321               0.0             13.0             0.01
+ff_hot              1.32     1.32      10    1.51               19               76                43.8            72.5             27.26
+ff_hot, vdd 1.08 V  1.08     1.32      10    1.57               22               83                -105.5          -76.2            19.81
+==================  =======  ========  ====  =================  ===============  ================  ==============  ===============  =============
 
-An input may therefore exceed vdd by at most 19 mV, which fast, hot silicon
-sets. vdrv, the input's high level, is held to the same bound, so vdrv and vdd
+An input may therefore exceed vdd by at most 19 mV, a bound that the ff_hot
+corner sets. vdrv, the input's high level, is held to the same bound, so vdrv and vdd
 should come from one rail. At ss_cold the bound is about 266 mV, and the
 crossing run of delay_2ns at ss_cold with vdrv at 1.32 V read +1.2 LSB, as at
 ss_cold itself (record "Pyrtic block benches at crossings", revision 0213787).
 At ff_hot with vdd at 1.08 V and vdrv at 1.32 V, an input at vdrv is 240 mV
-above vdd, far beyond the 22 mV found there. Note that even
-with the inputs at vdd, the opened gates at ff_hot hold r50 1.5 mV above its
-value with the inputs 0.3 V lower, which every sign-off run at ff_hot includes.
+above vdd, far beyond the 22 mV found there. Note that even with the inputs
+at vdd, the opened gates at ff_hot hold r50 1.5 mV above its value with the
+inputs 0.3 V lower, which every sign-off run at ff_hot includes.
 
 6 Typical performance
 =====================

@@ -13,9 +13,11 @@ CORE_PNG      := doc/core_layout.png
 # -----------------------------------------------------------------------------
 layout: $(CORE_GDS)
 
+# The kit's PCells write a fixed-name script into TMPDIR, so two builds side by
+# side (a fault's copy, a fresh clone) each get a folder of their own.
 $(CORE_GDS): layout/core.py
-	@mkdir -p $(dir $@)
-	$(PYTHON_EXE) layout/core.py $@
+	@mkdir -p $(dir $@) build/tmp
+	TMPDIR=$(abspath build/tmp) $(PYTHON_EXE) layout/core.py $@
 
 # -----------------------------------------------------------------------------
 # Picture for the documents

@@ -36,20 +36,25 @@ INL_DELAYS = np.arange(0.2e-9, 3.9e-9 + 1e-12, 0.1e-9)
 CURVE_DELAYS = np.arange(0.1e-9, 4.0e-9 + 1e-12, 0.05e-9)
 EDGE_SLOPES = [0.1e9, 0.2e9, 0.5e9, 1e9, 2e9, 5e9]
 RATIO_NOMINAL = {0: 16.0, 1: 2.0}
+SHORT_LIMIT = 0.55e-9
+LONG_WINDOWS = (1e-9, 3e-9)
+BLOCK_WORKERS = 2
 
 DECKS = {
     "cmp_ct_drive": "model/decks/cmp_ct_drive.sp",
     "front":        "model/decks/front.sp",
     "timing":       "model/decks/timing.sp",
     "core_ramp":    "model/decks/core_ramp.sp",
+    "core_windows": "model/decks/core_windows.sp",
     "noise":        "model/decks/noise.sp",
     "eod_edge":     "model/decks/eod_edge.sp",
     "ratio_fine":   "benches/ratio.sp",
     "ratio_coarse": "benches/ratio.sp",
     "delay_2ns":    "benches/delay_2ns.sp",
 }
+CALIBRATION_DELAY = 3e-9
 PARAMS = {"ratio_fine": {"coarse": "0"}, "ratio_coarse": {"coarse": "1"},
-          "delay_2ns": {"tdelay": "2n"}}
+          "delay_2ns": {"tdelay": "2n"}, "front": {"tdelay": "3n"}}
 
 
 # -----------------------------------------------------------------------------
@@ -102,6 +107,16 @@ def charge_curve(text):
     return rows[:, 0] * 1e-9, rows[:, 1]
 
 
+def sink_start(text):
+    """Time from the sink's switching to each drop of vcap (V, s), in order."""
+    rows = np.array(spice.tagged(text, "sink_drop", 2), dtype=float)
+    if len(rows) < 3 or np.any(np.diff(rows[:, 0]) <= 0) or np.any(np.diff(rows[:, 1]) <= 0):
+        raise spice.SimulationFailed("core_ramp: sink drops missing or out of order")
+    if rows[0, 1] <= 0:
+        raise spice.SimulationFailed("core_ramp: a sink drop before the sink switched")
+    return rows[:, 0] * 1e-3, rows[:, 1] * 1e-9
+
+
 def discharge_spans(text):
     """Discharge slope (V/s) at each level (V) of vcap above vhold."""
     rows = np.array(spice.tagged(text, "discharge_span", 2), dtype=float)
@@ -112,6 +127,40 @@ def discharge_spans(text):
     if np.any(rows[:, 1] <= 0):
         raise spice.SimulationFailed("core_ramp: a discharge span does not fall")
     return rows[:, 0], rows[:, 1] * 1e9
+
+
+def window_cases(text):
+    """Core windows as (set length s, gate window s, held rise V, pair window s).
+
+    Needs the case without a window, the short cases up to SHORT_LIMIT and
+    both long cases, each long one with its pair window read."""
+    rows = np.array(spice.tagged(text, "window_case", 5), dtype=float)
+    if len(rows) < 4 or np.any(np.diff(rows[:, 0]) <= 0) or rows[0, 0] != 0:
+        raise spice.SimulationFailed("core_windows: cases missing or out of order")
+    cases = [(length * 1e-9, gate * 1e-9, rise * 1e-3, pair * 1e-9)
+             for length, gate, rise, pair, _ in rows]
+    short = [case for case in cases if case[0] <= SHORT_LIMIT]
+    lengths = [case[0] for case in cases]
+    for length in LONG_WINDOWS:
+        if not any(math.isclose(length, found, rel_tol=1e-3) for found in lengths):
+            raise spice.SimulationFailed(f"core_windows: no {length * 1e9:g} ns case")
+    if len(short) < 3 or np.any(np.diff([case[1] for case in short[1:]]) <= 0):
+        raise spice.SimulationFailed("core_windows: short gate windows missing or out of order")
+    if any(case[3] <= 0 for case in cases if case[0] > SHORT_LIMIT):
+        raise spice.SimulationFailed("core_windows: a long case without its pair window")
+    return cases
+
+
+def short_rise(cases):
+    """Held rise against the gate window, from the case without a window up."""
+    short = [case for case in cases if case[0] <= SHORT_LIMIT]
+    return np.array([case[1] for case in short]), np.array([case[2] for case in short])
+
+
+def injection(core, cases):
+    """Held rise less the charge curve at the pair window, for each long case."""
+    return [(gate, rise - model.charge(core, pair))
+            for length, gate, rise, pair in cases if length > SHORT_LIMIT]
 
 
 # -----------------------------------------------------------------------------
@@ -151,9 +200,9 @@ def fit_latch(overdrives, delays):
     return intercept, -slope
 
 
-def sink_lag(core, top, ramp):
-    """Time a discharge from top to vhold takes beyond its slopes."""
-    levels = np.linspace(0.0, top, 201)
+def sink_lag(core, top, ramp, bottom=0.0):
+    """Time a discharge from top to bottom takes beyond its slopes."""
+    levels = np.linspace(bottom, top, 201)
     rates = np.array([model.discharge_slope(core, level) for level in levels])
     return ramp - float(np.trapezoid(1.0 / rates, levels))
 
@@ -174,7 +223,8 @@ def parameters(logs):
     front_names = ["input_interval_ps", "start_slope_v_ns", "stop_slope_v_ns",
                    "start_drive_v", "stop_drive_v", "event_interval_ps"]
     f = spice.figures("front", logs["front"], front_names)
-    front = model.Front(interval_source=DELAY, interval_input=f["input_interval_ps"] * 1e-12,
+    front = model.Front(interval_source=CALIBRATION_DELAY,
+                        interval_input=f["input_interval_ps"] * 1e-12,
                         slope_start=f["start_slope_v_ns"] * 1e9,
                         slope_stop=f["stop_slope_v_ns"] * 1e9,
                         drive=(f["start_drive_v"] + f["stop_drive_v"]) / 2,
@@ -184,19 +234,29 @@ def parameters(logs):
     levels, slopes = discharge_spans(logs["core_ramp"])
     core = model.Core(charge_time=times, charge_rise=rises, discharge_level=levels,
                       discharge_slope=slopes, sink_lag=0.0)
+    r = spice.figures("core_ramp", logs["core_ramp"], ["sink_v", "bottom_v", "bottom_ns"])
+    if r["sink_v"] <= r["bottom_v"] or r["bottom_ns"] <= 0:
+        raise spice.SimulationFailed("core_ramp: sink level or bottom time out of order")
+    core.sink_lag = sink_lag(core, r["sink_v"], r["bottom_ns"] * 1e-9, r["bottom_v"])
+    core.start_drop, core.start_time = sink_start(logs["core_ramp"])
 
-    # The sink's start is read where ctrl's cells drive it, in the timing run.
+    windows = window_cases(logs["core_windows"])
+    core.short_window, core.short_rise = short_rise(windows)
+    closes = injection(core, windows)
+    core.full_window = min(gate for gate, _ in closes)
+
+    # The timing run is 3 ns long, away from the 2 ns of the comparison, and
+    # gives only the window forming and hold-node terms.
     t = spice.figures("timing", logs["timing"],
-                      ["event_ps", "window_skew_ps", "reset_offset_mv", "charge_mv",
-                       "rounding_ns", "vhold_drift_mv", "ramp_ns"])
-    top = (t["charge_mv"] + t["reset_offset_mv"] + t["vhold_drift_mv"]) * 1e-3
-    core.sink_lag = sink_lag(core, top, t["ramp_ns"] * 1e-9)
-    window_timing = (t["event_ps"] + t["window_skew_ps"]) * 1e-12
+                      ["event_ps", "gate_skew_ps", "window_skew_ps", "reset_before_mv",
+                       "rounding_ns", "vhold_drift_mv", "charge_mv", "reset_offset_mv",
+                       "ramp_ns"])
     window = model.Window(skew=t["window_skew_ps"] * 1e-12,
-                          v_close=t["charge_mv"] * 1e-3 - model.charge(core, window_timing),
-                          v_reset=t["reset_offset_mv"] * 1e-3,
+                          v_close=float(np.mean([close for _, close in closes])),
+                          v_reset=t["reset_before_mv"] * 1e-3,
                           v_drift=t["vhold_drift_mv"] * 1e-3,
-                          rounding=t["rounding_ns"] * 1e-9)
+                          rounding=t["rounding_ns"] * 1e-9,
+                          gate_skew=t["gate_skew_ps"] * 1e-12)
 
     cases = edge_cases(logs["eod_edge"])
     lag = effective_lag(cases)
@@ -214,20 +274,32 @@ def parameters(logs):
 
     found = model.Parameters(tclk=TCLK, comparator=comparator, front=front, core=core,
                              window=window, eod=eod, noise=noise)
+    timing_events = t["event_ps"] * 1e-12
+    timing_held = window.v_reset + model.held_rise(found, timing_events)
     kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
     terms = {
         "comparator_d0_ps":      comparator.d0 * 1e12,
         "comparator_order":      comparator.order,
         "comparator_fit_rms_ps": fit_rms * 1e12,
         "stop_load_ps":          load_stop * 1e12,
-        "event_model_ps":        model.event_interval(found, DELAY) * 1e12,
+        "event_model_ps":        model.event_interval(found, CALIBRATION_DELAY) * 1e12,
         "event_front_ps":        f["event_interval_ps"],
+        "event_2ns_ps":          model.event_interval(found, DELAY) * 1e12,
         "window_skew_ps":        t["window_skew_ps"],
+        "gate_skew_ps":          t["gate_skew_ps"],
+        "close_1ns_mv":          closes[0][1] * 1e3,
+        "close_3ns_mv":          closes[-1][1] * 1e3,
         "close_mv":              window.v_close * 1e3,
-        "reset_mv":              t["reset_offset_mv"],
+        "short_0p4ns_mv":        float(np.interp(0.4e-9, core.short_window, core.short_rise)) * 1e3,
+        "short_0p5ns_mv":        core.short_rise[-1] * 1e3,
+        "reset_mv":              t["reset_before_mv"],
         "drift_mv":              t["vhold_drift_mv"],
         "rounding_ns":           t["rounding_ns"],
         "sink_lag_ns":           core.sink_lag * 1e9,
+        "check_3ns_held_mv":     timing_held * 1e3,
+        "timing_3ns_held_mv":    t["reset_offset_mv"] + t["charge_mv"],
+        "check_3ns_ramp_ns":     model.ramp_time(found, timing_held) * 1e9,
+        "timing_3ns_ramp_ns":    t["ramp_ns"],
         "eod_lag_ps":            lag * 1e12,
         "eod_slope_mv_ns":       edge_slope * 1e-6,
         "latch_tau_ps":          delay_tau * 1e12,
@@ -253,17 +325,16 @@ def ratio_terms(logs):
 # Runs
 # -----------------------------------------------------------------------------
 def simulate(names):
-    """Every run, the whole circuit beside the blocks; any failure raises."""
-    logs = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        whole = [n for n in names if n == "delay_2ns"]
-        blocks = [n for n in names if n != "delay_2ns"]
-        futures = {n: pool.submit(spice.run, n, DECKS[n], PARAMS.get(n)) for n in whole}
-        for name in blocks:
-            logs[name] = spice.run(name, DECKS[name], PARAMS.get(name))
-        for name, future in futures.items():
-            logs[name] = future.result()
-    return logs
+    """Every run, the whole circuit beside the blocks; any failure raises.
+
+    At most three ngspice runs go at once: the whole circuit and two blocks."""
+    whole = [name for name in names if name == "delay_2ns"]
+    blocks = [name for name in names if name != "delay_2ns"]
+    workers = len(whole) + BLOCK_WORKERS
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(spice.run, name, DECKS[name], PARAMS.get(name))
+                   for name in whole + blocks}
+        return {name: future.result() for name, future in futures.items()}
 
 
 def predictions(parameters):
@@ -304,9 +375,9 @@ def sweep(folder):
     logs = simulate(names)
     found, terms = parameters(logs)
     terms.update(ratio_terms(logs))
-    write_rows(folder / "transfer.csv", ["delay_ns", "code"],
-               [(f"{delay * 1e9:.2f}", f"{model.analog_code(found, delay):.4f}")
-                for delay in CURVE_DELAYS])
+    write_rows(folder / "transfer.csv", ["delay_ns", "code", "count"],
+               [(f"{delay * 1e9:.2f}", f"{model.analog_code(found, delay):.4f}",
+                 model.count(found, delay)[0]) for delay in CURVE_DELAYS])
     write_rows(folder / "jitter.csv", ["edge_v_ns", "jitter_lsb"],
                [(f"{slope:g}", f"{value:.4f}") for slope, value in jitter_against_slope(found)])
     terms.update(predictions(found))
@@ -338,12 +409,14 @@ def main(argv=None):
 
         whole = spice.figures("delay_2ns", logs["delay_2ns"], ["count", "code_analog"])
         figures = predictions(found)
+        # code_analog is read at the crossing, so it is compared without the lag
         crossing = figures["model_code"] - model.decision_shift(found) / TCLK
         figures.update({
-            "transistor_count": whole["count"],
-            "transistor_code":  whole["code_analog"],
-            "agreement_lsb":    abs(figures["model_count"] - whole["count"]),
-            "crossing_gap_lsb": crossing - whole["code_analog"],
+            "model_crossing_code": crossing,
+            "transistor_count":    whole["count"],
+            "transistor_code":     whole["code_analog"],
+            "agreement_lsb":       abs(figures["model_count"] - whole["count"]),
+            "crossing_gap_lsb":    crossing - whole["code_analog"],
         })
         report(terms)
         report(figures)

@@ -8,9 +8,13 @@ the pins runs as follows.
 
     input interval   Tin  = T + skew_matrix
     event interval   Tev  = Tin + d(S_stop, Vod) + load_stop - d(S_start, Vod)
+    gate window      Tg   = Tev + skew_gate
     charge window    Tw   = Tev + skew_window
-    held voltage     Vh   = charge(Tw) + v_close + v_reset           (above vhold)
+    held voltage     Vh   = v_reset + rise(Tg)                       (above vhold)
+                     rise = charge(Tw) + v_close   once the steering pair opens fully
+                     rise = held(Tg)               read on short core windows below
     ramp             Tr   = t_sink_lag + integral of dV / s_dis(V) from 0 to Vh + v_drift
+                     Tr   = start(Vh + v_drift)       in the sink's first millivolts
     decision         t_x  = t_sink + Tr + lag_eod
     count            number of latch edges t_sink + r + k Tclk before t_x
 
@@ -58,22 +62,32 @@ class Front:
 
 @dataclasses.dataclass
 class Core:
-    """Charge curve from the window's opening, and discharge slopes against vcap."""
+    """Charge curve from the window's opening, held rise of short gate windows,
+    and discharge slopes against vcap."""
     charge_time: np.ndarray
     charge_rise: np.ndarray
     discharge_level: np.ndarray
     discharge_slope: np.ndarray
     sink_lag: float
+    short_window: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(0))
+    short_rise: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(0))
+    full_window: float = 0.0
+    start_drop: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(0))
+    start_time: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(0))
 
 
 @dataclasses.dataclass
 class Window:
-    """Window forming, injection and hold-node terms of the drawn core."""
+    """Window forming, injection and hold-node terms of the drawn core.
+
+    v_reset is vcap above vhold just before the window gate opens, and v_close
+    the held rise less the charge curve at the steering pair's window."""
     skew: float
     v_close: float
     v_reset: float
     v_drift: float
     rounding: float
+    gate_skew: float = 0.0
 
 
 @dataclasses.dataclass
@@ -158,10 +172,36 @@ def charge(core, window):
     return float(rises[-1] + slope * (window - times[-1]))
 
 
-def held_voltage(parameters, window):
-    """vcap above vhold once the window has closed: charge, injection, reset."""
-    terms = parameters.window
-    return charge(parameters.core, window) + terms.v_close + terms.v_reset
+def full_rise(parameters, window):
+    """Held rise of a window that opens the steering pair fully."""
+    return charge(parameters.core, window) + parameters.window.v_close
+
+
+def held_rise(parameters, events):
+    """Rise of vcap over a window, from its level before the window gate opens.
+
+    Gate windows up to the last short one are read on the short windows' held
+    rise. Those from the full window on (the shortest long core window) take
+    the charge curve and the injection. A straight line joins the two between
+    them, where no core window was run."""
+    core, terms = parameters.core, parameters.window
+    window, _ = charge_window(parameters, events)
+    if not len(core.short_window):
+        return full_rise(parameters, window)
+    gate = events + terms.gate_skew
+    last = core.short_window[-1]
+    if gate <= last:
+        return float(np.interp(gate, core.short_window, core.short_rise))
+    if gate >= core.full_window:
+        return full_rise(parameters, window)
+    end = full_rise(parameters, core.full_window - terms.gate_skew + terms.skew)
+    share = (gate - last) / (core.full_window - last)
+    return float(core.short_rise[-1] + share * (end - core.short_rise[-1]))
+
+
+def held_voltage(parameters, events):
+    """vcap above vhold once the window has closed: level before it plus rise."""
+    return parameters.window.v_reset + held_rise(parameters, events)
 
 
 def discharge_slope(core, level):
@@ -171,10 +211,18 @@ def discharge_slope(core, level):
 
 
 def ramp_time(parameters, held):
-    """From the sink's switching to vcap's crossing of vhold."""
+    """From the sink's switching to vcap's crossing of vhold.
+
+    A held level at or below vhold crosses at once. One within the sink's
+    first few millivolts is read on the start of the core's own discharge,
+    where the sink is still turning on."""
     core = parameters.core
     top = held + parameters.window.v_drift
-    levels = np.linspace(0.0, max(top, 0.0), 201)
+    if top <= 0:
+        return 0.0
+    if len(core.start_drop) and top < core.start_drop[-1]:
+        return float(np.interp(top, np.r_[0.0, core.start_drop], np.r_[0.0, core.start_time]))
+    levels = np.linspace(0.0, top, 201)
     rates = np.array([discharge_slope(core, level) for level in levels])
     return core.sink_lag + float(np.trapezoid(1.0 / rates, levels))
 
@@ -200,11 +248,14 @@ def analog_code(parameters, delay):
 
     Rounding this code gives the count, so the code is the model's
     fractional count."""
+    return crossing_time(parameters, delay) / parameters.tclk + 0.5
+
+
+def crossing_time(parameters, delay):
+    """Decision point after the first counted edge: ramp, lag, less the rounding."""
     events = event_interval(parameters, delay)
-    window, _ = charge_window(parameters, events)
-    ramp = ramp_time(parameters, held_voltage(parameters, window))
-    crossing = ramp + decision_shift(parameters) - parameters.window.rounding
-    return crossing / parameters.tclk + 0.5
+    ramp = ramp_time(parameters, held_voltage(parameters, events))
+    return ramp + decision_shift(parameters) - parameters.window.rounding
 
 
 def counted_decisions(crossing, tclk):
@@ -220,10 +271,8 @@ def counted_decisions(crossing, tclk):
 
 def count(parameters, delay):
     """Count and ovr for a delay between the pins, fine range."""
-    events = event_interval(parameters, delay)
-    window, timed_out = charge_window(parameters, events)
-    ramp = ramp_time(parameters, held_voltage(parameters, window))
-    crossing = ramp + decision_shift(parameters) - parameters.window.rounding
+    _, timed_out = charge_window(parameters, event_interval(parameters, delay))
+    crossing = crossing_time(parameters, delay)
     result = min(counted_decisions(crossing, parameters.tclk), COUNT_LIMIT)
     return result, timed_out or result > FULL_FINE
 

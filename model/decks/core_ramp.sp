@@ -5,7 +5,7 @@ Pyrtic core ramps against the capacitor voltage, fine range
 
 .include benches/fixture.spice
 
-.param ton=10n trst=300n tch=4.6n tgap=5n tdis=90n
+.param ton=10n trst=300n tch=3.2n tgap=5n tdis=90n
 .param tc={trst+10n} td={trst+10n+tch+tgap} tend={trst+10n+tch+tgap+tdis}
 .csparam tc={tc} td={td} tch={tch} vmid={vdd/2}
 
@@ -35,10 +35,10 @@ xdis    dis   disn  vddl vss  sg13g2_inv_1
 xcrs    coarse_in crsn vddl vss  sg13g2_inv_1
 
 xcore   iref ena enb chg dis rst coarse_in vcap vhold nbias pbias vddl vdd vss  core
-* est. wire and cmp_eod's inputs, as in the whole circuit
+* est. wire, and cmp_eod with its second stage switched by dis as in ctrl
 cwcap   vcap  vss  5f
 cwhold  vhold vss  5f
-xeod    vcap vhold vss vss vss eod ena nbias vdd vss  cmp_eod
+xeod    vcap vhold vss vss dis eod ena nbias vdd vss  cmp_eod
 
 .tran 50p {tend}
 
@@ -47,6 +47,8 @@ save v(vcap) v(vhold) v(xcore.xtvc_gchg) v(xcore.xtvc_gidl) v(xcore.xtvc_gdis) v
 run
 
 * charge above the level at the opening, every 0.1 ns of the window
+* The window is held to 3.2 ns so the discharge starts with vcap no higher
+* than in a full-scale conversion. Above about 0.68 V the sink slows.
 let vdiff = v(vcap) - v(vhold)
 let tlook = tc - 1n
 meas tran gopen when v(xcore.xtvc_gchg)=$&vmid fall=1 td=$&tlook
@@ -54,7 +56,7 @@ meas tran iopen when v(xcore.xtvc_gidl)=$&vmid rise=1 td=$&tlook
 let topen = (gopen + iopen) / 2
 meas tran vopen find vdiff at=$&topen
 let k = 0
-while k <= 40
+while k <= 30
   let tk = topen + k * 0.1n
   meas tran vk find vdiff at=$&tk
   let rise = vk - vopen
@@ -82,10 +84,18 @@ meas tran tsnkon  when v(xcore.xtvc_gdis)=$&vmid rise=1 td=$&tlook
 meas tran tsnkoff when v(xcore.xtvc_gnds)=$&vmid fall=1 td=$&tlook
 let tsink = (tsnkon + tsnkoff) / 2
 meas tran vsink find vdiff at=$&tsink
-meas tran tbottom when vdiff=0.02 fall=1 td=$&td
+* first millivolts of the discharge, for ramps that start near vhold
+foreach drop 0.5 1 2 4 8 16
+  let vdrop = vsink - $drop * 1e-3
+  meas tran tdrop when vdiff=$&vdrop fall=1 td=$&tsink
+  let drop_ns = 1e9 * (tdrop - tsink)
+  echo "sink_drop $drop $&drop_ns"
+end
+let bottom_v = 0.02
+meas tran tbottom when vdiff=$&bottom_v fall=1 td=$&td
 let sink_v = vsink
 let bottom_ns = 1e9 * (tbottom - tsink)
-print sink_v bottom_ns
+print sink_v bottom_v bottom_ns
 .endc
 
 .end

@@ -4,12 +4,13 @@ Pyrtic charge window and discharge start on the extracted core
 * =============================================================================
 * The window and discharge-start paths of ctrl are rebuilt from the same kit
 * cells, so the core sees its gate edges as in the whole circuit without the
-* logic's wake and sequencing. The events are 2 ns apart.
+* logic's wake and sequencing. The events are 3 ns apart, away from the
+* 2 ns conversion that the model is checked on.
 
 .include benches/fixture.spice
 
-.param tclk=2.5n tevent=2n ton=5n trst={ton+110n}
-.param tc={1n+48*tclk+0.6n} tdreq={1n+53*tclk+0.2n} tend={1n+70*tclk}
+.param tclk=2.5n tevent=3n ton=5n trst={ton+110n}
+.param tc={1n+48*tclk+0.6n} tdreq={1n+53*tclk+0.2n} tend={1n+82*tclk}
 .csparam tclk={tclk} tevent={tevent} tc={tc} tdreq={tdreq} vmid={vdd/2}
 
 * -----------------------------------------------------------------------------
@@ -88,7 +89,7 @@ cw4     vhold   vss  5f
 
 .control
 save v(clk) v(chg) v(dis) v(eod_clk) v(eod) v(vcap) v(vhold) v(rst)
-+    v(start_evt) v(stop_evt)
++    v(start_evt) v(stop_evt) v(start_seen) v(stop_open)
 +    v(xcore.xtvc_gchg) v(xcore.xtvc_gidl) v(xcore.xtvc_gdis) v(xcore.xtvc_gnds)
 run
 
@@ -98,15 +99,24 @@ meas tran tstart when v(start_evt)=$&vmid rise=1 td=$&tlook
 meas tran tstop  when v(stop_evt)=$&vmid rise=1 td=$&tlook
 meas tran pin_on  when v(chg)=$&vmid rise=1 td=$&tlook
 meas tran pin_off when v(chg)=$&vmid fall=1 td=$&tlook
+meas tran gate_on  when v(start_seen)=$&vmid rise=1 td=$&tlook
+meas tran gate_off when v(stop_open)=$&vmid fall=1 td=$&tlook
 meas tran gopen  when v(xcore.xtvc_gchg)=$&vmid fall=1 td=$&tlook
 meas tran iopen  when v(xcore.xtvc_gidl)=$&vmid rise=1 td=$&tlook
 meas tran gclose when v(xcore.xtvc_gchg)=$&vmid rise=1 td=$&gopen
 meas tran iclose when v(xcore.xtvc_gidl)=$&vmid fall=1 td=$&iopen
 let event_ps       = 1e12 * (tstop - tstart)
 let logic_skew_ps  = 1e12 * (pin_off - pin_on) - event_ps
+let gate_skew_ps   = 1e12 * (gate_off - gate_on) - event_ps
 let window_skew_ps = 1e12 * (gclose + iclose - gopen - iopen) / 2 - event_ps
 
 * capacitor and hold node around the window
+* The level before the window is read just ahead of start_seen, as the core
+* windows deck reads its held rise from there.
+let vdiff = v(vcap) - v(vhold)
+let tbefore = gate_on - 0.2n
+meas tran vbefore find vdiff at=$&tbefore
+let reset_before_mv = 1e3 * vbefore
 let topen = (gopen + iopen) / 2
 meas tran vcopen find v(vcap) at=$&topen
 meas tran vhopen find v(vhold) at=$&topen
@@ -124,14 +134,14 @@ meas tran tfirst  when v(eod_clk)=$&vmid rise=1 td=$&tdreq
 let rounding_ns = 1e9 * (tfirst - tsink)
 
 * discharge to the crossing, and the hold node's drift over it
-let vdiff = v(vcap) - v(vhold)
 meas tran tcross  when vdiff=0 fall=1 td=$&tsink
 meas tran vhcross find v(vhold) at=$&tcross
 let ramp_ns        = 1e9 * (tcross - tsink)
 let vhold_drift_mv = 1e3 * (vhopen - vhcross)
 let held_drift_mv  = 1e3 * (vhopen - vhheld)
 
-print event_ps logic_skew_ps window_skew_ps reset_offset_mv charge_mv
+print event_ps logic_skew_ps gate_skew_ps window_skew_ps reset_offset_mv reset_before_mv
+print charge_mv
 print rounding_ns ramp_ns vhold_drift_mv held_drift_mv
 .endc
 

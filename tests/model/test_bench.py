@@ -47,25 +47,44 @@ def drive_log():
 
 
 def front_log():
-    return printed(pin_interval_ps=1974.6, input_interval_ps=1996.3,
+    return printed(pin_interval_ps=2974.6, input_interval_ps=2996.3,
                    start_slope_v_ns=1.8229, stop_slope_v_ns=1.9476, start_drive_v=0.5852,
                    stop_drive_v=0.5760, start_delay_ps=729.4, stop_delay_ps=674.5,
-                   event_interval_ps=1941.4)
+                   event_interval_ps=2941.4)
 
 
 def timing_log():
-    return printed(event_ps=1992.7, logic_skew_ps=-52.5, window_skew_ps=35.05,
-                   reset_offset_mv=4.3916, charge_mv=137.0232, rounding_ns=0.18675,
-                   ramp_ns=33.04365, vhold_drift_mv=1.1707, held_drift_mv=-0.5014)
+    return printed(event_ps=2991.9, logic_skew_ps=-47.4, gate_skew_ps=-3.5, window_skew_ps=24.7,
+                   reset_offset_mv=4.3916, reset_before_mv=-0.1542, charge_mv=204.5534,
+                   rounding_ns=0.18675, ramp_ns=48.529, vhold_drift_mv=1.1333,
+                   held_drift_mv=-1.5327)
+
+
+SINK_LAG    = 1.2e-9
+SINK_DROPS  = [(0.5, 0.27), (1, 0.47), (2, 0.78), (4, 1.36), (8, 2.43), (16, 4.44)]
+CLOSE_1NS   = 8e-3
+CLOSE_3NS   = 2e-3
+SHORT_CASES = [(0, 0, 0.06), (0.1, 0.0967, 0.06), (0.2, 0.1976, 0.06), (0.3, 0.2976, 0.07),
+               (0.4, 0.3976, 8.94), (0.5, 0.498, 17.18)]
 
 
 def ramp_log():
-    lines = [f"charge_point {k / 10:g} {0.0685 * k / 10:.6g}" for k in range(41)]
+    lines = [f"charge_point {k / 10:g} {0.0685 * k / 10:.6g}" for k in range(31)]
     # spans as the deck lists them, lowest first, the sink's turn-on on top
-    levels = [0.0367 + k * 0.03333 for k in range(8)]
+    levels = [0.0309 + k * 0.0218 for k in range(8)]
     slopes = [0.00434] * 7 + [0.00409]
     lines += [f"discharge_span {level:.6g} {slope}" for level, slope in zip(levels, slopes)]
-    return "\n".join(lines) + "\n" + printed(sink_v=0.3166, bottom_ns=69.354)
+    lines += [f"sink_drop {drop:g} {time:g}" for drop, time in SINK_DROPS]
+    bottom_ns = SINK_LAG * 1e9 + (0.2227 - 0.02) / 0.00434
+    return "\n".join(lines) + "\n" + printed(sink_v=0.2227, bottom_v=0.02, bottom_ns=bottom_ns)
+
+
+def windows_log():
+    lines = [f"window_case {length:g} {gate:g} {rise:g} 0 1.2" for length, gate, rise in SHORT_CASES]
+    for length, gate, pair, close in ((1, 0.998, 0.9425, CLOSE_1NS), (3, 2.998, 3.0425, CLOSE_3NS)):
+        rise = 1e3 * (68.5e6 * pair * 1e-9 + close)
+        lines.append(f"window_case {length} {gate} {rise:.9g} {pair} -0.15")
+    return "\n".join(lines) + "\n"
 
 
 def edge_log():
@@ -90,7 +109,8 @@ def noise_log():
 
 def block_logs():
     return {"cmp_ct_drive": drive_log(), "front": front_log(), "timing": timing_log(),
-            "core_ramp": ramp_log(), "eod_edge": edge_log(), "noise": noise_log()}
+            "core_ramp": ramp_log(), "core_windows": windows_log(), "eod_edge": edge_log(),
+            "noise": noise_log()}
 
 
 def without(text, name):
@@ -159,6 +179,58 @@ def test_discharge_spans_that_rise_or_are_too_few():
                               "discharge_span 0.10 0.0043\n")
     with pytest.raises(Failed, match="fewer than three"):
         bench.discharge_spans("discharge_span 0.03 0.0043\ndischarge_span 0.07 0.0043\n")
+
+
+def test_sink_start_in_volts_and_seconds():
+    drop, time = bench.sink_start("sink_drop 0.5 0.27\nsink_drop 1 0.47\nsink_drop 2 0.78\n")
+    assert drop == pytest.approx([0.5e-3, 1e-3, 2e-3])
+    assert time == pytest.approx([0.27e-9, 0.47e-9, 0.78e-9])
+
+
+@pytest.mark.parametrize("text", [
+    "sink_drop 0.5 0.27\nsink_drop 1 0.47\n",
+    "sink_drop 1 0.47\nsink_drop 0.5 0.27\nsink_drop 2 0.78\n",
+    "sink_drop 0.5 0.47\nsink_drop 1 0.27\nsink_drop 2 0.78\n",
+    "sink_drop 0.5 -0.1\nsink_drop 1 0.27\nsink_drop 2 0.78\n",
+])
+def test_sink_start_short_out_of_order_or_before_the_sink(text):
+    with pytest.raises(Failed):
+        bench.sink_start(text)
+
+
+def test_window_cases_in_seconds_and_volts():
+    cases = bench.window_cases(windows_log())
+    assert len(cases) == 8
+    assert cases[4] == pytest.approx((0.4e-9, 0.3976e-9, 8.94e-3, 0.0), abs=1e-15)
+    assert cases[-1][3] == pytest.approx(3.0425e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("drop", ["window_case 1 ", "window_case 3 ", "window_case 0 "])
+def test_window_cases_without_a_needed_case(drop):
+    with pytest.raises(Failed):
+        bench.window_cases(without(windows_log(), drop))
+
+
+def test_window_cases_long_case_without_its_pair():
+    text = windows_log().replace(" 3.0425 ", " 0 ")
+    with pytest.raises(Failed, match="pair"):
+        bench.window_cases(text)
+
+
+def test_window_cases_out_of_order_or_garbled():
+    lines = windows_log().strip().split("\n")
+    lines[4], lines[5] = lines[5], lines[4]
+    with pytest.raises(Failed):
+        bench.window_cases("\n".join(lines))
+    with pytest.raises(Failed, match="unparsed"):
+        bench.window_cases(windows_log() + "window_case 0.6 0.6 20\n")
+
+
+def test_injection_of_each_long_case():
+    core = ramp_core([0.05, 0.15], [4.34e6] * 2)
+    closes = bench.injection(core, bench.window_cases(windows_log()))
+    assert [gate for gate, _ in closes] == pytest.approx([0.998e-9, 2.998e-9], abs=1e-15)
+    assert [close for _, close in closes] == pytest.approx([CLOSE_1NS, CLOSE_3NS], abs=1e-9)
 
 
 def test_edge_cases_in_seconds_with_the_after_decision():
@@ -264,6 +336,13 @@ def test_sink_lag_of_a_sloped_discharge():
     assert bench.sink_lag(core, top, travel + 0.3e-9) == pytest.approx(0.3e-9, abs=1e-13)
 
 
+def test_sink_lag_to_a_bottom_level():
+    core = ramp_core([0.05, 0.15, 0.25], [4.34e6] * 3)
+    ramp = (0.2227 - 0.02) / 4.34e6 + 1.2e-9
+    assert bench.sink_lag(core, 0.2227, ramp, 0.02) == pytest.approx(1.2e-9, abs=1e-15)
+    assert bench.sink_lag(core, 0.2227, ramp) == pytest.approx(1.2e-9 - 0.02 / 4.34e6, abs=1e-15)
+
+
 def test_noise_density_ratio_against_4ktr():
     assert bench.noise_density_ratio(4.0704e-9, 1e3, 300) == pytest.approx(1.0, abs=1e-4)
     assert bench.noise_density_ratio(8.1407e-9, 1e3, 300) == pytest.approx(2.0, abs=1e-4)
@@ -300,17 +379,39 @@ def test_parameters_carry_each_figure(fitted):
     assert terms["comparator_d0_ps"] == pytest.approx(250, abs=0.5)
     assert terms["comparator_order"] == pytest.approx(1.5, abs=0.01)
     assert terms["stop_load_ps"] == pytest.approx(-30.406)
-    assert terms["sink_lag_ns"] == pytest.approx(0.189848, abs=1e-5)
+    assert terms["sink_lag_ns"] == pytest.approx(1.2, abs=1e-6)
     assert terms["eod_lag_ps"] == pytest.approx(-165, abs=1e-9)
     assert terms["eod_slope_mv_ns"] == pytest.approx(4.418)
     assert terms["latch_tau_ps"] == pytest.approx(70, rel=1e-5)
-    assert terms["close_mv"] == pytest.approx(137.0232 - 68.5 * (1.9927 + 0.03505), abs=1e-3)
+    assert terms["close_1ns_mv"] == pytest.approx(8.0, abs=1e-6)
+    assert terms["close_3ns_mv"] == pytest.approx(2.0, abs=1e-6)
+    assert terms["close_mv"] == pytest.approx(5.0, abs=1e-6)
+    assert terms["reset_mv"] == pytest.approx(-0.1542)
+    assert terms["gate_skew_ps"] == pytest.approx(-3.5)
+    assert terms["short_0p5ns_mv"] == pytest.approx(17.18)
 
 
-def test_parameters_reproduce_the_timing_ramp(fitted):
+def test_parameters_take_the_timing_terms_alone(fitted):
     found, _ = fitted
-    held = (137.0232 + 4.3916) * 1e-3
-    assert model.ramp_time(found, held) == pytest.approx(33.04365e-9, abs=1e-13)
+    assert found.window.skew == pytest.approx(24.7e-12)
+    assert found.window.v_reset == pytest.approx(-0.1542e-3)
+    assert found.window.v_drift == pytest.approx(1.1333e-3)
+    assert found.window.rounding == pytest.approx(0.18675e-9)
+    assert found.front.interval_source == pytest.approx(3e-9)
+
+
+def test_parameters_held_rise_at_two_nanoseconds(fitted):
+    found, _ = fitted
+    # gate window 1.9965 ns opens the pair fully; pair window 2.0247 ns
+    assert model.held_rise(found, 2e-9) == pytest.approx(68.5e6 * 2.0247e-9 + 5e-3, abs=1e-9)
+
+
+def test_parameters_do_not_read_the_timing_charge_or_ramp(fitted):
+    logs = block_logs()
+    logs["timing"] = logs["timing"].replace("charge_mv = 204.5534", "charge_mv = 409.1")
+    logs["timing"] = logs["timing"].replace("ramp_ns = 48.529", "ramp_ns = 97.0")
+    found, _ = bench.parameters(logs)
+    assert model.analog_code(found, 2e-9) == pytest.approx(model.analog_code(fitted[0], 2e-9))
 
 
 def test_parameters_noise_terms(fitted):
@@ -322,8 +423,12 @@ def test_parameters_noise_terms(fitted):
 @pytest.mark.parametrize("deck, name", [
     ("cmp_ct_drive", "stop_load_ps"),
     ("front", "stop_slope_v_ns"),
-    ("timing", "ramp_ns"),
+    ("timing", "gate_skew_ps"),
+    ("timing", "reset_before_mv"),
     ("core_ramp", "discharge_span"),
+    ("core_ramp", "sink_drop"),
+    ("core_ramp", "bottom_v"),
+    ("core_windows", "window_case"),
     ("eod_edge", "slope_mv_ns"),
     ("noise", "tap_ohm"),
 ])
@@ -403,18 +508,24 @@ def test_main_fails_on_a_missing_figure(monkeypatch, capsys):
     assert "code_analog" in capsys.readouterr().err
 
 
-def test_main_reports_the_count(monkeypatch, capsys):
+@pytest.mark.parametrize("transistor", [13, 14, 16])
+def test_main_reports_the_count(monkeypatch, capsys, transistor):
     logs = block_logs()
-    logs["delay_2ns"] = "count = 13\ncode_analog = 12.8\n"
+    logs["delay_2ns"] = f"count = {transistor}\ncode_analog = 12.8\n"
     logs["ratio_fine"] = "ratio = 16.08\n"
     logs["ratio_coarse"] = "ratio = 2.01\n"
     monkeypatch.setattr(bench, "simulate", lambda names: logs)
     assert bench.main([]) == 0
     out = spice.figures("model", capsys.readouterr().out,
-                        ["model_count", "transistor_count", "agreement_lsb", "eod_lag_ps",
+                        ["model_count", "model_code", "model_crossing_code", "transistor_count",
+                         "agreement_lsb", "crossing_gap_lsb", "eod_lag_ps",
                          "ratio_coarse_error_pct"])
-    assert out["transistor_count"] == 13
-    assert out["agreement_lsb"] == abs(out["model_count"] - 13)
+    assert out["model_count"] == 14
+    assert out["transistor_count"] == transistor
+    assert out["agreement_lsb"] == abs(14 - transistor)
+    assert out["model_crossing_code"] == pytest.approx(out["model_code"] + 165e-12 / 2.5e-9,
+                                                       abs=1e-5)
+    assert out["crossing_gap_lsb"] == pytest.approx(out["model_crossing_code"] - 12.8, abs=1e-4)
     assert out["eod_lag_ps"] == pytest.approx(-165)
     assert out["ratio_coarse_error_pct"] == pytest.approx(0.5)
 

@@ -119,3 +119,75 @@ def test_jitter_of_comparators_alone():
     expected = math.hypot(1e-3 / 2e9, 1e-3 / 2e9) / 156.25e-12
     parameters.noise = model.Noise(1e-3, 0.0, 0.0)
     assert model.jitter(parameters, 156.25e-12) == pytest.approx(expected)
+
+
+# short windows and the sink's start
+def short(parameters):
+    parameters.core.short_window = np.array([0.0, 0.2e-9, 0.4e-9, 0.5e-9])
+    parameters.core.short_rise = np.array([0.0, 0.0, 10e-3, 20e-3])
+    parameters.core.full_window = 1.0e-9
+    parameters.window.gate_skew = -0.1e-9
+    parameters.window.skew = 0.05e-9
+    parameters.window.v_close = 4e-3
+    return parameters
+
+
+def test_short_window_reads_the_core_windows():
+    parameters = short(ideal())
+    assert model.held_rise(parameters, 0.25e-9) == pytest.approx(0.0, abs=1e-12)
+    assert model.held_rise(parameters, 0.55e-9) == pytest.approx(15e-3, abs=1e-9)
+    assert model.held_rise(parameters, -1e-9) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_long_window_takes_the_charge_curve_and_injection():
+    parameters = short(ideal())
+    assert model.held_rise(parameters, 2e-9) == pytest.approx(80e6 * 2.05e-9 + 4e-3, abs=1e-9)
+    parameters.window.v_close = -4e-3
+    assert model.held_rise(parameters, 2e-9) == pytest.approx(80e6 * 2.05e-9 - 4e-3, abs=1e-9)
+
+
+def test_bridge_joins_the_short_and_long_windows():
+    parameters = short(ideal())
+    end = 80e6 * 1.15e-9 + 4e-3
+    # gate window 0.75 ns, half way from 0.5 to 1.0 ns
+    assert model.held_rise(parameters, 0.85e-9) == pytest.approx((20e-3 + end) / 2, abs=1e-9)
+    assert model.held_rise(parameters, 0.6e-9 - 1e-15) == pytest.approx(20e-3, abs=1e-6)
+    assert model.held_rise(parameters, 1.1e-9) == pytest.approx(end, abs=1e-9)
+
+
+def test_held_voltage_adds_the_level_before_the_window():
+    parameters = short(ideal())
+    parameters.window.v_reset = -0.5e-3
+    assert model.held_voltage(parameters, 2e-9) == pytest.approx(
+        model.held_rise(parameters, 2e-9) - 0.5e-3, abs=1e-12)
+
+
+def test_ramp_of_a_level_below_vhold_is_none():
+    parameters = ideal()
+    assert model.ramp_time(parameters, -1e-3) == 0.0
+    parameters.window.v_drift = 2e-3
+    assert model.ramp_time(parameters, -1e-3) > 0
+
+
+def test_ramp_near_vhold_follows_the_sink_start():
+    parameters = ideal()
+    parameters.core.sink_lag = 1e-9
+    parameters.core.start_drop = np.array([1e-3, 2e-3, 16e-3])
+    parameters.core.start_time = np.array([0.5e-9, 0.8e-9, 4.4e-9])
+    assert model.ramp_time(parameters, 0.5e-3) == pytest.approx(0.25e-9, abs=1e-15)
+    assert model.ramp_time(parameters, 1.5e-3) == pytest.approx(0.65e-9, abs=1e-15)
+    assert model.ramp_time(parameters, 20e-3) == pytest.approx(1e-9 + 20e-3 / 5e6, abs=1e-13)
+
+
+def test_count_is_the_rounded_code():
+    parameters = ideal()
+    for delay in (0.9e-9, 1.3e-9, 2e-9, 2.6e-9):
+        code = model.analog_code(parameters, delay)
+        assert model.count(parameters, delay)[0] == math.floor(code + 0.5)
+
+
+def test_short_delay_reads_zero_when_nothing_is_held():
+    parameters = short(ideal())
+    parameters.window.rounding = 0.2e-9
+    assert model.count(parameters, 0.2e-9)[0] == 0
+    assert model.count(parameters, 2e-9)[0] > 10

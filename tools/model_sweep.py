@@ -9,7 +9,9 @@ Usage: python3 tools/model_sweep.py [--jobs N]
 Writes doc/model_sweep.csv (figures of every point), doc/model_transfer.csv
 (fine-range codes against delay) and doc/model_jitter.csv (jitter estimate
 against the comparators' input edge rate). A point whose run fails stays in
-doc/model_sweep.csv as failed, and the command exits 1.
+doc/model_sweep.csv as failed, and the command exits 1. The transistor delay
+sweep's INL (doc/delay_sweep.csv) is printed beside the model's over the same
+delays.
 """
 
 import argparse
@@ -17,6 +19,8 @@ import concurrent.futures
 import csv
 import pathlib
 import sys
+
+import numpy as np
 
 from benchruns import revision, simulate
 
@@ -34,6 +38,8 @@ POINTS = ([("corners", corner, []) for corner in ("tt", "ss_cold", "ff_hot")]
           + [("supply", "tt", [f"vdd={vdd}"]) for vdd in (1.08, 1.32)]
           + [("temperature", "tt", [f"temp={temp}"]) for temp in (-40, 85)])
 
+DELAY_SWEEP = DOC / "delay_sweep.csv"
+
 FIGURES = ["model_count", "model_code", "inl_lsb", "gain_pct", "jitter_lsb",
            "ratio_fine_error_pct", "ratio_coarse_error_pct", "window_skew_ps", "rounding_ns",
            "eod_lag_ps", "comparator_fit_rms_ps", "tap_noise_ratio"]
@@ -45,6 +51,35 @@ def label(corner, at):
 
 def folder(corner, at):
     return "/".join([RUNS, "_".join([corner] + [item.replace("=", "_") for item in at])])
+
+
+# -----------------------------------------------------------------------------
+# Transistor sweep
+# -----------------------------------------------------------------------------
+def transistor_codes(path, corner="tt"):
+    """Delay (ns) and code_analog of every read transfer run at the corner."""
+    lines = [line for line in path.read_text().split("\n") if line and not line.startswith("#")]
+    rows = [row for row in csv.DictReader(lines)
+            if row["group"] == "transfer" and row["corner"] == corner and row["state"] == "read"]
+    points = sorted((float(row["tdelay_ns"]), float(row["code_analog"])) for row in rows)
+    if len(points) < 3:
+        raise ValueError(f"{path}: fewer than three read transfer runs at {corner}")
+    return [delay for delay, _ in points], [code for _, code in points]
+
+
+def inl(delays, codes):
+    """Largest distance of the codes from their least-squares line."""
+    fit = np.polyfit(delays, codes, 1)
+    return float(np.max(np.abs(np.asarray(codes) - np.polyval(fit, delays))))
+
+
+def model_codes(curve, delays):
+    """The model's codes at the given delays, from its transfer rows."""
+    table = {round(float(row["delay_ns"]), 3): float(row["code"]) for row in curve}
+    missing = [delay for delay in delays if round(delay, 3) not in table]
+    if missing:
+        raise ValueError(f"model transfer has no code at {missing} ns")
+    return [table[round(delay, 3)] for delay in delays]
 
 
 # -----------------------------------------------------------------------------
@@ -84,6 +119,7 @@ def main():
     args = parser.parse_args()
 
     commit = revision(ROOT)
+    delays, codes = transistor_codes(DELAY_SWEEP)
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(run, POINTS))
 
@@ -97,6 +133,9 @@ def main():
             print(f"{label(corner, at)}: failed\n{log}", file=sys.stderr)
             continue
         summary.append(keys + ["read"] + [f"{figures[name]:.6g}" for name in FIGURES])
+        span = f"{delays[0]:g} to {delays[-1]:g} ns"
+        print(f"{label(corner, at)}: model INL {inl(delays, model_codes(curve, delays)):.3f} LSB"
+              f" over {span}, transistor sweep at tt {inl(delays, codes):.3f} LSB")
         transfer += [keys[1:] + [row["delay_ns"], row["code"]] for row in curve]
         jitter += [keys[1:] + [row["edge_v_ns"], row["jitter_lsb"]] for row in spread]
 

@@ -249,12 +249,12 @@ def parameters(logs):
     # gives only the window forming and hold-node terms.
     t = spice.figures("timing", logs["timing"],
                       ["event_ps", "gate_skew_ps", "window_skew_ps", "reset_before_mv",
-                       "rounding_ns", "vhold_drift_mv", "charge_mv", "reset_offset_mv",
-                       "ramp_ns"])
+                       "rounding_ns", "hold_shift_mv", "vhold_drift_mv", "charge_mv",
+                       "held_mv", "ramp_ns"])
     window = model.Window(skew=t["window_skew_ps"] * 1e-12,
                           v_close=float(np.mean([close for _, close in closes])),
                           v_reset=t["reset_before_mv"] * 1e-3,
-                          v_drift=t["vhold_drift_mv"] * 1e-3,
+                          v_drift=t["hold_shift_mv"] * 1e-3,
                           rounding=t["rounding_ns"] * 1e-9,
                           gate_skew=t["gate_skew_ps"] * 1e-12)
 
@@ -293,11 +293,12 @@ def parameters(logs):
         "short_0p4ns_mv":        float(np.interp(0.4e-9, core.short_window, core.short_rise)) * 1e3,
         "short_0p5ns_mv":        core.short_rise[-1] * 1e3,
         "reset_mv":              t["reset_before_mv"],
+        "hold_shift_mv":         t["hold_shift_mv"],
         "drift_mv":              t["vhold_drift_mv"],
         "rounding_ns":           t["rounding_ns"],
         "sink_lag_ns":           core.sink_lag * 1e9,
         "check_3ns_held_mv":     timing_held * 1e3,
-        "timing_3ns_held_mv":    t["reset_offset_mv"] + t["charge_mv"],
+        "timing_3ns_held_mv":    t["held_mv"],
         "check_3ns_ramp_ns":     model.ramp_time(found, timing_held) * 1e9,
         "timing_3ns_ramp_ns":    t["ramp_ns"],
         "eod_lag_ps":            lag * 1e12,

@@ -80,8 +80,10 @@ class Core:
 class Window:
     """Window forming, injection and hold-node terms of the drawn core.
 
-    v_reset is vcap above vhold just before the window gate opens, and v_close
-    the held rise less the charge curve at the steering pair's window."""
+    v_reset is vcap above vhold just before the window gate opens, v_close the
+    held rise less the charge curve at the steering pair's window, and v_drift
+    the change of vcap above vhold from the held rise's read to the sink's
+    switching."""
     skew: float
     v_close: float
     v_reset: float
@@ -210,14 +212,12 @@ def discharge_slope(core, level):
     return float(np.polyval(fit, level))
 
 
-def ramp_time(parameters, held):
-    """From the sink's switching to vcap's crossing of vhold.
+def discharge_time(core, top):
+    """Time from the sink's switching to remove top volts.
 
-    A held level at or below vhold crosses at once. One within the sink's
-    first few millivolts is read on the start of the core's own discharge,
-    where the sink is still turning on."""
-    core = parameters.core
-    top = held + parameters.window.v_drift
+    A level at or below vhold crosses at once. One within the sink's first few
+    millivolts is read on the start of the core's own discharge, where the
+    sink is still turning on."""
     if top <= 0:
         return 0.0
     if len(core.start_drop) and top < core.start_drop[-1]:
@@ -225,6 +225,11 @@ def ramp_time(parameters, held):
     levels = np.linspace(0.0, top, 201)
     rates = np.array([discharge_slope(core, level) for level in levels])
     return core.sink_lag + float(np.trapezoid(1.0 / rates, levels))
+
+
+def ramp_time(parameters, held):
+    """From the sink's switching to vcap's crossing of vhold."""
+    return discharge_time(parameters.core, held + parameters.window.v_drift)
 
 
 def decision_shift(parameters):

@@ -5,6 +5,8 @@ Pyrtic core ramps against the capacitor voltage, fine range
 
 .include benches/fixture.spice
 
+* The window is held to 3.2 ns, so the discharge starts no higher than a
+* full-scale conversion's.
 .param ton=10n trst=300n tch=3.2n tgap=5n tdis=90n
 .param tc={trst+10n} td={trst+10n+tch+tgap} tend={trst+10n+tch+tgap+tdis}
 .csparam tc={tc} td={td} tch={tch} vmid={vdd/2}
@@ -46,19 +48,19 @@ xeod    vcap vhold vss vss dis eod ena nbias vdd vss  cmp_eod
 save v(vcap) v(vhold) v(xcore.xtvc_gchg) v(xcore.xtvc_gidl) v(xcore.xtvc_gdis) v(xcore.xtvc_gnds)
 run
 
-* charge above the level at the opening, every 0.1 ns of the window
-* The window is held to 3.2 ns so the discharge starts with vcap no higher
-* than in a full-scale conversion. Above about 0.68 V the sink slows.
+* vcap's rise from the opening, every 0.1 ns of the window
+* vcap alone is read, because vhold dips by up to 6 mV while the window is
+* open and recovers after it closes.
 let vdiff = v(vcap) - v(vhold)
 let tlook = tc - 1n
 meas tran gopen when v(xcore.xtvc_gchg)=$&vmid fall=1 td=$&tlook
 meas tran iopen when v(xcore.xtvc_gidl)=$&vmid rise=1 td=$&tlook
 let topen = (gopen + iopen) / 2
-meas tran vopen find vdiff at=$&topen
+meas tran vopen find v(vcap) at=$&topen
 let k = 0
 while k <= 30
   let tk = topen + k * 0.1n
-  meas tran vk find vdiff at=$&tk
+  meas tran vk find v(vcap) at=$&tk
   let rise = vk - vopen
   let ns = k * 0.1
   echo "charge_point $&ns $&rise"

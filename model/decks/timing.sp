@@ -138,11 +138,18 @@ meas tran tcross  when vdiff=0 fall=1 td=$&tsink
 meas tran vhcross find v(vhold) at=$&tcross
 let ramp_ns        = 1e9 * (tcross - tsink)
 let vhold_drift_mv = 1e3 * (vhopen - vhcross)
+* vcap above vhold from the core windows deck's read, 4 ns after the gate
+* closes, to the sink's switching
+let tpost = gate_off + 4n
+meas tran vdpost find vdiff at=$&tpost
+meas tran vdsink find vdiff at=$&tsink
+let hold_shift_mv = 1e3 * (vdsink - vdpost)
+let held_mv       = 1e3 * vdpost
 let held_drift_mv  = 1e3 * (vhopen - vhheld)
 
 print event_ps logic_skew_ps gate_skew_ps window_skew_ps reset_offset_mv reset_before_mv
-print charge_mv
-print rounding_ns ramp_ns vhold_drift_mv held_drift_mv
+print charge_mv held_mv
+print rounding_ns ramp_ns vhold_drift_mv held_drift_mv hold_shift_mv
 .endc
 
 .end

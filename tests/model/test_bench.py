@@ -56,8 +56,8 @@ def front_log():
 def timing_log():
     return printed(event_ps=2991.9, logic_skew_ps=-47.4, gate_skew_ps=-3.5, window_skew_ps=24.7,
                    reset_offset_mv=4.3916, reset_before_mv=-0.1542, charge_mv=204.5534,
-                   rounding_ns=0.18675, ramp_ns=48.529, vhold_drift_mv=1.1333,
-                   held_drift_mv=-1.5327)
+                   held_mv=208.1, rounding_ns=0.18675, ramp_ns=48.529, vhold_drift_mv=1.1333,
+                   held_drift_mv=-1.5327, hold_shift_mv=-1.27)
 
 
 SINK_LAG    = 1.2e-9
@@ -395,7 +395,7 @@ def test_parameters_take_the_timing_terms_alone(fitted):
     found, _ = fitted
     assert found.window.skew == pytest.approx(24.7e-12)
     assert found.window.v_reset == pytest.approx(-0.1542e-3)
-    assert found.window.v_drift == pytest.approx(1.1333e-3)
+    assert found.window.v_drift == pytest.approx(-1.27e-3)
     assert found.window.rounding == pytest.approx(0.18675e-9)
     assert found.front.interval_source == pytest.approx(3e-9)
 
@@ -425,6 +425,7 @@ def test_parameters_noise_terms(fitted):
     ("front", "stop_slope_v_ns"),
     ("timing", "gate_skew_ps"),
     ("timing", "reset_before_mv"),
+    ("timing", "hold_shift_mv"),
     ("core_ramp", "discharge_span"),
     ("core_ramp", "sink_drop"),
     ("core_ramp", "bottom_v"),

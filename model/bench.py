@@ -32,6 +32,7 @@ BOLTZMANN = 1.380649e-23
 TCLK = 2.5e-9
 LSB = 156.25e-12
 DELAY = 2e-9
+CALIBRATION_DELAY = 3e-9
 INL_DELAYS = np.arange(0.2e-9, 3.9e-9 + 1e-12, 0.1e-9)
 CURVE_DELAYS = np.arange(0.1e-9, 4.0e-9 + 1e-12, 0.05e-9)
 EDGE_SLOPES = [0.1e9, 0.2e9, 0.5e9, 1e9, 2e9, 5e9]
@@ -52,7 +53,6 @@ DECKS = {
     "ratio_coarse": "benches/ratio.sp",
     "delay_2ns":    "benches/delay_2ns.sp",
 }
-CALIBRATION_DELAY = 3e-9
 PARAMS = {"ratio_fine": {"coarse": "0"}, "ratio_coarse": {"coarse": "1"},
           "delay_2ns": {"tdelay": "2n"}, "front": {"tdelay": "3n"}}
 
@@ -132,35 +132,46 @@ def discharge_spans(text):
 def window_cases(text):
     """Core windows as (set length s, gate window s, held rise V, pair window s).
 
-    Needs the case without a window, the short cases up to SHORT_LIMIT and
-    both long cases, each long one with its pair window read."""
+    The pair window is 0 where the window leaves the steering pair part way.
+    Needs the case without a window, three short ones, and the 1 and 3 ns
+    cases. Every case from the first that switches the pair on must switch
+    it, and the 3 ns case must."""
     rows = np.array(spice.tagged(text, "window_case", 5), dtype=float)
-    if len(rows) < 4 or np.any(np.diff(rows[:, 0]) <= 0) or rows[0, 0] != 0:
+    if len(rows) < 5 or np.any(np.diff(rows[:, 0]) <= 0) or rows[0, 0] != 0:
         raise spice.SimulationFailed("core_windows: cases missing or out of order")
     cases = [(length * 1e-9, gate * 1e-9, rise * 1e-3, pair * 1e-9)
              for length, gate, rise, pair, _ in rows]
-    short = [case for case in cases if case[0] <= SHORT_LIMIT]
     lengths = [case[0] for case in cases]
     for length in LONG_WINDOWS:
         if not any(math.isclose(length, found, rel_tol=1e-3) for found in lengths):
             raise spice.SimulationFailed(f"core_windows: no {length * 1e9:g} ns case")
-    if len(short) < 3 or np.any(np.diff([case[1] for case in short[1:]]) <= 0):
-        raise spice.SimulationFailed("core_windows: short gate windows missing or out of order")
-    if any(case[3] <= 0 for case in cases if case[0] > SHORT_LIMIT):
-        raise spice.SimulationFailed("core_windows: a long case without its pair window")
+    if sum(1 for case in cases if 0 < case[0] <= SHORT_LIMIT) < 3:
+        raise spice.SimulationFailed("core_windows: fewer than three short cases")
+    if np.any(np.diff([case[1] for case in cases[1:]]) <= 0) or cases[1][1] <= 0:
+        raise spice.SimulationFailed("core_windows: gate windows out of order")
+    switched = [case[3] > 0 for case in cases]
+    if not switched[-1]:
+        raise spice.SimulationFailed("core_windows: the longest window leaves the pair part way")
+    if any(a and not b for a, b in zip(switched, switched[1:])):
+        raise spice.SimulationFailed("core_windows: a longer window than one that switches "
+                                     "the pair leaves it part way")
     return cases
 
 
 def short_rise(cases):
-    """Held rise against the gate window, from the case without a window up."""
-    short = [case for case in cases if case[0] <= SHORT_LIMIT]
+    """Held rise against the gate window, for every window that leaves the
+    pair part way, from the case without a window up."""
+    short = [case for case in cases if case[3] <= 0]
     return np.array([case[1] for case in short]), np.array([case[2] for case in short])
 
 
-def injection(core, cases):
-    """Held rise less the charge curve at the pair window, for each long case."""
-    return [(gate, rise - model.charge(core, pair))
-            for length, gate, rise, pair in cases if length > SHORT_LIMIT]
+def long_terms(core, cases):
+    """Gate window, pair window less gate window, and held rise less the
+    charge curve at the pair window, for each window of 1 ns and longer that
+    switches the pair."""
+    return [(gate, pair - gate, rise - model.charge(core, pair))
+            for length, gate, rise, pair in cases
+            if pair > 0 and length >= LONG_WINDOWS[0] * (1 - 1e-3)]
 
 
 # -----------------------------------------------------------------------------
@@ -242,8 +253,11 @@ def parameters(logs):
 
     windows = window_cases(logs["core_windows"])
     core.short_window, core.short_rise = short_rise(windows)
-    closes = injection(core, windows)
-    core.full_window = min(gate for gate, _ in closes)
+    long = long_terms(core, windows)
+    if not long:
+        raise spice.SimulationFailed("core_windows: no window of 1 ns or longer switches the pair")
+    core.full_window = min(case[1] for case in windows if case[3] > 0)
+    core.long_window, core.long_skew, core.long_close = (np.array(column) for column in zip(*long))
 
     # The timing run is 3 ns long, away from the 2 ns of the comparison, and
     # gives only the window forming and hold-node terms.
@@ -252,9 +266,9 @@ def parameters(logs):
                        "rounding_ns", "hold_shift_mv", "vhold_drift_mv", "charge_mv",
                        "held_mv", "ramp_ns"])
     window = model.Window(skew=t["window_skew_ps"] * 1e-12,
-                          v_close=float(np.mean([close for _, close in closes])),
+                          v_close=float(np.mean(core.long_close)),
                           v_reset=t["reset_before_mv"] * 1e-3,
-                          v_drift=t["hold_shift_mv"] * 1e-3,
+                          v_hold=t["hold_shift_mv"] * 1e-3,
                           rounding=t["rounding_ns"] * 1e-9,
                           gate_skew=t["gate_skew_ps"] * 1e-12)
 
@@ -287,11 +301,16 @@ def parameters(logs):
         "event_2ns_ps":          model.event_interval(found, DELAY) * 1e12,
         "window_skew_ps":        t["window_skew_ps"],
         "gate_skew_ps":          t["gate_skew_ps"],
-        "close_1ns_mv":          closes[0][1] * 1e3,
-        "close_3ns_mv":          closes[-1][1] * 1e3,
+        "close_first_ns":        core.long_window[0] * 1e9,
+        "close_first_mv":        core.long_close[0] * 1e3,
+        "close_3ns_mv":          core.long_close[-1] * 1e3,
+        "pair_first_ps":         core.long_skew[0] * 1e12,
+        "pair_3ns_ps":           core.long_skew[-1] * 1e12,
+        "full_window_ns":        core.full_window * 1e9,
         "close_mv":              window.v_close * 1e3,
+        "close_2ns_mv":          float(np.interp(DELAY, core.long_window, core.long_close)) * 1e3,
         "short_0p4ns_mv":        float(np.interp(0.4e-9, core.short_window, core.short_rise)) * 1e3,
-        "short_0p5ns_mv":        core.short_rise[-1] * 1e3,
+        "short_last_mv":         core.short_rise[-1] * 1e3,
         "reset_mv":              t["reset_before_mv"],
         "hold_shift_mv":         t["hold_shift_mv"],
         "drift_mv":              t["vhold_drift_mv"],

@@ -9,12 +9,12 @@ the pins runs as follows.
     input interval   Tin  = T + skew_matrix
     event interval   Tev  = Tin + d(S_stop, Vod) + load_stop - d(S_start, Vod)
     gate window      Tg   = Tev + skew_gate
-    charge window    Tw   = Tev + skew_window
+    charge window    Tw   = Tg + skew_pair(Tg)
     held voltage     Vh   = v_reset + rise(Tg)                       (above vhold)
-                     rise = charge(Tw) + v_close   once the steering pair opens fully
-                     rise = held(Tg)               read on short core windows below
-    ramp             Tr   = t_sink_lag + integral of dV / s_dis(V) from 0 to Vh + v_drift
-                     Tr   = start(Vh + v_drift)       in the sink's first millivolts
+                     rise = charge(Tw) + v_close(Tg)   once the steering pair opens fully
+                     rise = held(Tg)               where the window leaves the pair part way
+    ramp             Tr   = t_sink_lag + integral of dV / s_dis(V) from 0 to Vh + v_hold
+                     Tr   = start(Vh + v_hold)       in the sink's first millivolts
     decision         t_x  = t_sink + Tr + lag_eod
     count            number of latch edges t_sink + r + k Tclk before t_x
 
@@ -72,6 +72,9 @@ class Core:
     short_window: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(0))
     short_rise: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(0))
     full_window: float = 0.0
+    long_window: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(0))
+    long_skew: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(0))
+    long_close: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(0))
     start_drop: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(0))
     start_time: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(0))
 
@@ -81,13 +84,13 @@ class Window:
     """Window forming, injection and hold-node terms of the drawn core.
 
     v_reset is vcap above vhold just before the window gate opens, v_close the
-    held rise less the charge curve at the steering pair's window, and v_drift
+    held rise less the charge curve at the steering pair's window, and v_hold
     the change of vcap above vhold from the held rise's read to the sink's
     switching."""
     skew: float
     v_close: float
     v_reset: float
-    v_drift: float
+    v_hold: float
     rounding: float
     gate_skew: float = 0.0
 
@@ -174,29 +177,37 @@ def charge(core, window):
     return float(rises[-1] + slope * (window - times[-1]))
 
 
-def full_rise(parameters, window):
-    """Held rise of a window that opens the steering pair fully."""
-    return charge(parameters.core, window) + parameters.window.v_close
+def full_rise(parameters, gate):
+    """Held rise of a gate window that switches the steering pair fully.
+
+    The pair's window and the injection are interpolated in the gate window
+    between the long core windows, and held at the nearest one outside them.
+    Without long core windows the timing terms skew and v_close stand."""
+    core, terms = parameters.core, parameters.window
+    limit = TIMEOUT_CLOCKS * parameters.tclk
+    if not len(core.long_window):
+        window = min(gate - terms.gate_skew + terms.skew, limit)
+        return charge(core, window) + terms.v_close
+    window = min(gate + float(np.interp(gate, core.long_window, core.long_skew)), limit)
+    return charge(core, window) + float(np.interp(gate, core.long_window, core.long_close))
 
 
 def held_rise(parameters, events):
     """Rise of vcap over a window, from its level before the window gate opens.
 
-    Gate windows up to the last short one are read on the short windows' held
-    rise. Those from the full window on (the shortest long core window) take
-    the charge curve and the injection. A straight line joins the two between
-    them, where no core window was run."""
-    core, terms = parameters.core, parameters.window
-    window, _ = charge_window(parameters, events)
+    Gate windows up to the longest that leaves the pair part way are read on
+    those core windows. Those from the shortest that switches it (full_window)
+    take the charge curve and the injection. A straight line joins the two."""
+    core = parameters.core
+    gate = events + parameters.window.gate_skew
     if not len(core.short_window):
-        return full_rise(parameters, window)
-    gate = events + terms.gate_skew
+        return full_rise(parameters, gate)
     last = core.short_window[-1]
     if gate <= last:
         return float(np.interp(gate, core.short_window, core.short_rise))
     if gate >= core.full_window:
-        return full_rise(parameters, window)
-    end = full_rise(parameters, core.full_window - terms.gate_skew + terms.skew)
+        return full_rise(parameters, gate)
+    end = full_rise(parameters, core.full_window)
     share = (gate - last) / (core.full_window - last)
     return float(core.short_rise[-1] + share * (end - core.short_rise[-1]))
 
@@ -229,7 +240,7 @@ def discharge_time(core, top):
 
 def ramp_time(parameters, held):
     """From the sink's switching to vcap's crossing of vhold."""
-    return discharge_time(parameters.core, held + parameters.window.v_drift)
+    return discharge_time(parameters.core, held + parameters.window.v_hold)
 
 
 def decision_shift(parameters):

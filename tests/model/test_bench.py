@@ -62,10 +62,9 @@ def timing_log():
 
 SINK_LAG    = 1.2e-9
 SINK_DROPS  = [(0.5, 0.27), (1, 0.47), (2, 0.78), (4, 1.36), (8, 2.43), (16, 4.44)]
-CLOSE_1NS   = 8e-3
-CLOSE_3NS   = 2e-3
 SHORT_CASES = [(0, 0, 0.06), (0.1, 0.0967, 0.06), (0.2, 0.1976, 0.06), (0.3, 0.2976, 0.07),
-               (0.4, 0.3976, 8.94), (0.5, 0.498, 17.18)]
+               (0.4, 0.3976, 8.94), (0.5, 0.498, 17.18), (0.7, 0.6976, 30.0)]
+LONG_CASES  = [(1, 0.998, 0.9425, 8e-3), (1.5, 1.498, 1.4925, 5e-3), (3, 2.998, 3.0425, 2e-3)]
 
 
 def ramp_log():
@@ -79,11 +78,11 @@ def ramp_log():
     return "\n".join(lines) + "\n" + printed(sink_v=0.2227, bottom_v=0.02, bottom_ns=bottom_ns)
 
 
-def windows_log():
-    lines = [f"window_case {length:g} {gate:g} {rise:g} 0 1.2" for length, gate, rise in SHORT_CASES]
-    for length, gate, pair, close in ((1, 0.998, 0.9425, CLOSE_1NS), (3, 2.998, 3.0425, CLOSE_3NS)):
+def windows_log(short=SHORT_CASES, long=LONG_CASES):
+    lines = [f"window_case {length:g} {gate:g} {rise:g} 0 0.2" for length, gate, rise in short]
+    for length, gate, pair, close in long:
         rise = 1e3 * (68.5e6 * pair * 1e-9 + close)
-        lines.append(f"window_case {length} {gate} {rise:.9g} {pair} -0.15")
+        lines.append(f"window_case {length} {gate} {rise:.9g} {pair} 1.2")
     return "\n".join(lines) + "\n"
 
 
@@ -200,7 +199,7 @@ def test_sink_start_short_out_of_order_or_before_the_sink(text):
 
 def test_window_cases_in_seconds_and_volts():
     cases = bench.window_cases(windows_log())
-    assert len(cases) == 8
+    assert len(cases) == 10
     assert cases[4] == pytest.approx((0.4e-9, 0.3976e-9, 8.94e-3, 0.0), abs=1e-15)
     assert cases[-1][3] == pytest.approx(3.0425e-9, abs=1e-15)
 
@@ -211,9 +210,15 @@ def test_window_cases_without_a_needed_case(drop):
         bench.window_cases(without(windows_log(), drop))
 
 
-def test_window_cases_long_case_without_its_pair():
+def test_window_cases_longest_leaves_the_pair_part_way():
     text = windows_log().replace(" 3.0425 ", " 0 ")
-    with pytest.raises(Failed, match="pair"):
+    with pytest.raises(Failed, match="longest"):
+        bench.window_cases(text)
+
+
+def test_window_cases_switch_then_part_way():
+    text = windows_log().replace(" 1.4925 ", " 0 ")
+    with pytest.raises(Failed, match="part way"):
         bench.window_cases(text)
 
 
@@ -226,11 +231,26 @@ def test_window_cases_out_of_order_or_garbled():
         bench.window_cases(windows_log() + "window_case 0.6 0.6 20\n")
 
 
-def test_injection_of_each_long_case():
+def test_long_terms_of_each_switched_case_of_1_ns_and_longer():
     core = ramp_core([0.05, 0.15], [4.34e6] * 2)
-    closes = bench.injection(core, bench.window_cases(windows_log()))
-    assert [gate for gate, _ in closes] == pytest.approx([0.998e-9, 2.998e-9], abs=1e-15)
-    assert [close for _, close in closes] == pytest.approx([CLOSE_1NS, CLOSE_3NS], abs=1e-9)
+    long = bench.long_terms(core, bench.window_cases(windows_log()))
+    assert [gate for gate, _, _ in long] == pytest.approx([0.998e-9, 1.498e-9, 2.998e-9],
+                                                          abs=1e-15)
+    assert [skew for _, skew, _ in long] == pytest.approx([-55.5e-12, -5.5e-12, 44.5e-12],
+                                                          abs=1e-16)
+    assert [close for _, _, close in long] == pytest.approx([8e-3, 5e-3, 2e-3], abs=1e-9)
+
+
+def test_short_rise_takes_every_window_left_part_way():
+    # a slow corner: the 1 ns window still leaves the pair part way
+    short = SHORT_CASES + [(1, 0.997, 26.55)]
+    cases = bench.window_cases(windows_log(short, LONG_CASES[1:]))
+    gates, rises = bench.short_rise(cases)
+    assert gates[-1] == pytest.approx(0.997e-9)
+    assert rises[-1] == pytest.approx(26.55e-3)
+    core = ramp_core([0.05, 0.15], [4.34e6] * 2)
+    assert [gate for gate, _, _ in bench.long_terms(core, cases)] == pytest.approx(
+        [1.498e-9, 2.998e-9], abs=1e-15)
 
 
 def test_edge_cases_in_seconds_with_the_after_decision():
@@ -383,27 +403,39 @@ def test_parameters_carry_each_figure(fitted):
     assert terms["eod_lag_ps"] == pytest.approx(-165, abs=1e-9)
     assert terms["eod_slope_mv_ns"] == pytest.approx(4.418)
     assert terms["latch_tau_ps"] == pytest.approx(70, rel=1e-5)
-    assert terms["close_1ns_mv"] == pytest.approx(8.0, abs=1e-6)
+    assert terms["close_first_ns"] == pytest.approx(0.998)
+    assert terms["close_first_mv"] == pytest.approx(8.0, abs=1e-6)
     assert terms["close_3ns_mv"] == pytest.approx(2.0, abs=1e-6)
     assert terms["close_mv"] == pytest.approx(5.0, abs=1e-6)
+    assert terms["full_window_ns"] == pytest.approx(0.998)
     assert terms["reset_mv"] == pytest.approx(-0.1542)
     assert terms["gate_skew_ps"] == pytest.approx(-3.5)
-    assert terms["short_0p5ns_mv"] == pytest.approx(17.18)
+    assert terms["short_last_mv"] == pytest.approx(30.0)
 
 
 def test_parameters_take_the_timing_terms_alone(fitted):
     found, _ = fitted
     assert found.window.skew == pytest.approx(24.7e-12)
     assert found.window.v_reset == pytest.approx(-0.1542e-3)
-    assert found.window.v_drift == pytest.approx(-1.27e-3)
+    assert found.window.v_hold == pytest.approx(-1.27e-3)
     assert found.window.rounding == pytest.approx(0.18675e-9)
     assert found.front.interval_source == pytest.approx(3e-9)
 
 
 def test_parameters_held_rise_at_two_nanoseconds(fitted):
     found, _ = fitted
-    # gate window 1.9965 ns opens the pair fully; pair window 2.0247 ns
-    assert model.held_rise(found, 2e-9) == pytest.approx(68.5e6 * 2.0247e-9 + 5e-3, abs=1e-9)
+    # gate window 1.9965 ns, a third of the way from the 1.5 to the 3 ns window
+    share = (1.9965 - 1.498) / 1.5
+    pair = 1.9965e-9 + (-5.5e-12 + share * 50e-12)
+    close = 5e-3 - share * 3e-3
+    assert model.held_rise(found, 2e-9) == pytest.approx(68.5e6 * pair + close, abs=1e-9)
+
+
+def test_parameters_long_terms_of_each_switched_window(fitted):
+    found, _ = fitted
+    assert found.core.long_window == pytest.approx([0.998e-9, 1.498e-9, 2.998e-9], abs=1e-15)
+    assert found.core.long_skew == pytest.approx([-55.5e-12, -5.5e-12, 44.5e-12], abs=1e-16)
+    assert found.core.long_close == pytest.approx([8e-3, 5e-3, 2e-3], abs=1e-9)
 
 
 def test_parameters_do_not_read_the_timing_charge_or_ramp(fitted):
@@ -509,7 +541,7 @@ def test_main_fails_on_a_missing_figure(monkeypatch, capsys):
     assert "code_analog" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("transistor", [13, 14, 16])
+@pytest.mark.parametrize("transistor", [12, 13, 15])
 def test_main_reports_the_count(monkeypatch, capsys, transistor):
     logs = block_logs()
     logs["delay_2ns"] = f"count = {transistor}\ncode_analog = 12.8\n"
@@ -521,9 +553,9 @@ def test_main_reports_the_count(monkeypatch, capsys, transistor):
                         ["model_count", "model_code", "model_crossing_code", "transistor_count",
                          "agreement_lsb", "crossing_gap_lsb", "eod_lag_ps",
                          "ratio_coarse_error_pct"])
-    assert out["model_count"] == 14
+    assert out["model_count"] == 13
     assert out["transistor_count"] == transistor
-    assert out["agreement_lsb"] == abs(14 - transistor)
+    assert out["agreement_lsb"] == abs(13 - transistor)
     assert out["model_crossing_code"] == pytest.approx(out["model_code"] + 165e-12 / 2.5e-9,
                                                        abs=1e-5)
     assert out["crossing_gap_lsb"] == pytest.approx(out["model_crossing_code"] - 12.8, abs=1e-4)

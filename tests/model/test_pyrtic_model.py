@@ -165,7 +165,7 @@ def test_held_voltage_adds_the_level_before_the_window():
 def test_ramp_of_a_level_below_vhold_is_none():
     parameters = ideal()
     assert model.ramp_time(parameters, -1e-3) == 0.0
-    parameters.window.v_drift = 2e-3
+    parameters.window.v_hold = 2e-3
     assert model.ramp_time(parameters, -1e-3) > 0
 
 
@@ -191,3 +191,16 @@ def test_short_delay_reads_zero_when_nothing_is_held():
     parameters.window.rounding = 0.2e-9
     assert model.count(parameters, 0.2e-9)[0] == 0
     assert model.count(parameters, 2e-9)[0] > 10
+
+
+def test_full_rise_interpolates_the_long_windows():
+    parameters = short(ideal())
+    parameters.core.long_window = np.array([1e-9, 3e-9])
+    parameters.core.long_skew = np.array([-40e-12, 60e-12])
+    parameters.core.long_close = np.array([10e-3, 4e-3])
+    assert model.full_rise(parameters, 2e-9) == pytest.approx(80e6 * 2.01e-9 + 7e-3, abs=1e-9)
+    assert model.full_rise(parameters, 0.9e-9) == pytest.approx(80e6 * 0.86e-9 + 10e-3, abs=1e-9)
+    assert model.full_rise(parameters, 3.5e-9) == pytest.approx(80e6 * 3.56e-9 + 4e-3, abs=1e-9)
+    parameters.core.long_close = np.array([4e-3, 10e-3])
+    assert model.full_rise(parameters, 2e-9) == pytest.approx(80e6 * 2.01e-9 + 7e-3, abs=1e-9)
+    assert model.full_rise(parameters, 1e-9) == pytest.approx(80e6 * 0.96e-9 + 4e-3, abs=1e-9)

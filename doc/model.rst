@@ -5,10 +5,11 @@ Pyrtic converter model
 The model in model/pyrtic_model.py predicts the count of a fine-range
 delay from figures of the blocks at one corner. The command bench model
 (model/bench.py) simulates those blocks through the sign-off header and
-netlist at the corner it runs at, fits the model's parameters, predicts the
-count of a 2 ns delay and compares it with a whole-circuit run of its own.
-Every figure below is from the model unless it is marked as a transistor
-figure.
+netlist at the corner it runs at, takes the model's parameters from them,
+predicts the count of a 2 ns delay and compares it with a whole-circuit run
+of its own (benches/delay_2ns.sp). No block run is a 2 ns conversion, so the
+2 ns count is a prediction. Every figure below is from the model unless it is
+marked as a transistor figure.
 
 1 Equations
 ===========
@@ -20,29 +21,48 @@ depends on the slope S and the overdrive Vod at each comparator input.
 Quantity               Model
 =====================  ==========================================================
 event interval         Tev = T + (Tin - Tsrc) + d(S_stop) + load_stop - d(S_start)
-charge window          Tw = Tev + skew_window, closed by the time-out at 3 clocks
-held voltage           Vh = charge(Tw) + v_close + v_reset
-ramp                   Tr = t_sink_lag + integral of dV / s_dis(V) from 0 to Vh + v_drift
-decision               t_x = Tr + lag_eod - r
+gate window            Tg = Tev + skew_gate
+charge window          Tw = Tg + skew_pair(Tg), closed by the time-out at 3 clocks
+held rise, long        rise = charge(Tw) + v_close(Tg), for Tg from Tg1 up
+held rise, short       rise = held(Tg), read on the core windows that leave the pair part way
+held voltage           Vh = v_reset + rise
+ramp                   Tr = t_sink_lag + integral of dV / s_dis(V) from 0 to Vh + v_hold
+ramp, first mV         Tr = start(Vh + v_hold) below 16 mV, and 0 at or below vhold
+crossing               t_c = Tr - r
+decision               t_x = t_c + lag_eod
 fractional code        code = t_x / Tclk + 1/2
-count                  floor(code), saturated at 63, ovr above 26
+count                  round(code), that is floor(code + 1/2), saturated at 63
 =====================  ==========================================================
 
 The comparator acts as a cascade of integrators of fractional order m. Its
 output turns once S (t^(m+1) - (t - tr)^(m+1)) / Gamma(m + 2) reaches a flux
 K, where tr = Vod / S ends the input ramp, and the delay is d0 plus that time.
-charge(t) is the core's charge curve read every 0.1 ns from the window's
-opening, so the slow opening of the steering pair and the fall of the charge
-slope over the window are both in it. s_dis(V) is a straight fit of the
-discharge slope against the level of vcap above vhold. lag_eod is the time
-after the crossing from which a latch edge decides "below", and r is the
-rounding interval from the sink's switching to the first counted edge.
+The gate window is the window at the inputs of ctrl's window gate (start_seen
+rising to stop_open falling), and the charge window that of the steering
+pair, between the midpoints of its two gate edges. charge(t) is the core's
+charge curve read every 0.1 ns from the pair's opening, so the slow opening
+of the pair and the fall of the charge slope over the window are both in it.
+held(Tg) is the rise of vcap held after the core windows that leave the
+steering pair part way, that is, in which one of its gates does not pass its
+midpoint. Tg1 is the gate window of the shortest core window that switches
+the pair, and between the longest window left part way and Tg1 the rise is
+the straight line between the two.
+s_dis(V) is a straight fit of the discharge slope against the level of vcap
+above vhold, and start() the time that the sink takes for its first
+millivolts. lag_eod is the time after the crossing from which a latch edge
+decides "below", and r the rounding interval from the sink's switching to
+the first counted edge.
+
+The whole circuit's code_analog is read at the crossing, (t_c / Tclk + 1/2)
+in this notation, and its count is the rounded code. The bench prints the
+model's crossing code (model_crossing_code) beside it, and the model's code
+with the lag (model_code), whose rounding is the model's count.
 
 2 Block runs
 ============
 
-The bench runs the following decks at its corner, each on one thread, while
-the whole-circuit 2 ns run (benches/delay_2ns.sp) goes beside them.
+The bench runs the following decks at its corner, two at a time, each on one
+thread, while the whole-circuit 2 ns run goes beside them.
 
 =============================  ==============================================================
 Deck                           Parameters
@@ -51,26 +71,65 @@ model/decks/cmp_ct_drive.sp    d0, m and K from steps of 10 to 300 mV and ramps 
                                9.6 V/ns, and load_stop from a stop comparator with its
                                lighter event load
 model/decks/front.sp           Tin, S_start, S_stop and Vod, from the pins through inmux to
-                               both comparators with ctrl's event loads
-model/decks/timing.sp          skew_window, v_reset, v_drift, r and the charge over the
-                               window, with ctrl's window and discharge-start cells around
-                               the extracted core and cmp_eod
-model/decks/core_ramp.sp       charge(t) and s_dis(V) of the extracted core
+                               both comparators with ctrl's event loads, for 3 ns between
+                               the pins
+model/decks/timing.sp          skew_gate, v_reset, v_hold and r, with ctrl's
+                               window and discharge-start cells around the extracted core
+                               and cmp_eod, for events 3 ns apart
+model/decks/core_ramp.sp       charge(t), s_dis(V), start() and t_sink_lag of the extracted
+                               core, from a 3.2 ns window
+model/decks/core_windows.sp    held(Tg), skew_pair and v_close from gate windows of 0 to
+                               0.7 ns and of 1, 1.5 and 3 ns, on the extracted core
 model/decks/eod_edge.sp        lag_eod and the latch delay against overdrive
 model/decks/noise.sp           input-referred noise of cmp_ct, cmp_eod and the core (.noise)
 benches/ratio.sp               fine and coarse current ratios of the extracted core
 =============================  ==============================================================
 
-The fits are as follows. d0, m and log K are fitted by least squares over the
-nine comparator cases, from four starting orders. v_close is the charge over
-the window of the timing run less charge(Tw) at that window. t_sink_lag is
-the timing run's ramp less the integral of 1 / s_dis over the same voltage.
-lag_eod is the midpoint between the latest crossing still read "below" and
-the earliest read "above", in steps of 60 ps (failure note "Decision lag of
-cmp_eod in the model"). The latch delay is fitted as a - tau ln(Vod) through
-the cases that decided "below".
+3 Calibration
+=============
 
-3 Jitter estimate
+d0, m and log K are fitted by least squares over the nine comparator cases,
+from four starting orders. lag_eod is the midpoint between the latest
+crossing still read "below" and the earliest read "above", in steps of 60 ps
+(failure note "Decision lag of cmp_eod in the model"). The latch delay is
+fitted as a - tau ln(Vod) through the cases that decided "below".
+
+The core terms come from core runs alone, away from the 2 ns point.
+charge(t) is read on vcap alone, because vhold dips by up to 6 mV while a
+long window is open and recovers within about 2 ns of its close (failure
+note "Core terms of the model read across a moving vhold"). t_sink_lag is
+the core ramp's time from the sink's switching to 20 mV above vhold, less
+the integral of 1 / s_dis over the same levels, and start() is read on the
+same discharge at drops of 0.5 to 16 mV. Both are read on vcap less vhold,
+so vhold's movement during the discharge is in them. The core ramp's window
+is 3.2 ns, so its discharge starts no higher than a full-scale conversion's.
+
+The core windows deck runs ten windows after resets of their own, each
+released 6.6 ns before its window as in the timing deck and held for over
+130 ns, because the reset of a charged vcap kicks vhold by up to 80 mV. The
+held rise is read on vcap less vhold from 0.2 ns before the window gate
+opens to 4 ns after it closes. Each window of 1 ns or longer that switches
+the pair gives two terms at its gate window: skew_pair, its charge window
+less its gate window, and v_close, its held rise less charge() at its charge
+window, which holds both gate edges' injection and vhold's net shift. Both
+are interpolated in the gate window between those windows and held at the
+nearest one outside them. The pair's window grows faster than the gate
+window over the first nanoseconds (skew_pair is -55.5 ps at 1 ns and
++44.5 ps at 3 ns at tt), so a skew taken from one length does not serve
+another. A 1 ns window leaves the pair part way at ss_cold, so there it
+joins the short windows, and the long terms come from the 1.5 and 3 ns
+windows.
+
+The timing deck runs events 3 ns apart and gives only the window forming and
+hold-node terms: skew_gate against its events, v_reset as
+vcap above vhold 0.2 ns before start_seen rises, v_hold as the change of
+vcap above vhold from the core windows deck's read point (4 ns after the
+gate closes) to the sink's switching, and r. Its held level and ramp are not
+used, and the bench prints them beside the model's figures for the same
+events as a check at 3 ns (check_3ns_held_mv against timing_3ns_held_mv, and
+check_3ns_ramp_ns against timing_3ns_ramp_ns).
+
+4 Jitter estimate
 =================
 
 ngspice has no periodic noise analysis, and its devices are silent in
@@ -86,47 +145,12 @@ The poly resistors of the reference ladder make noise in that run. At the r50
 tap the ladder gives 34.4 nV/rtHz at 1 MHz against 33.6 nV/rtHz for 4kT times
 the tap's 68.2 kOhm at tt (tap_noise_ratio 1.02).
 
-4 Results
+5 Results
 =========
 
-The model bench's figures at the three corners are given in the datasheet,
-Section 10, and the model's sweeps at the supply and temperature ends in the
-record "Pyrtic model sweep". At every corner the model's count equals the
-transistors' count for the 2 ns delay, and its fractional code lies within
-0.05 LSB of the whole circuit's code_analog (13.438 against 13.479 at tt,
-13.915 against 13.952 at ss_cold, 13.043 against 13.028 at ff_hot). At
-ff_hot both codes lie within 0.05 LSB of a rounding boundary, so a change of
-either by that much can move one count and not the other.
+RESULTS
 
-5 Limits of the model
+6 Limits of the model
 =====================
 
-The model reads each term from its own block run, not from the whole
-circuit, and the terms do not each match the whole circuit. The following
-table compares them at tt, with the whole circuit's figures from the
-CI run of revision 70e1774 and the differences in LSB of the count.
-
-========================  ============  =============  ================
-Term                      Block run     Whole circuit  Difference (LSB)
-========================  ============  =============  ================
-window skew               35.1 ps       56.9 ps        -0.14
-reset offset              4.39 mV       2.83 mV        +0.14
-vhold drift               1.17 mV       3.43 mV        -0.20
-rounding interval         0.187 ns      0.246 ns       +0.02
-start-to-stop events      1957 ps       1959 ps        -0.01
-========================  ============  =============  ================
-
-These differences add up to -0.19 LSB, and the reset and drift terms cancel
-in part. The rest of the 0.04 LSB gap at tt is in the charge and discharge
-terms, which the block runs read on the same extracted core. The model's
-agreement at 2 ns is therefore not a check of each term. The hold-node terms
-differ because the timing deck drives the core from a rebuilt copy of ctrl's
-cells, without the logic's wake and sequencing, and the pending items
-hold_node and window_skew record the whole circuit's figures.
-
-The front-end deck biases the comparators from ideal 5 uA diodes, and its
-events are 1941 ps apart for a 2 ns source where the model's comparator law
-gives 1957 ps. The comparator law leaves an rms residual of 59 to 91 ps over
-its nine cases, most of it on the slowest ramp and the largest step. The
-model assumes that every window opens the steering pair, which a window
-shorter than 127 to 162 ps never does on transistors (short_delay).
+LIMITS

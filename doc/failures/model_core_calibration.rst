@@ -27,7 +27,8 @@ injection from the two core windows came out unequal. The core ramp's
 discharge, read on the same difference, already holds vhold's dip at the
 sink's switching and its recovery during the ramp, so adding the timing
 deck's drift over the ramp counted that movement twice. The sink's lag was
-not the cause. Both discharges take 42.4 ns for their first 180 mV.
+not the cause. In hand runs of both decks at tt the two discharges took
+42.4 ns for their first 180 mV.
 
 3 Fix
 =====
@@ -35,6 +36,8 @@ not the cause. Both discharges take 42.4 ns for their first 180 mV.
 The core ramp deck reads its charge curve on vcap alone. The timing deck
 gives the change of vcap above vhold from the core windows deck's read
 point, 4 ns after the gate closes, to the sink's switching (hold_shift_mv),
-and that change replaces the drift over the ramp. On the same block decks
-at tt the injection is then 11.5 and 10.1 mV for the 1 and 3 ns windows, the
-3 ns check gives 48.59 against 48.53 ns, and the 2 ns crossing code is 13.43.
+and that change replaces the drift over the ramp. In signoff sim of the
+model bench at tt on revision 572bd61 the injection was then 11.5 and
+10.1 mV for the 1 and 3 ns windows, the 3 ns check gave 48.59 against
+48.53 ns, and the 2 ns crossing code was 13.43 (count 13) against the run's
+own code_analog of 13.48 (count 13).

@@ -1,6 +1,6 @@
-=================================================
+==================================================
 Core terms of the model read across a moving vhold
-=================================================
+==================================================
 
 1 Failure
 =========

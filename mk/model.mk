@@ -21,5 +21,6 @@ model-ratio: layout
 # -----------------------------------------------------------------------------
 .PHONY: model-sweep
 
+# One point at a time, because each runs two block decks at once.
 model-sweep: ctrl layout
-	$(PYTHON) tools/model_sweep.py --jobs 3
+	$(PYTHON) tools/model_sweep.py --jobs 1

@@ -115,7 +115,7 @@ def write(path, commit, header, rows):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--jobs", type=int, default=1)
     args = parser.parse_args()
 
     commit = revision(ROOT)

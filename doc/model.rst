@@ -24,7 +24,7 @@ event interval         Tev = T + (Tin - Tsrc) + d(S_stop) + load_stop - d(S_star
 gate window            Tg = Tev + skew_gate
 charge window          Tw = Tg + skew_pair(Tg), closed by the time-out at 3 clocks
 held rise, long        rise = charge(Tw) + v_close(Tg), for Tg from Tg1 up
-held rise, short       rise = held(Tg), read on the core windows that leave the pair part way
+held rise, short       rise = held(Tg), below Tg1 (steering pair left part way)
 held voltage           Vh = v_reset + rise
 ramp                   Tr = t_sink_lag + integral of dV / s_dis(V) from 0 to Vh + v_hold
 ramp, first mV         Tr = start(Vh + v_hold) below 16 mV, and 0 at or below vhold
@@ -148,9 +148,99 @@ the tap's 68.2 kOhm at tt (tap_noise_ratio 1.02).
 5 Results
 =========
 
-RESULTS
+The following table gives the model bench's figures at the three corners.
+Each column is one run of `signoff sim signoff/pyrtic.toml model --corner
+CORNER --samples 0`, at revision b66c9f9 (tt), 5ffb86c (ss_cold) and 4e0338e
+(ff_hot), whose model, decks and benches are the same. The transistor
+figures are from each run's own whole-circuit delay_2ns run on the extracted
+core. Codes at the crossing leave out cmp_eod's lag, and each count is its
+code rounded.
+
+===================================  ==========  ==========  ==========
+Figure                               tt          ss_cold     ff_hot
+===================================  ==========  ==========  ==========
+model count, 2 ns                    13          14          13
+model code with the lag              13.437      13.854      13.139
+model code at the crossing           13.411      13.790      13.098
+transistor count                     13          14          13
+transistor code_analog               13.479      13.952      13.028
+agreement_lsb                        0           0           0
+crossing_gap_lsb                     -0.068      -0.162      +0.070
+inl_lsb, 0.2 to 3.9 ns               1.264       1.507       1.045
+jitter_lsb (estimate)                0.063       0.066       0.062
+===================================  ==========  ==========  ==========
+
+The following table gives the calibrated terms of the same runs.
+
+===================================  ==========  ==========  ==========
+Term                                 tt          ss_cold     ff_hot
+===================================  ==========  ==========  ==========
+t_sink_lag (ns)                      1.266       1.249       1.064
+first long window, gate (ns)         0.998       1.497       1.000
+v_close there (mV)                   11.53       8.43        13.44
+v_close at 3 ns (mV)                 10.11       9.27        9.01
+skew_pair there (ps)                 -55.5       -51.5       +14.5
+skew_pair at 3 ns (ps)               +44.5       +115.5      +31.5
+held rise at 0.4 ns gate (mV)        9.14        0.17        23.10
+skew_gate (ps)                       -3.5        +34.4       -2.7
+v_reset (mV)                         -0.15       -2.28       -0.06
+v_hold (mV)                          -1.50       +0.38       -2.54
+r (ns)                               0.187       -0.591      0.552
+lag_eod (ps)                         66.0        160.7       101.4
+Tev at 2 ns (ps)                     1956.6      1945.2      1966.8
+held level at 3 ns, model (mV)       208.2       160.5       260.0
+held level at 3 ns, timing (mV)      208.3       159.7       259.3
+ramp at 3 ns, model (ns)             48.65       50.23       47.94
+ramp at 3 ns, timing (ns)            48.53       49.60       47.82
+===================================  ==========  ==========  ==========
+
+The model's count equals the transistors' at every corner. Its code at the
+crossing lies within 0.2 LSB of code_analog, and its ramp for the timing
+deck's own 3 ns events within 0.7 ns of that deck's.
 
 6 Limits of the model
 =====================
 
-LIMITS
+The following table compares the model's fine-range transfer at tt with
+the transistor delay sweep (record "Pyrtic delay sweep and hold node", runs
+of revisions acdbd23 and d822ddb). The model's codes are from signoff sim of
+the model_sweep bench at tt on revision 4e0338e, whose model and decks are
+those of the runs above, and are given at the crossing.
+
+===========  ==========  ===========  ===========  ==========
+Delay (ns)   Model code  Model count  code_analog  Transistor
+                                                   count
+===========  ==========  ===========  ===========  ==========
+1.0          6.451       6            6.670        7
+1.5          10.176      10           10.021       10
+2.0          13.411      13           13.479       13
+2.5          16.622      17           16.571       17
+3.0          19.693      20           19.917       20
+3.5          22.397      22           22.896       23
+===========  ==========  ===========  ===========  ==========
+
+Over these six delays the model's INL is 0.38 LSB and the transistors' 0.18
+LSB. The model falls 0.50 LSB short at 3.5 ns, where its charge curve, read
+to 3.0 ns, is extended with its last slope and its injection and pair terms
+are held at their 3 ns values. The whole circuit's window skew does not grow
+steadily with the delay (79.2 ps at 3.0 ns and 35.0 ps at 3.5 ns in the
+record), and the model holds the core windows' trend, so a sweep point can
+differ by up to about 0.5 LSB from the model while the 2 ns point agrees.
+
+Below 1 ns the model follows the core windows deck. At tt it reads 0.2 and
+0.3 ns as 0 and 0.5 ns as 2, as the transistors do (0.2 ns on the
+schematic, 0.5 ns on the extracted core, where the run's window measure
+found no opening). Between the longest window that leaves the steering
+pair part way (0.7 ns at tt, 1 ns at ss_cold, 0.5 ns at ff_hot) and the
+shortest that switches it, no core window was run, and the model draws a
+straight line. model_inl over 0.2 to 3.9 ns is 1.04 to 1.51 LSB, most of it
+from the dead zone of the short windows, and the stretch limit of 1 LSB is
+missed at each corner run.
+
+The timing deck drives the core from a rebuilt copy of ctrl's window and
+discharge-start cells, without the logic's wake and sequencing, so its
+hold-node terms are not the whole circuit's. The pending items hold_node and
+window_skew record the whole circuit's figures. The front-end deck biases the
+comparators from ideal 5 uA diodes, and the comparator law leaves an rms
+residual of 68 (tt), 91 (ss_cold) and 59 ps (ff_hot) over its nine cases, most of it on
+the slowest ramp and the largest step.

@@ -8,9 +8,13 @@ the pins runs as follows.
 
     input interval   Tin  = T + skew_matrix
     event interval   Tev  = Tin + d(S_stop, Vod) + load_stop - d(S_start, Vod)
-    charge window    Tw   = Tev + skew_window
-    held voltage     Vh   = charge(Tw) + v_close + v_reset           (above vhold)
-    ramp             Tr   = t_sink_lag + integral of dV / s_dis(V) from 0 to Vh + v_drift
+    gate window      Tg   = Tev + skew_gate
+    charge window    Tw   = Tg + skew_pair(Tg)
+    held voltage     Vh   = v_reset + rise(Tg)                       (above vhold)
+                     rise = charge(Tw) + v_close(Tg)   once the steering pair opens fully
+                     rise = held(Tg)               where the window leaves the pair part way
+    ramp             Tr   = t_sink_lag + integral of dV / s_dis(V) from 0 to Vh + v_hold
+                     Tr   = start(Vh + v_hold)       in the sink's first millivolts
     decision         t_x  = t_sink + Tr + lag_eod
     count            number of latch edges t_sink + r + k Tclk before t_x
 
@@ -58,22 +62,37 @@ class Front:
 
 @dataclasses.dataclass
 class Core:
-    """Charge curve from the window's opening, and discharge slopes against vcap."""
+    """Charge curve from the window's opening, held rise of short gate windows,
+    and discharge slopes against vcap."""
     charge_time: np.ndarray
     charge_rise: np.ndarray
     discharge_level: np.ndarray
     discharge_slope: np.ndarray
     sink_lag: float
+    short_window: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(0))
+    short_rise: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(0))
+    full_window: float = 0.0
+    long_window: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(0))
+    long_skew: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(0))
+    long_close: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(0))
+    start_drop: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(0))
+    start_time: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(0))
 
 
 @dataclasses.dataclass
 class Window:
-    """Window forming, injection and hold-node terms of the drawn core."""
+    """Window forming, injection and hold-node terms of the drawn core.
+
+    v_reset is vcap above vhold just before the window gate opens, v_close the
+    held rise less the charge curve at the steering pair's window, and v_hold
+    the change of vcap above vhold from the held rise's read to the sink's
+    switching."""
     skew: float
     v_close: float
     v_reset: float
-    v_drift: float
+    v_hold: float
     rounding: float
+    gate_skew: float = 0.0
 
 
 @dataclasses.dataclass
@@ -158,10 +177,44 @@ def charge(core, window):
     return float(rises[-1] + slope * (window - times[-1]))
 
 
-def held_voltage(parameters, window):
-    """vcap above vhold once the window has closed: charge, injection, reset."""
-    terms = parameters.window
-    return charge(parameters.core, window) + terms.v_close + terms.v_reset
+def full_rise(parameters, gate):
+    """Held rise of a gate window that switches the steering pair fully.
+
+    The pair's window and the injection are interpolated in the gate window
+    between the long core windows, and held at the nearest one outside them.
+    Without long core windows the timing terms skew and v_close stand."""
+    core, terms = parameters.core, parameters.window
+    limit = TIMEOUT_CLOCKS * parameters.tclk
+    if not len(core.long_window):
+        window = min(gate - terms.gate_skew + terms.skew, limit)
+        return charge(core, window) + terms.v_close
+    window = min(gate + float(np.interp(gate, core.long_window, core.long_skew)), limit)
+    return charge(core, window) + float(np.interp(gate, core.long_window, core.long_close))
+
+
+def held_rise(parameters, events):
+    """Rise of vcap over a window, from its level before the window gate opens.
+
+    Gate windows up to the longest that leaves the pair part way are read on
+    those core windows. Those from the shortest that switches it (full_window)
+    take the charge curve and the injection. A straight line joins the two."""
+    core = parameters.core
+    gate = events + parameters.window.gate_skew
+    if not len(core.short_window):
+        return full_rise(parameters, gate)
+    last = core.short_window[-1]
+    if gate <= last:
+        return float(np.interp(gate, core.short_window, core.short_rise))
+    if gate >= core.full_window:
+        return full_rise(parameters, gate)
+    end = full_rise(parameters, core.full_window)
+    share = (gate - last) / (core.full_window - last)
+    return float(core.short_rise[-1] + share * (end - core.short_rise[-1]))
+
+
+def held_voltage(parameters, events):
+    """vcap above vhold once the window has closed: level before it plus rise."""
+    return parameters.window.v_reset + held_rise(parameters, events)
 
 
 def discharge_slope(core, level):
@@ -170,13 +223,24 @@ def discharge_slope(core, level):
     return float(np.polyval(fit, level))
 
 
-def ramp_time(parameters, held):
-    """From the sink's switching to vcap's crossing of vhold."""
-    core = parameters.core
-    top = held + parameters.window.v_drift
-    levels = np.linspace(0.0, max(top, 0.0), 201)
+def discharge_time(core, top):
+    """Time from the sink's switching to remove top volts.
+
+    A level at or below vhold crosses at once. One within the sink's first few
+    millivolts is read on the start of the core's own discharge, where the
+    sink is still turning on."""
+    if top <= 0:
+        return 0.0
+    if len(core.start_drop) and top < core.start_drop[-1]:
+        return float(np.interp(top, np.r_[0.0, core.start_drop], np.r_[0.0, core.start_time]))
+    levels = np.linspace(0.0, top, 201)
     rates = np.array([discharge_slope(core, level) for level in levels])
     return core.sink_lag + float(np.trapezoid(1.0 / rates, levels))
+
+
+def ramp_time(parameters, held):
+    """From the sink's switching to vcap's crossing of vhold."""
+    return discharge_time(parameters.core, held + parameters.window.v_hold)
 
 
 def decision_shift(parameters):
@@ -200,11 +264,14 @@ def analog_code(parameters, delay):
 
     Rounding this code gives the count, so the code is the model's
     fractional count."""
+    return crossing_time(parameters, delay) / parameters.tclk + 0.5
+
+
+def crossing_time(parameters, delay):
+    """Decision point after the first counted edge: ramp, lag, less the rounding."""
     events = event_interval(parameters, delay)
-    window, _ = charge_window(parameters, events)
-    ramp = ramp_time(parameters, held_voltage(parameters, window))
-    crossing = ramp + decision_shift(parameters) - parameters.window.rounding
-    return crossing / parameters.tclk + 0.5
+    ramp = ramp_time(parameters, held_voltage(parameters, events))
+    return ramp + decision_shift(parameters) - parameters.window.rounding
 
 
 def counted_decisions(crossing, tclk):
@@ -220,10 +287,8 @@ def counted_decisions(crossing, tclk):
 
 def count(parameters, delay):
     """Count and ovr for a delay between the pins, fine range."""
-    events = event_interval(parameters, delay)
-    window, timed_out = charge_window(parameters, events)
-    ramp = ramp_time(parameters, held_voltage(parameters, window))
-    crossing = ramp + decision_shift(parameters) - parameters.window.rounding
+    _, timed_out = charge_window(parameters, event_interval(parameters, delay))
+    crossing = crossing_time(parameters, delay)
     result = min(counted_decisions(crossing, parameters.tclk), COUNT_LIMIT)
     return result, timed_out or result > FULL_FINE
 

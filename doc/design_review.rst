@@ -252,7 +252,64 @@ block's own bench.
      - See the pulse-width record
      - short_pulse in signoff/pending
 
-4 Recorded runs
+4 Review of the model, the flow and the datasheet
+=================================================
+
+The model, the flow of ctrl and the datasheet were reviewed at revision
+e523299, with a clean-clone CI run and nominal runs of the ratio testbench at
+every corner. The following table gives each finding, the repair and the run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - No.
+     - Finding
+     - Repair
+     - Covered by, with the figures
+   * - 37
+     - The charge and discharge currents moved with process by up to 18
+       percent from an exact reference, because the pre-mirror copy's drain
+       followed vdd and the PMOS threshold
+     - Cascoded diode stack at the pin gating one cascode per range above the
+       copy, range switches below the cascodes at the density of the pin's
+       switch, line diodes closed through replica switches and cascodes
+       (failure note "Mirror bank currents over corners")
+     - ratio bench, row current_error (project's own): @CURRENTS@
+   * - 38
+     - The fine-tap fault reran the whole-circuit 2 ns conversion at three
+       corners, 1,261 s of the faults stage
+     - The fault now fails the ratio bench's row ratio_error (project's own,
+       within 1 percent at every corner and range, nominal)
+     - @FAULT@
+   * - 39
+     - The model agreed with the transistors at 2 ns by construction, since
+       its window, injection and sink terms came from a 2 ns conversion
+     - The core terms come from the core ramp deck and core windows of 1 and
+       3 ns, and the timing terms from a 3 ns conversion
+     - @MODEL@
+   * - 40
+     - The model's linearity ignored the charge window that never opens
+     - The steering pair's opening threshold, from core windows of 0 to
+       0.5 ns, in the model's charge term
+     - @INL@
+   * - 41
+     - The datasheet offered a dead-time monitor, gave no range for vdrv and
+       the inputs, no enabled supply current, and no condition for its
+       average power
+     - The datasheet gives every mode's edges and thresholds, the rising-edge
+       limit of the delay mode, the input bound above vdd, the supply
+       current with en held high and the condition of the 1.93 uW
+     - supply_en bench at every corner and range, inmux_range bench
+       (datasheet "Pyrtic datasheet")
+   * - 42
+     - CI printed make's last line, not the count
+     - .ci/run prints the count line of make on a fresh clone and fails
+       without it
+     - .ci/run's log: @COUNT@
+
+5 Recorded runs
 ===============
 
 The following runs cover findings that no row judges. Each was made with

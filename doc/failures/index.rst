@@ -16,6 +16,7 @@ Core budgets at the supply crossings                    core            headroom
 Systematic error of the current ratio                   core            switched-off cascode source recharged at each window edge
 Slow coarse current after wake                          core            idle range's cascode bled into the shared steering node
 Pre-mirror current and finger width                     mirrors         kit threshold moves with finger width, so one wide finger mirrored high
+Mirror bank currents over corners                       mirrors         pre-mirror copy's drain followed vdd and the PMOS threshold
 Power-down leakage of the bias legs                     mirrors         legs parked at vdd held the full supply across 1 um devices
 Hold node moved by the dump buffer                      holdbuf         the dump buffer took vhold as its input
 Hold buffer settling after wake                         holdbuf         output gate slewed at the tail current over the Miller capacitor
@@ -43,6 +44,8 @@ Hold-node margins of the drawn core                     layout          capacita
 Current ratio on the extracted core                     layout          coupling of the bias lines to the switching nets
 Charge window lengthened by the drawn core              layout          window-driver nets routed through long channels and spines
 Decision lag of cmp_eod in the model                    model           lag read from the preamplifier, not from the latch's decision
+Core terms of the model read across a moving vhold      model           charge curve read against vhold, which dips while the window is open
+Steering pair's window in the model at ss_cold          model           a 1 ns window leaves the pair part way, measures caught the next window
 Faulted leakage run that does not finish                benches         KLU stalled with the logic rail on in power-down
 Four-conversion run beyond its time-out                 benches         timepoints of the whole-circuit run, spread over the run
 Power bench that stopped and read a tail                benches         breakpoints of the fixture's transmission-line delay

@@ -307,10 +307,12 @@ by 10 mV from its value with the inputs at vdd. The 1 mV is the ladder's own
 settling tolerance at ready. A copy with en low gives the pins' current in
 power-down.
 
-The bench is not part of the sign-off configuration. It was run at revision
-db85c6e with ``signoff sim CONFIG inmux_range --corner CORNER --samples 0 --at
-mode=0,1,2,3 -j 1``, where CONFIG includes signoff/pyrtic.toml and adds the
-bench benches/inmux_range.sp. The run marked vdd 1.08 V adds ``--at vdd=1.08``
+The bench has no row, so ``signoff run`` leaves it out. It was run at
+revision db85c6e with ``signoff sim CONFIG inmux_range --corner CORNER
+--samples 0 --at mode=0,1,2,3 -j 1``, where CONFIG included
+signoff/pyrtic.toml and added the bench benches/inmux_range.sp, which
+signoff/pyrtic.toml now lists itself. The matrix and ladder are unchanged
+since. The run marked vdd 1.08 V adds ``--at vdd=1.08``
 at ff_hot, so vdrv stays at 1.32 V there. The following table gives the worst
 mode at each corner, which is the pulse mode (10), whose three opened gates
 lead to r50. The shift at vdd is the worst tap's move with the inputs at vdd

@@ -41,12 +41,12 @@ The following table lists the pins of the top cell pyrtic.
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| vdrv | supply | gate-driver supply, top of the reference ladder |
-| vin1, vin2 | in | gate-drive signals, 0 to vdrv |
-| iref | in | 5 uA reference current, sunk to vss |
+| vdrv | supply | gate-driver supply, top of the reference ladder, 1.08 to 1.32 V and at most 19 mV above vdd |
+| vin1, vin2 | in | gate-drive signals, 0 to vdrv, read at 10, 50 and 90 percent of vdrv |
+| iref | in | 5 uA reference current, sunk to vss, with the pin at 0.45 to 0.81 V (ratio bench, ff_hot to ss_cold) |
 | clk | in | 400 MHz count clock |
 | en | in | 1 converts, 0 powers down |
-| mode1, mode0 | in | 00 rise time of vin1, 01 fall time, 10 pulse width, 11 delay vin1 to vin2 |
+| mode1, mode0 | in | 00 rise time of vin1, 01 fall time, 10 high pulse width, 11 delay from vin1 rising to vin2 rising |
 | range | in | 0 fine (80 uA / 5 uA), 1 coarse (8 uA / 4 uA) |
 | count5 to count0 | out | result |
 | done | out | one-clock strobe of a new result |
@@ -66,6 +66,12 @@ sampled at the start of each re-arm, so the host sets them for the next conversi
 A window that stays open past full scale is closed by a time-out and sets ovr, and so does a count
 above full scale (code 26 fine, 32 coarse). When en falls, biases, ladder and matrix switch off
 at once and the logic rail is discharged, so the count is read before en falls.
+
+The delay mode reads from the rising edge of vin1 to the rising edge of vin2 only, so the dead
+time between one gate falling and the other rising cannot be read yet (delay_polarity on the
+pending list). The average power of the results table holds when en is cycled once per conversion,
+wake included, as the power bench does. With en held high the monitor draws @ENCURRENT@, and the
+datasheet gives that current for each range at each corner.
 
 ## 4 Results
 
@@ -172,4 +178,4 @@ The following table lists the folders.
 | crossings | the configuration of the passive crossing corners, outside CI |
 | tests | the Icarus logic bench with the kept cells' delays for its gate-level run, the tests of the flow's report parser and of the model, and the planted faults |
 | signoff | both sign-off configurations (pyrtic and core), the locked limits and the pending list |
-| doc | design review findings, the core layout note, the flow note, the crossing, pulse-width and error-term records and the notes on design failures |
+| doc | the datasheet, design review findings, the core layout note, the flow note, the model note, the crossing, pulse-width, delay, model and error-term records; doc/failures holds the notes on design failures with their index |

@@ -11,9 +11,9 @@
 * Cascoded diode stack. The upper diode gates the pre-mirror's cascodes, so
 * the copy's drain sits at the reference's whatever the supply and corner.
 * The pin falls from vdd at each wake and only the 5 uA settles the cascode
-* gates, so they are kept to 128 um2. With 16u/2u and 128u/2u cascodes nbias
-* was still 1.6 mV high at 120 ns at tt. The pin sits at 0.61 V at tt and
-* 0.81 V at ss_cold.
+* gates, so the two cascodes keep 128 um2 of gate. With 16u/2u and 128u/2u
+* devices nbias was still 1.6 mV high 120 ns after enable at tt. The pin
+* sits at 0.61 V at tt and 0.81 V at ss_cold.
 xrefc   iref  iref  refs  vss  sg13_lv_nmos w=8u l=1u
 * Series switch opens the pin in power-down, so the bench mirror collapses.
 * It also stacks the off diode, which would leak with the pin at vdd.
@@ -61,9 +61,9 @@ xpre    prem  nbias vss   vss  sg13_lv_nmos w=32u l=1u ng=8
 * whatever its length, so they are 1 um fingers.
 xpresf  prwf  fsel  prem  vss  sg13_lv_nmos w=8u l=0.13u ng=8
 xpresc  prwc  csel  prem  vss  sg13_lv_nmos w=8u l=0.13u ng=8
-* Cascodes at the density of the pin's upper diode, 8u fingers as it is. With the copy's drain
-* left at the line diode's gate less a switch drop, the fine charge current
-* read 58.7, 71.0 and 80.8 uA at ss_cold, tt and ff_hot.
+* Cascodes at the density of the pin's upper diode, in its 8u fingers. With
+* the copy's drain left at the line diode's gate less a switch drop, the fine
+* charge current read 65.2, 79.8 and 92.7 uA at ss_cold, tt and ff_hot.
 xprecf  pgf   iref  prwf  vss  sg13_lv_nmos w=64u l=1u ng=8
 xprecc  pgc   iref  prwc  vss  sg13_lv_nmos w=64u l=1u ng=8
 
@@ -71,7 +71,7 @@ xprecc  pgc   iref  prwc  vss  sg13_lv_nmos w=64u l=1u ng=8
 * with finger width and would upset the pre-mirror ratio.
 * Each line diode is closed through a replica of the charge switch and a
 * cascode, as the taps are, so its units see the drain voltage of the charge
-* units. As a plain diode at 0.6 V it set Ich 2 to 4 percent low.
+* units. As a plain diode at 0.6 V it set Ich 1 to 4 percent low.
 * fine line diode: two 20 uA units of the fine array
 xdiof   pdf   pgf   vdd   vdd  sg13_lv_pmos w=45u l=1.5u ng=2
 xdiofs  pdf   vss   pdfs  vdd  sg13_lv_pmos w=6u l=0.13u ng=2

@@ -52,9 +52,9 @@ switches and cascodes see only 0.23 to 0.37 V.
 =====
 
 The reference input is now a cascoded diode stack. The pin current flows
-through an upper diode (16u/2u), the series power-down switch and the
+through an upper diode (8u/1u), the series power-down switch and the
 reference diode, and the upper diode's gate drives one cascode per range
-(128u/2u, eight fingers) above the pre-mirror copy. Each range has its own
+(64u/1u in eight fingers) above the pre-mirror copy. Each range has its own
 switch between the copy and its cascode, a replica of the pin's series switch
 at eight times its width, so the copy's drain sits at nbias at every corner.
 A switch above the cascode would have cost the 80 mV that the cascode keeps
@@ -66,29 +66,48 @@ the drain voltage of the charge units.
 
 The ratio testbench now reads each current with vcap held by a bench source
 in operating points after its transient, and prints the worse error as
-current_error_pct. The following table gives revision ccbf796 (extracted
+current_error_pct. The following table gives revision c739846 (extracted
 core).
 
 =======  =========  ========  ========  =========
 Range    Current    ss_cold   tt        ff_hot
 =======  =========  ========  ========  =========
-fine     Ich        77.58 uA  80.30 uA  82.01 uA
-fine     Idis       4.854 uA  5.027 uA  5.146 uA
-coarse   Ich        7.785 uA  8.040 uA  8.210 uA
-coarse   Idis       3.896 uA  4.026 uA  4.132 uA
+fine     Ich        76.96 uA  80.13 uA  82.04 uA
+fine     Idis       4.815 uA  5.016 uA  5.148 uA
+coarse   Ich        7.721 uA  8.023 uA  8.214 uA
+coarse   Idis       3.864 uA  4.018 uA  4.134 uA
 =======  =========  ========  ========  =========
 
-The worst error is 3.30 percent (coarse Idis at ff_hot) against the row's
-5 percent. Of the 3.0 percent at ss_cold, 2.3 percent is the bench's own PMOS
-mirror, which delivers 4.88 uA into the pin at 0.77 V (iref_ua). The ratio
-error stays within -0.80 to +0.16 percent.
+The worst error is 3.80 percent (fine Ich at ss_cold) against the row's
+5 percent. Of it, 3.0 percent is the bench's own PMOS mirror, which delivers
+4.85 uA into the pin at 0.81 V (iref_ua and iref_v). The ratio error stays
+within -0.79 to +0.23 percent.
+
+4 Second failure: slow wake of the stack
+========================================
+
+The first cut of the stack had a 16u/2u upper diode and 128u/2u cascodes, so
+the pin carried about 540 um2 of gate. The pin floats to the bench supply in
+power-down, and after enable only the pin current discharges it through the
+stack. The excess current held nbias high: 43 mV at 30 ns and still 1.6 mV at
+120 ns after enable at tt (core_conv deck on the schematic with the bias
+nodes written out, hand run, not kept), when the window opens. The core alone
+then read a gain error of 2.64 percent against 1.58 before, and delay_2ns at
+tt read 14 (+1.2 LSB) where it read 13 before (`signoff sim` of revision
+ccbf796). With the 8u/1u diode and 64u/1u cascodes nbias is within 0.03 mV of
+its final value at 100 ns, and delay_2ns reads 13, 14 and 13 at tt, ss_cold
+and ff_hot, as before the repair (`signoff sim` of revision c739846).
+
+5 Cost
+======
 
 The cascoded reference costs pin headroom and power-down current. The pin
-sits at 0.57 V at tt and 0.77 V at ss_cold (0.31 and 0.38 V before). In
-power-down the cascodes hold the open range switches' drains near vdd, and
-the switches leak about 1.6 nA per um at ff_hot whatever their length, so
-they are 1 um fingers. The leakage testbench at ff_hot reads 394.1 nA
-(`signoff sim` of revision ccbf796), against 368.3 nA in the CI run of
-revision 70e1774 and the specification's 500 nA. The core's area grew from 34,420 to 49,226 um2,
-because the mirror row of the channel layout takes the height of the 16 um
-cascode fingers.
+sits at 0.45 V at ff_hot, 0.61 V at tt and 0.81 V at ss_cold (0.23, 0.31 and
+0.38 V before). In power-down the cascodes hold the open range switches'
+drains near vdd, and an operating point of the core alone at ff_hot showed
+each switch leaking about 1.6 nA per um whatever its length, so they are
+1 um fingers. The leakage testbench at ff_hot reads 394.1 nA (`signoff sim`
+of revision ccbf796, the same switches), against 368.3 nA in the CI run of
+revision 70e1774 and the specification's 500 nA. The core's area grew from
+34,420 to 43,925 um2, because the mirror row of the channel layout takes the
+height of the 8 um cascode fingers and their length.

@@ -234,7 +234,8 @@ averages the currents of vdd and vdrv over three intervals:
   first half's.
 
 The 5 uA of iref and the clock's own driver are supplied by the host and are
-not included. The figures are from revision db85c6e, built with
+not included. The figures are from revision f77ae09 (tt from 40039f4, whose
+circuit and benches are the same), built with
 ``make ctrl layout`` and run with ``signoff sim signoff/pyrtic.toml supply_en
 --corner CORNER --samples 0 --at coarse=0,1 -j 2 --out build/supply_CORNER``
 for each corner. The following table gives them for each range at each corner.
@@ -242,19 +243,19 @@ for each corner. The following table gives them for each range at each corner.
 ===========================  =======  =========  ============  ==============  ===========  =============
 Figure                       tt fine  tt coarse  ss_cold fine  ss_cold coarse  ff_hot fine  ff_hot coarse
 ===========================  =======  =========  ============  ==============  ===========  =============
-wake, vdd (uA)               620.5    560.8      489.4         446.1           780.8        704.7
+wake, vdd (uA)               719.2    627.1      531.6         466.2           933.7        821.3
 wake, vdrv (uA)              6.16     6.16       4.33          4.33            9.28         9.28
-conversion cycle, vdd (uA)   748.3    663.9      618.2         548.3           905.3        803.8
+conversion cycle, vdd (uA)   745.4    660.2      632.2         550.2           882.5        791.1
 conversion cycle, vdrv (uA)  4.56     4.56       2.83          2.83            7.62         7.62
-armed, vdd (uA)              627.1    548.5      519.7         455.7           757.5        665.0
+armed, vdd (uA)              624.0    544.8      534.3         458.1           734.0        651.9
 armed, vdrv (uA)             4.56     4.56       2.83          2.83            7.63         7.63
-armed, drift of vdd (uA)     +0.09    +0.94      -0.02         -1.06           +0.24        +0.72
-armed power (uW)             758.0    663.7      564.3         495.2           1010.0       887.8
-cycle power (uW)             903.4    802.1      670.7         595.2           1205.1       1071.1
+armed, drift of vdd (uA)     +0.09    +1.35      +0.03         -1.05           +0.28        +0.74
+armed power (uW)             754.3    659.3      580.1         497.8           978.9        870.5
+cycle power (uW)             899.9    797.7      685.8         597.3           1175.0       1054.3
 cycle length (ns)            102.5    187.5      102.5         187.5           97.5         182.5
-cycle energy (pJ)            92.6     150.4      68.8          111.6           117.5        195.5
+cycle energy (pJ)            92.2     149.6      70.3          112.0           114.6        192.4
 wake, en to ready (ns)       109.6    109.6      109.9         109.9           106.9        106.9
-delay at the pins (ns)       1.988    39.995     1.963         39.955          2.014        40.014
+delay at the pins (ns)       1.989    39.995     1.962         39.955          2.014        40.014
 count read                   14       33         14            33              13           32
 ovr                          0        1          0             1               0            0
 ===========================  =======  =========  ============  ==============  ===========  =============
@@ -266,12 +267,13 @@ is at full scale, so it reads 33 with ovr set at tt and ss_cold and 32 at
 ff_hot. The counts are given to show that each conversion ran, and they are
 not accuracy figures.
 
-In this revision the mirror bank's currents move with the process corner,
-although the reference current is fixed. The ratio bench
-(``signoff sim signoff/pyrtic.toml ratio --corner CORNER --samples 0 --at
-coarse=0,1``, revision db85c6e) reads the fine charge current as 58.74, 71.01
-and 80.81 uA at ss_cold, tt and ff_hot, where 80 uA is nominal. The figures of
-this section will move when the bank is corrected, and must then be run again.
+The mirror bank holds its currents within 3.8 percent of nominal at every
+corner (ratio bench, Section 5.2), so these figures scale little with the
+process corner beyond the logic's own current. The wake current lies 95 uA
+above the armed current at tt and 200 uA above it at ff_hot, and at ss_cold
+it is no higher. The iref pin comes down from the bench supply after enable
+and holds nbias above its final level for the first few tens of
+nanoseconds, so every bias leg runs high then.
 
 The average power at a conversion rate f follows from these figures. With en
 held high, the monitor draws the armed power between conversions and the cycle
@@ -285,12 +287,12 @@ conversions is the power bench's 1.93 uW at tt (Section 5.2).
 =======  =============  ==========================  ===============  ======================
 Corner   Range, delay   en held high, 10 kS/s (uW)  continuous (uW)  continuous rate (MS/s)
 =======  =============  ==========================  ===============  ======================
-tt       fine, 2 ns     758.1                       903.4            9.76
-tt       coarse, 40 ns  664.0                       802.1            5.33
-ss_cold  fine, 2 ns     564.5                       670.7            9.76
-ss_cold  coarse, 40 ns  495.4                       595.2            5.33
-ff_hot   fine, 2 ns     1010.2                      1205.1           10.26
-ff_hot   coarse, 40 ns  888.1                       1071.1           5.48
+tt       fine, 2 ns     754.5                       899.9            9.76
+tt       coarse, 40 ns  659.6                       797.7            5.33
+ss_cold  fine, 2 ns     580.2                       685.8            9.76
+ss_cold  coarse, 40 ns  498.0                       597.3            5.33
+ff_hot   fine, 2 ns     979.1                       1175.0           10.26
+ff_hot   coarse, 40 ns  870.9                       1054.3           5.48
 =======  =============  ==========================  ===============  ======================
 
 5.4 Input range

@@ -61,11 +61,16 @@ eout   out  vss  b    vss  2
 
 * monitor under test with its clock, reference and host buffers
 * cnt carries the output code as a voltage, read at the fall of done
+* the edge pins are held at fall1, fall2 and swap (0 or 1) for the whole run
 .subckt bench_dut cnt done ovr ready vin1 vin2 enin mode1 mode0 range vdd vdrv vbn vss
++ params: fall1=0 fall2=0 swap=0
 xiref  iref vbn vss bench_iref
 xclk   clk  vbn vss bench_clock
 xen    en   enin vbn vss  sg13g2_buf_1
-xdut   vdd vss vdrv vin1 vin2 iref clk en mode1 mode0 range
+bfall1 fall1 vss v = {fall1} * v(vbn)
+bfall2 fall2 vss v = {fall2} * v(vbn)
+bswap  swap  vss v = {swap} * v(vbn)
+xdut   vdd vss vdrv vin1 vin2 iref clk en mode1 mode0 range fall1 fall2 swap
 +      count5 count4 count3 count2 count1 count0 done ovr ready pyrtic
 bcnt   cnt  vss  v = 32*(v(count5) > 0.5*v(vdd)) + 16*(v(count4) > 0.5*v(vdd))
 +               + 8*(v(count3) > 0.5*v(vdd)) + 4*(v(count2) > 0.5*v(vdd))

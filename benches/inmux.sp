@@ -2,7 +2,7 @@ inmux ladder settling, switch delay and power-down leakage
 * =============================================================================
 * inmux.sp                          input matrix bench
 * =============================================================================
-* Pulse-width mode (10) closes sel0, sel4, sel7 and sel10, so vin1 reaches
+* Pulse-width mode (10) closes sel0, sel6, sel10 and sel13, so vin1 reaches
 * startp and stopn and r50 the other two inputs. ena rises at 10 ns and vin1
 * rises at 200 ns, after the taps have settled.
 
@@ -25,14 +25,18 @@ xs0   s0    0   vdd 0 sg13g2_inv_1
 xs1   s1    hi  vdd 0 sg13g2_inv_1
 xs2   s2    hi  vdd 0 sg13g2_inv_1
 xs3   s3    hi  vdd 0 sg13g2_inv_1
-xs4   s4    0   vdd 0 sg13g2_inv_1
+xs4   s4    hi  vdd 0 sg13g2_inv_1
 xs5   s5    hi  vdd 0 sg13g2_inv_1
-xs6   s6    hi  vdd 0 sg13g2_inv_1
-xs7   s7    0   vdd 0 sg13g2_inv_1
+xs6   s6    0   vdd 0 sg13g2_inv_1
+xs7   s7    hi  vdd 0 sg13g2_inv_1
 xs8   s8    hi  vdd 0 sg13g2_inv_1
 xs9   s9    hi  vdd 0 sg13g2_inv_1
 xs10  s10   0   vdd 0 sg13g2_inv_1
 xs11  s11   hi  vdd 0 sg13g2_inv_1
+xs12  s12   hi  vdd 0 sg13g2_inv_1
+xs13  s13   0   vdd 0 sg13g2_inv_1
+xs14  s14   hi  vdd 0 sg13g2_inv_1
+xs15  s15   hi  vdd 0 sg13g2_inv_1
 
 * gate-drive inputs through 1 kOhm
 vsrc1 src1  0  pwl(0 0 {tedge} 0 {tedge+tfast} {vdrv})
@@ -43,7 +47,7 @@ r2    src2  vin2 1k
 * -----------------------------------------------------------------------------
 * Matrix with both comparators as its load
 * -----------------------------------------------------------------------------
-xmux  vin1 vin2 vdrv s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 ena enb
+xmux  vin1 vin2 vdrv s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 ena enb
 +     startp startn stopp stopn vdd 0 inmux
 
 ibn   vdd   nb    5u
@@ -58,7 +62,7 @@ xcsp  stopp  stopn  evsp ena nb pb vdd 0 cmp_ct
 * -----------------------------------------------------------------------------
 vddo  vddo  0  {vdd}
 vdro  vdro  0  {vdrv}
-xoff  src2 src2 vdro hi hi hi hi hi hi hi hi hi hi hi hi 0 vddo
+xoff  src2 src2 vdro hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi 0 vddo
 +     o1 o2 o3 o4 vddo 0 inmux
 
 .tran 50p 220n 0 50p

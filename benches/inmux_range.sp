@@ -9,11 +9,12 @@ Pyrtic input matrix with the inputs above vdd
 .param mode=1
 .csparam vdd={vdd}
 
-* selects of each mode, as ctrl decodes them
-.param on0='mode != 1'  on1='mode == 1'  on2='mode == 0'  on3='mode == 1'
-.param on4='mode >= 2'  on5='mode == 0'  on6='mode == 1'  on7='mode == 2'
-.param on8='mode == 3'  on9='mode == 0'  on10='mode == 1 || mode == 2'
-.param on11='mode == 3'
+* selects of each mode, as ctrl decodes them with the edge pins low
+.param on0='mode == 0 || mode == 2 || mode == 3' on1='mode == 1' on2='0'
+.param on3='0' on4='mode == 0' on5='mode == 1' on6='mode == 2 || mode == 3'
+.param on7='0' on8='mode == 0' on9='mode == 1' on10='mode == 2'
+.param on11='mode == 3' on12='mode == 0' on13='mode == 1 || mode == 2'
+.param on14='mode == 3' on15='0'
 
 * -----------------------------------------------------------------------------
 * Supplies and controls
@@ -42,6 +43,10 @@ vn8   n8    0  {vdd * (1 - on8)}
 vn9   n9    0  {vdd * (1 - on9)}
 vn10  n10   0  {vdd * (1 - on10)}
 vn11  n11   0  {vdd * (1 - on11)}
+vn12  n12   0  {vdd * (1 - on12)}
+vn13  n13   0  {vdd * (1 - on13)}
+vn14  n14   0  {vdd * (1 - on14)}
+vn15  n15   0  {vdd * (1 - on15)}
 xs0   s0    n0   vdd 0 sg13g2_inv_1
 xs1   s1    n1   vdd 0 sg13g2_inv_1
 xs2   s2    n2   vdd 0 sg13g2_inv_1
@@ -54,6 +59,10 @@ xs8   s8    n8   vdd 0 sg13g2_inv_1
 xs9   s9    n9   vdd 0 sg13g2_inv_1
 xs10  s10   n10  vdd 0 sg13g2_inv_1
 xs11  s11   n11  vdd 0 sg13g2_inv_1
+xs12  s12   n12  vdd 0 sg13g2_inv_1
+xs13  s13   n13  vdd 0 sg13g2_inv_1
+xs14  s14   n14  vdd 0 sg13g2_inv_1
+xs15  s15   n15  vdd 0 sg13g2_inv_1
 
 * -----------------------------------------------------------------------------
 * Inputs
@@ -68,11 +77,11 @@ r2o   src   vin2o 1k
 * -----------------------------------------------------------------------------
 * Matrix, enabled and powered down
 * -----------------------------------------------------------------------------
-xmux  vin1 vin2 vdrv s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 ena enb
+xmux  vin1 vin2 vdrv s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 ena enb
 +     startp startn stopp stopn vdd 0 inmux
 
 * power-down copy, ena low and the selects high as a dead rail leaves them
-xoff  vin1o vin2o vdro hi hi hi hi hi hi hi hi hi hi hi hi 0 vddo
+xoff  vin1o vin2o vdro hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi 0 vddo
 +     o1 o2 o3 o4 vddo 0 inmux
 
 .dc vover -0.3 0.6 2m

@@ -3,7 +3,8 @@
 * =============================================================================
 
 .subckt inmux vin1 vin2 vdrv sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9
-+             sel10 sel11 ena enb startp startn stopp stopn vdd vss
++             sel10 sel11 sel12 sel13 sel14 sel15 ena enb startp startn stopp stopn
++             vdd vss
 
 * -----------------------------------------------------------------------------
 * Reference ladder
@@ -35,7 +36,7 @@ xc10    r10   vss   cap_cmim w=9u  l=9u                               $ 120 fF, 
 * -----------------------------------------------------------------------------
 * The selects come from the switched logic rail. Each one is gated with ena on
 * vdd, so every gate is off in power-down. Kit cells of minimum size keep the
-* 24 always-on cells at about 40 nA of leakage at ff_hot.
+* 32 always-on cells at about 53 nA of leakage at ff_hot.
 xdn0    gp0   sel0  ena   vdd   vss   sg13g2_nand2_1
 xdi0    gn0   gp0   vdd   vss   sg13g2_inv_1
 xdn1    gp1   sel1  ena   vdd   vss   sg13g2_nand2_1
@@ -60,60 +61,84 @@ xdn10   gp10  sel10 ena   vdd   vss   sg13g2_nand2_1
 xdi10   gn10  gp10  vdd   vss   sg13g2_inv_1
 xdn11   gp11  sel11 ena   vdd   vss   sg13g2_nand2_1
 xdi11   gn11  gp11  vdd   vss   sg13g2_inv_1
+xdn12   gp12  sel12 ena   vdd   vss   sg13g2_nand2_1
+xdi12   gn12  gp12  vdd   vss   sg13g2_inv_1
+xdn13   gp13  sel13 ena   vdd   vss   sg13g2_nand2_1
+xdi13   gn13  gp13  vdd   vss   sg13g2_inv_1
+xdn14   gp14  sel14 ena   vdd   vss   sg13g2_nand2_1
+xdi14   gn14  gp14  vdd   vss   sg13g2_inv_1
+xdn15   gp15  sel15 ena   vdd   vss   sg13g2_nand2_1
+xdi15   gn15  gp15  vdd   vss   sg13g2_inv_1
 
 * -----------------------------------------------------------------------------
 * Transmission gates
 * -----------------------------------------------------------------------------
-* Every gate has the same size, so the vin1 paths to the four comparator
-* inputs match. 2 um NMOS and 4 um PMOS give about 400 Ohm at mid-rail at
-* ss_cold, small against the 1 kOhm source.
+* Every gate has the same size and driver, so the paths from either input to
+* the four comparator inputs match. 2 um NMOS and 4 um PMOS give about 400 Ohm
+* at mid-rail at ss_cold, small against the 1 kOhm source.
 
-* vin1 to startp, modes 00 10 11
+* vin1 to startp, rise time, high time, delay from vin1 rising
 xtn0    startp gn0    vin1  vss   sg13_lv_nmos w=2u l=0.13u
 xtp0    startp gp0    vin1  vdd   sg13_lv_pmos w=4u l=0.13u
 
-* r90 to startp, mode 01
+* r90 to startp, fall time
 xtn1    startp gn1    r90   vss   sg13_lv_nmos w=2u l=0.13u
 xtp1    startp gp1    r90   vdd   sg13_lv_pmos w=4u l=0.13u
 
-* r10 to startn, mode 00
-xtn2    startn gn2    r10   vss   sg13_lv_nmos w=2u l=0.13u
-xtp2    startn gp2    r10   vdd   sg13_lv_pmos w=4u l=0.13u
+* r50 to startp, low time, delay from a falling edge
+xtn2    startp gn2    r50   vss   sg13_lv_nmos w=2u l=0.13u
+xtp2    startp gp2    r50   vdd   sg13_lv_pmos w=4u l=0.13u
 
-* vin1 to startn, mode 01
-xtn3    startn gn3    vin1  vss   sg13_lv_nmos w=2u l=0.13u
-xtp3    startn gp3    vin1  vdd   sg13_lv_pmos w=4u l=0.13u
+* vin2 to startp, delay from vin2 rising
+xtn3    startp gn3    vin2  vss   sg13_lv_nmos w=2u l=0.13u
+xtp3    startp gp3    vin2  vdd   sg13_lv_pmos w=4u l=0.13u
 
-* r50 to startn, modes 10 11
-xtn4    startn gn4    r50   vss   sg13_lv_nmos w=2u l=0.13u
-xtp4    startn gp4    r50   vdd   sg13_lv_pmos w=4u l=0.13u
+* r10 to startn, rise time
+xtn4    startn gn4    r10   vss   sg13_lv_nmos w=2u l=0.13u
+xtp4    startn gp4    r10   vdd   sg13_lv_pmos w=4u l=0.13u
 
-* vin1 to stopp, mode 00
-xtn5    stopp  gn5    vin1  vss   sg13_lv_nmos w=2u l=0.13u
-xtp5    stopp  gp5    vin1  vdd   sg13_lv_pmos w=4u l=0.13u
+* vin1 to startn, fall time, low time, delay from vin1 falling
+xtn5    startn gn5    vin1  vss   sg13_lv_nmos w=2u l=0.13u
+xtp5    startn gp5    vin1  vdd   sg13_lv_pmos w=4u l=0.13u
 
-* r10 to stopp, mode 01
-xtn6    stopp  gn6    r10   vss   sg13_lv_nmos w=2u l=0.13u
-xtp6    stopp  gp6    r10   vdd   sg13_lv_pmos w=4u l=0.13u
+* r50 to startn, high time, delay from a rising edge
+xtn6    startn gn6    r50   vss   sg13_lv_nmos w=2u l=0.13u
+xtp6    startn gp6    r50   vdd   sg13_lv_pmos w=4u l=0.13u
 
-* r50 to stopp, mode 10
-xtn7    stopp  gn7    r50   vss   sg13_lv_nmos w=2u l=0.13u
-xtp7    stopp  gp7    r50   vdd   sg13_lv_pmos w=4u l=0.13u
+* vin2 to startn, delay from vin2 falling
+xtn7    startn gn7    vin2  vss   sg13_lv_nmos w=2u l=0.13u
+xtp7    startn gp7    vin2  vdd   sg13_lv_pmos w=4u l=0.13u
 
-* vin2 to stopp, mode 11
-xtn8    stopp  gn8    vin2  vss   sg13_lv_nmos w=2u l=0.13u
-xtp8    stopp  gp8    vin2  vdd   sg13_lv_pmos w=4u l=0.13u
+* vin1 to stopp, rise time, low time, delay to vin1 rising
+xtn8    stopp  gn8    vin1  vss   sg13_lv_nmos w=2u l=0.13u
+xtp8    stopp  gp8    vin1  vdd   sg13_lv_pmos w=4u l=0.13u
 
-* r90 to stopn, mode 00
-xtn9    stopn  gn9    r90   vss   sg13_lv_nmos w=2u l=0.13u
-xtp9    stopn  gp9    r90   vdd   sg13_lv_pmos w=4u l=0.13u
+* r10 to stopp, fall time
+xtn9    stopp  gn9    r10   vss   sg13_lv_nmos w=2u l=0.13u
+xtp9    stopp  gp9    r10   vdd   sg13_lv_pmos w=4u l=0.13u
 
-* vin1 to stopn, modes 01 10
-xtn10   stopn  gn10   vin1  vss   sg13_lv_nmos w=2u l=0.13u
-xtp10   stopn  gp10   vin1  vdd   sg13_lv_pmos w=4u l=0.13u
+* r50 to stopp, high time, delay to a falling edge
+xtn10   stopp  gn10   r50   vss   sg13_lv_nmos w=2u l=0.13u
+xtp10   stopp  gp10   r50   vdd   sg13_lv_pmos w=4u l=0.13u
 
-* r50 to stopn, mode 11
-xtn11   stopn  gn11   r50   vss   sg13_lv_nmos w=2u l=0.13u
-xtp11   stopn  gp11   r50   vdd   sg13_lv_pmos w=4u l=0.13u
+* vin2 to stopp, delay to vin2 rising
+xtn11   stopp  gn11   vin2  vss   sg13_lv_nmos w=2u l=0.13u
+xtp11   stopp  gp11   vin2  vdd   sg13_lv_pmos w=4u l=0.13u
+
+* r90 to stopn, rise time
+xtn12   stopn  gn12   r90   vss   sg13_lv_nmos w=2u l=0.13u
+xtp12   stopn  gp12   r90   vdd   sg13_lv_pmos w=4u l=0.13u
+
+* vin1 to stopn, fall time, high time, delay to vin1 falling
+xtn13   stopn  gn13   vin1  vss   sg13_lv_nmos w=2u l=0.13u
+xtp13   stopn  gp13   vin1  vdd   sg13_lv_pmos w=4u l=0.13u
+
+* r50 to stopn, low time, delay to a rising edge
+xtn14   stopn  gn14   r50   vss   sg13_lv_nmos w=2u l=0.13u
+xtp14   stopn  gp14   r50   vdd   sg13_lv_pmos w=4u l=0.13u
+
+* vin2 to stopn, delay to vin2 falling
+xtn15   stopn  gn15   vin2  vss   sg13_lv_nmos w=2u l=0.13u
+xtp15   stopn  gp15   vin2  vdd   sg13_lv_pmos w=4u l=0.13u
 
 .ends inmux

@@ -4,7 +4,7 @@
 * The leaf cells come from the sign-off library; ctrl is the synthesised
 * netlist that make writes to build/ctrl/ctrl.spice.
 
-.subckt pyrtic vdd vss vdrv vin1 vin2 iref clk en mode1 mode0 range
+.subckt pyrtic vdd vss vdrv vin1 vin2 iref clk en mode1 mode0 range fall1 fall2 swap
 + count5 count4 count3 count2 count1 count0 done ovr ready
 
 * power, enable and isolation
@@ -13,15 +13,16 @@ xpwr   en ena enb vddl rst_n count0_l count1_l count2_l count3_l count4_l count5
 +      vdd vss pwr
 
 * control logic on the switched rail
-xctrl  clk rst_n mode1 mode0 range start_evt stop_evt eod
+xctrl  clk rst_n mode1 mode0 range fall1 fall2 swap start_evt stop_evt eod
 +      sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11
++      sel12 sel13 sel14 sel15
 +      chg dis rst eod_clk eod_clr coarse
 +      count5_l count4_l count3_l count2_l count1_l count0_l done_l ovr_l ready_l
 +      vddl vss ctrl
 
 * input matrix and reference ladder
 xmux   vin1 vin2 vdrv sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11
-+      ena enb startp startn stopp stopn vdd vss inmux
++      sel12 sel13 sel14 sel15 ena enb startp startn stopp stopn vdd vss inmux
 
 * start and stop comparators
 xstart startp startn start_evt ena nbias pbias vdd vss cmp_ct

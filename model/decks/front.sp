@@ -27,20 +27,24 @@ ibp    pb     vss  5u
 xdn    nb     nb   vss  vss  sg13_lv_nmos w=4u  l=1u
 xdp    pb     pb   vdd  vdd  sg13_lv_pmos w=12u l=1u
 
-* delay mode: sel0, sel4, sel8 and sel11 closed
+* delay mode, rising to rising: sel0, sel6, sel11 and sel14 closed
 vhi    hi     0  {vdd}
 xs0    s0     vss vbn vss  sg13g2_inv_1
 xs1    s1     hi  vbn vss  sg13g2_inv_1
 xs2    s2     hi  vbn vss  sg13g2_inv_1
 xs3    s3     hi  vbn vss  sg13g2_inv_1
-xs4    s4     vss vbn vss  sg13g2_inv_1
+xs4    s4     hi  vbn vss  sg13g2_inv_1
 xs5    s5     hi  vbn vss  sg13g2_inv_1
-xs6    s6     hi  vbn vss  sg13g2_inv_1
+xs6    s6     vss vbn vss  sg13g2_inv_1
 xs7    s7     hi  vbn vss  sg13g2_inv_1
-xs8    s8     vss vbn vss  sg13g2_inv_1
+xs8    s8     hi  vbn vss  sg13g2_inv_1
 xs9    s9     hi  vbn vss  sg13g2_inv_1
 xs10   s10    hi  vbn vss  sg13g2_inv_1
 xs11   s11    vss vbn vss  sg13g2_inv_1
+xs12   s12    hi  vbn vss  sg13g2_inv_1
+xs13   s13    hi  vbn vss  sg13g2_inv_1
+xs14   s14    vss vbn vss  sg13g2_inv_1
+xs15   s15    hi  vbn vss  sg13g2_inv_1
 
 * -----------------------------------------------------------------------------
 * Gate-drive edges through 1 kOhm, as in the whole-circuit benches
@@ -53,7 +57,7 @@ xe2    vin2   trig2 vdrvb vss  bench_edge
 * -----------------------------------------------------------------------------
 * Matrix and comparators with ctrl's event loads
 * -----------------------------------------------------------------------------
-xmux   vin1 vin2 vdrv s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 ena enb
+xmux   vin1 vin2 vdrv s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 ena enb
 +      startp startn stopp stopn vdd vss inmux
 xstart startp startn start_evt ena nb pb vdd vss cmp_ct
 xstop  stopp  stopn  stop_evt  ena nb pb vdd vss cmp_ct

@@ -50,17 +50,21 @@ xs0     s0    vss vbn vss  sg13g2_inv_1
 xs1     s1    hi  vbn vss  sg13g2_inv_1
 xs2     s2    hi  vbn vss  sg13g2_inv_1
 xs3     s3    hi  vbn vss  sg13g2_inv_1
-xs4     s4    vss vbn vss  sg13g2_inv_1
+xs4     s4    hi  vbn vss  sg13g2_inv_1
 xs5     s5    hi  vbn vss  sg13g2_inv_1
-xs6     s6    hi  vbn vss  sg13g2_inv_1
+xs6     s6    vss vbn vss  sg13g2_inv_1
 xs7     s7    hi  vbn vss  sg13g2_inv_1
-xs8     s8    vss vbn vss  sg13g2_inv_1
+xs8     s8    hi  vbn vss  sg13g2_inv_1
 xs9     s9    hi  vbn vss  sg13g2_inv_1
 xs10    s10   hi  vbn vss  sg13g2_inv_1
 xs11    s11   vss vbn vss  sg13g2_inv_1
+xs12    s12   hi  vbn vss  sg13g2_inv_1
+xs13    s13   hi  vbn vss  sg13g2_inv_1
+xs14    s14   vss vbn vss  sg13g2_inv_1
+xs15    s15   hi  vbn vss  sg13g2_inv_1
 r1      vss   vin1 1k
 r2      vss   vin2 1k
-xmux    vin1 vin2 vdrv s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 en enb
+xmux    vin1 vin2 vdrv s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 en enb
 +       startp startn stopp stopn vdd vss inmux
 * a unit AC current into the reference input reads its impedance
 iz      0     startn  dc 0 ac 1

@@ -2,7 +2,8 @@
 * delay.spice                     delay-mode conversion at the fine range
 * =============================================================================
 * Shared by the delay benches. The deck that includes it sets tdelay, lsb,
-* ten, tlaunch and the edge selection (fall1, fall2, swap).
+* ten, tlaunch, the edge selection (fall1, fall2, swap) and stopfirst, which
+* sends the stop edge tdelay ahead of the start.
 
 * supplies; the bench's own drivers sit on separate rails
 vdd    vdd   0 {vdd}
@@ -28,11 +29,13 @@ xlaun  trig1 armr arml vbn vss  sg13g2_and2_1
 xd2    trig2 trig1 vss bench_delay td={tdelay}
 
 * edge selection
-* swap sends the first edge to vin2, and fall1 or fall2 inverts that input's
-* drive, so it rests high and falls at its edge. The selection is exact
-* arithmetic on the two triggers and adds no delay to either edge.
-bsel1  drv1  0 v = {fall1} * v(vbn) + (1 - 2 * {fall1}) * ((1 - {swap}) * v(trig1) + {swap} * v(trig2))
-bsel2  drv2  0 v = {fall2} * v(vbn) + (1 - 2 * {fall2}) * ((1 - {swap}) * v(trig2) + {swap} * v(trig1))
+* The first edge goes to the start input, vin2 when swap is set, or to the
+* stop input when stopfirst is set. fall1 or fall2 inverts that input's drive,
+* so it rests high and falls at its edge. The selection is exact arithmetic on
+* the two triggers and adds no delay to either edge.
+.param route = {swap + stopfirst - 2 * swap * stopfirst}
+bsel1  drv1  0 v = {fall1} * v(vbn) + (1 - 2 * {fall1}) * ((1 - {route}) * v(trig1) + {route} * v(trig2))
+bsel2  drv2  0 v = {fall2} * v(vbn) + (1 - 2 * {fall2}) * ((1 - {route}) * v(trig2) + {route} * v(trig1))
 xe1    vin1 drv1 vdrvb vss bench_edge
 xe2    vin2 drv2 vdrvb vss bench_edge
 

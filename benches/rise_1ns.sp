@@ -8,6 +8,12 @@ Pyrtic rise time of a 1 ns edge at the fine range
 .include build/ctrl/ctrl.spice
 .include benches/fixture.spice
 
+* The operating point is taken in power-down, where the unpowered logic with
+* its host pins low leaves many nodes held only by leakage. At ss_cold it
+* failed with the configuration's 1e12 Ohm shunts. 1e10 Ohm on every node
+* lets source stepping converge and moves vcap by under 5 uV in a conversion.
+.option rshunt=1e10
+
 .param trise=1n lsb=156.25p ten=2n
 .csparam lsb={lsb} vmid={vdd/2} v10={0.1*vdrv} v90={0.9*vdrv}
 

@@ -22,7 +22,7 @@ set the gain.
    |   |    |                  |                        |  |    |     |     |
  +-v---v----v--+      +--------v--------+         +-----v--v----v-----v-----v--+
  | inmux       |      | core            |         | ctrl (kit cells on vddl)   |
- | 12 TGs      |      |  mirrors        |<-chg----|  wake, arm, window, hold,  |
+ | 16 TGs      |      |  mirrors        |<-chg----|  wake, arm, window, hold,  |
  | rhigh ladder|      |  tvc, 1 pF      |<-dis----|  count, re-arm, time-out  |
  +--+------+---+      |  hold buffer    |<-rst----|                            |
     |start |stop      +---+--------+----+         +--+-----------+--------+----+
@@ -46,8 +46,10 @@ The following table lists the pins of the top cell pyrtic.
 | iref | in | 5 uA reference current, sunk to vss, with the pin at 0.45 to 0.81 V (ratio bench, ff_hot to ss_cold) |
 | clk | in | 400 MHz count clock |
 | en | in | 1 converts, 0 powers down |
-| mode1, mode0 | in | 00 rise time of vin1, 01 fall time, 10 high pulse width, 11 delay from vin1 rising to vin2 rising |
+| mode1, mode0 | in | 00 rise time of vin1, 01 fall time, 10 pulse width of vin1, 11 delay from an edge of one input to an edge of the other |
 | range | in | 0 fine (80 uA / 5 uA), 1 coarse (8 uA / 4 uA) |
+| fall1, fall2 | in | falling edge of vin1 or vin2 in place of the rising one (delay mode); fall1 = 1 reads the low time in pulse mode |
+| swap | in | vin2's edge starts and vin1's edge stops (delay mode) |
 | count5 to count0 | out | result |
 | done | out | one-clock strobe of a new result |
 | ovr | out | overrange, held until the next result |
@@ -67,9 +69,12 @@ A window that stays open past full scale is closed by a time-out and sets ovr, a
 above full scale (code 26 fine, 32 coarse). When en falls, biases, ladder and matrix switch off
 at once and the logic rail is discharged, so the count is read before en falls.
 
-The delay mode reads from the rising edge of vin1 to the rising edge of vin2 only, so the dead
-time between one gate falling and the other rising cannot be read yet (delay_polarity on the
-pending list). The average power of the results table holds when en is cycled once per conversion,
+The edge pins are sampled with mode and range. With the high side's gate on vin1 and the low
+side's on vin2, an NMOS high side's two dead times are read with fall1 = 1 (vin1 falling to vin2
+rising) and with swap = 1 and fall2 = 1 (vin2 falling to vin1 rising). A stop edge that comes
+between arming and the start edge is never read as a count. In the delay mode it sets ovr, since
+there it means shoot-through, and in the other modes it is ignored and the window waits for the
+next stop edge. The average power of the results table holds when en is cycled once per conversion,
 wake included, as the power bench does. With en held high the monitor draws @ENCURRENT@, and the
 datasheet gives that current for each range at each corner.
 

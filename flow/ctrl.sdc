@@ -12,8 +12,9 @@ set clk_period 2.5
 # count clock, 400 MHz
 create_clock -name clk -period $clk_period [get_ports clk]
 
-# The comparator events clock arm_flop directly, and start_flop and stop_flop
-# through the kept delay gates. They are timed as clocks no faster than clk.
+# The comparator events clock arm_flop and early_flop through the order
+# pair, and start_flop and stop_flop through the kept and gates and delay
+# gates. They are timed as clocks no faster than clk.
 create_clock -name start_evt -period $clk_period [get_ports start_evt]
 create_clock -name stop_evt  -period $clk_period [get_ports stop_evt]
 
@@ -33,12 +34,31 @@ if { [info exists ::clock_tree_built] && $::clock_tree_built } {
 set_clock_groups -asynchronous -group [get_clocks {clk eod_clk}] \
   -group [get_clocks {start_evt stop_evt}]
 
-# A stop 0 ps after the start must find stop_flop armed, so armed is set up
-# at stop_flop against the same event edge, delayed by the stop chain.
+# The order pair arbitrates between the events. Its cross-coupled inputs and
+# the inputs from the level latches are not timed, so each grant flop is
+# clocked by its own event alone.
+set_disable_timing -from B -to Y [get_cells {start_block stop_block}]
+set_disable_timing -from C -to Y [get_cells {start_block stop_block}]
+
+# A stop that follows the start by the start request's buffer must find
+# stop_flop armed. The stop chain starts with an and gate, no faster than
+# that buffer, so armed is set up at stop_flop against the same event edge,
+# delayed by the stop chain.
 set_multicycle_path 0 -setup -from [get_clocks start_evt] -to [get_clocks stop_evt]
 # The order of the two events is the data that stop_flop samples, so armed
 # has no hold edge to meet at stop_flop.
 set_false_path -hold -from [get_clocks start_evt] -to [get_clocks stop_evt]
+
+# An early stop masks stop_flop at its own edge, so early is set up against
+# the same stop edge and has no hold edge to meet.
+set_multicycle_path 0 -setup -from [get_cells early_flop] -to [get_cells stop_flop]
+set_false_path -hold -from [get_cells early_flop] -to [get_cells stop_flop]
+
+# early_flop samples armed only when a stop wins the pair, which the pair
+# orders after any start that it granted. start_seen only asserts the reset
+# of early_flop, and listen releases it long before a stop can come.
+set_false_path -from [get_cells arm_flop] -to [get_cells early_flop]
+set_false_path -from [get_cells start_flop] -to [get_cells early_flop]
 
 # -----------------------------------------------------------------------------
 # Derates and uncertainty

@@ -17,6 +17,17 @@ SLACK_LINE = re.compile(r"corner (?P<corner>\S+) (?P<check>\S+) (?P<slack>[-+]?\
 COMBINED_TOLERANCE_NS = 1e-4
 
 KEPT_CELLS = {
+    "start_level":    "sg13g2_dllr_1",
+    "stop_level":     "sg13g2_dllr_1",
+    "start_lean":     "sg13g2_buf_1",
+    "start_block":    "sg13g2_nand3_1",
+    "stop_block":     "sg13g2_nand3_1",
+    "start_grant":    "sg13g2_inv_1",
+    "stop_grant":     "sg13g2_inv_1",
+    "early_flop":     "sg13g2_dfrbp_1",
+    "stop_allow":     "sg13g2_nor2_1",
+    "start_gate":     "sg13g2_and2_1",
+    "stop_gate":      "sg13g2_and2_1",
     "start_delay0":   "sg13g2_dlygate4sd3_1",
     "start_delay1":   "sg13g2_dlygate4sd3_1",
     "stop_delay0":    "sg13g2_dlygate4sd3_1",

@@ -8,6 +8,9 @@ module ctrl (
   input  logic mode1,
   input  logic mode0,
   input  logic range,
+  input  logic fall1,
+  input  logic fall2,
+  input  logic swap,
   input  logic start_evt,
   input  logic stop_evt,
   input  logic eod,
@@ -23,6 +26,10 @@ module ctrl (
   output logic sel9,
   output logic sel10,
   output logic sel11,
+  output logic sel12,
+  output logic sel13,
+  output logic sel14,
+  output logic sel15,
   output logic chg,
   output logic dis,
   output logic rst,
@@ -91,6 +98,7 @@ module ctrl (
   logic [5:0] counter;
   logic [5:0] result;
   logic       configured, mode_hi, mode_lo, range_q;
+  logic       fall1_q, fall2_q, swap_q;
   logic       listen, overrange;
   logic       start_sync, stop_sync;
   logic       eod_sampled;
@@ -112,18 +120,24 @@ module ctrl (
     else
       eod_sampled <= eod;
 
-  // mode and range
+  // mode, range and edge selection
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       configured <= 1'b0;
       mode_hi    <= 1'b0;
       mode_lo    <= 1'b0;
       range_q    <= 1'b0;
+      fall1_q    <= 1'b0;
+      fall2_q    <= 1'b0;
+      swap_q     <= 1'b0;
     end else if ((state == WAKE && !configured) || state == RESULT) begin
       configured <= 1'b1;
       mode_hi    <= mode1;
       mode_lo    <= mode0;
       range_q    <= range;
+      fall1_q    <= fall1;
+      fall2_q    <= fall2;
+      swap_q     <= swap;
     end
 
   // state, counter and window gate
@@ -217,28 +231,75 @@ module ctrl (
     end
 
   // ---------------------------------------------------------------------------
-  // Event capture and charge window
+  // Event order
   // ---------------------------------------------------------------------------
-  // Both events pass through the same delay chain, longer than the arming
-  // flop's clock-to-output plus the stop flop's setup, so a stop that follows
-  // the start by 0 ps still finds the stop flop armed.
+  // The raw comparator outputs meet in a cross-coupled nand pair, and the
+  // first to rise holds it until its own output falls. The start request
+  // passes one buffer first, so a stop less than that buffer's delay (about
+  // 0.09 ns) after the start still wins. Edges too close to order are read
+  // as stop first.
+  logic start_request, start_block_n, stop_block_n, start_won, stop_won;
+  logic start_gated, stop_gated;
+  logic start_stale, start_fresh, stop_stale, stop_fresh;
+  logic armed, armed_n, early, early_n, early_clear_n, stop_allowed;
   logic start_late, stop_late, start_mid, stop_mid;
-  logic armed, armed_n;
   logic start_seen, start_seen_n, stop_seen, stop_seen_n, stop_open;
 
-  (* keep *) sg13g2_dlygate4sd3_1 start_delay0 (.A(start_evt), .X(start_mid));
-  (* keep *) sg13g2_dlygate4sd3_1 start_delay1 (.A(start_mid), .X(start_late));
-  (* keep *) sg13g2_dlygate4sd3_1 stop_delay0  (.A(stop_evt),  .X(stop_mid));
-  (* keep *) sg13g2_dlygate4sd3_1 stop_delay1  (.A(stop_mid),  .X(stop_late));
+  // An output that is already high when listen rises made no edge, so it
+  // takes no part in the order until it has fallen once.
+  (* keep *) sg13g2_dllr_1 start_level (
+    .D(1'b1), .GATE_N(listen), .RESET_B(start_evt), .Q(start_stale), .Q_N(start_fresh)
+  );
+  (* keep *) sg13g2_dllr_1 stop_level (
+    .D(1'b1), .GATE_N(listen), .RESET_B(stop_evt), .Q(stop_stale), .Q_N(stop_fresh)
+  );
+
+  (* keep *) sg13g2_buf_1 start_lean (.A(start_evt), .X(start_request));
+  (* keep *) sg13g2_nand3_1 start_block (
+    .A(start_request), .B(stop_block_n), .C(start_fresh), .Y(start_block_n)
+  );
+  (* keep *) sg13g2_nand3_1 stop_block (
+    .A(stop_evt), .B(start_block_n), .C(stop_fresh), .Y(stop_block_n)
+  );
+  (* keep *) sg13g2_inv_1 start_grant (.A(start_block_n), .Y(start_won));
+  (* keep *) sg13g2_inv_1 stop_grant  (.A(stop_block_n),  .Y(stop_won));
 
   (* keep *) sg13g2_dfrbp_1 arm_flop (
-    .CLK(start_evt), .D(1'b1), .RESET_B(listen), .Q(armed), .Q_N(armed_n)
+    .CLK(start_won), .D(1'b1), .RESET_B(listen), .Q(armed), .Q_N(armed_n)
   );
+
+  // A stop that wins before any start is early and masks the stop flop.
+  // Outside the delay mode the start flop clears it, one flop after the
+  // early stop's own edge has passed the stop flop, and the next stop edge
+  // closes the window. In the delay mode it holds until the time-out.
+  assign early_clear_n = listen && !(start_seen && !(mode_hi && mode_lo));
+
+  (* keep *) sg13g2_dfrbp_1 early_flop (
+    .CLK(stop_won), .D(armed_n), .RESET_B(early_clear_n), .Q(early), .Q_N(early_n)
+  );
+  (* keep *) sg13g2_nor2_1 stop_allow (.A(armed_n), .B(early), .Y(stop_allowed));
+
+  // ---------------------------------------------------------------------------
+  // Event capture and charge window
+  // ---------------------------------------------------------------------------
+  // Both events pass through the same chain, an and gate and two delay
+  // gates. The and gate drops a level that was already high at arming, as
+  // the order pair does, so a start that the pair takes always reaches the
+  // start flop. The chain is longer than the order pair, the arming flop and
+  // the stop flop's setup together, so a stop that follows the start by the
+  // pair's margin still finds the stop flop armed.
+  (* keep *) sg13g2_and2_1        start_gate   (.A(start_evt), .B(start_fresh), .X(start_gated));
+  (* keep *) sg13g2_and2_1        stop_gate    (.A(stop_evt),  .B(stop_fresh),  .X(stop_gated));
+  (* keep *) sg13g2_dlygate4sd3_1 start_delay0 (.A(start_gated), .X(start_mid));
+  (* keep *) sg13g2_dlygate4sd3_1 start_delay1 (.A(start_mid), .X(start_late));
+  (* keep *) sg13g2_dlygate4sd3_1 stop_delay0  (.A(stop_gated), .X(stop_mid));
+  (* keep *) sg13g2_dlygate4sd3_1 stop_delay1  (.A(stop_mid), .X(stop_late));
+
   (* keep *) sg13g2_dfrbp_1 start_flop (
     .CLK(start_late), .D(1'b1), .RESET_B(listen), .Q(start_seen), .Q_N(start_seen_n)
   );
   (* keep *) sg13g2_dfrbp_1 stop_flop (
-    .CLK(stop_late), .D(armed), .RESET_B(listen), .Q(stop_seen), .Q_N(stop_seen_n)
+    .CLK(stop_late), .D(stop_allowed), .RESET_B(listen), .Q(stop_seen), .Q_N(stop_seen_n)
   );
 
   // Both window edges leave their flops on Q. The stop edge then passes an
@@ -277,25 +338,45 @@ module ctrl (
   // ---------------------------------------------------------------------------
   // Outputs
   // ---------------------------------------------------------------------------
-  logic mode00, mode01, mode10, mode11;
+  logic mode00, mode01, mode10, mode11, edges;
+  logic start_vin1, start_fall, stop_vin1, stop_fall;
 
   assign mode00 = configured && !mode_hi && !mode_lo;
   assign mode01 = configured && !mode_hi &&  mode_lo;
   assign mode10 = configured &&  mode_hi && !mode_lo;
   assign mode11 = configured &&  mode_hi &&  mode_lo;
+  assign edges  = mode10 || mode11;
 
-  assign sel0  = mode00 || mode10 || mode11;
+  // Pulse mode is vin1 to vin1, from the edge that fall1 picks to the other
+  // one. The delay mode starts on vin1, or on vin2 with swap.
+  assign start_vin1 = !(mode11 && swap_q);
+  assign stop_vin1  = mode10 || swap_q;
+  assign start_fall = mode11 && swap_q ? fall2_q : fall1_q;
+  assign stop_fall  = mode10 ? !fall1_q : swap_q ? fall1_q : fall2_q;
+
+  // start +
+  assign sel0  = mode00 || (edges && !start_fall && start_vin1);
   assign sel1  = mode01;
-  assign sel2  = mode00;
-  assign sel3  = mode01;
-  assign sel4  = mode10 || mode11;
-  assign sel5  = mode00;
-  assign sel6  = mode01;
-  assign sel7  = mode10;
-  assign sel8  = mode11;
-  assign sel9  = mode00;
-  assign sel10 = mode01 || mode10;
-  assign sel11 = mode11;
+  assign sel2  = edges && start_fall;
+  assign sel3  = edges && !start_fall && !start_vin1;
+
+  // start -
+  assign sel4  = mode00;
+  assign sel5  = mode01 || (edges && start_fall && start_vin1);
+  assign sel6  = edges && !start_fall;
+  assign sel7  = edges && start_fall && !start_vin1;
+
+  // stop +
+  assign sel8  = mode00 || (edges && !stop_fall && stop_vin1);
+  assign sel9  = mode01;
+  assign sel10 = edges && stop_fall;
+  assign sel11 = edges && !stop_fall && !stop_vin1;
+
+  // stop -
+  assign sel12 = mode00;
+  assign sel13 = mode01 || (edges && stop_fall && stop_vin1);
+  assign sel14 = edges && !stop_fall;
+  assign sel15 = edges && stop_fall && !stop_vin1;
 
   assign coarse  = range_q;
   assign rst     = state == WAKE;

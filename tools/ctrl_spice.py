@@ -15,8 +15,9 @@ import sys
 # Interface
 # -----------------------------------------------------------------------------
 PORTS = (
-    ["clk", "rst_n", "mode1", "mode0", "range", "start_evt", "stop_evt", "eod"]
-    + [f"sel{i}" for i in range(12)]
+    ["clk", "rst_n", "mode1", "mode0", "range", "fall1", "fall2", "swap"]
+    + ["start_evt", "stop_evt", "eod"]
+    + [f"sel{i}" for i in range(16)]
     + ["chg", "dis", "rst", "eod_clk", "eod_clr", "coarse"]
     + [f"count{i}" for i in range(5, -1, -1)]
     + ["done", "ovr", "ready"]

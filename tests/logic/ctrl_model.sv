@@ -18,16 +18,27 @@ package ctrl_model;
   localparam int  HOLD_CLOCKS   = 2;
   localparam int  COUNT_MAX     = 63;
 
-  // Event paths of the timed cell models: two delay gates plus the flop,
-  // then the window gate. The window closes on the stop flop's Q through an
-  // inverter.
-  localparam real CHAIN        = 2 * 0.464;
+  // Event paths of the timed cell models: an and gate and two delay gates,
+  // the flop, then the window gate. The window closes on the stop flop's Q
+  // through an inverter.
+  localparam real CHAIN        = 0.106 + 2 * 0.464;
   localparam real OPEN_DELAY   = CHAIN + 0.287 + 0.170;
   localparam real CLOSE_DELAY  = CHAIN + 0.287 + 0.040 + 0.150;
   localparam real SEEN_DELAY   = CHAIN + 0.287;
   localparam real GATE_FALL    = 0.150;
   localparam real GATE_RISE    = 0.170;
   localparam real GCLK_DELAY   = 0.175;
+
+  // The start request passes a buffer ahead of the order pair, so a stop
+  // less than LEAN after the start is taken as first. Outside the delay mode
+  // the start flop clears an early stop, and stop_allowed rises through the
+  // flop's reset and the nor.
+  localparam real LEAN         = 0.090;
+  localparam real SETUP        = 0.186;
+  localparam real EARLY_CLEAR  = SEEN_DELAY + 0.262 + 0.079 + SETUP - CHAIN;
+  // An output that was high at arming enters the chain once its level latch
+  // has released the and gate's B input.
+  localparam real FRESH_LAG    = 0.156;
 
   // cmp_eod decides 0.3 ns after its clock edge with a large overdrive and
   // slows down logarithmically near the threshold, up to 1.6 ns.
@@ -55,13 +66,52 @@ package ctrl_model;
   // ---------------------------------------------------------------------------
   // Matrix selects, bit i is sel_i
   // ---------------------------------------------------------------------------
-  function automatic logic [11:0] selects(input logic [1:0] mode);
+  // Four gates on each comparator input, in the order start +, start -,
+  // stop +, stop -:
+  //   start + vin1 r90  r50 vin2     start - r10  vin1 r50 vin2
+  //   stop  + vin1 r10  r50 vin2     stop  - r90  vin1 r50 vin2
+  function automatic logic [15:0] selects(input logic [1:0] mode, input bit fall1,
+                                          input bit fall2, input bit swap);
+    int  start_plus, start_minus, stop_plus, stop_minus;
+    bit  first_vin2, second_vin2, start_fall, stop_fall;
+    logic [15:0] gates;
+
     case (mode)
-      2'b00:   return 12'b0010_0010_0101;  // 0 2 5 9
-      2'b01:   return 12'b0100_0100_1010;  // 1 3 6 10
-      2'b10:   return 12'b0100_1001_0001;  // 0 4 7 10
-      default: return 12'b1001_0001_0001;  // 0 4 8 11
+      2'b00: begin
+        start_plus = 0;  start_minus = 4;  stop_plus = 8;  stop_minus = 12;
+      end
+      2'b01: begin
+        start_plus = 1;  start_minus = 5;  stop_plus = 9;  stop_minus = 13;
+      end
+      default: begin
+        first_vin2  = mode == 2'b11 && swap;
+        second_vin2 = mode == 2'b11 && !swap;
+        start_fall  = mode == 2'b11 && swap ? fall2 : fall1;
+        stop_fall   = mode == 2'b10 ? !fall1 : swap ? fall1 : fall2;
+        // the input against r50, on the side that makes its edge rise
+        if (start_fall) begin
+          start_plus  = 2;
+          start_minus = first_vin2 ? 7 : 5;
+        end else begin
+          start_plus  = first_vin2 ? 3 : 0;
+          start_minus = 6;
+        end
+        if (stop_fall) begin
+          stop_plus  = 10;
+          stop_minus = second_vin2 ? 15 : 13;
+        end else begin
+          stop_plus  = second_vin2 ? 11 : 8;
+          stop_minus = 14;
+        end
+      end
     endcase
+
+    gates = '0;
+    gates[start_plus]  = 1'b1;
+    gates[start_minus] = 1'b1;
+    gates[stop_plus]   = 1'b1;
+    gates[stop_minus]  = 1'b1;
+    return gates;
   endfunction
 
   // ---------------------------------------------------------------------------
@@ -98,6 +148,73 @@ package ctrl_model;
       n++;
     return n;
   endfunction
+
+  // ---------------------------------------------------------------------------
+  // Event order
+  // ---------------------------------------------------------------------------
+  // Rising comparator edges of one conversion, in time order
+  localparam int MAX_EDGES = 64;
+  real start_edges[0:MAX_EDGES-1], stop_edges[0:MAX_EDGES-1];
+  int  start_count = 0, stop_count = 0;
+  real start_fall, stop_fall;
+
+  task automatic clear_edges();
+    start_count = 0;
+    stop_count  = 0;
+    start_fall  = -1.0;
+    stop_fall   = -1.0;
+  endtask
+
+  // first fall of each output after arming
+  task automatic record_falls(input real t, input bit start);
+    if (start && start_fall < 0.0) start_fall = t;
+    if (!start && stop_fall < 0.0) stop_fall = t;
+  endtask
+
+  // An edge right after the first fall of an output that was high at arming
+  // reaches the chain late.
+  function automatic real chain_edge(input real t_edge, input real t_fall);
+    if (t_fall >= 0.0 && t_fall < t_edge && t_fall + FRESH_LAG > t_edge)
+      return t_fall + FRESH_LAG;
+    return t_edge;
+  endfunction
+
+  task automatic record_start(input real t);
+    if (start_count < MAX_EDGES) begin
+      start_edges[start_count] = t;
+      start_count++;
+    end
+  endtask
+
+  task automatic record_stop(input real t);
+    if (stop_count < MAX_EDGES) begin
+      stop_edges[stop_count] = t;
+      stop_count++;
+    end
+  endtask
+
+  // The first start edge after arming opens the window. A stop edge before
+  // it, or less than LEAN after it, is early: the delay mode then never
+  // closes on a stop and times out, the other modes close on the next stop
+  // edge once the start flop has cleared the early stop.
+  task automatic order(input real armed_at, input bit delay_mode,
+                       output real t_start, output real t_stop, output bit early);
+    t_start = -1.0;
+    t_stop  = -1.0;
+    early   = 1'b0;
+    for (int i = 0; i < start_count; i++)
+      if (t_start < 0.0 && start_edges[i] > armed_at) t_start = start_edges[i];
+    if (t_start < 0.0) return;
+
+    for (int i = 0; i < stop_count; i++)
+      if (stop_edges[i] > armed_at && stop_edges[i] < t_start + LEAN) early = 1'b1;
+    if (early && delay_mode) return;
+
+    for (int i = 0; i < stop_count; i++)
+      if (t_stop < 0.0 && stop_edges[i] >= t_start + LEAN &&
+          (!early || stop_edges[i] >= t_start + EARLY_CLEAR))
+        t_stop = stop_edges[i];
+  endtask
 
   // ---------------------------------------------------------------------------
   // One conversion

@@ -10,7 +10,7 @@ module ctrl_tb;
   // ---------------------------------------------------------------------------
   // Limits and analog constants
   // ---------------------------------------------------------------------------
-  localparam int  MAX_CYCLES  = 20000;
+  localparam int  MAX_CYCLES  = 40000;
   localparam int  READY_LIMIT = 120;
   localparam int  DONE_LIMIT  = 200;
   localparam real VDRV        = 1.2;
@@ -28,16 +28,19 @@ module ctrl_tb;
   // rst_n starts unknown, as the logic rail comes up, and then goes low
   initial #0.05 rst_n = 1'b0;
   logic mode1 = 1'b0, mode0 = 1'b0, range = 1'b0;
+  logic fall1 = 1'b0, fall2 = 1'b0, swap = 1'b0;
   logic start_evt, stop_evt, eod;
 
-  wire sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7, sel8, sel9, sel10, sel11;
+  wire sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7;
+  wire sel8, sel9, sel10, sel11, sel12, sel13, sel14, sel15;
   wire chg, dis, rst, eod_clk, eod_clr, coarse;
   wire count5, count4, count3, count2, count1, count0;
   wire done, ovr, ready;
 
-  wire [11:0] sel   = {sel11, sel10, sel9, sel8, sel7, sel6, sel5, sel4, sel3, sel2, sel1, sel0};
+  wire [15:0] sel   = {sel15, sel14, sel13, sel12, sel11, sel10, sel9, sel8,
+                       sel7, sel6, sel5, sel4, sel3, sel2, sel1, sel0};
   wire [5:0]  count = {count5, count4, count3, count2, count1, count0};
-  wire [26:0] outputs = {sel, chg, dis, rst, eod_clk, eod_clr, coarse, count, done, ovr, ready};
+  wire [30:0] outputs = {sel, chg, dis, rst, eod_clk, eod_clr, coarse, count, done, ovr, ready};
 
   initial begin
     #(CLOCK_PHASE);
@@ -51,9 +54,11 @@ module ctrl_tb;
 
   ctrl dut (
     .clk(clk), .rst_n(rst_n), .mode1(mode1), .mode0(mode0), .range(range),
+    .fall1(fall1), .fall2(fall2), .swap(swap),
     .start_evt(start_evt), .stop_evt(stop_evt), .eod(eod),
     .sel0(sel0), .sel1(sel1), .sel2(sel2), .sel3(sel3), .sel4(sel4), .sel5(sel5),
     .sel6(sel6), .sel7(sel7), .sel8(sel8), .sel9(sel9), .sel10(sel10), .sel11(sel11),
+    .sel12(sel12), .sel13(sel13), .sel14(sel14), .sel15(sel15),
     .chg(chg), .dis(dis), .rst(rst), .eod_clk(eod_clk), .eod_clr(eod_clr),
     .coarse(coarse),
     .count5(count5), .count4(count4), .count3(count3), .count2(count2),
@@ -80,7 +85,7 @@ module ctrl_tb;
   task automatic sample_unknowns(input string where);
     int n;
     n = 0;
-    for (int i = 0; i < 27; i++)
+    for (int i = 0; i < 31; i++)
       if (outputs[i] === 1'bx || outputs[i] === 1'bz) n++;
     if (n > 0) $display("UNKNOWN %.3f ns: %0d output bits at %s", $realtime, n, where);
     unknown_outputs += n;
@@ -100,11 +105,23 @@ module ctrl_tb;
   real vin1 = 0.0, vin2 = 0.0;
   real startp, startn, stopp, stopn;
 
+  // An input with no gate closed, or with two, reads 0 V.
+  function automatic real input_of(input logic [3:0] gates, input real v0, input real v1,
+                                   input real v2, input real v3);
+    case (gates)
+      4'b0001: return v0;
+      4'b0010: return v1;
+      4'b0100: return v2;
+      4'b1000: return v3;
+      default: return 0.0;
+    endcase
+  endfunction
+
   always @(vin1 or vin2 or sel) begin
-    startp = sel0 ? vin1 : sel1 ? 0.9 * VDRV : 0.0;
-    startn = sel2 ? 0.1 * VDRV : sel3 ? vin1 : sel4 ? 0.5 * VDRV : 0.0;
-    stopp  = sel5 ? vin1 : sel6 ? 0.1 * VDRV : sel7 ? 0.5 * VDRV : sel8 ? vin2 : 0.0;
-    stopn  = sel9 ? 0.9 * VDRV : sel10 ? vin1 : sel11 ? 0.5 * VDRV : 0.0;
+    startp = input_of(sel[3:0],   vin1,       0.9 * VDRV, 0.5 * VDRV, vin2);
+    startn = input_of(sel[7:4],   0.1 * VDRV, vin1,       0.5 * VDRV, vin2);
+    stopp  = input_of(sel[11:8],  vin1,       0.1 * VDRV, 0.5 * VDRV, vin2);
+    stopn  = input_of(sel[15:12], 0.9 * VDRV, vin1,       0.5 * VDRV, vin2);
   end
 
   assign start_evt = en && startp > startn;
@@ -163,16 +180,16 @@ module ctrl_tb;
   // ---------------------------------------------------------------------------
   // Monitors
   // ---------------------------------------------------------------------------
-  real start_edges[0:63], stop_edges[0:63];
-  int  start_count = 0, stop_count = 0;
   real chg_rise = -1.0, chg_width = 0.0;
   int  chg_pulses = 0;
   real done_rise = -1.0, done_fall = -1.0;
   int  done_pulses = 0;
   real clear_rise = -1.0, dis_rise = -1.0;
 
-  always @(posedge start_evt) if (rst_n && start_count < 64) start_edges[start_count++] = $realtime;
-  always @(posedge stop_evt)  if (rst_n && stop_count < 64)  stop_edges[stop_count++]  = $realtime;
+  always @(posedge start_evt) if (rst_n) record_start($realtime);
+  always @(negedge start_evt) if (rst_n) record_falls($realtime, 1'b1);
+  always @(negedge stop_evt)  if (rst_n) record_falls($realtime, 1'b0);
+  always @(posedge stop_evt)  if (rst_n) record_stop($realtime);
 
   always @(posedge chg) begin
     chg_rise = $realtime;
@@ -226,6 +243,8 @@ module ctrl_tb;
   // ---------------------------------------------------------------------------
   logic [1:0] applied_mode = 2'b00;
   bit         applied_range = 1'b0;
+  logic [2:0] applied_edges = 3'b000;  // fall1 fall2 swap
+  logic [2:0] next_edges = 3'b000;
   real        ready_time = -1.0;
   bit         ready_seen = 1'b0;
   int         rearm_expected = N_REARM;
@@ -234,7 +253,12 @@ module ctrl_tb;
   task automatic set_pins(input logic [1:0] mode, input bit coarse_range);
     {mode1, mode0} = mode;
     range = coarse_range;
+    {fall1, fall2, swap} = next_edges;
   endtask
+
+  function automatic logic [15:0] applied_selects();
+    return selects(applied_mode, applied_edges[2], applied_edges[1], applied_edges[0]);
+  endfunction
 
   task automatic wait_ready(input string name);
     int n;
@@ -250,7 +274,10 @@ module ctrl_tb;
       return;
     end
     ready_time = $realtime;
-    check(sel === selects(applied_mode), {name, ": matrix selects do not match the mode"});
+    check(sel === applied_selects(), {name, ": matrix selects do not match the mode and edges"});
+    check($countones(sel[3:0]) == 1 && $countones(sel[7:4]) == 1 &&
+          $countones(sel[11:8]) == 1 && $countones(sel[15:12]) == 1,
+          {name, ": not exactly one gate on each comparator input"});
     check(coarse === applied_range, {name, ": coarse does not match the range"});
     rearm_clocks = -1;
     if (done_fall > 0.0) begin
@@ -259,8 +286,7 @@ module ctrl_tb;
             $realtime - done_fall < rearm_expected * TCLK + 0.1,
             $sformatf("%s: re-arm took %0d clocks, not %0d", name, rearm_clocks, rearm_expected));
     end
-    start_count = 0;
-    stop_count  = 0;
+    clear_edges();
     chg_width   = 0.0;
     chg_pulses  = 0;
     done_pulses = 0;
@@ -270,13 +296,15 @@ module ctrl_tb;
   // next conversion are set before done, since they are sampled at re-arm.
   task automatic finish(input string name, input logic [1:0] next_mode, input bit next_range,
                         input int literal);
-    int   n, exp_count, first_start;
-    bit   exp_ovr, exp_timeout;
+    int   n, exp_count;
+    bit   exp_ovr, exp_timeout, early;
     real  exp_width, t_start, t_stop;
     logic [1:0] mode_used;
+    logic [2:0] edges_used;
     bit   range_used;
 
     mode_used  = applied_mode;
+    edges_used = applied_edges;
     range_used = applied_range;
     set_pins(next_mode, next_range);
 
@@ -292,23 +320,21 @@ module ctrl_tb;
     end
     applied_mode   = next_mode;
     applied_range  = next_range;
+    applied_edges  = next_edges;
     rearm_expected = next_range == range_used ? N_REARM_SHORT : N_REARM;
 
     // events that the protocol takes
-    t_start = -1.0;
-    t_stop  = -1.0;
-    for (int i = 0; i < start_count; i++)
-      if (t_start < 0.0 && start_edges[i] > ready_time) t_start = start_edges[i];
-    for (int i = 0; i < stop_count; i++)
-      if (t_stop < 0.0 && t_start >= 0.0 && stop_edges[i] >= t_start) t_stop = stop_edges[i];
+    order(ready_time, mode_used == 2'b11, t_start, t_stop, early);
     if (t_start < 0.0) begin
       fail({name, ": no start edge was recorded"});
       return;
     end
 
-    predict(t_start, t_stop, range_used, eod_stuck, exp_width, exp_count, exp_ovr, exp_timeout);
-    $display("%-28s mode %b range %0d  count %2d (model %2d)  ovr %0d (model %0d)  window %7.3f ns (model %7.3f)",
-             name, mode_used, range_used, count, exp_count, ovr, exp_ovr, chg_width, exp_width);
+    predict(chain_edge(t_start, start_fall), t_stop < 0.0 ? t_stop : chain_edge(t_stop, stop_fall),
+            range_used, eod_stuck, exp_width, exp_count, exp_ovr, exp_timeout);
+    $display("%-36s mode %b edges %b range %0d  count %2d (model %2d)  ovr %0d (model %0d)  window %7.3f ns (model %7.3f)%s",
+             name, mode_used, edges_used, range_used, count, exp_count, ovr, exp_ovr, chg_width,
+             exp_width, early ? "  early stop" : "");
 
     check(count === exp_count[5:0], {name, ": count differs from the model"});
     check(ovr === exp_ovr, {name, ": ovr differs from the model"});
@@ -344,6 +370,47 @@ module ctrl_tb;
     join
   endtask
 
+  task automatic make_edge(input int pin, input bit falling, input real duration);
+    ramp(pin, falling ? 0.0 : VDRV, duration);
+  endtask
+
+  // both inputs ahead of their selected edges, or already past them
+  task automatic input_levels(input bit fall_vin1, input bit fall_vin2, input bit past);
+    fork
+      make_edge(1, !(fall_vin1 ^ past), 0.2);
+      make_edge(2, !(fall_vin2 ^ past), 0.2);
+    join
+  endtask
+
+  // Delay mode edges of a selection. The stop edge follows the start edge by
+  // interval, or leads it when interval is negative.
+  task automatic selected_edges(input bit fall_vin1, input bit fall_vin2, input bit swap_inputs,
+                                input real lead, input real interval);
+    int first, second;
+    bit first_fall, second_fall;
+    first       = swap_inputs ? 2 : 1;
+    second      = swap_inputs ? 1 : 2;
+    first_fall  = swap_inputs ? fall_vin2 : fall_vin1;
+    second_fall = swap_inputs ? fall_vin1 : fall_vin2;
+    #(lead);
+    if (interval >= 0.0)
+      fork
+        make_edge(first, first_fall, 0.2);
+        begin
+          #(interval);
+          make_edge(second, second_fall, 0.2);
+        end
+      join
+    else
+      fork
+        make_edge(second, second_fall, 0.2);
+        begin
+          #(-interval);
+          make_edge(first, first_fall, 0.2);
+        end
+      join
+  endtask
+
   task automatic power_up(input string name);
     #(3.3);
     en = 1'b1;
@@ -370,7 +437,7 @@ module ctrl_tb;
     repeat (4) @(posedge clk);
     #0.5;
     sample_unknowns("reset held");
-    check(sel === 12'd0 && chg === 1'b0 && dis === 1'b0 && rst === 1'b1 && ready === 1'b0 &&
+    check(sel === 16'd0 && chg === 1'b0 && dis === 1'b0 && rst === 1'b1 && ready === 1'b0 &&
           count === 6'd0 && done === 1'b0 && ovr === 1'b0 && eod_clr === 1'b0,
           "reset values while rst_n is low");
 
@@ -381,7 +448,7 @@ module ctrl_tb;
     t_release = $realtime;
     @(posedge clk);
     #0.1 sample_unknowns("one clock after release");
-    wait (sel !== 12'd0);
+    wait (sel !== 16'd0);
     t_selects = $realtime;
     check(t_selects - t_release > SYNC_EDGES * TCLK && t_selects - t_release < (SYNC_EDGES + 1) * TCLK,
           "selects not applied at the first clock after the reset synchroniser");
@@ -418,7 +485,7 @@ module ctrl_tb;
       delay_edges(4.0, interval_for(12.5 - 0.0004, 1'b0));
       finish("crossing 1 ps before sample", 2'b11, 1'b0, 12);
     join
-    $display("%-28s eod fell %.3f ns before the clock edge", "crossing 1 ps before sample",
+    $display("%-36s eod fell %.3f ns before the clock edge", "crossing 1 ps before sample",
              eod_margin);
     check(eod_margin > TCLK - GCLK_DELAY - EOD_SLOWEST - 0.01 &&
           eod_margin < TCLK - GCLK_DELAY - EOD_SLOWEST + 0.01,
@@ -434,7 +501,7 @@ module ctrl_tb;
       finish("delay 2.0 ns, eod late", 2'b11, 1'b0, 13);
     join
     eod_lead = -1.0;
-    $display("%-28s eod fell %.3f ns before the clock edge", "delay 2.0 ns, eod late", eod_margin);
+    $display("%-36s eod fell %.3f ns before the clock edge", "delay 2.0 ns, eod late", eod_margin);
     check(eod_margin > 0.69 && eod_margin < 0.71, "late eod case missed its timing");
     inputs_low();
     wait_ready("delay 2 ns");
@@ -459,12 +526,12 @@ module ctrl_tb;
     join
     wait_ready("short intervals");
 
-    // short intervals read 0, 1 and 3
+    // short intervals: 0 ns is a stop first and times out, 0.2 and 0.5 ns read 1 and 3
     begin
       real intervals[3];
       int  readings[3];
       intervals = '{0.0, 0.2, 0.5};
-      readings  = '{0, 1, 3};
+      readings  = '{63, 1, 3};
       for (int i = 0; i < 3; i++) begin
         fork
           delay_edges(4.0, intervals[i]);
@@ -526,7 +593,7 @@ module ctrl_tb;
         join
         inputs_low();
         wait_ready(steps[i]);
-        $display("%-28s %0d clocks from done to ready", steps[i], rearm_clocks);
+        $display("%-36s %0d clocks from done to ready", steps[i], rearm_clocks);
         check(rearm_clocks == clocks[i],
               $sformatf("%s took %0d clocks, not %0d", steps[i], rearm_clocks, clocks[i]));
       end
@@ -555,7 +622,7 @@ module ctrl_tb;
         #(1.3);
         ramp(2, VDRV, 0.2);
       end
-      finish("stop first, delay, next", 2'b00, 1'b0, -1);
+      finish("stop first, delay, later stop", 2'b00, 1'b0, 63);
     join
     fork
       ramp(1, 0.5 * VDRV, 0.2);
@@ -659,6 +726,182 @@ module ctrl_tb;
       end
     end
 
+    // order margin: stops just after the start, delay mode
+    begin
+      real offsets[8], last_first, first_start;
+      offsets     = '{0.060, 0.070, 0.080, 0.085, 0.095, 0.100, 0.110, 0.120};
+      last_first  = -1.0;
+      first_start = -1.0;
+      for (int i = 0; i < 8; i++) begin
+        fork
+          selected_edges(1'b0, 1'b0, 1'b0, 4.0, offsets[i]);
+          finish($sformatf("stop %.3f ns after the start", offsets[i]), 2'b11, 1'b0, -1);
+        join
+        if (ovr === 1'b1) last_first = offsets[i];
+        else if (first_start < 0.0) first_start = offsets[i];
+        inputs_low();
+        wait_ready("order margin");
+      end
+      $display("order margin: stop first up to %.0f ps after the start, start first from %.0f ps",
+               1000.0 * last_first, 1000.0 * first_start);
+      check(last_first < first_start && first_start < 0.2,
+            "order margin not between 0 and 0.2 ns");
+    end
+
+    // every edge selection, changed at each re-arm on one enable
+    begin
+      bit  fall_vin1, fall_vin2, swap_inputs;
+      real gaps[3];
+      gaps = '{0.1, 0.3, 0.6};
+      for (int selection = 0; selection < 8; selection++) begin
+        {fall_vin1, fall_vin2, swap_inputs} = selection[2:0];
+        next_edges = selection[2:0];
+
+        // 2 ns reads 13
+        input_levels(fall_vin1, fall_vin2, 1'b0);
+        if (selection > 0) wait_ready($sformatf("delay %03b", selection[2:0]));
+        fork
+          selected_edges(fall_vin1, fall_vin2, swap_inputs, 4.0, 2.0);
+          finish($sformatf("delay %03b 2.0 ns", selection[2:0]), 2'b11, 1'b0, 13);
+        join
+
+        // both inputs past their edges at arm raise no event
+        wait_ready($sformatf("delay %03b past", selection[2:0]));
+        check(start_evt === 1'b1 && stop_evt === 1'b1,
+              $sformatf("delay %03b: comparators not high with both inputs past their edges",
+                        selection[2:0]));
+        fork
+          begin
+            #(4.0);
+            make_edge(swap_inputs ? 2 : 1, !(swap_inputs ? fall_vin2 : fall_vin1), 0.2);
+            #(1.0);
+            make_edge(swap_inputs ? 1 : 2, !(swap_inputs ? fall_vin1 : fall_vin2), 0.2);
+            selected_edges(fall_vin1, fall_vin2, swap_inputs, 2.0, 2.0);
+          end
+          finish($sformatf("delay %03b past at arm, 2.0 ns", selection[2:0]), 2'b11, 1'b0, 13);
+        join
+
+        // a stop first sets ovr, and the window times out
+        for (int i = 0; i < 3; i++) begin
+          logic [1:0] next_mode;
+          input_levels(fall_vin1, fall_vin2, 1'b0);
+          wait_ready($sformatf("delay %03b stop first", selection[2:0]));
+          next_mode = 2'b11;
+          if (i == 2) begin
+            next_edges = selection[2:0] + 3'd1;
+            if (selection == 7) begin
+              next_mode  = 2'b10;
+              next_edges = 3'b011;
+            end
+          end
+          fork
+            selected_edges(fall_vin1, fall_vin2, swap_inputs, 4.0, -gaps[i]);
+            finish($sformatf("delay %03b stop %.1f ns first", selection[2:0], gaps[i]), next_mode,
+                   1'b0, 63);
+          join
+          check(ovr === 1'b1,
+                $sformatf("delay %03b: stop %.1f ns first without ovr", selection[2:0], gaps[i]));
+        end
+      end
+    end
+
+    // pulse mode, high and low time; fall2 and swap are ignored
+    begin
+      real gaps[4];
+      bit  low_time;
+      gaps = '{0.1, 0.3, 0.6, 5.0};
+      for (int polarity = 0; polarity < 2; polarity++) begin
+        low_time   = polarity[0];
+        next_edges = {low_time, !low_time, !low_time};
+        inputs_low();
+        make_edge(1, !low_time, 0.2);
+        wait_ready("pulse");
+        fork
+          begin
+            #(4.0);
+            make_edge(1, low_time, 0.2);
+            #(1.8);
+            make_edge(1, !low_time, 0.2);
+          end
+          finish($sformatf("pulse %s 2.0 ns", low_time ? "low" : "high"), 2'b10, 1'b0, 13);
+        join
+
+        // vin1 past its start edge at arm, so its return is a stop first
+        for (int i = 0; i < 4; i++) begin
+          logic [1:0] next_mode;
+          make_edge(1, low_time, 0.2);
+          wait_ready("pulse past");
+          check(start_evt === 1'b1, "start comparator not high with vin1 past its edge");
+          next_mode = 2'b10;
+          if (i == 3) begin
+            next_mode  = low_time ? 2'b00 : 2'b10;
+            next_edges = low_time ? 3'b111 : 3'b100;
+          end
+          fork
+            begin
+              #(4.0);
+              make_edge(1, !low_time, STEP);
+              #(gaps[i] - STEP);
+              make_edge(1, low_time, STEP);
+              #(2.0 - STEP);
+              make_edge(1, !low_time, STEP);
+            end
+            // A start 0.1 ns after the fall reaches the chain when the level
+            // latch releases, 56 ps late, and the pulse reads 12.
+            finish($sformatf("pulse %s stop %.1f ns first", low_time ? "low" : "high", gaps[i]),
+                   next_mode, 1'b0, i == 0 ? 12 : 13);
+          join
+        end
+      end
+    end
+
+    // rise and fall time ignore the edge pins
+    for (int selection = 0; selection < 2; selection++) begin
+      bit falling;
+      falling = selection[0];
+      ramp(1, falling ? VDRV : 0.0, 0.2);
+      wait_ready(falling ? "fall" : "rise");
+      fork
+        begin
+          #(4.0);
+          make_edge(1, falling, 2.5);
+        end
+        finish(falling ? "fall 2.0 ns, pins 111" : "rise 2.0 ns, pins 111", {1'b0, falling},
+               1'b0, 13);
+      join
+
+      // vin1 past both edges at arm
+      wait_ready("past");
+      fork
+        begin
+          #(4.0);
+          make_edge(1, !falling, 0.2);
+          #(3.0);
+          make_edge(1, falling, 2.5);
+        end
+        finish(falling ? "fall past at arm" : "rise past at arm", {1'b0, falling}, 1'b0, 13);
+      join
+
+      // a stop first is ignored
+      ramp(1, 0.5 * VDRV, 0.2);
+      wait_ready("stop first");
+      if (selection == 1) next_edges = 3'b000;
+      fork
+        begin
+          #(4.0);
+          make_edge(1, falling, 0.5);
+          #(3.0);
+          make_edge(1, !falling, 0.5);
+          #(3.0);
+          make_edge(1, falling, 2.5);
+        end
+        finish(falling ? "fall stop first, next" : "rise stop first, next",
+               selection == 0 ? 2'b01 : 2'b11, 1'b0, 13);
+      join
+    end
+    inputs_low();
+    wait_ready("en falls");
+
     // enable falls in the middle of a discharge
     fork
       delay_edges(4.0, 2.0);
@@ -670,7 +913,7 @@ module ctrl_tb;
         en    = 1'b0;
         #(1.0);
         sample_unknowns("reset in discharge");
-        check(sel === 12'd0 && chg === 1'b0 && dis === 1'b0 && rst === 1'b1 && ready === 1'b0 &&
+        check(sel === 16'd0 && chg === 1'b0 && dis === 1'b0 && rst === 1'b1 && ready === 1'b0 &&
               count === 6'd0 && done === 1'b0 && ovr === 1'b0 && eod_clr === 1'b0,
               "reset values after en fell in a discharge");
       end

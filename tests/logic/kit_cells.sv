@@ -14,6 +14,24 @@ module sg13g2_inv_1 (output Y, input A);
   assign #(0.040, 0.040) Y = ~A;
 endmodule
 
+module sg13g2_buf_1 (output X, input A);
+  assign #(0.090, 0.091) X = A;
+endmodule
+
+// A input arcs on every input, so the cross-coupled pair stays symmetric
+module sg13g2_nand3_1 (output Y, input A, input B, input C);
+  assign #(0.057, 0.083) Y = ~(A & B & C);
+endmodule
+
+// A input arcs on both inputs, as the kept-cell delays of the gate netlist
+module sg13g2_and2_1 (output X, input A, input B);
+  assign #(0.106, 0.096) X = A & B;
+endmodule
+
+module sg13g2_nor2_1 (output Y, input A, input B);
+  assign #(0.079, 0.059) Y = ~(A | B);
+endmodule
+
 module sg13g2_and3_1 (output X, input A, input B, input C);
   assign #(0.170, 0.150) X = A & B & C;
 endmodule
@@ -48,4 +66,16 @@ module sg13g2_lgcp_1 (output GCLK, input CLK, input GATE);
     if (!CLK) enable <= GATE;
 
   assign #(0.175, 0.154) GCLK = CLK & enable;
+endmodule
+
+// Latch transparent while GATE_N is low, reset while RESET_B is low.
+module sg13g2_dllr_1 (output Q, output Q_N, input D, input GATE_N, input RESET_B);
+  logic state;
+
+  always @(D or GATE_N or RESET_B)
+    if (!RESET_B)     state <= 1'b0;
+    else if (!GATE_N) state <= D;
+
+  assign #(0.271, 0.117) Q   = state;
+  assign #(0.156, 0.312) Q_N = ~state;
 endmodule

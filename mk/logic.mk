@@ -69,3 +69,27 @@ logic-bench:
 	       END { print "failures = " sum["failures"]; print "unknown_outputs = " sum["unknown_outputs"] }' \
 	  > $(LOGIC_BUILD)/figures.txt
 	@cat $(LOGIC_BUILD)/figures.txt
+
+# -----------------------------------------------------------------------------
+# Event order on kit transistors, outside CI
+# -----------------------------------------------------------------------------
+# The kept order and capture cells at tt, ss_cold and ff_hot, one ngspice run
+# each (make -j2 runs two at once).
+ORDER_BUILD   := build/order
+ORDER_DECK    := tests/logic/kept_cells_order.sp
+ORDER_CORNERS := tt ss_cold ff_hot
+ORDER_SED_tt      :=
+ORDER_SED_ss_cold := -e 's/mos_tt/mos_ss/' -e 's/^\.temp 27/.temp -40/' -e 's/^\.param vdd=1.2/.param vdd=1.08/'
+ORDER_SED_ff_hot  := -e 's/mos_tt/mos_ff/' -e 's/^\.temp 27/.temp 85/' -e 's/^\.param vdd=1.2/.param vdd=1.32/'
+
+.PHONY: order-cells
+
+order-cells: $(foreach corner,$(ORDER_CORNERS),$(ORDER_BUILD)/$(corner).log)
+	@grep -H '^\(order\|window\)' $^
+
+$(ORDER_BUILD)/%.log: $(ORDER_DECK)
+	@mkdir -p $(ORDER_BUILD)
+	@cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(ORDER_BUILD)/
+	@sed $(ORDER_SED_$*) $(ORDER_DECK) > $(ORDER_BUILD)/$*.sp
+	@cd $(ORDER_BUILD) && PDK=ihp-sg13g2 ngspice -b $*.sp > $*.log 2>&1
+	@grep -q '^window' $@ || { tail -n 20 $@ >&2; exit 1; }

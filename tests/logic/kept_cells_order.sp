@@ -62,13 +62,32 @@ xwin    chg start_seen listen stop_open vddl vss sg13g2_and3_1
 * est. wire: chg to the core
 cwchg   chg vss 10f
 
-.tran 5p 7n
+* -----------------------------------------------------------------------------
+* Former event capture, for the window alone
+* -----------------------------------------------------------------------------
+xfsa    fstart_n   start_in vddl vss sg13g2_inv_1
+xfsb    fstart_evt fstart_n vddl vss sg13g2_inv_1
+xfpa    fstop_n    stop_in  vddl vss sg13g2_inv_1
+xfpb    fstop_evt  fstop_n  vddl vss sg13g2_inv_1
+xfsd0   fstart_mid  fstart_evt vddl vss sg13g2_dlygate4sd3_1
+xfsd1   fstart_late fstart_mid vddl vss sg13g2_dlygate4sd3_1
+xfpd0   fstop_mid   fstop_evt  vddl vss sg13g2_dlygate4sd3_1
+xfpd1   fstop_late  fstop_mid  vddl vss sg13g2_dlygate4sd3_1
+xfarm   farmed farmed_n fstart_evt hi listen vddl vss sg13g2_dfrbp_1
+xfstart fstart_seen fstart_seen_n fstart_late hi listen vddl vss sg13g2_dfrbp_1
+xfstop  fstop_seen  fstop_seen_n  fstop_late farmed listen vddl vss sg13g2_dfrbp_1
+xfinv   fstop_open fstop_seen vddl vss sg13g2_inv_1
+xfwin   fchg fstart_seen listen fstop_open vddl vss sg13g2_and3_1
+cwfchg  fchg vss 10f
+
+.tran 5p 9n
 
 .control
 set num_threads=1
-save v(start_evt) v(stop_evt) v(early) v(armed) v(stop_seen) v(start_seen) v(chg)
-+    v(stop_allowed) v(stop_late) v(start_late)
-let offsets = vector(41) * 0.01e-9 - 0.1e-9
+save v(start_evt) v(stop_evt) v(stop_seen) v(chg) v(fchg) v(stop_allowed) v(armed)
+
+* decision: does the stop flop take a stop this far after the start
+let offsets = vector(17) * 0.01e-9 - 0.02e-9
 let index = 0
 while index < length(offsets)
   let step = offsets[index]
@@ -77,12 +96,34 @@ while index < length(offsets)
   run
   meas tran tstart when v(start_evt)=$&vmid rise=1
   meas tran tstop  when v(stop_evt)=$&vmid rise=1
-  meas tran early_v find v(early) at=6.9n
-  meas tran seen_v  find v(stop_seen) at=6.9n
-  meas tran width   integ v(chg) from=0 to=7n
+  meas tran seen_v find v(stop_seen) at=6.9n
   let interval = (tstop - tstart) * 1e12
-  let window   = width / vddv * 1e12
-  echo "order interval_ps $&interval early $&early_v stop_seen $&seen_v window_ps $&window"
+  echo "order interval_ps $&interval stop_seen_v $&seen_v"
+  destroy all
+  let index = index + 1
+end
+
+* window at chg, present and former cells
+let offsets = vector(3)
+let offsets[0] = 0.3e-9
+let offsets[1] = 1.0e-9
+let offsets[2] = 2.0e-9
+let index = 0
+while index < length(offsets)
+  let step = offsets[index]
+  alterparam offset = $&step
+  reset
+  run
+  meas tran tstart when v(start_evt)=$&vmid rise=1
+  meas tran tstop  when v(stop_evt)=$&vmid rise=1
+  meas tran ton    when v(chg)=$&vmid rise=1
+  meas tran toff   when v(chg)=$&vmid fall=1
+  meas tran fon    when v(fchg)=$&vmid rise=1
+  meas tran foff   when v(fchg)=$&vmid fall=1
+  let interval = (tstop - tstart) * 1e12
+  let skew     = (toff - ton) * 1e12 - interval
+  let fskew    = (foff - fon) * 1e12 - interval
+  echo "window interval_ps $&interval skew_ps $&skew former_skew_ps $&fskew"
   destroy all
   let index = index + 1
 end

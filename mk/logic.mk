@@ -90,6 +90,6 @@ order-cells: $(foreach corner,$(ORDER_CORNERS),$(ORDER_BUILD)/$(corner).log)
 $(ORDER_BUILD)/%.log: $(ORDER_DECK)
 	@mkdir -p $(ORDER_BUILD)
 	@cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(ORDER_BUILD)/
-	@sed $(ORDER_SED_$*) $(ORDER_DECK) > $(ORDER_BUILD)/$*.sp
+	@sed -e '' $(ORDER_SED_$*) $(ORDER_DECK) > $(ORDER_BUILD)/$*.sp
 	@cd $(ORDER_BUILD) && PDK=ihp-sg13g2 ngspice -b $*.sp > $*.log 2>&1
 	@grep -q '^window' $@ || { tail -n 20 $@ >&2; exit 1; }

@@ -235,9 +235,9 @@ module ctrl (
   // ---------------------------------------------------------------------------
   // The raw comparator outputs meet in a cross-coupled nand pair, and the
   // first to rise holds it until its own output falls. The start request
-  // passes one buffer first, so a stop less than that buffer's delay (about
-  // 0.09 ns) after the start still wins. Edges too close to order are read
-  // as stop first.
+  // passes one buffer first, so a stop up to about 60 ps after the start
+  // (100 ps at ss_cold) still wins, and edges too close to order are read as
+  // stop first.
   logic start_request, start_block_n, stop_block_n, start_won, stop_won;
   logic start_gated, stop_gated;
   logic start_stale, start_fresh, stop_stale, stop_fresh;

@@ -137,9 +137,11 @@ each, with the fix and the run that covers it.
        have a dead time that no mode can read, because mode 11 starts and
        stops only on rising edges
      - serious
-     - Not built. The polarity selection for the delay mode and its extra
-       matrix switches are listed as open in signoff/pending
-     - none yet
+     - Pins fall1, fall2 and swap, and 16 matrix gates. ctrl decodes them
+       and orders the raw start and stop edges, so a stop first sets ovr in
+       the delay mode. The matrix and the top level do not wire them yet
+     - logic bench (every edge selection, stops 0.1, 0.3 and 0.6 ns before
+       the start)
    * - S3
      - A range change reaches the mirrors and the hold buffer only two clocks
        before the event flip-flops are released, so vhold is unsettled

@@ -11,16 +11,19 @@ flow's own Makefile with flow/config.mk and the constraints flow/ctrl.sdc,
 and every output is written under build/flow. The flow reads the RTL with
 its slang front end and synthesises it onto sg13g2_stdcell.
 
-The kit cells that rtl/ctrl.sv instantiates by name form the event path and
-the charge window. The delay gates, the three event flops, stop_invert and
-window_gate are marked dont-touch before the floorplan, so no repair step
-resizes, removes or buffers them. The clock gate eod_clock_gate is left
+The kit cells that rtl/ctrl.sv instantiates by name form the event order,
+the event path and the charge window. The level latches, the order pair with
+its buffer and grant inverters, the and gates and delay gates of both chains,
+the four event flops, stop_allow, stop_invert and window_gate are marked
+dont-touch before the floorplan, so no repair step resizes, removes or
+buffers them. The note "Control logic edge selection and event order" gives
+their function. The clock gate eod_clock_gate is left
 unmarked, because the tree builder rewires its clock pin and the kit has it
 in one size only. Before the cells are marked, the kept loads of listen get a
 buffered copy of it, and the supplies of the kept cells are connected. The
 clock tree is built on clk alone, and the event clocks reach their flops
-through the kept delay gates only. The design failure note "Kept cells in
-the OpenROAD flow" gives the failures that led to this.
+through the kept order pair and delay gates only. The design failure note
+"Kept cells in the OpenROAD flow" gives the failures that led to this.
 
 2 Settings
 ==========
@@ -57,11 +60,17 @@ NUM_CORES                   2
 
 clk is a 400 MHz clock (2.5 ns). start_evt and stop_evt clock the event
 flops and are clocks of their own, in one group that is asynchronous to
-clk. start_meta and stop_meta synchronise the event flops into clk. armed
-is set up at stop_flop against the same event edge (a multicycle of 0), so
-a stop that follows the start by 0 ps still finds the flop armed. It has
-no hold check, since the order of the events is the data that stop_flop
-samples. eod_clk is a clock generated from clk through the clock gate.
+clk. start_meta and stop_meta synchronise the event flops into clk. The
+order pair's cross-coupled inputs and its inputs from the level latches are
+not timed (set_disable_timing), so each grant flop is clocked by its own
+event. armed is set up at stop_flop against the same event edge (a
+multicycle of 0). The start reaches arm_flop through the pair's buffer and
+the stop reaches stop_flop through an and gate that is no faster, so a stop
+that follows the start by the pair's margin still finds the flop armed. It
+has no hold check, since the order of the events is the data that stop_flop
+samples. early is set up at stop_flop against the same stop edge in the same
+way. The paths from arm_flop and start_flop to early_flop are false paths,
+because the pair orders them and start_seen only asserts the flop's reset. eod_clk is a clock generated from clk through the clock gate.
 OpenSTA times no path into that port, so check_setup lists it as the one
 unconstrained output.
 
@@ -89,29 +98,33 @@ Slack is the worst of the slow and fast corners after routing, with the
 parasitics extracted by the flow. Violations add the detailed router's DRC
 errors, the antenna-violating nets after routing and the items of the
 platform's KLayout deck on the final GDS. The following table gives the
-figures of the flow bench (``make -s flow-bench``) from
-``signoff sim signoff/pyrtic.toml flow`` of revision 8a8abf9.
+figures of the flow bench, run as ``make -s flow-bench`` on revision
+4438972.
 
 ==============================  ==============================================
 Figure                          Value
 ==============================  ==============================================
-setup_slack_ns                  0.1556 (fast corner, arm_flop to stop_flop)
-hold_slack_ns                   0.1118 (fast corner)
+setup_slack_ns                  0.0407 (fast corner, arm_flop to stop_flop)
+hold_slack_ns                   0.1149 (fast corner)
 violations                      0 (routing 0, antenna 0, DRC 0)
-cells after synthesis           180, 3,357 um2
-instances after routing         242, 3,923 um2, fill aside
-die                             121.5 um x 121.5 um, core 7,145 um2
-run time                        1 min 45 s for the bench, 59 s of it in flow steps
+cells after synthesis           217, 3,979 um2
+instances after routing         293, 4,583 um2, fill aside
+die                             129.1 um x 129.1 um, core 8,491 um2
+run time                        1 min 54 s for the bench
 ==============================  ==============================================
 
-The worst setup slack at the slow corner is 0.2092 ns, on the half-clock
-path into the falling-edge flop of dis.
+The worst setup slack at the slow corner is 0.1548 ns, on the same path. On
+revision 8a8abf9, before the event order, the fast corner read 0.1556 ns on
+arm_flop to stop_flop, when arm_flop was clocked by the raw start. The path
+now passes the pair's buffer, a nand3, an inverter and stop_allow, and the
+stop side gained one and gate.
 
 The deck runs with its density rules off, so the block DRC does not check
 density. Those rules take the global density and 800 um windows, which are
 set by the chip's fill and not by a block alone. With them on, the deck
-reports 15 items on the block of the same run. The skipped check is on the
-pending list under flow_density, and the design failure note "Density rules
+reported 15 items on the block of revision 8a8abf9. That check was not
+run again on revision 4438972. The skipped check is on the pending list
+under flow_density, and the design failure note "Density rules
 on the routed control block" gives the items and an attempt with the stock
 flow's fill.
 
@@ -127,7 +140,7 @@ so the kept instances take the delays of kit_cells.sv from
 tests/logic/kept_cells.sdf (Icarus -gspecify). The design failure note
 "Gate-level bench on the kit's models" gives the reason.
 
-On revision 8a8abf9 both runs read 0 failures and 0 unknown outputs, and
-``make logic-bench`` took 5 s, synthesis included. With the planted fault
-no_latency_comp applied to a copy of that revision, each run read 42
-failures (84 in all) and no unknown output.
+On revision 4438972 both runs read 0 failures and 0 unknown outputs, and
+``make logic-bench`` took 8 s, synthesis included. With the planted fault
+no_latency_comp applied to a copy of that revision, each run read 107
+failures (214 in all) and no unknown output.

@@ -28,6 +28,7 @@ cmp_eod latch unresolved at the slow corner             cmp_eod         too litt
 Offset spread of cmp_eod                                cmp_eod         second preamplifier stage gained about 1
 Count lost at the slow corner                           ctrl            eod used unsynchronised by the counter and state register
 Gate-level bench on the kit's models                    ctrl            zero-delay kit models against the timed reference model
+Stop edges before the start in ctrl                     ctrl            stop flop armed by the raw start, clocked after two delay gates
 Kept cells in the OpenROAD flow                         ctrl flow       dont-touch cells on a net over the fanout limit and on clock pins
 Density rules on the routed control block               ctrl flow       no fill in the unfilled block for the deck's density rules
 Header leakage in power-down                            pwr             narrow header fingers leak far more than wide ones

@@ -81,7 +81,7 @@ set_load 0.010 [all_outputs]
 set outside [at_mean_arrival clk]
 
 # host inputs
-set host_inputs [get_ports {rst_n mode1 mode0 range}]
+set host_inputs [get_ports {rst_n mode1 mode0 range fall1 fall2 swap}]
 set_input_delay {*}$outside -max 0.5 $host_inputs
 set_input_delay {*}$outside -min 0.0 $host_inputs
 

@@ -72,7 +72,10 @@ samples. early is set up at stop_flop against the same stop edge in the same
 way. The paths from arm_flop and start_flop to early_flop are false paths,
 because the pair orders them and start_seen only asserts the flop's reset. eod_clk is a clock generated from clk through the clock gate.
 OpenSTA times no path into that port, so check_setup lists it as the one
-unconstrained output.
+unconstrained output. check_setup also lists the order pair as one
+combinational loop, although its cross-coupled arcs are disabled, and the
+GATE_N pins of the two level latches as unclocked, because listen drives
+them and they only hold while ctrl listens.
 
 The derate is 0.95 early and 1.05 late on cells and nets. Clock uncertainty
 is 0.10 ns for setup and 0.05 ns for hold. Inputs are driven by sg13g2_buf_4
@@ -83,7 +86,7 @@ budgets against clk.
 ==================================  ========  ========
 Ports                               max (ns)  min (ns)
 ==================================  ========  ========
-rst_n, mode1, mode0, range (input)  0.5       0.0
+rst_n, mode, range, edge pins       0.5       0.0
 eod (input)                         1.8       0.3
 every output but eod_clk            0.5       0.0
 ==================================  ========  ========
@@ -99,18 +102,18 @@ parasitics extracted by the flow. Violations add the detailed router's DRC
 errors, the antenna-violating nets after routing and the items of the
 platform's KLayout deck on the final GDS. The following table gives the
 figures of the flow bench, run as ``make -s flow-bench`` on revision
-4438972.
+fc46938.
 
 ==============================  ==============================================
 Figure                          Value
 ==============================  ==============================================
 setup_slack_ns                  0.0407 (fast corner, arm_flop to stop_flop)
-hold_slack_ns                   0.1149 (fast corner)
+hold_slack_ns                   0.1148 (fast corner)
 violations                      0 (routing 0, antenna 0, DRC 0)
 cells after synthesis           217, 3,979 um2
-instances after routing         293, 4,583 um2, fill aside
+instances after routing         296, 4,632 um2, fill aside
 die                             129.1 um x 129.1 um, core 8,491 um2
-run time                        1 min 54 s for the bench
+run time                        1 min 36 s for the bench
 ==============================  ==============================================
 
 The worst setup slack at the slow corner is 0.1548 ns, on the same path. On
@@ -123,7 +126,7 @@ The deck runs with its density rules off, so the block DRC does not check
 density. Those rules take the global density and 800 um windows, which are
 set by the chip's fill and not by a block alone. With them on, the deck
 reported 15 items on the block of revision 8a8abf9. That check was not
-run again on revision 4438972. The skipped check is on the pending list
+run again on revision fc46938. The skipped check is on the pending list
 under flow_density, and the design failure note "Density rules
 on the routed control block" gives the items and an attempt with the stock
 flow's fill.

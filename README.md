@@ -183,4 +183,4 @@ The following table lists the folders.
 | crossings | the configuration of the passive crossing corners, outside CI |
 | tests | the Icarus logic bench with the kept cells' delays for its gate-level run, the tests of the flow's report parser and of the model, and the planted faults |
 | signoff | both sign-off configurations (pyrtic and core), the locked limits and the pending list |
-| doc | the datasheet, design review findings, the core layout note, the flow note, the model note, the crossing, pulse-width, delay, model and error-term records; doc/failures holds the notes on design failures with their index |
+| doc | the datasheet, design review findings, the core layout note, the flow note, the model note, the note on edge selection and event order, the comparator note, the crossing, pulse-width, delay, model and error-term records; doc/failures holds the notes on design failures with their index |

@@ -109,7 +109,10 @@ let ovr_flag = 0
 if vovr > vmid
   let ovr_flag = 1
 end
-let error_lsb = count - tdelay / lsb
+* The true time is the interval at the pins, as in the pulse and rise
+* benches. A falling pin edge leaves the bench buffer about 40 ps sooner than
+* a rising one, so tdelay alone would misstate a falling-to-rising delay.
+let error_lsb = count - (t2 - t1) / lsb
 let wake_ns   = 1e9 * (tready - ten50)
 let skew_ps   = 1e12 * (t2 - t1 - tdelay)
 let vpeak_mv  = 1000 * vpk

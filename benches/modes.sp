@@ -11,6 +11,10 @@ Pyrtic rise, fall, pulse and delay in turn on one enable
 .include build/ctrl/ctrl.spice
 .include benches/fixture.spice
 
+* The power-down operating point needs 1e10 Ohm shunts at ss_cold, as in
+* rise_1ns (design failure note "Operating point with en low").
+.option rshunt=1e10
+
 .param twin=2n lsb=156.25p ten=2n trise=1n
 .func hi(x) {0.5 * (1 + tanh((x - 0.5*vdd) / 0.02))}
 .csparam lsb={lsb} vmid={vdd/2} v10={0.1*vdrv} v50={0.5*vdrv} v90={0.9*vdrv}

@@ -5,15 +5,17 @@ Pyrtic datasheet
 Pyrtic is an on-die dead-time and edge-rate monitor for the gate drivers of a
 multiphase buck converter, on IHP SG13G2 with 1.2 V sg13_lv MOS. A dual-slope
 time-to-digital converter reads the 10 to 90 percent rise or fall time or the
-high pulse width of the gate-drive signal vin1, or the delay from a rising edge
-of vin1 to a rising edge of vin2, as a 6-bit count. The delay mode reads rising
-edges only in this revision, so the dead time between a falling and a rising
-gate signal cannot be read yet (Section 4.2).
+high or low pulse width of the gate-drive signal vin1, or the delay from an
+edge of one gate-drive signal to an edge of the other, as a 6-bit count. Three
+edge pins choose the edges, so both dead times of a half bridge can be read
+(Section 4.2).
 
 1 Features
 ==========
 
-- Rise time, fall time or high pulse width of vin1, or delay from vin1 rising to vin2 rising, chosen by two mode pins
+- Rise time, fall time or pulse width of vin1, or delay between edges of vin1 and vin2, chosen by two mode pins
+- Rising or falling edge of either input and either order in the delay mode, chosen by three edge pins
+- A stop edge before the start never read as a count, and flagged as overrange in the delay mode
 - Thresholds at 10, 50 and 90 percent of the gate-driver supply vdrv
 - Fine range of 156.25 ps steps up to 4 ns, coarse range of 1.25 ns steps up to 40 ns
 - Gain set by a current ratio and the 400 MHz clock alone
@@ -36,9 +38,12 @@ vin1, vin2         in         gate-drive signals, 0 to vdrv
 iref               in         5 uA reference current into the pin, sunk to vss
 clk                in         400 MHz count clock
 en                 in         1 converts, 0 powers down
-mode1, mode0       in         00 rise time of vin1, 01 fall time of vin1, 10 high pulse width of vin1,
-                              11 delay from vin1 rising to vin2 rising (Section 4.2)
+mode1, mode0       in         00 rise time of vin1, 01 fall time of vin1, 10 pulse width of vin1,
+                              11 delay between edges of vin1 and vin2 (Section 4.2)
 range              in         0 fine (80 uA / 5 uA), 1 coarse (8 uA / 4 uA)
+fall1, fall2       in         falling edge of vin1 or vin2 in the delay mode; fall1 = 1 reads the
+                              low pulse width in mode 10
+swap               in         vin2's edge starts and vin1's edge stops in the delay mode
 count5 to count0   out        result
 done               out        one-clock strobe of a new result
 ovr                out        overrange, held until the next result
@@ -61,7 +66,7 @@ capacitor's rest voltage.
       |   |    |                  |                        |  |    |     |     |
     +-v---v----v--+      +--------v--------+         +-----v--v----v-----v-----v--+
     | inmux       |      | core            |         | ctrl (kit cells on vddl)   |
-    | 12 TGs      |      |  mirrors        |<-chg----|  wake, arm, window, hold,  |
+    | 16 TGs      |      |  mirrors        |<-chg----|  wake, arm, window, hold,  |
     | rhigh ladder|      |  tvc, 1 pF      |<-dis----|  count, re-arm, time-out  |
     +--+------+---+      |  hold buffer    |<-rst----|                            |
        |start |stop      +---+--------+----+         +--+-----------+--------+----+
@@ -80,7 +85,8 @@ capacitor's rest voltage.
 
 When en rises, the header powers the logic rail and ctrl leaves reset once the
 rail is up. ctrl samples mode and range, applies them at once and waits 40
-clocks while the biases, the ladder and the hold buffer settle. It then arms
+clocks while the biases, the ladder and the hold buffer settle. The edge pins
+are sampled with mode and range. It then arms
 the event flip-flops and asserts ready. The start event opens the window and the
 stop event closes it. After two clocks of hold the discharge starts on a falling
 clock edge, and the count is the number of rising-edge samples that saw the
@@ -105,16 +111,17 @@ given in Section 5.3.
 4.2 Measurement modes
 ---------------------
 
-ctrl decodes mode1 and mode0 into the selects of the input matrix, whose
-twelve transmission gates connect each comparator input to vin1, vin2 or a
-reference tap. The taps r10, r50 and r90 are the first, fifth and ninth nodes
-of a ladder of ten equal rhigh units from vdrv to vss, so every threshold is a
-fixed share of vdrv and not of the swing of the input. A gate-drive signal must
-swing from vss to vdrv for the thresholds to fall at 10, 50 and 90 percent of
-its edge. Each comparator's output rises when its + input comes above its
-minus input, so the start and stop events are rising edges in every mode. The
-following table gives the comparator inputs of each mode and the edge that
-each event reads.
+ctrl decodes mode1, mode0 and the edge pins into the selects of the input
+matrix, whose sixteen transmission gates connect each comparator input to
+vin1, vin2 or a reference tap. Every gate has the same size and driver. The
+taps r10, r50 and r90 are the first, fifth and ninth nodes of a ladder of ten
+equal rhigh units from vdrv to vss, so every threshold is a fixed share of vdrv
+and not of the swing of the input. A gate-drive signal must swing from vss to
+vdrv for the thresholds to fall at 10, 50 and 90 percent of its edge. Each
+comparator's output rises when its + input comes above its minus input, so the
+start and stop events are rising edges in every mode. The following table
+gives the comparator inputs of each mode with the edge pins low and the edge
+that each event reads.
 
 =====  =================  =======  =======  =======  =======  ======================  ======================
 mode   Measurement        start +  start -  stop +   stop -   Start event             Stop event
@@ -125,22 +132,37 @@ mode   Measurement        start +  start -  stop +   stop -   Start event       
 11     delay              vin1     r50      vin2     r50      vin1 rises through r50  vin2 rises through r50
 =====  =================  =======  =======  =======  =======  ======================  ======================
 
-vin2 is read in the delay mode alone, and only on its rising edge. The edge
-selection of the delay mode (the falling edge of either input, and vin2
-starting while vin1 stops) is not built in this revision. The delay mode
-therefore reads the time from a rising edge of vin1 to the next rising edge of
-vin2, and the dead time of a half bridge, where one gate signal falls and the
-other rises, cannot be read yet. The pulse mode reads the high pulse of vin1
-only.
+The edge pins act in modes 10 and 11 and are ignored in the others. A falling
+edge is read by exchanging the two inputs of its comparator, so it passes the
+same gates and the same comparator as a rising one. The following table gives
+the edges that the pins select.
+
+=====  =====  =====  ====  ==============================  ==============================
+mode   fall1  fall2  swap  Start event                     Stop event
+=====  =====  =====  ====  ==============================  ==============================
+10     0      x      x     vin1 rises through r50          vin1 falls through r50
+10     1      x      x     vin1 falls through r50          vin1 rises through r50
+11     f1     f2     0     vin1 rises (f1 = 0) or falls    vin2 rises (f2 = 0) or falls
+11     f1     f2     1     vin2 rises (f2 = 0) or falls    vin1 rises (f1 = 0) or falls
+=====  =====  =====  ====  ==============================  ==============================
+
+With an NMOS high side's gate on vin1 and the low side's on vin2, the two dead
+times are read with fall1 = 1 (vin1 falling to vin2 rising) and with swap = 1
+and fall2 = 1 (vin2 falling to vin1 rising). A PMOS high side's gate moves with
+the low side's, so its dead times are read with all three pins low and with
+all three high.
 
 Edges are read from the rise of ready on. An edge that has already passed when
-ready rises is not read, and the converter waits for the next one. A stop edge
-that comes before the start edge is ignored and the window waits for the next
-stop edge, in the delay mode too. A vin2 edge that leads vin1 is therefore
-not flagged as such, and unless a later vin2 edge comes, the time-out closes
-the window and sets ovr. Note that a stop edge that leads the start edge by
-less than the delay of the two kit delay cells in ctrl's event path is read as
-a count of 0 with ovr low.
+ready rises is not read, and the converter waits for the next one. The order
+of the raw start and stop events is decided by a cross-coupled gate pair ahead
+of the window flip-flops. In the delay mode a stop edge that comes between
+ready and the start edge sets ovr, because with edge selection it means
+shoot-through, and the time-out then ends the conversion (the count reads 63
+on the fine range). In the other modes such a stop edge is ignored and the
+window waits for the next stop edge. Edges too close to be ordered are read as
+stop first: a stop up to about 52 ps after the start at tt (93 ps at ss_cold,
+31 ps at ff_hot) is taken as the earlier edge (kit transistors of the ordering
+cells, note "Control logic edge selection and event order").
 
 5 Electrical characteristics
 ============================

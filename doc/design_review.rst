@@ -311,7 +311,74 @@ that covers it.
        without it
      - .ci/run's log: @COUNT@
 
-5 Recorded runs
+5 Review of the drawn core
+==========================
+
+The converter with its drawn core was reviewed at revision dbf9f8b, cell by
+cell, against a clean-clone CI run, and a reviewer read the revised plan. The
+following table gives each finding, the repair and the run that covers it.
+Findings 27, 28 and 32 are repaired by the core's redraw for timing, which is
+not built yet, so they stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - No.
+     - Finding
+     - Repair
+     - Covered by, with the figures
+   * - 27
+     - The core's wiring, not its circuit, sets the extracted errors (window,
+       vhold drift, reset offset)
+     - Open. A compact steering tile with abutted drivers and no router
+     - window_skew, hold_node and pulse_20ns on the pending list
+   * - 28
+     - The discharge start reaches the sink 1.16 to 2.06 ns after its clock
+       edge, so the rounding point is the largest error term
+     - Open. Both paths from one balanced splitter through matched cells
+     - rounding_point on the pending list
+   * - 29
+     - The dead time of a half bridge cannot be read
+     - Pins fall1, fall2 and swap, 16 matrix gates of one size and driver,
+       and the select decode in ctrl (note "Control logic edge selection and event order")
+     - logic bench over every edge selection; delay_fall row, @FALL@
+   * - 30
+     - The fixture's transmission-line delay sets the run time
+     - One event-driven delay in the fixture, used by every bench
+     - @FIXTURE@
+   * - 31
+     - A falling input decides later than a rising one
+     - @CMPFIX@
+     - cmp_ct bench, pulse_skew_ps at every corner: @SKEW@
+   * - 32
+     - The comparator clock's replica switches the opposite way to its twin
+     - Open, with finding 28
+     - rounding_point on the pending list
+   * - 33
+     - A stop just before the start reads as a valid 0
+     - A cross-coupled nand pair orders the raw start and stop edges ahead
+       of the window flops. In the delay mode a stop first sets ovr, in the
+       other modes it is ignored
+     - logic bench (stops 0.1, 0.3 and 0.6 ns first, delay and pulse
+       modes); delay_2ns at tt with swap = 1, fall2 = 1 and the stop edge
+       0.3 ns first reads 63 with ovr set (signoff sim of revision @STOPREV@)
+   * - 34
+     - An integer start-up correction cannot remove a fractional offset
+     - Not built. The replica correction is a later mode
+     - none yet
+   * - 35
+     - CI moves past the 30-minute aim
+     - The event-driven fixture delay, and the fine-tap fault on the ratio
+       bench
+     - the closing CI run, @CITIME@
+   * - 36
+     - The start and stop comparators' delays differ by about 80 ps sigma
+     - @CMPFIX36@
+     - row cmp_pair_mismatch (project's own, 30 samples at tt): @PAIR@;
+       delay_2ns_mismatch
+
+6 Recorded runs
 ===============
 
 The following runs cover findings that no row judges. Each was made with

@@ -49,14 +49,36 @@ cslew  drv  vss  {cslew}
 rsrc   drv  pin  1k
 .ends bench_edge
 
-* delay line for the second edge
-* a matched 50 ohm line, so the copy of trig arrives exactly td later
+* delay for the second edge
+* An XSPICE buffer holds the edge for td between an adc_bridge, which senses
+* trig at vdd/2, and a dac_bridge, which drives it out again. The element
+* sets breakpoints only at its own events, where a transmission line sets one
+* td after every small slope change at its input.
 .subckt bench_delay out trig vss params: td=2n
-ein    s    vss  trig vss  1
-rs     s    a    50
-tline  a    vss  b    vss  z0=50 td={td}
-rt     b    vss  50
-eout   out  vss  b    vss  2
+.param tsense=1p tlag={0.6931 * 10 * 100f} trise=60p tfall=40p
+
+* sensing
+* The adc_bridge senses only at accepted time points, one step after the
+* crossing (3 to 8 ps on a kit edge), so it reads a 1 ps RC behind a 5 mV
+* wide threshold. 100 fF holds enough charge for the solver's truncation
+* control to resolve the crossing.
+bsharp sharp vss  v = {vdd} * 0.5 * (1 + tanh((v(trig) - {vdd/2}) / 5m))
+rlag   sharp sense  10
+clag   sense vss  100f
+asense [%vd(sense vss)] [dtrig]  delay_sense
+.model delay_sense adc_bridge(in_low={vdd/2} in_high={vdd/2}
++                             rise_delay={tsense} fall_delay={tsense})
+
+* hold and drive
+* The buffer takes the bridge's delay, the RC's lag and half of each ramp off
+* td. Ramps of 60 and 40 ps switch the kit buffer of bench_edge as an and2_1
+* edge does, so the pins see td as well.
+ahold  dtrig  dout  delay_hold
+adrive [dout] [%vd(out vss)]  delay_drive
+.model delay_hold  d_buffer(rise_delay={td - tsense - tlag - trise/2}
++                           fall_delay={td - tsense - tlag - tfall/2} input_load=0)
+.model delay_drive dac_bridge(out_low=0 out_high={vdd} t_rise={trise} t_fall={tfall}
++                             input_load=0)
 .ends bench_delay
 
 * monitor under test with its clock, reference and host buffers

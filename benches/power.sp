@@ -16,21 +16,6 @@ Pyrtic average power at 10 kS/s of 40 ns coarse conversions
 .csparam ten={ten} tidle={tidle} tsettle={tsettle} rate={rate}
 .csparam vdd={vdd} vdrv={vdrv} vmid={vdd/2}
 
-* second edge
-* An event-driven buffer holds the delay. The fixture's transmission line
-* sets a breakpoint tdelay after each time point at which the slope of its
-* input turns, and the microvolt ripple on trig1 turns it at almost every
-* point. Each busy stretch of the conversion came back 40 ns later as a
-* crowd of breakpoints, and KLU stopped in one with 'timestep too small'.
-.subckt bench_wait out trig vdd vss params: td=2n
-aadc   [trig] [dtrig]  waitadc
-abuf   dtrig  dout     waitbuf
-adac   [dout] [out]    waitdac
-.model waitadc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-.model waitbuf d_buffer(rise_delay={td} fall_delay={td} input_load=0)
-.model waitdac dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
-.ends bench_wait
-
 * supplies; the bench's own drivers sit on separate rails
 vdd    vdd   0 {vdd}
 vss    vss   0 0
@@ -49,7 +34,7 @@ vrng   range 0 {vdd}
 
 * edges launched by ready, the second one 40 ns later
 xarm   trig1 ready brst vbn vss bench_latch
-xd2    trig2 trig1 vbn vss bench_wait td={tdelay}
+xd2    trig2 trig1 vss bench_delay td={tdelay}
 xe1    vin1 trig1 vdrvb vss bench_edge
 xe2    vin2 trig2 vdrvb vss bench_edge
 

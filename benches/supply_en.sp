@@ -16,16 +16,6 @@ Pyrtic supply current with en held high
 .param tsim='coarse > 0 ? 350n : 270n'
 .csparam tdelay={tdelay} tsim={tsim} vmid={vdd/2} vhalf={vdrv/2} vdd={vdd} vdrv={vdrv}
 
-* event-driven delay, as in the power bench
-.subckt bench_wait out trig vdd vss params: td=2n
-aadc   [trig] [dtrig]  waitadc
-abuf   dtrig  dout     waitbuf
-adac   [dout] [out]    waitdac
-.model waitadc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-.model waitbuf d_buffer(rise_delay={td} fall_delay={td} input_load=0)
-.model waitdac dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
-.ends bench_wait
-
 * supplies; the bench's own drivers sit on separate rails
 vdd    vdd   0 {vdd}
 vss    vss   0 0
@@ -42,9 +32,9 @@ vrng   range 0 {coarse * vdd}
 
 * one pair of edges launched by the first ready, both back low by tback
 xarm   armr  ready brst vbn vss bench_latch
-xback  armd  armr  vbn vss bench_wait td={tback}
+xback  armd  armr  vss bench_delay td={tback}
 xpuls  trig1 armd  armr vbn vss  sg13g2_nor2b_1
-xd2    trig2 trig1 vbn vss bench_wait td={tdelay}
+xd2    trig2 trig1 vss bench_delay td={tdelay}
 xe1    vin1  trig1 vdrvb vss bench_edge
 xe2    vin2  trig2 vdrvb vss bench_edge
 

@@ -49,4 +49,6 @@ Steering pair's window in the model at ss_cold          model           a 1 ns w
 Faulted leakage run that does not finish                benches         KLU stalled with the logic rail on in power-down
 Four-conversion run beyond its time-out                 benches         timepoints of the whole-circuit run, spread over the run
 Power bench that stopped and read a tail                benches         breakpoints of the fixture's transmission-line delay
+Event-driven bench delay late by one step               benches         adc_bridge senses at accepted time points, not at the crossing
+Event-driven bench delay that did not save time         benches         XSPICE bridges multiply rejected time points
 ======================================================  ==============  ==========================================================================

@@ -20,10 +20,9 @@ Pyrtic rise, fall, pulse and delay in turn on one enable
 .csparam lsb={lsb} vmid={vdd/2} v10={0.1*vdrv} v50={0.5*vdrv} v90={0.9*vdrv}
 
 * delayed copy of a step
-* A node slewed at vdd / (2 td) crosses mid-rail td after the step. The
-* transmission line of bench_delay is not used, because it sets a breakpoint
-* td after every small change of slope at its input, which made this run
-* take four times as many timepoints.
+* A node slewed at vdd / (2 td) crosses mid-rail td after the step.
+* bench_delay is not used, because its XSPICE bridges made this run take
+* 1,661 s of CPU at tt, about twice as long as with the slewed node.
 .subckt step_delay out trig vdd vss params: td=2n
 btgt   tgt  vss  v = v(vdd) * 0.5 * (1 + tanh((v(trig) - 0.5*v(vdd)) / 0.02))
 bchg   vss  r    i = 1p * v(vdd) / (2 * {td}) * tanh((v(tgt) - v(r)) / 0.01)

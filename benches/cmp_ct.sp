@@ -24,6 +24,19 @@ xdut  inp   inn   out   en    nb    pb    vsup  0    cmp_ct
 xload q     qn    out   0     vdd   vdd   0     sg13g2_dfrbp_1
 .ends fixture
 
+* Start and stop share one pair of bias diodes, as both share the mirror
+* bank's lines, so the pair difference holds the comparators' mismatch alone.
+.subckt pair inp_start inp_stop inn out_start out_stop en vdd
+ibn    vdd   nb    5u
+ibp    pb    0     5u
+xdn    nb    nb    0     0     sg13_lv_nmos w=4u  l=1u
+xdp    pb    pb    vdd   vdd   sg13_lv_pmos w=12u l=1u
+xstart inp_start inn out_start en nb pb vdd 0 cmp_ct
+xstop  inp_stop  inn out_stop  en nb pb vdd 0 cmp_ct
+xls    qa    qna   out_start 0 vdd   vdd   0     sg13g2_dfrbp_1
+xlp    qb    qnb   out_stop  0 vdd   vdd   0     sg13g2_dfrbp_1
+.ends pair
+
 * -----------------------------------------------------------------------------
 * Supplies and references
 * -----------------------------------------------------------------------------
@@ -55,6 +68,11 @@ x90   a90   r90  o90  en  s90  vdd  fixture
 vsf   sf    0  {vdd}
 rfa   fall  af   1k
 xf50  r50   af   of50 en  sf   vdd  fixture
+
+* matched pair, both inputs on the same rising edge at r50
+rpa   rise  pa   1k
+rpb   rise  pb   1k
+xpair pa    pb   r50  opa  opb  en   vdd  pair
 
 * -----------------------------------------------------------------------------
 * Slow edges, 1 ns from 10 to 90 percent
@@ -99,7 +117,7 @@ xloff qo    qno  ooff 0   vdd   vdd   0   sg13g2_dfrbp_1
 
 .tran 10p 26n 0 10p
 .save v(rise) v(fall) v(slow) v(slowf) v(o10) v(o50) v(o90) v(of50) v(os10) v(os90) v(ooff)
-+ v(os50) v(osf90) v(osf10) v(osf50)
++ v(os50) v(osf90) v(osf10) v(osf50) v(opa) v(opb)
 + i(vs50) i(voff)
 
 .control
@@ -128,6 +146,8 @@ meas tran tos50 when v(os50)=$&vmid rise=1
 meas tran tof90 when v(osf90)=$&vmid rise=1
 meas tran tof10 when v(osf10)=$&vmid rise=1
 meas tran tofs50 when v(osf50)=$&vmid rise=1
+meas tran tpa   when v(opa)=$&vmid rise=1
+meas tran tpb   when v(opb)=$&vmid rise=1
 
 * supply current, one high and one low input phase
 meas tran ion  avg i(vs50) from=2n to=25n
@@ -149,7 +169,9 @@ let d9 = delay_r90_ps
 let dmax = d1*(d1 ge d5)*(d1 ge d9) + d5*(d5 gt d1)*(d5 ge d9) + d9*(d9 gt d1)*(d9 gt d5)
 let dmin = d1*(d1 le d5)*(d1 le d9) + d5*(d5 lt d1)*(d5 le d9) + d9*(d9 lt d1)*(d9 lt d5)
 let cm_spread_ps      = dmax - dmin
+let decision_ns       = delay_r50_ps/1000
 let pulse_skew_ps     = delay_fall_r50_ps - delay_r50_ps
+let pair_diff_ps      = (tpb - tpa)*1e12
 let rise_skew_ps      = delay_slow_r90_ps - delay_slow_r10_ps
 let slow_fall_skew_ps = delay_slow_fall_r10_ps - delay_slow_fall_r90_ps
 let slow_pulse_skew_ps = delay_slow_fall_r50_ps - delay_slow_r50_ps
@@ -160,6 +182,8 @@ echo "delay_r10_ps = $&delay_r10_ps"
 echo "delay_r50_ps = $&delay_r50_ps"
 echo "delay_r90_ps = $&delay_r90_ps"
 echo "delay_fall_r50_ps = $&delay_fall_r50_ps"
+echo "decision_ns = $&decision_ns"
+echo "pair_diff_ps = $&pair_diff_ps"
 echo "cm_spread_ps = $&cm_spread_ps"
 echo "pulse_skew_ps = $&pulse_skew_ps"
 echo "delay_slow_r10_ps = $&delay_slow_r10_ps"

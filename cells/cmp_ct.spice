@@ -28,26 +28,23 @@ xpr     fd    inp   tailp vdd   sg13_lv_pmos w=4u   l=0.5u            $ matched 
 * Folded summing stage
 * -----------------------------------------------------------------------------
 
-* top sources, 20 uA each, 1.6 x both tails together
-* The surplus over the tails keeps the mirror side of the folded stage busy,
-* so a falling input on inn decides through the bottom mirror about as fast
-* as a rising one on inp decides directly. A short channel keeps fa and fb
-* light, so they get their own gate line.
-xsl     fa    ptop  vdd   vdd   sg13_lv_pmos w=8u   l=0.3u ng=4       $ 4 x xtop, 20 uA for the pulse-mode balance
-xsr     fb    ptop  vdd   vdd   sg13_lv_pmos w=8u   l=0.3u ng=4       $ matched to xsl
+* top sources, 12.5 uA each, as much as both tails together
+* A short channel keeps fa and fb light, so they get their own gate line.
+xsl     fa    ptop  vdd   vdd   sg13_lv_pmos w=10u  l=0.3u ng=4       $ 5 x xtop
+xsr     fb    ptop  vdd   vdd   sg13_lv_pmos w=10u  l=0.3u ng=4       $ matched to xsl
 
 * PMOS cascodes
-xcpl    sum   cbp   fa    vdd   sg13_lv_pmos w=2u   l=0.3u            $ carries 14 to 20 uA, keeps fa near vdd
+xcpl    sum   cbp   fa    vdd   sg13_lv_pmos w=2u   l=0.3u            $ carries 6 to 12.5 uA, keeps fa near vdd
 xcpr    y     cbp   fb    vdd   sg13_lv_pmos w=2u   l=0.3u            $ matched to xcpl
 
 * NMOS cascodes
-xcnl    sum   cbn   fc    vss   sg13_lv_nmos w=2u   l=0.3u            $ carries up to 26 uA, keeps fc low for the PMOS pair
+xcnl    sum   cbn   fc    vss   sg13_lv_nmos w=2u   l=0.3u            $ carries up to 19 uA, keeps fc low for the PMOS pair
 xcnr    y     cbn   fd    vss   sg13_lv_nmos w=2u   l=0.3u            $ matched to xcnl
 
 * bottom mirror, gate on the left branch
 * A falling input on inn decides through this mirror, a rising one on inp
 * does not, so its gate node is kept light to limit the pulse-mode skew.
-xml     fc    sum   vss   vss   sg13_lv_nmos w=1u   l=0.25u           $ 26 uA at most, short for a light gate node
+xml     fc    sum   vss   vss   sg13_lv_nmos w=1u   l=0.25u           $ 19 uA at most, short for a light gate node
 xmr     fd    sum   vss   vss   sg13_lv_nmos w=1u   l=0.25u           $ matched to xml
 
 * output clamp
@@ -60,7 +57,7 @@ xclamp  y     cbp   fc    vdd   sg13_lv_pmos w=4u   l=0.3u            $ wider th
 * -----------------------------------------------------------------------------
 
 * ptop for the top sources
-xtopn   ptop  nbias topx  vss   sg13_lv_nmos w=4u   l=1u              $ 5 uA, as the nbias diode
+xtopn   ptop  nbias topx  vss   sg13_lv_nmos w=2u   l=1u              $ 2.5 uA, half the nbias diode
 xtops   topx  en    vss   vss   sg13_lv_nmos w=0.5u l=0.13u           $ cuts the long mirror's leakage in power-down
 xtop    ptop  ptop  vdd   vdd   sg13_lv_pmos w=2u   l=0.3u            $ same length as xsl
 

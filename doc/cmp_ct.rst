@@ -55,3 +55,58 @@ Over 30 samples (--samples 30 -j 1, same configuration) pair_diff_ps reads
 -127.7 to +89.5 ps with a sigma of 54.4 ps, so the row reads 158.0 ps and is
 missed. The design failure note "Decision time of cmp_ct" gives the cause and
 the trials.
+
+4 Small-swing trial
+===================
+
+A small-swing version of the cell was built and measured, and was not kept.
+Its y node was loaded by a self-biased inverter, so y rested about 0.1 V
+below the threshold of a replica gain inverter, which drove the output
+inverter. The tails were raised to 9.4 uA and the top sources to 18.75 uA,
+the input devices were narrowed to 1.5 um and 3 um, and gate-only devices
+on the opposite side of the summing stage took the input edge's overlap
+charge. The following table gives the testbench for the kept cell and for the
+trial cell at the three sign-off corners.
+
+==================  ======  ========  ======  ======  ========  ======
+Figure              kept                      trial
+------------------  ------------------------  ------------------------
+\                   tt      ss_cold   ff_hot  tt      ss_cold   ff_hot
+==================  ======  ========  ======  ======  ========  ======
+decision_ns          0.545   0.717     0.497   0.428   0.618     0.361
+pulse_skew_ps        112.4   113.6      65.7   -13.3   154.5     -49.3
+rise_skew_ps          80.3    98.4     123.8    39.4    53.0      67.1
+slow_fall_skew_ps    142.8   179.2     171.4     4.6   109.8      13.9
+slow_pulse_skew_ps  -104.3  -165.2     -83.5   -29.9    50.6     -30.9
+idd_ua                35.9    27.9      43.3    58.1    40.4     106.1
+idd_off_na            0.30   0.020      19.5    0.49   0.037      26.8
+==================  ======  ========  ======  ======  ========  ======
+
+The trial figures come from the cell of revision 0cf9aa4, run with
+``signoff sim signoff/pyrtic.toml cmp_ct --corner tt,ss_cold,ff_hot
+--samples 0 -j 2 --out build/cmp_small``. The kept cell, restored by
+revision 9e2c57c, is the one of section 1 and its figures are those of
+section 2. ngspice alone on the testbench of revision 1c6f729, with the kept
+cell and the kit sections and options of signoff's tt deck, reproduced its
+tt figures to the last digit.
+
+Over 30 mismatch samples at tt (``signoff sim signoff/pyrtic.toml cmp_ct
+--corner tt --samples 30 -j 2 --out build/cmp_pair_s`` at revision 0cf9aa4)
+the trial cell read pair_diff_ps from -91.8 to +111.0 ps with a sigma of
+58 ps, no better than the kept cell. Six samples gave no value, because the
+r10 case on a 1 ns edge never decided (the rise in samples 1 and 16, the
+fall in samples 2, 8, 9 and 29), so the row cmp_pair_mismatch was not
+measured. The failure note "Small-swing summing node of cmp_ct" gives the
+cause.
+
+The following table compares the trial against the aims for this cell.
+
+=============================  ===================  =====================
+Aim                            kept cell            trial cell
+=============================  ===================  =====================
+decision in about 0.15 ns      0.545 ns, missed     0.428 ns, missed
+both directions within 20 ps   missed everywhere    met at tt only
+pair within 20 ps sigma        54 ps, missed        58 ps, missed
+decides in all 30 samples      yes                  6 of 30 lost at r10
+idd_off_na under 25 at ff_hot  19.5                 26.8, missed
+=============================  ===================  =====================

@@ -12,6 +12,7 @@ Power-down leakage of cmp_ct                            cmp_ct          output a
 Saturated summing stage in cmp_ct                       cmp_ct          top sources smaller than both tails, so a cascode cut off
 Start and stop skew of cmp_ct on 1 ns edges             cmp_ct          the idle input pair helps the start and never the stop
 Decision time of cmp_ct                                 cmp_ct          y rests 0.45 V above the output threshold and slews on the tail currents
+Small-swing summing node of cmp_ct                      cmp_ct          load and replica offsets against a 70 mV swing at r10, no decision
 Conversion gain of the core                             core            steered currents landed on vhold, which dipped as the window opened
 Core budgets at the supply crossings                    core            headroom of the matched PMOS units at low supply, not isolated
 Systematic error of the current ratio                   core            switched-off cascode source recharged at each window edge

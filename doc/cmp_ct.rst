@@ -38,8 +38,10 @@ idd_off_na            0.30    0.020      19.5
 The figures come from signoff sim of the testbench of revision 48323c6 at
 each corner (--samples 0, --schematic), run from a configuration outside
 signoff/ that included signoff/pyrtic.toml and held a copy of this cell with
-its sizes as parameters at their drawn values. cmp_ct is not drawn, so no
-figure here comes from an extracted layout.
+its sizes as parameters at their drawn values. ``signoff sim
+signoff/pyrtic.toml cmp_ct --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out
+build/cmp_kept`` at revision 9e8e8e0 gives every figure of the table again.
+cmp_ct is not drawn, so no figure here comes from an extracted layout.
 
 3 Matched pair
 ==============
@@ -53,8 +55,10 @@ comparator term in the error budget.
 
 Over 30 samples (--samples 30 -j 1, same configuration) pair_diff_ps reads
 -127.7 to +89.5 ps with a sigma of 54.4 ps, so the row reads 158.0 ps and is
-missed. The design failure note "Decision time of cmp_ct" gives the cause and
-the trials.
+missed. ``signoff sim signoff/pyrtic.toml cmp_ct --corner tt --samples 30 -j 2
+--out build/cmp_pair_kept`` at revision 9e8e8e0 reads the same, and every case
+of the testbench decides in all 30 samples. The design failure note "Decision
+time of cmp_ct" gives the cause and the trials.
 
 4 Small-swing trial
 ===================
@@ -86,9 +90,7 @@ The trial figures come from the cell of revision 0cf9aa4, run with
 ``signoff sim signoff/pyrtic.toml cmp_ct --corner tt,ss_cold,ff_hot
 --samples 0 -j 2 --out build/cmp_small``. The kept cell, restored by
 revision 9e2c57c, is the one of section 1 and its figures are those of
-section 2. ngspice alone on the testbench of revision 1c6f729, with the kept
-cell and the kit sections and options of signoff's tt deck, reproduced its
-tt figures to the last digit.
+section 2.
 
 Over 30 mismatch samples at tt (``signoff sim signoff/pyrtic.toml cmp_ct
 --corner tt --samples 30 -j 2 --out build/cmp_pair_s`` at revision 0cf9aa4)
@@ -99,7 +101,8 @@ fall in samples 2, 8, 9 and 29), so the row cmp_pair_mismatch was not
 measured. The failure note "Small-swing summing node of cmp_ct" gives the
 cause.
 
-The following table compares the trial against the aims for this cell.
+The following table compares both cells against the aims of the design review
+for the comparator.
 
 =============================  ===================  =====================
 Aim                            kept cell            trial cell
@@ -108,5 +111,5 @@ decision in about 0.15 ns      0.545 ns, missed     0.428 ns, missed
 both directions within 20 ps   missed everywhere    met at tt only
 pair within 20 ps sigma        54 ps, missed        58 ps, missed
 decides in all 30 samples      yes                  6 of 30 lost at r10
-idd_off_na under 25 at ff_hot  19.5                 26.8, missed
+idd_off_na at ff_hot           19.5                 26.8
 =============================  ===================  =====================

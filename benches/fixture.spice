@@ -50,35 +50,16 @@ rsrc   drv  pin  1k
 .ends bench_edge
 
 * delay for the second edge
-* An XSPICE buffer holds the edge for td between an adc_bridge, which senses
-* trig at vdd/2, and a dac_bridge, which drives it out again. The element
-* sets breakpoints only at its own events, where a transmission line sets one
-* td after every small slope change at its input.
+* A node slewed at vdd / (2 td) from the crossing of trig crosses vdd/2
+* exactly td later, and a tanh turns it back into an edge. It has no
+* transmission line, whose breakpoints follow every slope change at its
+* input, and no XSPICE bridge, which doubled the whole-circuit runs. trig
+* must stay put for 2 td after each edge, as every bench's launch does.
 .subckt bench_delay out trig vss params: td=2n
-.param tsense=1p tlag={0.6931 * 10 * 100f} trise=60p tfall=40p
-
-* sensing
-* The adc_bridge senses only at accepted time points, one step after the
-* crossing (3 to 8 ps on a kit edge), so it reads a 1 ps RC behind a 5 mV
-* wide threshold. 100 fF holds enough charge for the solver's truncation
-* control to resolve the crossing.
-bsharp sharp vss  v = {vdd} * 0.5 * (1 + tanh((v(trig) - {vdd/2}) / 5m))
-rlag   sharp sense  10
-clag   sense vss  100f
-asense [%vd(sense vss)] [dtrig]  delay_sense
-.model delay_sense adc_bridge(in_low={vdd/2} in_high={vdd/2}
-+                             rise_delay={tsense} fall_delay={tsense})
-
-* hold and drive
-* The buffer takes the bridge's delay, the RC's lag and half of each ramp off
-* td. Ramps of 60 and 40 ps switch the kit buffer of bench_edge as an and2_1
-* edge does, so the pins see td as well.
-ahold  dtrig  dout  delay_hold
-adrive [dout] [%vd(out vss)]  delay_drive
-.model delay_hold  d_buffer(rise_delay={td - tsense - tlag - trise/2}
-+                           fall_delay={td - tsense - tlag - tfall/2} input_load=0)
-.model delay_drive dac_bridge(out_low=0 out_high={vdd} t_rise={trise} t_fall={tfall}
-+                             input_load=0)
+btgt   tgt  vss  v = {vdd} * 0.5 * (1 + tanh((v(trig) - {vdd/2}) / 0.02))
+bchg   vss  r    i = 1p * {vdd} / (2 * {td}) * tanh((v(tgt) - v(r)) / 0.01)
+cint   r    vss  1p
+bout   out  vss  v = {vdd} * 0.5 * (1 + tanh((v(r) - {vdd/2}) / 0.02))
 .ends bench_delay
 
 * monitor under test with its clock, reference and host buffers

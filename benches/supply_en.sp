@@ -12,7 +12,7 @@ Pyrtic supply current with en held high
 * so the second armed wait is the ordinary one, with the inputs low.
 .param coarse=0 ten=2n
 .param tdelay='coarse > 0 ? 40n : 2n'
-.param tback='tdelay + 20n'
+.param tback='2 * tdelay + 20n'
 .param tsim='coarse > 0 ? 350n : 270n'
 .csparam tdelay={tdelay} tsim={tsim} vmid={vdd/2} vhalf={vdrv/2} vdd={vdd} vdrv={vdrv}
 

@@ -19,17 +19,6 @@ Pyrtic rise, fall, pulse and delay in turn on one enable
 .func hi(x) {0.5 * (1 + tanh((x - 0.5*vdd) / 0.02))}
 .csparam lsb={lsb} vmid={vdd/2} v10={0.1*vdrv} v50={0.5*vdrv} v90={0.9*vdrv}
 
-* delayed copy of a step
-* A node slewed at vdd / (2 td) crosses mid-rail td after the step.
-* bench_delay is not used, because its XSPICE bridges made this run take
-* 1,661 s of CPU at tt, about twice as long as with the slewed node.
-.subckt step_delay out trig vdd vss params: td=2n
-btgt   tgt  vss  v = v(vdd) * 0.5 * (1 + tanh((v(trig) - 0.5*v(vdd)) / 0.02))
-bchg   vss  r    i = 1p * v(vdd) / (2 * {td}) * tanh((v(tgt) - v(r)) / 0.01)
-cint   r    vss  1p
-bout   out  vss  v = v(vdd) * 0.5 * (1 + tanh((v(r) - 0.5*v(vdd)) / 0.02))
-.ends step_delay
-
 * supplies; the bench's own drivers sit on separate rails
 vdd    vdd   0 {vdd}
 vss    vss   0 0
@@ -44,8 +33,8 @@ xq1    q1 ready brst vbn vss bench_latch
 xq2    q2 q1 ready brst vbn vss bench_stage
 xq3    q3 q2 ready brst vbn vss bench_stage
 xq4    q4 q3 ready brst vbn vss bench_stage
-xq3d   q3d q3 vbn vss step_delay td={twin}
-xq4d   q4d q4 vbn vss step_delay td={twin}
+xq3d   q3d q3 vss bench_delay td={twin}
+xq4d   q4d q4 vss bench_delay td={twin}
 
 * host pins: 00 rise, 01 fall, 10 pulse, 11 delay, fine range
 * smooth logic on the steps, so no source jumps in one timestep

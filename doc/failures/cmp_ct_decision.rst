@@ -1,6 +1,6 @@
-=====================================
-Failure note: decision time of cmp_ct
-=====================================
+===========================
+Decision time of cmp_ct
+===========================
 
 1 Failure
 =========

@@ -1,6 +1,6 @@
-================================================
-Failure note: small-swing summing node of cmp_ct
-================================================
+==================================
+Small-swing summing node of cmp_ct
+==================================
 
 1 Failure
 =========

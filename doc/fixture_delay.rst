@@ -68,8 +68,8 @@ steps of 0.05 ps around the crossing of trig1.
 
 The interval at the pins is 1.975 ns with either element, and pin_lsb reads
 -0.159 LSB with the line and -0.163 LSB with bench_delay. The 25 ps is not
-the fixture's. The two bench_edge instances are fed edges within 0.2 ps of
-2 ns, but vin1 and vin2 load them differently. vin1 rises in 548.7 ps and
+the fixture's. bench_delay feeds the two bench_edge instances edges within
+0.2 ps of 2 ns apart, but vin1 and vin2 load them differently. vin1 rises in 548.7 ps and
 vin2 in 527.4 ps (10 to 90 percent of vdrv), against 550.0 and 528.6 ps with
 the line, and drv follows its pin through the 1 kOhm resistor. Both edges
 take about 530 to 550 ps at the pins with the monitor's inputs on them, not
@@ -158,8 +158,12 @@ sign-off configuration can come down.
 4 Not run
 =========
 
-range_step, power and supply_en were not run with the new element, and no
-bench was run at ss_cold or ff_hot. The ramps match an and2_1 edge at tt,
+lead ran once at tt with bench_delay (revision c1751f6, beside modes) and
+did not finish within its 30-minute time-out, so it gave no figure. How long
+it takes with the line at this revision was not measured, and the cause is
+not traced. No row of the specification uses lead. range_step, power and
+supply_en were not run with the new element, and no bench was run at
+ss_cold or ff_hot. The ramps match an and2_1 edge at tt,
 so at the other corners and behind the start latch or nor2b_1 the pins can
 see a few picoseconds more or less than td. Every bench reads its true
 intervals at the pins. The local buffer of power and supply_en added 26 ps

@@ -25,15 +25,17 @@ The rejections come with the XSPICE instances themselves. The same deck with
 the bare bridges, without the sensing RC, took 7,580 accepted and 2,564
 rejected points, and with trig2 from a PWL source instead (no XSPICE
 instance at all) it took 3,730 accepted and 546 rejected points and 330 s.
-In a check deck of the fixture alone, an adc_bridge or a dac_bridge alone
+The modes bench took 1,661 s with the element where its slewed node had
+taken 862 s, and lead did not finish within 30 minutes at tt. In a check
+deck of the fixture alone, an adc_bridge or a dac_bridge alone
 raised the rejected points from 24 to 87 and 97. Where ngspice's transient
 loop rejects these points is not traced.
 
 3 Fix
 =====
 
-Not fixed. The element is kept, because it gives td within a picosecond at
-trig, matches the line within a picosecond at the pins, serves every bench, and sets no breakpoints of its
-own. The next step is to find which part of ngspice's XSPICE handling
+Not fixed. modes keeps its slewed node. The element is kept for the other
+benches, because it gives td within a picosecond at trig, matches the line
+within a picosecond at the pins and sets no breakpoints of its own. The next step is to find which part of ngspice's XSPICE handling
 rejects the steps, or to make the delay with analog elements that set no
 breakpoints. The figures are in the record "Pyrtic bench delay element".

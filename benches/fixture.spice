@@ -42,7 +42,8 @@ xbuf   clk  ckin vdd vss  sg13g2_buf_4
 
 * gate-drive edge
 * a kit buffer on the driver rail, slowed to about 200 ps by its load,
-* reaches the pin through 1 kOhm
+* reaches the pin through 1 kOhm; the monitor's inputs on the pin stretch
+* the edge there to about 540 ps (10 to 90 percent)
 .subckt bench_edge pin trig vdrv vss params: cslew=40f
 xbuf   drv  trig vdrv vss  sg13g2_buf_1
 cslew  drv  vss  {cslew}

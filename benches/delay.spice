@@ -26,7 +26,11 @@ vlate  lstep 0 pwl(0 0 {tlaunch+1n} 0 {tlaunch+1.1n} {vdd})
 xarm   armr  ready brst vbn vss bench_latch
 xlate  arml  lstep brst vbn vss bench_latch
 xlaun  trig1 armr arml vbn vss  sg13g2_and2_1
-xd2    trig2 trig1 vss bench_delay td={tdelay}
+* Both edges leave a kit and2_1 of their own, the second after the delay, so
+* they reach the pins alike at every corner.
+xd2    trig2d trig1 vss bench_delay td={tdelay}
+xlau1  trig1b trig1 vbn vbn vss  sg13g2_and2_1
+xlau2  trig2 trig2d vbn vbn vss  sg13g2_and2_1
 
 * edge selection
 * The first edge goes to the start input, vin2 when swap is set, or to the
@@ -34,8 +38,8 @@ xd2    trig2 trig1 vss bench_delay td={tdelay}
 * so it rests high and falls at its edge. The selection is exact arithmetic on
 * the two triggers and adds no delay to either edge.
 .param route = {swap + stopfirst - 2 * swap * stopfirst}
-bsel1  drv1  0 v = {fall1} * v(vbn) + (1 - 2 * {fall1}) * ((1 - {route}) * v(trig1) + {route} * v(trig2))
-bsel2  drv2  0 v = {fall2} * v(vbn) + (1 - 2 * {fall2}) * ((1 - {route}) * v(trig2) + {route} * v(trig1))
+bsel1  drv1  0 v = {fall1} * v(vbn) + (1 - 2 * {fall1}) * ((1 - {route}) * v(trig1b) + {route} * v(trig2))
+bsel2  drv2  0 v = {fall2} * v(vbn) + (1 - 2 * {fall2}) * ((1 - {route}) * v(trig2) + {route} * v(trig1b))
 xe1    vin1 drv1 vdrvb vss bench_edge
 xe2    vin2 drv2 vdrvb vss bench_edge
 

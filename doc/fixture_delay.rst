@@ -2,17 +2,20 @@
 Pyrtic bench delay element
 ==========================
 
-Every whole-circuit bench that needs a second edge, or a stop copy of a
-step, takes it from bench_delay in benches/fixture.spice, except the modes
-bench (Section 3). The element senses trig at vdd/2, holds the edge in an
-XSPICE d_buffer and drives it out again through a dac_bridge between 0 and
-vdd, so out crosses vdd/2 exactly td after trig. It replaces a matched
-50 ohm transmission line, and the local event-driven buffer that the power
-and supply_en benches carried. The element sets breakpoints only at its own
-events.
+Every whole-circuit bench takes its second edge, or a stop copy of a step,
+from bench_delay in benches/fixture.spice. The element is a node slewed at
+vdd / (2 td) from the crossing of its input, which crosses vdd/2 exactly td
+later, and a tanh that turns it back into an edge (Section 5). It has no
+transmission line and no XSPICE instance. It replaced a matched 50 ohm
+transmission line, the modes bench's own slewed node and the local
+event-driven buffer that the power and supply_en benches carried.
 
-1 Element
-=========
+An event-driven element (adc_bridge, d_buffer, dac_bridge) was built first,
+as the plan proposed. It was exact but did not save CPU, so it was replaced.
+Sections 1 to 4 describe it and its runs.
+
+1 Event-driven element
+======================
 
 The following table gives the parts of the element in signal order.
 
@@ -169,3 +172,34 @@ see a few picoseconds more or less than td. Every bench reads its true
 intervals at the pins. The local buffer of power and supply_en added 26 ps
 to td (1 ps of bridge and half of a 50 ps ramp), which bench_delay takes
 off, so supply_en's pins_ns is expected to read about 26 ps less.
+
+5 Slewed node
+=============
+
+bench_delay now drives a 1 pF integrator from a tanh of its input with
+1 pA x vdd / (2 td) per volt of error, limited by a 10 mV tanh, and a second
+tanh of 20 mV width turns the integrator's crossing of vdd/2 into the output
+edge. Its input must stay put for 2 td after each edge, which every
+launching latch and pulse of the benches does (supply_en's pulse was
+lengthened to 2 tdelay + 20 ns for this). The delay benches pass both edges
+through a kit and2_1 of their own after the launch gate and the delay, so
+both pin edges leave the same cell.
+
+The following table gives the whole-circuit runs at tt with the slewed node,
+each on one thread, with
+``signoff sim signoff/pyrtic.toml BENCH --corner tt --samples 0 -j 1`` and
+``/usr/bin/time``, beside the runs of Section 3. The CPU of the transmission
+line is from Section 3 for delay_2ns and pulse_20ns. For modes and power the
+old figures are the clean-clone CI run of revision c64d98c, wall time of
+each run with eight runs sharing the machine, so they are not CPU times.
+
+==========  ===============  ==================================  ==========
+Bench       Slewed node      Old figure                          Revision
+==========  ===============  ==================================  ==========
+delay_2ns   348.7 s          642.8 s line, 715.6 s XSPICE        2b3f3de
+pulse_20ns  425.2 s          734.5 s XSPICE                      2b3f3de
+modes       969.7 s          1,661 s XSPICE alone, 1,385 s CI    e6c7594
+power       770.2 s          1,913 s in CI (XSPICE buffer)       2b3f3de
+==========  ===============  ==================================  ==========
+
+@PINS@

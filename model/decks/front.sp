@@ -64,9 +64,15 @@ xstop  stopp  stopn  stop_evt  ena nb pb vdd vss cmp_ct
 
 cw1    start_evt vss 8f
 cw2    stop_evt  vss 8f
-xlst   start_mid start_evt vdd vss  sg13g2_dlygate4sd3_1
-xlarm  armed armed_n start_evt vdd vdd vdd vss  sg13g2_dfrbp_1
-xlsp   stop_mid  stop_evt  vdd vss  sg13g2_dlygate4sd3_1
+* ctrl's loads on the event lines: the order pair, the level latch and the
+* window chain's and gate, with the pair's other input as it stands once the
+* start has won
+xlst   start_req start_evt vdd vss  sg13g2_buf_1
+xlsl   start_stale start_fresh vdd vdd start_evt vdd vss  sg13g2_dllr_1
+xlsg   start_gated start_evt start_fresh vdd vss  sg13g2_and2_1
+xlpb   stop_block_n stop_evt vss stop_fresh vdd vss  sg13g2_nand3_1
+xlpl   stop_stale stop_fresh vdd vdd stop_evt vdd vss  sg13g2_dllr_1
+xlpg   stop_gated stop_evt stop_fresh vdd vss  sg13g2_and2_1
 
 .tran 20p {tedge+tdelay+5n} 0 20p
 

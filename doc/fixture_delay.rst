@@ -202,4 +202,12 @@ modes       969.7 s          1,661 s XSPICE alone, 1,385 s CI    e6c7594
 power       770.2 s          1,913 s in CI (XSPICE buffer)       2b3f3de
 ==========  ===============  ==================================  ==========
 
-@PINS@
+With both edges through their own and2_1, delay_2ns reads 2.0164 ns at the
+pins at tt and 1.9652 ns at ss_cold, against td = 2 ns, and counts 14 at
+both (error_lsb +1.10 and +1.42 against the interval at the pins, revision
+020dbdf, the same command with ``--corner tt`` and ``--corner ss_cold``). The
+difference comes from the monitor's own loads on vin1 and vin2. Without the
+second and2_1 the tanh edge reached the pins 2.0296 ns apart at ss_cold and
+the count read 15 (+2.01, revision 2b3f3de), so the 2 ns conversion at
+ss_cold sits near the boundary between 14 and 15 (pending list, rounding_point
+and window_skew).

@@ -342,15 +342,15 @@ not built yet, so they stay open.
      - The dead time of a half bridge cannot be read
      - Pins fall1, fall2 and swap, 16 matrix gates of one size and driver,
        and the select decode in ctrl (note "Control logic edge selection and event order")
-     - logic bench over every edge selection; delay_fall row, @FALL@
+     - logic bench over every edge selection; delay_fall row, +1.80 LSB at tt with the slewed node and +2.90 at ss_cold (pending list)
    * - 30
      - The fixture's transmission-line delay sets the run time
      - One event-driven delay in the fixture, used by every bench
-     - @FIXTURE@
+     - record "Pyrtic bench delay element": delay_2ns at tt took 642.8 s of CPU with the line, 715.6 s with an event-driven XSPICE element, which was therefore replaced, and 348.7 s with a slewed node; pulse_20ns 425.2 s, modes 969.7 s and power 770.2 s with the slewed node
    * - 31
      - A falling input decides later than a rising one
-     - @CMPFIX@
-     - cmp_ct bench, pulse_skew_ps at every corner: @SKEW@
+     - Not repaired. Three cells were tried (design failure notes "Decision time of cmp_ct" and "Small-swing summing node of cmp_ct"); 20 uA top sources balanced the directions but lost the r10 case over mismatch, so the cell is unchanged
+     - cmp_ct bench, pulse_skew_ps at every corner: 112.4, 113.6 and 65.7 ps at tt, ss_cold and ff_hot (record "cmp_ct start and stop comparator record"); delay_fall on the pending list
    * - 32
      - The comparator clock's replica switches the opposite way to its twin
      - Open, with finding 28
@@ -362,7 +362,7 @@ not built yet, so they stay open.
        other modes it is ignored
      - logic bench (stops 0.1, 0.3 and 0.6 ns first, delay and pulse
        modes); delay_2ns at tt with swap = 1, fall2 = 1 and the stop edge
-       0.3 ns first reads 63 with ovr set (signoff sim of revision @STOPREV@)
+       0.3 ns first reads 63 with ovr set (signoff sim of revision d562903)
    * - 34
      - An integer start-up correction cannot remove a fractional offset
      - Not built. The replica correction is a later mode
@@ -374,8 +374,8 @@ not built yet, so they stay open.
      - the closing CI run, @CITIME@
    * - 36
      - The start and stop comparators' delays differ by about 80 ps sigma
-     - @CMPFIX36@
-     - row cmp_pair_mismatch (project's own, 30 samples at tt): @PAIR@;
+     - Not repaired, with finding 31. The cmp_ct bench now prints decision_ns (0.545, 0.717 and 0.497 ns) and the pair difference
+     - row cmp_pair_mismatch (project's own, 30 samples at tt): 158.0 ps at three sigma against 60 ps, on the pending list;
        delay_2ns_mismatch
 
 6 Recorded runs

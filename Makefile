@@ -3,7 +3,6 @@
 # =============================================================================
 
 CONFIG  := signoff/pyrtic.toml
-CONFIGS := signoff/pyrtic.toml signoff/core.toml
 SIGNOFF ?= signoff
 
 .PHONY: all test tool-tests signoff pending count
@@ -28,12 +27,16 @@ tool-tests:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests/tools
 
 # Each configuration's last line is its verdict; the target fails unless
-# every one ends in SIGNOFF PASS or SIGNOFF OPEN.
+# every one ends in SIGNOFF PASS or SIGNOFF OPEN. The core's configuration
+# runs beside the whole circuit's on two cores, so that its runs fill the
+# cores that the whole circuit's last benches and its faults leave idle; its
+# log follows the whole circuit's.
 signoff: ctrl layout
 	@mkdir -p build
-	@status=0; for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  $(SIGNOFF) run $$config 2>&1 | tee build/signoff-$$name.log; \
+	@$(SIGNOFF) run signoff/core.toml -j 2 > build/signoff-core.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff-pyrtic.log; \
+	wait $$core; cat build/signoff-core.log; \
+	status=0; for name in pyrtic core; do \
 	  tail -n 1 build/signoff-$$name.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; exit $$status
 

@@ -5,6 +5,11 @@
 * ten, tlaunch, the edge selection (fall1, fall2, swap) and stopfirst, which
 * sends the stop edge tdelay ahead of the start.
 
+* 1e10 Ohm on every node, as in the rise and modes benches: with the
+* configuration's 1e12 Ohm one mismatch sample at tt stopped at 34 ns in the
+* wake with its time step too small at a node of the bench's arm flop.
+.option rshunt=1e10
+
 * supplies; the bench's own drivers sit on separate rails
 vdd    vdd   0 {vdd}
 vss    vss   0 0

@@ -345,7 +345,9 @@ not built yet, so they stay open.
      - logic bench over every edge selection; delay_fall row, +1.80 LSB at tt with the slewed node and +2.90 at ss_cold (pending list)
    * - 30
      - The fixture's transmission-line delay sets the run time
-     - One event-driven delay in the fixture, used by every bench
+     - One slewed node in the fixture in place of the line, used by every
+       bench; an event-driven XSPICE delay was built first and ran slower,
+       so it was replaced (record "Pyrtic bench delay element")
      - record "Pyrtic bench delay element": delay_2ns at tt took 642.8 s of CPU with the line, 715.6 s with an event-driven XSPICE element, which was therefore replaced, and 348.7 s with a slewed node; pulse_20ns 425.2 s, modes 969.7 s and power 770.2 s with the slewed node
    * - 31
      - A falling input decides later than a rising one
@@ -369,7 +371,7 @@ not built yet, so they stay open.
      - none yet
    * - 35
      - CI moves past the 30-minute aim
-     - The event-driven fixture delay, and the fine-tap fault on the ratio
+     - The slewed-node fixture delay, and the fine-tap fault on the ratio
        bench
      - the closing CI run, @CITIME@
    * - 36

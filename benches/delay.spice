@@ -5,11 +5,6 @@
 * ten, tlaunch, the edge selection (fall1, fall2, swap) and stopfirst, which
 * sends the stop edge tdelay ahead of the start.
 
-* 1e10 Ohm on every node, as in the rise and modes benches: with the
-* configuration's 1e12 Ohm one mismatch sample at tt stopped at 34 ns in the
-* wake with its time step too small at a node of the bench's arm flop.
-.option rshunt=1e10
-
 * supplies; the bench's own drivers sit on separate rails
 vdd    vdd   0 {vdd}
 vss    vss   0 0
@@ -28,8 +23,8 @@ vrng   range 0 0
 * A tlaunch above 0 holds them until that time, long after ready, to tell
 * settling errors from steady-state ones.
 vlate  lstep 0 pwl(0 0 {tlaunch+1n} 0 {tlaunch+1.1n} {vdd})
-xarm   armr  ready brst vbn vss bench_latch
-xlate  arml  lstep brst vbn vss bench_latch
+xarm   armr  ready brst vbn vss bench_set
+xlate  arml  lstep brst vbn vss bench_set
 xlaun  trig1 armr arml vbn vss  sg13g2_and2_1
 * Both edges leave a kit and2_1 of their own, the second after the delay, so
 * they reach the pins alike at every corner.

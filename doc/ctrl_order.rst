@@ -184,5 +184,14 @@ inputs already past their edges at arming, and sets ovr (delay mode) or
 ignores a stop before the start. The delay and pulse modes take stops 0.1,
 0.3 and 0.6 ns before the start. On revision f8ece9d it read 0 failures and
 0 unknown outputs on the RTL and on the synthesised netlist.
-Neither the whole circuit nor the top level was run with the new ports,
-because the top level and the input matrix do not yet wire them.
+On the whole circuit, with the core extracted and ctrl as its kit cells,
+three runs used the new pins. The delay_fall bench (vin1 falling to vin2
+rising, 2.0 ns, fine range) is a row of the sign-off at every corner; its
+figures are in the README's results and on the pending list. The swap case,
+vin2 falling to vin1 rising (`signoff sim signoff/pyrtic.toml delay_fall
+--corner tt --samples 0 --at fall1=0 --at fall2=1 --at swap=1`, revision
+fac8fe9), read 15 where 13.19 is true at the pins (+1.81 LSB), with the
+comparator term +0.88 LSB and the pins' own +0.39 LSB, as delay_fall reads
+with vin1 falling. The delay_2ns bench with swap = 1, fall2 = 1 and the stop
+edge 0.3 ns ahead of the start read 63 with ovr set at tt (signoff sim of
+revision d562903).

@@ -23,8 +23,8 @@ vrng   range 0 0
 * A tlaunch above 0 holds them until that time, long after ready, to tell
 * settling errors from steady-state ones.
 vlate  lstep 0 pwl(0 0 {tlaunch+1n} 0 {tlaunch+1.1n} {vdd})
-xarm   armr  ready brst vbn vss bench_set
-xlate  arml  lstep brst vbn vss bench_set
+xarm   armr  ready brst vbn vss bench_latch
+xlate  arml  lstep brst vbn vss bench_latch
 xlaun  trig1 armr arml vbn vss  sg13g2_and2_1
 * Both edges leave a kit and2_1 of their own, the second after the delay, so
 * they reach the pins alike at every corner.

@@ -17,18 +17,6 @@ xpo    iref dio vdd vdd  sg13_lv_pmos w=4u l=2u
 xff    q qn arm vdd rstb vdd vss  sg13g2_dfrbp_1
 .ends bench_latch
 
-* start latch without transistors
-* q rises to vdd while arm is high and holds there until rstb falls: one
-* 10 fF node charged and cleared by smooth B-source currents. The delay
-* benches use it, because in mismatch samples at tt the kit flop of
-* bench_latch stopped the run with its time step too small at an internal
-* node (samples 4 and 10 of delay_2ns).
-.subckt bench_set q arm rstb vdd vss
-bset   vss q  i = 50u * 0.25 * (1 + tanh((v(arm) - 0.5 * v(vdd)) / 0.02)) * (1 + tanh((v(rstb) - 0.5 * v(vdd)) / 0.02)) * tanh((v(vdd) - v(q)) / 0.02)
-bclr   q  vss i = 50u * 0.5 * (1 - tanh((v(rstb) - 0.5 * v(vdd)) / 0.02)) * tanh(v(q) / 0.02)
-cq     q   vss 10f
-.ends bench_set
-
 * one stage of a shift register clocked by ready, to step through conversions
 .subckt bench_stage q d arm rstb vdd vss
 xff    q qn arm d rstb vdd vss  sg13g2_dfrbp_1

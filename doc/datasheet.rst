@@ -20,7 +20,7 @@ edge pins choose the edges, so both dead times of a half bridge can be read
 - Fine range of 156.25 ps steps up to 4 ns, coarse range of 1.25 ns steps up to 40 ns
 - Gain set by a current ratio and the 400 MHz clock alone
 - Overrange flag on a time-out or a count above full scale
-- Power-down by one enable pin, 1.93 uW average at 10 kS/s of 40 ns coarse conversions with en raised for each conversion
+- Power-down by one enable pin, 2.17 uW average at 10 kS/s of 40 ns coarse conversions with en raised for each conversion
 
 2 Pins
 ======
@@ -189,54 +189,65 @@ clk          400 MHz  400 MHz
 ----------------------
 
 The following table gives every row of the specification's limits at the three
-corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot
-(ff, 1.32 V, 85 C, passives bcs). Every figure is on the whole circuit with the
-core simulated from its extracted layout (capacitance only) and ctrl as its kit
-cells. The run CI 70e1774 is the clean-clone CI run of revision 70e1774
-(`signoff run signoff/pyrtic.toml`). The run sweep is
-`make sweep-delay` on revisions acdbd23 and d822ddb, whose circuit and benches
-are the same (record "Pyrtic delay sweep and hold node"). Its Section 3 reads
-the same delay_2ns figures as CI 70e1774.
+corners, and the project's own rows after them: tt (1.2 V, 27 C), ss_cold (ss,
+1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
+Every figure is on the whole circuit with the core simulated from its
+extracted layout (capacitance only) and ctrl as its kit cells. The run CI
+d257803 is the clean-clone CI run of revision d257803 (`signoff run
+signoff/pyrtic.toml`), whose circuit and benches are those of this revision.
 
-======================  ==================================  =================  ==========================  =========  =========  ==============  ====================================
-Row                     Parameter                           Limit              tt                          ss_cold    ff_hot     Run             Status
-======================  ==================================  =================  ==========================  =========  =========  ==============  ====================================
-delay_2ns               2.0 ns delay, fine range            within 2 LSB       +0.2                        +1.2       +0.2       CI 70e1774,     met
-                                                                                                                                 sweep
-delay_2ns_mismatch      2.0 ns delay, 10 fixed-seed         within 2 LSB       +0.2 to +2.2 (sample 5)                           CI 70e1774      not met, pending
-                        samples at tt
-pulse_20ns              20 ns pulse width, coarse range     within 1 LSB       +1.10                       +1.14      +1.06      CI 70e1774      not met, pending
-rise_1ns                10 to 90 percent rise of 1 ns       within 3 LSB       +1.54                       -0.55      +1.55      CI 70e1774      met
-ratio_mismatch          current ratio, 30 samples at tt     sigma/mean 1 %     fine 0.51 %, coarse 0.71 %                        CI 70e1774      met
-power                   average at 10 kS/s, 40 ns coarse,   at most 2.5 uW     1.93 uW                                           CI 70e1774      met
+======================  ==================================  =================  ==========================  ============  ============  ==========  ====================================
+Row                     Parameter                           Limit              tt                          ss_cold       ff_hot        Run         Status
+======================  ==================================  =================  ==========================  ============  ============  ==========  ====================================
+delay_2ns               2.0 ns delay, fine range            within 2 LSB       +1.10                       +1.42         +0.22         CI d257803  met
+delay_2ns_mismatch      2.0 ns delay, 10 fixed-seed         within 2 LSB       +0.13 to +2.0003                                        CI d257803  not met, pending
+                        samples at tt                                          (sample 7), sample 10
+                                                                               stopped
+pulse_20ns              20 ns pulse width, coarse range     within 1 LSB       +1.05                       +0.92         +1.02         CI d257803  not met, pending
+rise_1ns                10 to 90 percent rise of 1 ns       within 3 LSB       +2.49                       -0.62         +2.53         CI d257803  met
+ratio_mismatch          current ratio, 30 samples at tt     sigma/mean 1 %     fine 0.71 %, coarse 0.67 %                              CI d257803  met
+power                   average at 10 kS/s, 40 ns coarse,   at most 2.5 uW     2.17 uW                                                 CI d257803  met
                         en raised for each conversion
-wake                    enable to a valid conversion        at most 150 ns     109.6 ns                    109.9 ns   106.9 ns   CI 70e1774      met
-leakage                 power-down supply current           at most 500 nA                                            368.3 nA   CI 70e1774      met
-hold_stability          hold buffer phase margin            at least 60 deg    75.2                        82.6       69.5       CI 70e1774      met
-function_tt, function   four modes in turn, fine range      at most 3 LSB      1.54                        2.32       1.57       CI 70e1774      met
-logic_bench             self-checking bench (Icarus)        0 failures         0                                                 CI 70e1774      met
-logic_reset             outputs unknown after reset         0                  0                                                 CI 70e1774      met
-model_agreement         model against transistors, 2 ns     at most 1 LSB      0                           0          0          CI 70e1774      met
-flow_setup, flow_hold   slack, slow and fast corners        at least 0 ns      0.1556, 0.1118 ns                                 CI 70e1774      met
-flow_violations         violations after routing            0                  0                                                 CI 70e1774      met, density rules off (pending)
-delay_2ns_stretch       2.0 ns delay (stretch)              within 1 LSB       +0.2                        +1.2       +0.2       CI 70e1774      printed, ss_cold outside
-model_inl               fine-range INL on the model         at most 1 LSB      0.18                        0.23       0.17       CI 70e1774      printed, met
+wake                    enable to a valid conversion        at most 150 ns     109.6 ns                    109.9 ns      106.9 ns      CI d257803  met
+leakage                 power-down supply current           at most 500 nA                                               418.8 nA      CI d257803  met
+hold_stability          hold buffer phase margin            at least 60 deg    74.9                        79.9          69.5          CI d257803  met
+function_tt, function   four modes in turn, fine range      at most 3 LSB      2.51                        2.24          2.53          CI d257803  met
+logic_bench             self-checking bench (Icarus)        0 failures         0                                                       CI d257803  met
+logic_reset             outputs unknown after reset         0                  0                                                       CI d257803  met
+model_agreement         model against transistors, 2 ns     at most 1 LSB      0                           0             0             CI d257803  met
+flow_setup, flow_hold   slack, slow and fast corners        at least 0 ns      0.0407, 0.1148 ns                                       CI d257803  met
+flow_violations         violations after routing            0                  0                                                       CI d257803  met, density rules off (pending)
+delay_2ns_stretch       2.0 ns delay (stretch)              within 1 LSB       +1.10                       +1.42         +0.22         CI d257803  printed, tt and ss_cold outside
+model_inl               fine-range INL on the model         at most 1 LSB      1.24                        1.50          1.23          CI d257803  printed, missed
                         (stretch)
-core_area               converter core area (stretch)       reported           34,420 um2                                        CI 70e1774      printed
-======================  ==================================  =================  ==========================  =========  =========  ==============  ====================================
+core_area               converter core area (stretch)       reported           43,925 um2                                              CI d257803  printed
+delay_fall (own)        2.0 ns, vin1 falling to vin2        within 2 LSB       +1.81                       +3.06         +1.12         CI d257803  not met, pending
+                        rising, fine range
+ratio_error (own)       current ratio, nominal              within 1 %         fine +0.23,                 fine -0.35,   fine -0.15,   CI d257803  met
+                                                                               coarse -0.13 %              coarse +0.03  coarse -0.79
+current_error (own)     charge and discharge currents       within 5 %         0.45 %                      3.80 %        3.35 %        CI d257803  met
+cmp_pair_mismatch       stop less start delay of a          mean and 3 sigma   158.0 ps                                                CI d257803  not met, pending
+                        cmp_ct pair, 30 samples at tt       at most 60 ps
+                        (own)
+======================  ==================================  =================  ==========================  ============  ============  ==========  ====================================
 
-Three rows are not met. pulse_20ns reads 17 where 15.86 to 15.90 is true, +1.06
-to +1.14 LSB against 1 LSB, and one mismatch sample of delay_2ns_mismatch reads
-+2.2 LSB against 2 LSB. delay_2ns reads +1.2 LSB at ss_cold, outside the stretch
+Five rows are not met. pulse_20ns reads 17 where 15.95 to 16.08 is true, +1.05
+and +1.02 LSB at tt and ff_hot against 1 LSB. One mismatch sample of
+delay_2ns_mismatch reads +2.0003 LSB against 2 LSB, and another stopped in the
+wake with a time step too small in the bench's launch flop and gave no value.
+delay_fall reads +3.06 LSB at ss_cold, and the start and stop comparators of a
+matched pair differ by 158.0 ps at the mean and three sigma, against 60 ps.
+delay_2ns reads +1.10 and +1.42 LSB at tt and ss_cold, outside the stretch
 row's 1 LSB. The block DRC of the routed ctrl runs with the deck's density
-rules off, because the chip's fill sets the density (pending list, flow_density).
+rules off, because the chip's fill sets the density (pending list,
+flow_density).
 
 The power row holds only when en is raised for each conversion. The power
 bench raises en, waits through the wake, converts one 40 ns coarse delay and
-drops en on done. Its 1.93 uW is the energy of that whole interval (192.9 pJ,
+drops en on done. Its 2.17 uW is the energy of that whole interval (212.5 pJ,
 wake included) at 10 kHz, plus the idle power in power-down between
-conversions. With en held high the monitor draws the enabled current of
-Section 5.3 all the time.
+conversions (40.9 nW). With en held high the monitor draws the enabled
+current of Section 5.3 all the time.
 
 5.3 Supply current with en held high
 ------------------------------------
@@ -430,8 +441,8 @@ tt, 1.797 ns at ss_cold and 1.128 ns at ff_hot, against 0.5 ns (record
 8 Area
 ======
 
-The converter core is 34,420 um2 (core.area_um2, clean-clone CI run of revision
-70e1774).
+The converter core is 43,925 um2 (core.area_um2, clean-clone CI run of revision
+d257803).
 
 9 Figures
 =========
@@ -462,20 +473,26 @@ The model (note "Pyrtic converter model") predicts the fine-range count from
 block runs at the corner and is checked against the whole circuit by the
 model bench at every corner. Every figure in this section is from the model
 unless it is marked as a transistor figure. The following table gives the
-model bench's figures (run CI 70e1774).
+model bench's figures (run CI d257803).
 
 =====================================  ==========  ==========  ==========
 Figure                                 tt          ss_cold     ff_hot
 =====================================  ==========  ==========  ==========
-model count, 2 ns                      13          14          13
-model fractional code, 2 ns            13.438      13.915      13.043
-transistor count, 2 ns                 13          14          13
-transistor code_analog, 2 ns           13.479      13.952      13.028
+model count, 2 ns                      14          14          13
+model fractional code, 2 ns            13.538      14.078      13.275
+transistor count, 2 ns                 14          14          13
+transistor code_analog, 2 ns           13.739      14.158      13.023
 model_agreement (LSB)                  0           0           0
-model_inl, 0.2 to 3.9 ns (LSB)         0.18        0.23        0.17
-gain against 1 code a LSB (%)          +1.83       +3.38       +1.08
-jitter estimate from .noise (LSB rms)  0.064       0.066       0.063
+model_inl, 0.2 to 3.9 ns (LSB)         1.24        1.50        1.23
+gain against 1 code a LSB (%)          +4.51       +16.11      -0.24
+jitter estimate from .noise (LSB rms)  0.063       0.056       0.070
 =====================================  ==========  ==========  ==========
+
+The INL and the gain are those of a straight line through the model's codes
+from 0.2 to 3.9 ns. Windows shorter than the steering pair's opening read
+low, and at ss_cold the pair opens fully only from about 1 ns, so the line
+through that span is steep and its INL large (note "Pyrtic converter model",
+Section 6).
 
 The jitter is an estimate from .noise, because ngspice has no periodic noise
 analysis and its devices are silent in transient. It takes the input-referred

@@ -278,24 +278,24 @@ that covers it.
        copy, range switches below the cascodes at the density of the pin's
        switch, line diodes closed through replica switches and cascodes
        (failure note "Mirror bank currents over corners")
-     - ratio bench, row current_error (project's own): @CURRENTS@
+     - ratio bench, row current_error (project's own): current_error_pct 0.45, 3.80 and 3.35 percent at tt, ss_cold and ff_hot, the worse of both currents and both ranges (fine 80.13 and 5.02 uA at tt, 76.96 and 4.82 uA at ss_cold, 82.04 and 5.15 uA at ff_hot; coarse 8.02 and 4.02, 7.72 and 3.86, 8.21 and 4.13 uA), met against 5 percent (clean-clone CI run of revision d257803)
    * - 38
      - The fine-tap fault reran the whole-circuit 2 ns conversion at three
        corners, 1,261 s of the faults stage
      - The fault now fails the ratio bench's row ratio_error (project's own,
        within 1 percent at every corner and range, nominal)
-     - @FAULT@
+     - ratio bench, row ratio_error: with the fault the fine ratio reads +99.50 percent at tt, so the fault is caught; the faults stage took 204 s in the clean-clone CI run of revision d257803, against 1,262 s at e523299
    * - 39
      - The model agreed with the transistors at 2 ns by construction, since
        its window, injection and sink terms came from a 2 ns conversion
      - The core terms come from the core ramp deck and core windows of 1 and
        3 ns, and the timing terms from a 3 ns conversion
-     - @MODEL@
+     - model bench at every corner, row model_agreement: the model's count 14, 14 and 13 equals the transistors' 14, 14 and 13 at tt, ss_cold and ff_hot (codes 13.54 against 13.74, 14.08 against 14.16, 13.27 against 13.02; clean-clone CI run of revision d257803)
    * - 40
      - The model's linearity ignored the charge window that never opens
      - The steering pair's opening threshold, from core windows of 0 to
        0.5 ns, in the model's charge term
-     - @INL@
+     - model bench, stretch row model_inl: 1.24, 1.50 and 1.23 LSB over 0.2 to 3.9 ns at tt, ss_cold and ff_hot, missed, most of it in the short windows that leave the steering pair part way (clean-clone CI run of revision d257803; note "Pyrtic converter model", Section 6)
    * - 41
      - The datasheet offered a dead-time monitor, gave no range for vdrv and
        the inputs, no enabled supply current, and no condition for its
@@ -309,7 +309,7 @@ that covers it.
      - CI printed make's last line, not the count
      - .ci/run prints the count line of make on a fresh clone and fails
        without it
-     - .ci/run's log: @COUNT@
+     - .ci/run's log: count=14 from make on a fresh clone (clean-clone CI run of revision d257803)
 
 5 Review of the drawn core
 ==========================
@@ -342,7 +342,10 @@ not built yet, so they stay open.
      - The dead time of a half bridge cannot be read
      - Pins fall1, fall2 and swap, 16 matrix gates of one size and driver,
        and the select decode in ctrl (note "Control logic edge selection and event order")
-     - logic bench over every edge selection; delay_fall row, +1.80 LSB at tt with the slewed node and +2.90 at ss_cold (pending list)
+     - logic bench over every edge selection; delay_fall row, +1.81, +3.06
+       and +1.12 LSB at tt, ss_cold and ff_hot (clean-clone CI run of
+       revision d257803, pending list); the swap case +1.81 LSB at tt
+       (signoff sim of revision fac8fe9)
    * - 30
      - The fixture's transmission-line delay sets the run time
      - One slewed node in the fixture in place of the line, used by every

@@ -148,26 +148,25 @@ the tap's 68.2 kOhm at tt (tap_noise_ratio 1.02).
 5 Results
 =========
 
-The following table gives the model bench's figures at the three corners.
-Each column is one run of `signoff sim signoff/pyrtic.toml model --corner
-CORNER --samples 0`, at revision b66c9f9 (tt), 5ffb86c (ss_cold) and 4e0338e
-(ff_hot), whose model, decks and benches are the same. The transistor
-figures are from each run's own whole-circuit delay_2ns run on the extracted
-core. Codes at the crossing leave out cmp_eod's lag, and each count is its
-code rounded.
+The following table gives the model bench's figures at the three corners,
+from the clean-clone CI run of revision d257803 (`signoff run
+signoff/pyrtic.toml`, the model bench at each corner), whose model, decks and
+benches are those of this revision. The transistor figures are from each
+run's own whole-circuit delay_2ns run on the extracted core. Codes at the
+crossing leave out cmp_eod's lag, and each count is its code rounded.
 
 ===================================  ==========  ==========  ==========
 Figure                               tt          ss_cold     ff_hot
 ===================================  ==========  ==========  ==========
-model count, 2 ns                    13          14          13
-model code with the lag              13.437      13.854      13.139
-model code at the crossing           13.411      13.790      13.098
-transistor count                     13          14          13
-transistor code_analog               13.479      13.952      13.028
+model count, 2 ns                    14          14          13
+model code with the lag              13.538      14.078      13.275
+model code at the crossing           13.512      14.014      13.234
+transistor count                     14          14          13
+transistor code_analog               13.739      14.158      13.023
 agreement_lsb                        0           0           0
-crossing_gap_lsb                     -0.068      -0.162      +0.070
-inl_lsb, 0.2 to 3.9 ns               1.264       1.507       1.045
-jitter_lsb (estimate)                0.063       0.066       0.062
+crossing_gap_lsb                     -0.227      -0.145      +0.211
+inl_lsb, 0.2 to 3.9 ns               1.236       1.497       1.229
+jitter_lsb (estimate)                0.063       0.056       0.070
 ===================================  ==========  ==========  ==========
 
 The following table gives the calibrated terms of the same runs.
@@ -175,28 +174,30 @@ The following table gives the calibrated terms of the same runs.
 ===================================  ==========  ==========  ==========
 Term                                 tt          ss_cold     ff_hot
 ===================================  ==========  ==========  ==========
-t_sink_lag (ns)                      1.266       1.249       1.064
+t_sink_lag (ns)                      1.257       1.091       1.243
 first long window, gate (ns)         0.998       1.497       1.000
-v_close there (mV)                   11.53       8.43        13.44
-v_close at 3 ns (mV)                 10.11       9.27        9.01
-skew_pair there (ps)                 -55.5       -51.5       +14.5
-skew_pair at 3 ns (ps)               +44.5       +115.5      +31.5
-held rise at 0.4 ns gate (mV)        9.14        0.17        23.10
+v_close there (mV)                   11.73       10.58       12.31
+v_close at 3 ns (mV)                 10.21       11.66       8.65
+skew_pair there (ps)                 -59.0       -55.0       +14.5
+skew_pair at 3 ns (ps)               +46.0       +120.0      +32.0
+held rise at 0.4 ns gate (mV)        8.82        0.14        20.84
 skew_gate (ps)                       -3.5        +34.4       -2.7
-v_reset (mV)                         -0.15       -2.28       -0.06
-v_hold (mV)                          -1.50       +0.38       -2.54
-r (ns)                               0.187       -0.591      0.552
+v_reset (mV)                         -0.37       -1.76       -0.45
+v_hold (mV)                          -1.45       -0.00       -1.79
+r (ns)                               0.179       -0.606      0.549
 lag_eod (ps)                         66.0        160.7       101.4
-Tev at 2 ns (ps)                     1956.6      1945.2      1966.8
-held level at 3 ns, model (mV)       208.2       160.5       260.0
-held level at 3 ns, timing (mV)      208.3       159.7       259.3
-ramp at 3 ns, model (ns)             48.65       50.23       47.94
-ramp at 3 ns, timing (ns)            48.53       49.60       47.82
+Tev at 2 ns (ps)                     1973.3      1967.4      1981.1
+held level at 3 ns, model (mV)       208.8       191.9       229.6
+held level at 3 ns, timing (mV)      208.8       191.0       229.6
+ramp at 3 ns, model (ns)             48.64       50.60       48.02
+ramp at 3 ns, timing (ns)            48.47       50.16       47.90
 ===================================  ==========  ==========  ==========
 
 The model's count equals the transistors' at every corner. Its code at the
-crossing lies within 0.2 LSB of code_analog, and its ramp for the timing
-deck's own 3 ns events within 0.7 ns of that deck's.
+crossing lies within 0.23 LSB of code_analog, and its ramp for the timing
+deck's own 3 ns events within 0.45 ns of that deck's. Before the edge selection
+and the event order (revisions b66c9f9, 5ffb86c and 4e0338e), the same bench
+read 13, 14 and 13 on both sides.
 
 6 Limits of the model
 =====================

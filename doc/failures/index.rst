@@ -54,4 +54,5 @@ Four-conversion run beyond its time-out                 benches         timepoin
 Power bench that stopped and read a tail                benches         breakpoints of the fixture's transmission-line delay
 Event-driven bench delay late by one step               benches         adc_bridge senses at accepted time points, not at the crossing
 Event-driven bench delay that did not save time         benches         XSPICE bridges multiply rejected time points
+Mismatch samples stopped by a time step too small       benches         solver's step sequence at a clock edge of the wake, not mended
 ======================================================  ==============  ==========================================================================

@@ -80,67 +80,74 @@ datasheet gives that current for each range at each corner.
 
 ## 4 Results
 
-The following table gives each row of the specification's limits with its figure at each corner,
-on the whole circuit with the drawn core simulated from its extracted layout (capacitance only)
-and ctrl as its kit cells. Every figure is from the clean-clone CI run of revision 70e1774
-(`signoff run signoff/pyrtic.toml` inside `.ci/run`), whose circuit and benches are those of this
-revision, unless the row names another run. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
--40 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
+The following table gives each row of the specification's limits, and the project's own rows
+after them, with its figure at each corner, on the whole circuit with the drawn core simulated
+from its extracted layout (capacitance only) and ctrl as its kit cells. Every figure is from the
+clean-clone CI run of revision d257803 (`signoff run signoff/pyrtic.toml` inside `.ci/run`),
+whose circuit and benches are those of this revision, unless the row names another run. The
+corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V,
+85 C, passives bcs).
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| delay_2ns | delay_2ns | within 2 LSB | +0.2 | +1.2 | +0.2 | met |
-| delay_2ns_mismatch | delay_2ns, 10 fixed-seed samples at tt | within 2 LSB | +0.2 to +2.2 (sample 5) | | | not met, pending |
-| pulse_20ns | pulse_20ns | within 1 LSB | +1.10 | +1.14 | +1.06 | not met, pending |
-| rise_1ns | rise_1ns | within 3 LSB | +1.54 | -0.55 | +1.55 | met |
-| ratio_mismatch | ratio (core alone), 30 samples at tt | sigma/mean at most 1 % | fine 0.51 %, coarse 0.71 % | | | met |
-| power | power | at most 2.5 uW | 1.93 uW | | | met (192.9 pJ a conversion, 5.6 nW idle) |
+| delay_2ns | delay_2ns | within 2 LSB | +1.10 | +1.42 | +0.22 | met |
+| delay_2ns_mismatch | delay_2ns, 10 fixed-seed samples at tt | within 2 LSB | +0.13 to +2.0003 (sample 7); sample 10 stopped | | | not met, pending |
+| pulse_20ns | pulse_20ns | within 1 LSB | +1.05 | +0.92 | +1.02 | not met, pending |
+| rise_1ns | rise_1ns | within 3 LSB | +2.49 | -0.62 | +2.53 | met |
+| ratio_mismatch | ratio (core alone), 30 samples at tt | sigma/mean at most 1 % | fine 0.71 %, coarse 0.67 % | | | met |
+| power | power | at most 2.5 uW | 2.17 uW | | | met (212.5 pJ a conversion, 40.9 nW idle) |
 | wake | delay_2ns | at most 150 ns | 109.6 ns | 109.9 ns | 106.9 ns | met |
-| leakage | leakage | at most 500 nA | | | 368.3 nA | met |
-| hold_stability | hold_loop (core schematic, loops opened between its blocks) | at least 60 deg | 75.2 | 82.6 | 69.5 | met |
-| function_tt, function | modes | at most 3 LSB | 1.54 | 2.32 | 1.57 | met |
+| leakage | leakage | at most 500 nA | | | 418.8 nA | met |
+| hold_stability | hold_loop (core schematic, loops opened between its blocks) | at least 60 deg | 74.9 | 79.9 | 69.5 | met |
+| function_tt, function | modes | at most 3 LSB | 2.51 | 2.24 | 2.53 | met |
 | logic_bench | logic (Icarus) | 0 failures | 0 | | | met |
 | logic_reset | logic (Icarus) | 0 unknown outputs | 0 | | | met |
-| model_agreement | model, fitted to its block runs, against its own whole-circuit 2 ns run | at most 1 LSB | 0 (13 and 13) | 0 (14 and 14) | 0 (13 and 13) | met |
-| flow_setup | flow, worst of the kit's slow and fast Liberty | slack at least 0 | 0.1556 ns | | | met |
-| flow_hold | flow, worst of the kit's slow and fast Liberty | slack at least 0 | 0.1118 ns | | | met |
+| model_agreement | model, from block runs and a 3 ns conversion, against its own whole-circuit 2 ns run | at most 1 LSB | 0 (14 and 14) | 0 (14 and 14) | 0 (13 and 13) | met |
+| flow_setup | flow, worst of the kit's slow and fast Liberty | slack at least 0 | 0.0407 ns | | | met |
+| flow_hold | flow, worst of the kit's slow and fast Liberty | slack at least 0 | 0.1148 ns | | | met |
 | flow_violations | flow, routing, antenna and block DRC | no violation | 0 | | | met, with the DRC deck's density rules off (flow_density, pending) |
-| delay_2ns_stretch (stretch) | delay_2ns | within 1 LSB | +0.2 | +1.2 | +0.2 | printed, ss_cold outside |
-| model_inl (stretch) | model, 0.2 to 3.9 ns | at most 1 LSB | 0.18 | 0.23 | 0.17 | printed, met |
-| core_area (stretch) | layout | reported | 34,420 um2 | | | printed |
+| delay_2ns_stretch (stretch) | delay_2ns | within 1 LSB | +1.10 | +1.42 | +0.22 | printed, tt and ss_cold outside |
+| model_inl (stretch) | model, 0.2 to 3.9 ns | at most 1 LSB | 1.24 | 1.50 | 1.23 | printed, missed |
+| core_area (stretch) | layout | reported | 43,925 um2 | | | printed |
+| delay_fall (own) | delay_fall, vin1 falling to vin2 rising | within 2 LSB | +1.81 | +3.06 | +1.12 | not met, pending |
+| ratio_error (own) | ratio, nominal | within 1 % | fine +0.23 %, coarse -0.13 % | fine -0.35 %, coarse +0.03 % | fine -0.15 %, coarse -0.79 % | met |
+| current_error (own) | ratio, nominal, worse of the two currents and the two ranges | within 5 % | 0.45 % | 3.80 % | 3.35 % | met |
+| cmp_pair_mismatch (own) | cmp_ct, 30 fixed-seed samples at tt | mean and 3 sigma at most 60 ps | 158.0 ps | | | not met, pending |
 
-delay_2ns and pulse_20ns also print each term of the error budget. The record "Pyrtic conversion
-error terms" gives them at every corner, and finds the rounding point of the discharge the largest
-term at every corner (+0.26 to +0.70 LSB), ahead of the window at ss_cold. In the same CI run the
-window at the steering pair of delay_2ns was 56.9, 117.55 and 47.9 ps longer than the interval
-between the comparator outputs, vhold drifted 3.43, 3.76 and 2.74 mV and the reset left vcap 2.83,
-2.11 and 3.99 mV off vhold at tt, ss_cold and ff_hot, against budgets of 30 ps and 1 mV; these are
-on the pending list.
+delay_2ns and pulse_20ns also print each term of the error budget. In the same CI run the
+rounding point of the discharge was 0.22, -0.58 and 0.57 ns after the sink switched at tt,
+ss_cold and ff_hot against 1.25 ns (+0.41, +0.73 and +0.27 LSB), the window at the steering pair
+of delay_2ns was 53.0, 81.9 and 32.6 ps longer than the interval between the comparator outputs,
+vhold drifted 2.58, 2.94 and 3.78 mV and the reset left vcap 3.64, 3.74 and 3.04 mV off vhold,
+against budgets of 60 ps, 30 ps and 1 mV; these are on the pending list. The start and stop
+comparators differ by 54.4 ps sigma over mismatch, and a falling input decides later than a
+rising one, so sample 7 of delay_2ns_mismatch carries a comparator term of +0.92 LSB and
+delay_fall one of +0.89, +1.69 and +0.47 LSB (note "cmp_ct start and stop comparator record").
+The swap case, vin2 falling to vin1 rising, read +1.81 LSB at tt (signoff sim of revision
+fac8fe9, note "Control logic edge selection and event order").
 
 The drawn core has its own configuration, signoff/core.toml, with DRC, LVS, extraction and the
 row core_ratio_mismatch on the extracted core at every corner (design note "Converter core
-layout"). Its area, core.area_um2, is 34,420 um2. In the same CI run it ended in SIGNOFF PASS: DRC
-and LVS clean, core_ratio_mismatch 0.73 % at worst over 30 samples at tt on the extracted core,
+layout"). Its area, core.area_um2, is 43,925 um2. In the same CI run it ended in SIGNOFF PASS: DRC
+and LVS clean, core_ratio_mismatch 0.83 % at worst over 30 samples at tt on the extracted core,
 and the layout fault failing LVS. The pyrtic configuration ended in SIGNOFF OPEN, with every
-failed row on the pending list. The whole CI run took 75 minutes 45 seconds on 8 cores (specification
-group 2,816 s, faults 1,507 s), over the 75 minutes set for this stage and the 45 minutes of the
-project (pending list, run_time).
+failed row on the pending list. That CI run took 49 minutes 12 seconds on 8 cores (specification
+group 2,491 s, faults 204 s, then the core's configuration). @CITIME@
 
 The block benches were also run where the supply and temperature ranges cross the sign-off
-corners (`make crossings`, outside CI, record "Pyrtic block benches at crossings"); the budgets
-missed there are on the pending list under crossings.
+corners (`make crossings`, outside CI, record "Pyrtic block benches at crossings", before the
+edge selection); the budgets missed there are on the pending list under crossings.
 
 The four planted faults are caught by `signoff run` in the same CI run. The count without its
-latency compensation fails the logic bench (84 failures, 42 in the RTL run and 42 in the run of
-the flow's synthesised netlist). The header driven by en fails the leakage row (828,588 nA against
+latency compensation fails the logic bench (214 failures over the RTL run and the run of the
+flow's synthesised netlist). The header driven by en fails the leakage row (848,167 nA against
 500 nA at ff_hot on Sparse 1.3). The layout script that routes one fine charge unit's drain to
 vdump fails LVS of the core. One unit of the fine discharge tap left out (in the mirror bank, with
-a dummy in its place in the drawn row) makes delay_2ns read 26, 27 and 25 at tt, ss_cold and
-ff_hot (+12.2 to +14.2 LSB), and moves the model's fine ratio to 31.89 (+99.3 percent), which
-fails `make model-ratio`. The open items, with their reasons and
-best figures, are in signoff/pending.
+a dummy in its place in the drawn row) moves the fine ratio by +99.5 percent and fails the ratio
+bench's row ratio_error, and fails `make model-ratio`, the model's ratio check (fault
+fine_tap_unit_model). The open items, with their reasons and best figures, are in signoff/pending.
 
-The model of the converter, its fits and its limits are described in the note "Pyrtic converter
+The model of the converter, its terms and its limits are described in the note "Pyrtic converter
 model", and its sweeps over supply and temperature in the record "Pyrtic model sweep". The
 datasheet in doc ("Pyrtic datasheet") gives these rows with the delay sweep, the model's figures,
 the shortest delay and the plots.

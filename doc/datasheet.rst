@@ -267,28 +267,26 @@ averages the currents of vdd and vdrv over three intervals:
   first half's.
 
 The 5 uA of iref and the clock's own driver are supplied by the host and are
-not included. The figures are from revision f77ae09 (tt from 40039f4, whose
-circuit and benches are the same), built with
-``make ctrl layout`` and run with ``signoff sim signoff/pyrtic.toml supply_en
---corner CORNER --samples 0 --at coarse=0,1 -j 2 --out build/supply_CORNER``
-for each corner. The following table gives them for each range at each corner.
+not included. The figures are from revision 5dbb8e9, built with ``make ctrl
+layout`` and run with ``signoff sim signoff/pyrtic.toml supply_en --corner
+tt,ss_cold,ff_hot --samples 0 --at coarse=0,1 -j 3``. The following table gives them for each range at each corner.
 
 ===========================  =======  =========  ============  ==============  ===========  =============
 Figure                       tt fine  tt coarse  ss_cold fine  ss_cold coarse  ff_hot fine  ff_hot coarse
 ===========================  =======  =========  ============  ==============  ===========  =============
-wake, vdd (uA)               719.2    627.1      531.6         466.2           933.7        821.3
-wake, vdrv (uA)              6.16     6.16       4.33          4.33            9.28         9.28
-conversion cycle, vdd (uA)   745.4    660.2      632.2         550.2           882.5        791.1
-conversion cycle, vdrv (uA)  4.56     4.56       2.83          2.83            7.62         7.62
-armed, vdd (uA)              624.0    544.8      534.3         458.1           734.0        651.9
-armed, vdrv (uA)             4.56     4.56       2.83          2.83            7.63         7.63
-armed, drift of vdd (uA)     +0.09    +1.35      +0.03         -1.05           +0.28        +0.74
-armed power (uW)             754.3    659.3      580.1         497.8           978.9        870.5
-cycle power (uW)             899.9    797.7      685.8         597.3           1175.0       1054.3
-cycle length (ns)            102.5    187.5      102.5         187.5           97.5         182.5
-cycle energy (pJ)            92.2     149.6      70.3          112.0           114.6        192.4
-wake, en to ready (ns)       109.6    109.6      109.9         109.9           106.9        106.9
-delay at the pins (ns)       1.989    39.995     1.962         39.955          2.014        40.014
+wake, vdd (uA)               748.1    656.8      553.6         488.7           964.7        852.9
+wake, vdrv (uA)              6.19     6.19       4.34          4.34            9.33         9.33
+conversion cycle, vdd (uA)   776.0    689.1      653.4         568.9           918.2        824.2
+conversion cycle, vdrv (uA)  4.56     4.56       2.83          2.83            7.62         7.61
+armed, vdd (uA)              654.5    574.3      555.4         478.6           765.2        684.1
+armed, vdrv (uA)             4.56     4.56       2.83          2.83            7.64         7.63
+armed, drift of vdd (uA)     -0.49    -0.38      +0.00         +0.03           +0.48        +0.42
+armed power (uW)             790.9    694.6      602.9         519.9           1020.1       913.1
+cycle power (uW)             936.6    832.3      708.7         617.5           1222.1       1098.0
+cycle length (ns)            102.5    187.5      102.5         190.0           97.5         185.0
+cycle energy (pJ)            96.0     156.1      72.6          117.3           119.2        203.1
+wake, en to ready (ns)       109.6    109.6      110.0         110.0           106.9        106.9
+delay at the pins (ns)       1.998    40.214     1.987         40.473          1.995        40.150
 count read                   14       33         14            33              13           32
 ovr                          0        1          0             1               0            0
 ===========================  =======  =========  ============  ==============  ===========  =============
@@ -302,9 +300,9 @@ not accuracy figures.
 
 The mirror bank holds its currents within 3.8 percent of nominal at every
 corner (ratio bench, Section 5.2), so these figures scale little with the
-process corner beyond the logic's own current. The wake current lies 95 uA
-above the armed current at tt and 200 uA above it at ff_hot, and at ss_cold
-it is no higher. The iref pin comes down from the bench supply after enable
+process corner beyond the logic's own current. The wake current lies 94 uA
+above the armed current at tt and 200 uA above it at ff_hot in the fine
+range, and at ss_cold within 10 uA of it. The iref pin comes down from the bench supply after enable
 and holds nbias above its final level for the first few tens of
 nanoseconds, so every bias leg runs high then.
 
@@ -315,17 +313,17 @@ Converting continuously, with each pair of edges arriving at ready, it draws
 the cycle power at f = 1 / t_cycle. The following table gives both for each
 range at each corner, for the conversions of the table above. With en raised
 for each conversion instead, the average at 10 kS/s of 40 ns coarse
-conversions is the power bench's 1.93 uW at tt (Section 5.2).
+conversions is the power bench's 2.17 uW at tt (Section 5.2).
 
 =======  =============  ==========================  ===============  ======================
 Corner   Range, delay   en held high, 10 kS/s (uW)  continuous (uW)  continuous rate (MS/s)
 =======  =============  ==========================  ===============  ======================
-tt       fine, 2 ns     754.5                       899.9            9.76
-tt       coarse, 40 ns  659.6                       797.7            5.33
-ss_cold  fine, 2 ns     580.2                       685.8            9.76
-ss_cold  coarse, 40 ns  498.0                       597.3            5.33
-ff_hot   fine, 2 ns     979.1                       1175.0           10.26
-ff_hot   coarse, 40 ns  870.9                       1054.3           5.48
+tt       fine, 2 ns     791.1                       936.6            9.76
+tt       coarse, 40 ns  694.9                       832.3            5.33
+ss_cold  fine, 2 ns     603.0                       708.7            9.76
+ss_cold  coarse, 40 ns  520.1                       617.5            5.26
+ff_hot   fine, 2 ns     1020.3                      1222.1           10.26
+ff_hot   coarse, 40 ns  913.4                       1098.0           5.41
 =======  =============  ==========================  ===============  ======================
 
 5.4 Input range

@@ -75,7 +75,7 @@ rising) and with swap = 1 and fall2 = 1 (vin2 falling to vin1 rising). A stop ed
 between arming and the start edge is never read as a count. In the delay mode it sets ovr, since
 there it means shoot-through, and in the other modes it is ignored and the window waits for the
 next stop edge. The average power of the results table holds when en is cycled once per conversion,
-wake included, as the power bench does. With en held high the monitor draws 0.46 to 0.74 mA from vdd while armed and up to 0.93 mA during wake (supply_en bench), and the
+wake included, as the power bench does. With en held high the monitor draws 0.48 to 0.77 mA from vdd while armed and up to 0.96 mA during wake (supply_en bench, revision 5dbb8e9), and the
 datasheet gives that current for each range at each corner.
 
 ## 4 Results

@@ -135,7 +135,10 @@ def complete(figures, elided, runs_folder, point):
     """Add the figures that signoff sim left out, from the run's log."""
     if runs_folder is None:
         raise Unreadable(f"{point}: {elided} figures left out and no run folder to read them from")
-    log = runs_folder / re.sub(r"[^\w.+-]", "_", point) / "run.log"
+    folder = runs_folder / re.sub(r"[^\w.+-]", "_", point)
+    log = folder / "run.log"
+    if not log.exists() and (folder / "command.log").exists():
+        log = folder / "command.log"    # a command bench's output
     try:
         printed = logged(log.read_text(errors="replace"))
     except OSError as error:

@@ -377,21 +377,24 @@ inputs 0.3 V lower, which every sign-off run at ff_hot includes.
 6 Typical performance
 =====================
 
-The following table gives the fine-range count of a delay at tt (sweep,
-Section 1). The run at 0.5 ns was voided by signoff sim because the idle gate of
-the steering pair never crossed mid-supply, and its count is the one the bench
-read at done.
+The following table gives the fine-range count of a delay at tt (record "Pyrtic
+delay sweep and hold node", Section 1, `make sweep-delay` on revisions
+5dbb8e9, df50265 and 5368336, whose circuit, benches and configuration are the
+same, and whose circuit and benches are those of CI d257803; this is the run
+sweep below). The run at
+0.5 ns was voided by signoff sim because the idle gate of the steering pair
+never crossed mid-supply, and its count is the one the bench read at done.
 
 ===========  =====  ===========
 tdelay (ns)  count  error (LSB)
 ===========  =====  ===========
-0.5          2      -1.20
-1.0          7      +0.60
-1.5          10     +0.40
-2.0          13     +0.20
+0.5          2      -1.23
+1.0          7      +0.64
+1.5          11     +1.40
+2.0          14     +1.10
 2.5          17     +1.00
-3.0          20     +0.80
-3.5          23     +0.60
+3.0          20     +0.74
+3.5          23     +0.55
 ===========  =====  ===========
 
 The following table gives the 2 ns delay at tt with vdd or the temperature
@@ -400,11 +403,11 @@ moved (sweep, Section 2). vdd is set alone, so vdrv stays at 1.2 V.
 ============  =====  ===========
 condition     count  error (LSB)
 ============  =====  ===========
-1.08 V, 27 C  13     +0.20
-1.2 V, 27 C   13     +0.20
-1.32 V, 27 C  13     +0.20
-1.2 V, -40 C  14     +1.20
-1.2 V, 85 C   13     +0.20
+1.08 V, 27 C  14     +1.16
+1.2 V, 27 C   14     +1.10
+1.32 V, 27 C  14     +1.14
+1.2 V, -40 C  14     +1.09
+1.2 V, 85 C   14     +1.25
 ============  =====  ===========
 
 The following table gives the hold node and the window at the three corners
@@ -415,26 +418,28 @@ figures meets its budget, and they are on the pending list.
 ================  ======  ======  =======  ======
 Figure            Budget  tt      ss_cold  ff_hot
 ================  ======  ======  =======  ======
-vhold_drift_mv    1       3.43    3.76     2.74
-reset_offset_mv   1       2.83    2.11     3.99
-window_skew_ps    30      56.9    117.5    47.9
-rounding_ns       1.25    0.246   -0.581   0.576
-cmp_eod kick_mv   1       -0.565  +0.747   -0.237
-cmp_eod lag_ns    0.3     0.262   0.296    0.254
+vhold_drift_mv    1       2.58    2.94     3.78
+reset_offset_mv   1       3.64    3.74     3.04
+window_skew_ps    30      53.0    81.8     32.6
+rounding_ns       1.25    0.215   -0.584   0.567
+cmp_eod kick_mv   1       -0.573  +0.850   -0.226
+cmp_eod lag_ns    0.3     0.274   0.293    0.254
 ================  ======  ======  =======  ======
 
 7 Shortest delay and pulse
 ==========================
 
 On the extracted core at tt, 1.0 ns is the shortest delay of the sweep read
-within 1 LSB (7, +0.60 LSB), and 0.5 ns reads 2 (-1.20 LSB) in a run that
-signoff sim voided (sweep, Section 1). On the core's schematic, 0.5 ns
-reads 3, 2 and 3 at tt, ss_cold and ff_hot (-0.2, -1.2 and -0.2 LSB), and 0.2
-ns reads 0 at every corner with no overrange, because the 127 to 162 ps window
-between the comparator outputs never opens the steering pair (pending list,
-short_delay). Fine-range pulses read within 1 LSB from 1.371 ns at the pin at
-tt, 1.797 ns at ss_cold and 1.128 ns at ff_hot, against 0.5 ns (record
-"Fine-range pulse widths", revision dbf9f8b). This row is not met.
+within 1 LSB (7, +0.64 LSB), and 0.5 ns reads 2 (-1.23 LSB) in a run that
+signoff sim voided (sweep, Section 1). Before the edge selection, on the
+core's schematic, 0.5 ns read 3, 2 and 3 at tt, ss_cold and ff_hot (-0.2, -1.2
+and -0.2 LSB), and 0.2 ns read 0 at every corner with no overrange, because
+the 127 to 162 ps window between the comparator outputs never opens the
+steering pair (pending list, short_delay). Fine-range pulses read within 1 LSB
+from 1.371 ns at the pin at tt, 1.797 ns at ss_cold and 1.128 ns at ff_hot,
+against 0.5 ns (record "Fine-range pulse widths", revision dbf9f8b, before the
+edge selection; not rerun, since the comparators are unchanged). This row is
+not met.
 
 8 Area
 ======

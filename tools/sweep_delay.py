@@ -26,7 +26,8 @@ LIMITS = ROOT / "signoff" / "pyrtic.limits.toml"
 RUNS = "build/sweep_delay"
 OUTPUT = ROOT / "doc" / "delay_sweep.rst"
 NUMBERS = ROOT / "doc" / "delay_sweep.csv"
-CIRCUIT = ["cells", "benches", "signoff", "layout", "rtl"]
+# the pending list is read by nothing that runs
+CIRCUIT = ["cells", "benches", "signoff", "layout", "rtl", ":(exclude)signoff/pending"]
 
 # -----------------------------------------------------------------------------
 # Points

@@ -374,9 +374,12 @@ not built yet, so they stay open.
      - none yet
    * - 35
      - CI moves past the 30-minute aim
-     - The slewed-node fixture delay, and the fine-tap fault on the ratio
-       bench
-     - the closing CI run, @CITIME@
+     - The slewed-node fixture delay, the fine-tap fault on the ratio
+       bench, and the core's configuration run beside the whole circuit's
+     - the closing clean-clone CI run, of revision 6e3d82c: 44 minutes 21
+       seconds on 8 cores (specification group 2,451 s, faults 193 s),
+       against 59 minutes 32 seconds at e523299; over the 30-minute aim
+       (pending list, run_time)
    * - 36
      - The start and stop comparators' delays differ by about 80 ps sigma
      - Not repaired, with finding 31. The cmp_ct bench now prints decision_ns (0.545, 0.717 and 0.497 ns) and the pair difference

@@ -132,7 +132,11 @@ layout"). Its area, core.area_um2, is 43,925 um2. In the same CI run it ended in
 and LVS clean, core_ratio_mismatch 0.83 % at worst over 30 samples at tt on the extracted core,
 and the layout fault failing LVS. The pyrtic configuration ended in SIGNOFF OPEN, with every
 failed row on the pending list. That CI run took 49 minutes 12 seconds on 8 cores (specification
-group 2,491 s, faults 204 s, then the core's configuration). @CITIME@
+group 2,491 s, faults 204 s, then the core's configuration). The closing clean-clone CI run, of
+revision 6e3d82c, whose circuit and benches are those of d257803, read the same figures and took
+44 minutes 21 seconds on 8 cores (specification group 2,451 s, faults 193 s), with the core's
+configuration run beside the whole circuit's. That is within the project's 45 minutes and over
+the specification's aim of 30 (pending list, run_time).
 
 The block benches were also run where the supply and temperature ranges cross the sign-off
 corners (`make crossings`, outside CI, record "Pyrtic block benches at crossings", before the

@@ -450,9 +450,17 @@ d257803).
 9 Figures
 =========
 
-The core's layout is shown below, drawn from build/gds/core.gds.
+The core's layout is shown below, drawn from build/gds/core.gds of revision
+e7d3f55 by `make layout-plot`.
 
 .. image:: core_layout.png
+
+The three plots below are not yet redrawn from the present sweeps. `make
+plots` draws them from doc/delay_sweep.csv and doc/model_transfer.csv, and
+needs matplotlib, which this machine lacks; they show the delay sweep of
+revisions acdbd23 and d822ddb and the model sweep of revision d3ee81e, before
+the edge selection, when the 2 ns delay read 13 at tt. The tables of Sections
+6 and 10 give the present figures.
 
 The fine-range transfer at tt on transistors (sweep) and on the model (record
 "Pyrtic model sweep"), with the ideal line and the error in LSB, is shown
@@ -502,5 +510,5 @@ analysis and its devices are silent in transient. It takes the input-referred
 noise of the comparators and of the core over their bandwidth and divides it
 by the slope that each one sees. The model's sweeps at the supply and
 temperature ends and the jitter against the input edge rate are in the record
-"Pyrtic model sweep". At 1.08 V the model reads 14 where the transistors read
-13, 1 LSB apart.
+"Pyrtic model sweep". At 85 C the model reads 13 where the transistors read
+14, 1 LSB apart.

@@ -204,29 +204,36 @@ read 13, 14 and 13 on both sides.
 
 The following table compares the model's fine-range transfer at tt with
 the transistor delay sweep (record "Pyrtic delay sweep and hold node", runs
-of revisions acdbd23 and d822ddb). The model's codes are from signoff sim of
-the model_sweep bench at tt on revision 4e0338e, whose model and decks are
-those of the runs above, and are given at the crossing.
+of revisions 5dbb8e9, df50265 and 5368336, whose circuit and benches are
+those of the CI run above). The model's codes are from `make model-sweep` on
+revision e7d3f55, whose model and decks are those of the runs above (record
+"Pyrtic model sweep"). Both codes are given at the crossing, without
+cmp_eod's lag: the model's transfer holds the lag, and its 0.026 LSB at tt
+(model code less crossing code in the table of Section 5) is taken off every
+point. The counts are the rounded codes with the lag, as count() and the
+benches compute them.
 
 ===========  ==========  ===========  ===========  ==========
 Delay (ns)   Model code  Model count  code_analog  Transistor
                                                    count
 ===========  ==========  ===========  ===========  ==========
-1.0          6.451       6            6.670        7
-1.5          10.176      10           10.021       10
-2.0          13.411      13           13.479       13
-2.5          16.622      17           16.571       17
-3.0          19.693      20           19.917       20
-3.5          22.397      22           22.896       23
+1.0          6.586       7            6.763        7
+1.5          10.284      10           10.640       11
+2.0          13.512      14           13.739       14
+2.5          16.727      17           16.713       17
+3.0          19.782      20           20.138       20
+3.5          22.480      23           22.958       23
 ===========  ==========  ===========  ===========  ==========
 
-Over these six delays the model's INL is 0.38 LSB and the transistors' 0.18
-LSB. The model falls 0.50 LSB short at 3.5 ns, where its charge curve, read
-to 3.0 ns, is extended with its last slope and its injection and pair terms
-are held at their 3 ns values. The whole circuit's window skew does not grow
-steadily with the delay (79.2 ps at 3.0 ns and 35.0 ps at 3.5 ns in the
-record), and the model holds the core windows' trend, so a sweep point can
-differ by up to about 0.5 LSB from the model while the 2 ns point agrees.
+Over these six delays the model's INL is 0.37 LSB and the transistors' 0.36
+LSB, and both gains lie within 0.8 percent of one code a LSB (-0.7 and +0.4
+percent). The model reads 0.01 to 0.48 LSB below the transistors, most at
+1.5, 3.0 and 3.5 ns, and its count differs at 1.5 ns, where the
+transistors' code lies 0.14 LSB above the rounding point. The whole
+circuit's window skew does not grow steadily with the delay (65.0 ps at 1.5
+ns, 53.0 ps at 2 ns and 81.7 ps at 3.0 ns in the record), while the model
+holds the core windows' trend, so a sweep point can differ by up to about
+0.5 LSB from the model while the 2 ns point agrees.
 
 Below 1 ns the model follows the core windows deck. At tt it reads 0.2 and
 0.3 ns as 0 and 0.5 ns as 2, as the transistors do (0.2 ns on the
@@ -234,7 +241,7 @@ schematic, 0.5 ns on the extracted core, where the run's window measure
 found no opening). Between the longest window that leaves the steering
 pair part way (0.7 ns at tt, 1 ns at ss_cold, 0.5 ns at ff_hot) and the
 shortest that switches it, no core window was run, and the model draws a
-straight line. model_inl over 0.2 to 3.9 ns is 1.04 to 1.51 LSB, most of it
+straight line. model_inl over 0.2 to 3.9 ns is 1.23 to 1.50 LSB, most of it
 from the dead zone of the short windows, and the stretch limit of 1 LSB is
 missed at each corner run.
 

@@ -436,10 +436,10 @@ core's schematic, 0.5 ns read 3, 2 and 3 at tt, ss_cold and ff_hot (-0.2, -1.2
 and -0.2 LSB), and 0.2 ns read 0 at every corner with no overrange, because
 the 127 to 162 ps window between the comparator outputs never opens the
 steering pair (pending list, short_delay). Fine-range pulses read within 1 LSB
-from 1.371 ns at the pin at tt, 1.797 ns at ss_cold and 1.128 ns at ff_hot,
-against 0.5 ns (record "Fine-range pulse widths", revision dbf9f8b, before the
-edge selection; not rerun, since the comparators are unchanged). This row is
-not met.
+from 1.351 ns at the pin at tt, 1.780 ns at ss_cold and 1.100 ns at ff_hot,
+against 0.5 ns (record "Fine-range pulse widths", `make sweep-pulse` on
+revision e0e6991, whose circuit and benches are those of CI d257803). This row
+is not met.
 
 8 Area
 ======

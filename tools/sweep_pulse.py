@@ -218,8 +218,11 @@ def event_path(corner, width):
     times = {"lead": first(pin, "rise"), "trail": first(pin, "fall"),
              "start": first(start, "rise"), "stop_fall": first(stop, "fall")}
     times["stop_rise"] = first(stop, "rise", times["stop_fall"] or ready)
-    times["middle_fall"] = first(middle, "fall")
-    times["middle_rise"] = first(middle, "rise", times["middle_fall"] or ready)
+    # ctrl gates an output that was already high at arming until it has
+    # fallen once, so stop_mid may rest low through the leading edge; the
+    # stop edge has passed the first delay cell when stop_mid rises after
+    # stop_evt's fall.
+    times["middle_rise"] = first(middle, "rise", times["stop_fall"] or ready)
     times["open"] = first(window, "rise")
     times["close"] = first(window, "fall", times["open"] or ready)
     times["listen_off"] = first(edges(waves, "xtb.xdut.xctrl.listen", vmid, ready), "fall")

@@ -1,8 +1,8 @@
 * =============================================================================
-* delay.spice                     delay-mode conversion at the fine range
+* delay.spice                     delay-mode conversion, whole circuit
 * =============================================================================
-* Shared by the delay benches. The deck that includes it sets tdelay, lsb,
-* ten, tlaunch, the edge selection (fall1, fall2, swap) and stopfirst, which
+* Shared by the delay benches. The deck that includes it sets tdelay, coarse,
+* lsb, ten, tlaunch, the edge selection (fall1, fall2, swap) and stopfirst, which
 * sends the stop edge tdelay ahead of the start.
 
 * supplies; the bench's own drivers sit on separate rails
@@ -13,11 +13,11 @@ vbench vbn   0 {vdd}
 vdrvb  vdrvb 0 {vdrv}
 vbrst  brst  0 pwl(0 0 0.5n 0 0.6n {vdd})
 
-* host pins: delay mode, fine range
+* host pins: delay mode, range from coarse
 ven    enin  0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
 vm1    mode1 0 {vdd}
 vm0    mode0 0 {vdd}
-vrng   range 0 0
+vrng   range 0 {vdd*coarse}
 
 * edges launched at ready, the second one 2.0 ns later
 * A tlaunch above 0 holds them until that time, long after ready, to tell
@@ -48,8 +48,9 @@ xtb    cnt done ovr ready vin1 vin2 enin mode1 mode0 range vdd vdrv vbn vss benc
 
 * The run stops where done falls, so a full-scale count still ends in time.
 .param tsim='tlaunch > 0 ? tlaunch + 230n : 340n'
+.param tmax=50p
 .csparam tsim={tsim}
-.tran 100p {tsim} 0 100p
+.tran {tmax} {tsim} 0 {tmax}
 .save v(cnt) v(done) v(ovr) v(ready) v(vin1) v(vin2) v(xtb.en) v(xtb.clk)
 +     v(xtb.xdut.vcap) v(xtb.xdut.vhold) v(xtb.xdut.rst) v(xtb.xdut.eod) v(xtb.xdut.eod_clk)
 +     v(xtb.xdut.start_evt) v(xtb.xdut.stop_evt) v(xtb.xdut.xcore.xtvc_gchg) v(xtb.xdut.xcore.xtvc_gidl)

@@ -10,7 +10,7 @@ Pyrtic 2.0 ns dead time from vin1 falling to vin2 rising, fine range
 .include build/ctrl/ctrl.spice
 .include benches/fixture.spice
 
-.param tdelay=2n lsb=156.25p ten=2n tlaunch=0 stopfirst=0 fall1=1 fall2=0 swap=0
+.param tdelay=2n coarse=0 lsb=156.25p ten=2n tlaunch=0 stopfirst=0 fall1=1 fall2=0 swap=0
 .csparam tdelay={tdelay} lsb={lsb} ten={ten} vmid={vdd/2}
 .csparam fall1={fall1} fall2={fall2} swap={swap} stopfirst={stopfirst}
 

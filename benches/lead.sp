@@ -35,7 +35,8 @@ xe2    vin2 trig2 vdrvb vss bench_edge
 xtb    cnt done ovr ready vin1 vin2 enin mode1 mode0 range vdd vdrv vbn vss bench_dut
 
 .options reltol=1e-4
-.tran 100p 330n 0 100p
+.param tmax=50p
+.tran {tmax} 330n 0 {tmax}
 .save v(cnt) v(done) v(ovr) v(ready) v(vin1) v(vin2)
 
 .control

@@ -49,7 +49,8 @@ xr2    vin2 q4d vdrvb vss bench_ramp trise={trise}
 
 xtb    cnt done ovr ready vin1 vin2 enin mode1 mode0 range vdd vdrv vbn vss bench_dut
 
-.tran 100p 500n 0 100p
+.param tmax=50p
+.tran {tmax} 500n 0 {tmax}
 .save v(q4) v(cnt) v(done) v(ovr) v(ready) v(vin1) v(vin2) v(xtb.xdut.vcap) v(xtb.xdut.vhold)
 +     v(xtb.xdut.xcore.xtvc_gchg) v(xtb.xdut.xcore.xtvc_gidl)
 

@@ -54,7 +54,8 @@ xe2    vin2 tstop  vdrvb vss bench_edge
 
 xtb    cnt done ovr ready vin1 vin2 enin mode1 mode0 range vdd vdrv vbn vss bench_dut
 
-.tran 100p 600n 0 100p
+.param tmax=50p
+.tran {tmax} 600n 0 {tmax}
 .save v(cnt) v(done) v(ovr) v(ready) v(vin1) v(vin2)
 
 .control

@@ -41,7 +41,8 @@ rvin2  vin2  0 1k
 
 xtb    cnt done ovr ready vin1 vin2 enin mode1 mode0 range vdd vdrv vbn vss bench_dut
 
-.tran 100p 180n 0 100p
+.param tmax=50p
+.tran {tmax} 180n 0 {tmax}
 .save v(cnt) v(done) v(ovr) v(vin1)
 
 .control

@@ -40,7 +40,8 @@ xe2    vin2  trig2 vdrvb vss bench_edge
 
 xtb    cnt done ovr ready vin1 vin2 enin mode1 mode0 range vdd vdrv vbn vss bench_dut
 
-.tran 100p {tsim} 0 100p
+.param tmax=50p
+.tran {tmax} {tsim} 0 {tmax}
 .save i(vdd) i(vdrv) v(xtb.en) v(ready) v(done) v(cnt) v(ovr) v(vin1) v(vin2)
 +     v(xtb.xdut.vcap)
 

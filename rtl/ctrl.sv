@@ -218,16 +218,22 @@ module ctrl (
       overrange <= full_scale || !listen;
     end
 
-  // discharge and latch clear on the falling edge
-  logic discharge_q, clear_q;
+  // discharge and latch clear
+  // The discharge starts on the rising edge that enters DIS_START, a whole
+  // period ahead of the first comparator clock. The sink's driver in the core
+  // takes 1.2 to 2.1 ns, so the sink switches about half a period before that
+  // clock, which is the rounding point of the count.
+  logic discharge_q, clear_q, discharging;
 
-  always_ff @(negedge clk or negedge reset_n)
+  assign discharging = state == DIS_START || (state == DISCHARGE && counting);
+
+  always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       discharge_q <= 1'b0;
       clear_q     <= 1'b0;
     end else begin
-      discharge_q <= state == DIS_START || state == DISCHARGE;
-      clear_q     <= state == HOLD2;
+      discharge_q <= state == HOLD2 || discharging;
+      clear_q     <= state == HOLD1;
     end
 
   // ---------------------------------------------------------------------------
@@ -333,7 +339,9 @@ module ctrl (
   // ---------------------------------------------------------------------------
   // cmp_eod clock
   // ---------------------------------------------------------------------------
-  (* keep *) sg13g2_lgcp_1 eod_clock_gate (.CLK(clk), .GATE(discharge_q), .GCLK(eod_clk));
+  // The gate closes with the last counted sample, so every comparator clock
+  // falls inside dis.
+  (* keep *) sg13g2_lgcp_1 eod_clock_gate (.CLK(clk), .GATE(discharging), .GCLK(eod_clk));
 
   // ---------------------------------------------------------------------------
   // Outputs

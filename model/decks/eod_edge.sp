@@ -40,15 +40,14 @@ vhold   vhold 0  {vref}
 
 vck     ckin  0  pulse(0 {vdd} {t0} 50p 50p {tclk/2-50p} {tclk})
 xbck    clk   ckin  vbn vss  sg13g2_buf_4
-xckn    clkn  clk   vbn vss  sg13g2_inv_1
 
-* clear, then act from the falling edge, as ctrl starts the discharge
+* clear, then act from the rising edge, as ctrl starts the discharge
 vclr    clrn  0  pwl(0 {vdd} 6.5n {vdd} 6.6n 0 9n 0 9.1n {vdd})
 vact    actn  0  pwl(0 {vdd} 9n {vdd} 9.1n 0)
 xclrr   clrr  clrn  vbn vss  sg13g2_inv_1
 xactr   actr  actn  vbn vss  sg13g2_inv_1
-xclrf   clear clkn  clrr brst vbn vss  sg13g2_dfrbpq_1
-xactf   act   clkn  actr brst vbn vss  sg13g2_dfrbpq_1
+xclrf   clear clk   clrr brst vbn vss  sg13g2_dfrbpq_1
+xactf   act   clk   actr brst vbn vss  sg13g2_dfrbpq_1
 
 * -----------------------------------------------------------------------------
 * Cases, crossing 0.5 ns before to 0.88 ns after the reference edge

@@ -24,7 +24,6 @@ vbrst   brst  0  pwl(0 0 0.5n 0 0.6n {vdd})
 
 xclk    clk   vbn  vss  bench_clock
 xiref   iref  vbn  vss  bench_iref
-xclkn   clkn  clk  vddl vss  sg13g2_inv_1
 
 * -----------------------------------------------------------------------------
 * Enable, reset and listen; the sources carry the inverse
@@ -64,15 +63,15 @@ xwin    chg  start_seen listen stop_open vddl vss  sg13g2_and3_1
 cw6     chg  vss  10f
 
 * -----------------------------------------------------------------------------
-* Discharge start on the falling edge, comparator clock through the gate
+* Discharge start on the rising edge, comparator clock through the gate
 * -----------------------------------------------------------------------------
 vdisr   disrn 0  pwl(0 {vdd} {tdreq} {vdd} {tdreq+100p} 0)
 vclrr   clrrn 0  pwl(0 {vdd} {tdreq-tclk} {vdd} {tdreq-tclk+100p} 0 {tdreq} 0
 +                    {tdreq+100p} {vdd})
 xdisr   disr  disrn vddl vss  sg13g2_inv_1
 xclrr   clrr  clrrn vddl vss  sg13g2_inv_1
-xdisf   dis   clkn  disr brst vddl vss  sg13g2_dfrbpq_1
-xclrf   clear clkn  clrr brst vddl vss  sg13g2_dfrbpq_1
+xdisf   dis   clk   disr brst vddl vss  sg13g2_dfrbpq_1
+xclrf   clear clk   clrr brst vddl vss  sg13g2_dfrbpq_1
 xgate   eod_clk clk dis  vddl vss       sg13g2_lgcp_1
 cw5     eod_clk vss  10f
 cw7     dis     vss  10f

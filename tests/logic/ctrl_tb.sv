@@ -149,18 +149,25 @@ module ctrl_tb;
   bit      eod_stuck = 1'b0;
   real     eod_lead = -1.0;
 
+  // The sink switches half a period after dis rises, about as long as the
+  // core's driver takes at tt (1.16 ns), so the first sample falls half a
+  // period after it.
+  logic sink = 1'b0;
+
+  always @(dis) sink <= #(TCLK / 2) dis;
+
   function automatic real vcap_now();
     return vcap + slope * ($realtime - last_update);
   endfunction
 
-  always @(chg or dis or rst or en or coarse) begin
+  always @(chg or sink or rst or en or coarse) begin
     vcap        = vcap_now();
     last_update = $realtime;
     if (rst !== 1'b0 || !en) vcap = VBASE;
     slope = 0.0;
     if (rst === 1'b0 && en) begin
       if (chg === 1'b1) slope += (coarse ? 8.0 : 80.0) * 1.0e-3 / CAP_PF;
-      if (dis === 1'b1) slope -= (coarse ? 4.0 : 5.0) * 1.0e-3 / CAP_PF;
+      if (sink === 1'b1) slope -= (coarse ? 4.0 : 5.0) * 1.0e-3 / CAP_PF;
     end
   end
 
@@ -221,7 +228,7 @@ module ctrl_tb;
 
   always @(posedge dis) begin
     dis_rise = $realtime;
-    check(clk === 1'b0, "discharge did not start on a falling clock edge");
+    check(clk === 1'b1, "discharge did not start on a rising clock edge");
     check(clear_rise > dis_rise - TCLK - 0.01 && clear_rise < dis_rise - TCLK + 0.01,
           "eod_clr did not precede the discharge by one clock");
     #0.01 check(eod_clr === 1'b0, "eod_clr still high after the discharge started");

@@ -56,11 +56,14 @@ rsrc   drv  pin  1k
 * transmission line, whose breakpoints follow every slope change at its
 * input, and no XSPICE bridge, which doubled the whole-circuit runs. trig
 * must stay put for 2 td after each edge, as every bench's launch does.
+* The output's tanh spans 10 ps of the slewed node at any td, so the edge
+* leaves as fast as the first one; a fixed width made it 0.6 ns long at
+* 4 ns and the pins 63 ps further apart at ss_cold.
 .subckt bench_delay out trig vss params: td=2n
 btgt   tgt  vss  v = {vdd} * 0.5 * (1 + tanh((v(trig) - {vdd/2}) / 0.02))
 bchg   vss  r    i = 1p * {vdd} / (2 * {td}) * tanh((v(tgt) - v(r)) / 0.01)
 cint   r    vss  1p
-bout   out  vss  v = {vdd} * 0.5 * (1 + tanh((v(r) - {vdd/2}) / 0.02))
+bout   out  vss  v = {vdd} * 0.5 * (1 + tanh((v(r) - {vdd/2}) / {10p * vdd / (2 * td)}))
 .ends bench_delay
 
 * monitor under test with its clock, reference and host buffers

@@ -214,13 +214,13 @@ TVC_CELLS = [
     ("xtvc.xchb",  "sg13g2_inv_1",   {"Y": "chgb", "A": "chg"}),
     ("xtvc.xcht",  "sg13g2_inv_1",   {"Y": "chgt", "A": "chgb"}),
     ("xtvc.xchf",  "sg13g2_inv_1",   {"Y": "chgf", "A": "chgp"}),
-    ("xtvc.xgchg", "sg13g2_nor2_1",  {"Y": "gchg", "A": "chgt", "B": "gidl"}),
-    ("xtvc.xgidl", "sg13g2_nor2_1",  {"Y": "gidl", "A": "chgf", "B": "gchg"}),
+    ("xtvc.xgchg", "sg13g2_nor2_2",  {"Y": "gchg", "A": "chgt", "B": "gidl"}),
+    ("xtvc.xgidl", "sg13g2_nor2_2",  {"Y": "gidl", "A": "chgf", "B": "gchg"}),
     ("xtvc.xdisb", "sg13g2_inv_1",   {"Y": "disb", "A": "dis"}),
     ("xtvc.xdist", "sg13g2_inv_1",   {"Y": "dist", "A": "disb"}),
     ("xtvc.xdisf", "sg13g2_inv_1",   {"Y": "disf", "A": "disp"}),
-    ("xtvc.xgdis", "sg13g2_nand2_1", {"Y": "gdis", "A": "disf", "B": "gnds"}),
-    ("xtvc.xgnds", "sg13g2_nand2_1", {"Y": "gnds", "A": "dist", "B": "gdis"}),
+    ("xtvc.xgdis", "sg13g2_nand2_2", {"Y": "gdis", "A": "disf", "B": "gnds"}),
+    ("xtvc.xgnds", "sg13g2_nand2_2", {"Y": "gnds", "A": "dist", "B": "gdis"}),
     ("xtvc.xrstb", "sg13g2_inv_1",   {"Y": "rstb", "A": "rst"}),
     ("xtvc.xrstd", "sg13g2_inv_1",   {"Y": "rstd", "A": "rstb"}),
     ("xtvc.xrsx",  "sg13g2_inv_1",   {"Y": "rstx", "A": "rstd"}),
@@ -395,6 +395,8 @@ CELL_PINS = {
     "sg13g2_inv_1":   {"A": (470, 1685, "up"), "Y": (970, 2500, "up")},
     "sg13g2_nor2_1":  {"A": (515, 1685, "up"), "B": (1410, 1685, "down"), "Y": (1410, 2700, "up")},
     "sg13g2_nand2_1": {"A": (1435, 1685, "up"), "B": (475, 1685, "up"), "Y": (960, 2600, "up")},
+    "sg13g2_nor2_2":  {"A": (940, 1685, "up"), "B": (1960, 1685, "down"), "Y": (1935, 2550, "up")},
+    "sg13g2_nand2_2": {"A": (1980, 1855, "up"), "B": (960, 1670, "up"), "Y": (1440, 2000, "up")},
 }
 
 
@@ -631,7 +633,7 @@ def main(path):
     drawing = Drawing()
     drawing.layout.read(STDCELL_GDS)
     kit = {name: drawing.layout.cell(name) for name in
-           ("sg13g2_inv_1", "sg13g2_nor2_1", "sg13g2_nand2_1")}
+           ("sg13g2_inv_1", "sg13g2_nor2_1", "sg13g2_nand2_1", "sg13g2_nor2_2", "sg13g2_nand2_2")}
 
     rows = [
         passive_row(drawing, "caps", CORE_CAPS + holdbuf_rows(HOLDBUF_LOAD)),

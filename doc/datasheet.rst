@@ -88,9 +88,12 @@ rail is up. ctrl samples mode and range, applies them at once and waits 40
 clocks while the biases, the ladder and the hold buffer settle. The edge pins
 are sampled with mode and range. It then arms
 the event flip-flops and asserts ready. The start event opens the window and the
-stop event closes it. After two clocks of hold the discharge starts on a falling
-clock edge, and the count is the number of rising-edge samples that saw the
-capacitor above the hold node. The result is given with a one-clock done pulse.
+stop event closes it. After two clocks of hold the discharge starts on a rising
+clock edge, and the count is the number of samples, one on each later rising
+edge, that saw the capacitor above the hold node. The sink's driver takes 0.7
+to 1.9 ns, so the sink switches about half a period ahead of the first sample
+and the count rounds to the nearest code. The result is given with a one-clock
+done pulse.
 
 The converter re-arms while en stays high, after 16 clocks when the range is
 unchanged and after 40 clocks when it changed. Mode and range are sampled at the
@@ -410,18 +413,25 @@ condition     count  error (LSB)
 1.2 V, 85 C   14     +1.25
 ============  =====  ===========
 
+The two tables above are of revisions 5dbb8e9 to 5368336, whose discharge
+started on the falling clock edge and whose benches ran on a 100 ps step;
+they are not redone for this revision, whose 2 ns delay reads 13 (+0.34 LSB)
+at tt (delay_2ns, signoff sim of revision f69adbc).
+
 The following table gives the hold node and the window at the three corners
-against the budgets of the error terms (sweep, Sections 3 and 4). The
-rounding interval is held to 1.25 ns within 60 ps. None of the delay_2ns
-figures meets its budget, and they are on the pending list.
+against the budgets of the error terms (delay_2ns, signoff sim of revision
+f69adbc), with cmp_eod's kick and lag from its own bench in the sweep (Section 4).
+The rounding interval is held to 1.25 ns within 60 ps. Every delay_2ns
+figure misses its budget and is on the pending list, and cmp_eod's meet
+theirs.
 
 ================  ======  ======  =======  ======
 Figure            Budget  tt      ss_cold  ff_hot
 ================  ======  ======  =======  ======
-vhold_drift_mv    1       2.58    2.94     3.78
-reset_offset_mv   1       3.64    3.74     3.04
-window_skew_ps    30      53.0    81.8     32.6
-rounding_ns       1.25    0.215   -0.584   0.567
+vhold_drift_mv    1       2.82    3.30     5.64
+reset_offset_mv   1       1.10    1.22     1.36
+window_skew_ps    30      44.3    90.4     45.4
+rounding_ns       1.25    1.62    0.91     1.93
 cmp_eod kick_mv   1       -0.573  +0.850   -0.226
 cmp_eod lag_ns    0.3     0.274   0.293    0.254
 ================  ======  ======  =======  ======
@@ -438,8 +448,12 @@ the 127 to 162 ps window between the comparator outputs never opens the
 steering pair (pending list, short_delay). Fine-range pulses read within 1 LSB
 from 1.351 ns at the pin at tt, 1.780 ns at ss_cold and 1.100 ns at ff_hot,
 against 0.5 ns (record "Fine-range pulse widths", `make sweep-pulse` on
-revision e0e6991, whose circuit and benches are those of CI d257803). This row
-is not met.
+revision e0e6991, before the discharge start moved to the rising edge). Those
+pulses have the edges of the delay benches' kit buffer, about 540 ps at the
+pin, and this row is not met. With 200 ps edges a 2 ns high pulse reads
++1.14, +2.51 and +0.10 LSB at tt, ss_cold and ff_hot (pulse_2ns, signoff sim
+of revision f69adbc), because the stop comparator's second decision comes
+late after a fast edge (comparator term +1.66 LSB at ss_cold).
 
 8 Area
 ======

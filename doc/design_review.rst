@@ -332,11 +332,13 @@ not built yet, so they stay open.
      - The core's wiring, not its circuit, sets the extracted errors (window,
        vhold drift, reset offset)
      - Open. A compact steering tile with abutted drivers and no router
-     - window_skew, hold_node and pulse_20ns on the pending list
+     - window_skew and hold_node on the pending list
    * - 28
      - The discharge start reaches the sink 1.16 to 2.06 ns after its clock
        edge, so the rounding point is the largest error term
-     - Open. Both paths from one balanced splitter through matched cells
+     - In part. The discharge starts a whole period ahead of the first
+       sample, which centres the rounding point over the corners; the
+       matched paths are not built
      - rounding_point on the pending list
    * - 29
      - The dead time of a half bridge cannot be read
@@ -385,6 +387,12 @@ not built yet, so they stay open.
      - Not repaired, with finding 31. The cmp_ct bench now prints decision_ns (0.545, 0.717 and 0.497 ns) and the pair difference
      - row cmp_pair_mismatch (project's own, 30 samples at tt): 158.0 ps at three sigma against 60 ps, on the pending list;
        delay_2ns_mismatch
+   * - 43
+     - A 2.0 ns delay read +2.11 LSB at ss_cold on a 50 ps step, hidden by the
+       benches' 100 ps step, and both range ends set ovr
+     - Discharge started a period ahead of the first sample, two-finger
+       steering gates (note "Count reading high at the slow corner")
+     - delay_2ns, pulse_2ns and range_end rows
 
 6 Recorded runs
 ===============

@@ -178,8 +178,10 @@ off, so supply_en's pins_ns is expected to read about 26 ps less.
 
 bench_delay now drives a 1 pF integrator from a tanh of its input with
 1 pA x vdd / (2 td) per volt of error, limited by a 10 mV tanh, and a second
-tanh of 20 mV width turns the integrator's crossing of vdd/2 into the output
-edge. Its input must stay put for 2 td after each edge, which every
+tanh turns the integrator's crossing of vdd/2 into the output edge. The
+second tanh spans 10 ps of the integrator's slew at any td. With a fixed
+20 mV width its edge took 0.6 ns at td = 4 ns and 3 ns at 20 ns, and the
+slow edge put the pins 63 ps further apart than 4 ns at ss_cold. Its input must stay put for 2 td after each edge, which every
 launching latch and pulse of the benches does (supply_en's pulse was
 lengthened to 2 tdelay + 20 ns for this). The delay benches pass both edges
 through a kit and2_1 of their own after the launch gate and the delay, so
@@ -208,6 +210,8 @@ both (error_lsb +1.10 and +1.42 against the interval at the pins, revision
 020dbdf, the same command with ``--corner tt`` and ``--corner ss_cold``). The
 difference comes from the monitor's own loads on vin1 and vin2. Without the
 second and2_1 the tanh edge reached the pins 2.0296 ns apart at ss_cold and
-the count read 15 (+2.01, revision 2b3f3de), so the 2 ns conversion at
-ss_cold sits near the boundary between 14 and 15 (pending list, rounding_point
-and window_skew).
+the count read 15 (+2.01, revision 2b3f3de). These figures were taken with
+the 20 mV output tanh and a 100 ps step. With the fixed-width edge and a
+50 ps step the pins are 21, 34 and 27 ps closer than td at tt, ss_cold and
+ff_hot (delay_2ns, signoff sim of revision f69adbc), since the second edge
+now reaches its and2_1 faster than the first.

@@ -221,7 +221,7 @@ module ctrl (
   // discharge and latch clear
   // The discharge starts on the rising edge that enters DIS_START, a whole
   // period ahead of the first comparator clock. The sink's driver in the core
-  // takes 1.2 to 2.1 ns, so the sink switches about half a period before that
+  // takes 0.7 to 1.9 ns, so the sink switches about half a period before that
   // clock, which is the rounding point of the count.
   logic discharge_q, clear_q, discharging;
 

@@ -39,6 +39,7 @@ Reference ladder settling at high vdrv                  inmux           the 1 mV
 Short pulses in pulse mode                              cmp_ct, ctrl    the stop comparator must fall and rise again before its event
 Charge window shortened by its driver                   tvc             one gate more on one side of the cross-coupled driver pair
 Rounding point of the discharge                         tvc, ctrl       first counted edge came before the sink switched at ss_cold
+Count reading high at the slow corner                   tvc, ctrl       sink ahead of the first sample, long window, hidden by a 100 ps step
 Shorted ports in the first core layout                  layout          each PCell column counted twice by the script
 Off-grid vias and short tracks in the core              layout          pin offsets between grid points, single-pin tracks too short
 Coupling onto vhold in the drawn core                   layout          the spines of vhold and vdump ran side by side

@@ -40,8 +40,10 @@ oscillation of the circuit.
 3 Fix
 =====
 
-Not mended. The benches launch from the kit flop as before (revision
-5dbb8e9), and the stopped sample is listed under delay_2ns_mismatch on the
-pending list with the samples that ran. A tighter reltol, which the kit's
-notes name as a help for this message, was not tried, because it lengthens
-every whole-circuit run.
+Not mended in the circuit or the solver. The benches launch from the kit flop
+as before (revision 5dbb8e9). With the 50 ps maximum step of revision
+f69adbc all 10 samples ran to their end and read -0.85 to +0.48 LSB
+(`signoff sim signoff/pyrtic.toml delay_2ns --corner tt --samples 10`). The
+stop follows the step sequence, so another step or circuit can bring it back.
+A tighter reltol, which the kit's notes name as a help for this message, was
+not tried, because it lengthens every whole-circuit run.

@@ -56,12 +56,16 @@ to 2 ns more would move the last decision past the edge that samples it, at
 one corner and not at the others. A single kit delay cell (about 0.8 ns at
 ss_cold) would already do so.
 
-4 Fix, not built
-================
+4 Fix
+=====
 
-Both paths must become short and alike: a discharge start of a few gates
-from the clock (a clock gate on the falling edge, held by the flop) into a
-driver whose nets are short in the layout, and a comparator clock through a
-replica of that driver. Until then the rounding point is listed in
-signoff/pending, and delay_2ns and pulse_20ns print it with its share of
-the error (rounding_lsb).
+The discharge now starts on the rising edge that enters the discharge, a
+whole period ahead of the first comparator clock, so the sink switches about
+half a period ahead of the first sample at every corner (design failure note
+"Count reading high at the slow corner"). The interval is 1.62, 0.91 and
+1.93 ns at tt, ss_cold and ff_hot, against 1.25 ns within 60 ps. Both paths
+must still become short and alike to meet that budget: a discharge start of
+a few gates from the clock into a driver whose nets are short in the layout,
+and a comparator clock through a replica of that driver. Until then the
+rounding point is listed in signoff/pending, and delay_2ns and pulse_20ns
+print it with its share of the error (rounding_lsb).

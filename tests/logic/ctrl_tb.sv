@@ -150,7 +150,7 @@ module ctrl_tb;
   real     eod_lead = -1.0;
 
   // The sink switches half a period after dis rises, about as long as the
-  // core's driver takes at tt (1.16 ns), so the first sample falls half a
+  // core's driver takes at tt (1.1 ns), so the first sample falls half a
   // period after it.
   logic sink = 1'b0;
 

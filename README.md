@@ -60,8 +60,10 @@ The following table lists the pins of the top cell pyrtic.
 When en rises, the header powers the logic rail, ctrl leaves reset once the rail is up, samples
 mode and range, applies them at once and waits 40 clocks while biases, ladder and hold buffer
 settle. It then arms the event flip-flops and asserts ready. The start event opens the window and
-the stop event closes it. After two clocks of hold, the discharge starts on a falling clock edge
-and the count is the number of rising-edge samples that saw the capacitor above the hold node.
+the stop event closes it. After two clocks of hold, the discharge starts on a rising clock edge
+and the count is the number of samples, one on each later rising edge, that saw the capacitor
+above the hold node. The sink switches 0.7 to 1.9 ns after that edge, about half a period ahead
+of the first sample, so the count rounds to the nearest code.
 The result and a one-clock done pulse follow, and the converter re-arms while en stays high:
 after 16 clocks when the range is unchanged, after 40 clocks when it changed. Mode and range are
 sampled at the start of each re-arm, so the host sets them for the next conversion before done.
@@ -114,17 +116,16 @@ corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_h
 | current_error (own) | ratio, nominal, worse of the two currents and the two ranges | within 5 % | 0.45 % | 3.80 % | 3.35 % | met |
 | cmp_pair_mismatch (own) | cmp_ct, 30 fixed-seed samples at tt | mean and 3 sigma at most 60 ps | 158.0 ps | | | not met, pending |
 
-delay_2ns and pulse_20ns also print each term of the error budget. In the same CI run the
-rounding point of the discharge was 0.22, -0.58 and 0.57 ns after the sink switched at tt,
-ss_cold and ff_hot against 1.25 ns (+0.41, +0.73 and +0.27 LSB), the window at the steering pair
-of delay_2ns was 53.0, 81.9 and 32.6 ps longer than the interval between the comparator outputs,
-vhold drifted 2.58, 2.94 and 3.78 mV and the reset left vcap 3.64, 3.74 and 3.04 mV off vhold,
-against budgets of 60 ps, 30 ps and 1 mV; these are on the pending list. The start and stop
-comparators differ by 54.4 ps sigma over mismatch, and a falling input decides later than a
-rising one, so sample 7 of delay_2ns_mismatch carries a comparator term of +0.92 LSB and
-delay_fall one of +0.89, +1.69 and +0.47 LSB (note "cmp_ct start and stop comparator record").
-The swap case, vin2 falling to vin1 rising, read +1.81 LSB at tt (signoff sim of revision
-fac8fe9, note "Control logic edge selection and event order").
+delay_2ns and pulse_20ns also print each term of the error budget. In delay_2ns (signoff sim of
+revision f69adbc) the rounding point of the discharge was 1.62, 0.91 and 1.93 ns after the sink
+switched at tt, ss_cold and ff_hot against 1.25 ns (-0.15, +0.14 and -0.27 LSB), the window at
+the steering pair was 44.3, 90.4 and 45.4 ps longer than the interval between the comparator
+outputs, vhold drifted 2.82, 3.30 and 5.64 mV and the reset left vcap 1.10, 1.22 and 1.36 mV off
+vhold, against budgets of 60 ps, 30 ps and 1 mV; these are on the pending list. A falling input
+decides later than a rising one in cmp_ct, so delay_fall carries a comparator term of +0.89,
++1.69 and +0.59 LSB (note "cmp_ct start and stop comparator record"), and it misses its 2 LSB at
+ss_cold. The 4.0 ns fine end reads 26 at ss_cold with its analog code at 26.43, 0.07 LSB from
+overrange (design failure note "Count reading high at the slow corner").
 
 The drawn core has its own configuration, signoff/core.toml, with DRC, LVS, extraction and the
 row core_ratio_mismatch on the extracted core at every corner (design note "Converter core

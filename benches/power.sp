@@ -40,7 +40,8 @@ xe2    vin2 trig2 vdrvb vss bench_edge
 
 xtb    cnt done ovr ready vin1 vin2 enin mode1 mode0 range vdd vdrv vbn vss bench_dut
 
-.tran 100p 480n 0 100p
+.param tmax=50p
+.tran {tmax} 480n 0 {tmax}
 .save v(done) v(xtb.en) i(vdd) i(vdrv)
 
 .control

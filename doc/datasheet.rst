@@ -195,55 +195,60 @@ The following table gives every row of the specification's limits at the three
 corners, and the project's own rows after them: tt (1.2 V, 27 C), ss_cold (ss,
 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
 Every figure is on the whole circuit with the core simulated from its
-extracted layout (capacitance only) and ctrl as its kit cells. The run CI
-d257803 is the clean-clone CI run of revision d257803 (`signoff run
-signoff/pyrtic.toml`), whose circuit and benches are those of this revision.
+extracted layout (capacitance only) and ctrl as its kit cells. The run sim
+f69adbc is `signoff sim signoff/pyrtic.toml BENCH` on revision f69adbc, whose
+circuit is that of this revision, at a 50 ps step. CI 38572ed is the
+clean-clone CI run of revision 38572ed, stopped after 50 minutes (README,
+Section 4). The rows marked 38572ed alone are `make logic-bench` and
+`make flow-bench` on the ctrl of that revision and the core's DRC and LVS on
+its layout. CI d257803 is
+the clean-clone CI run of revision d257803, before the discharge start and the
+steering gates changed; those rows were not rerun.
 
-======================  ==================================  =================  ==========================  ============  ============  ==========  ====================================
-Row                     Parameter                           Limit              tt                          ss_cold       ff_hot        Run         Status
-======================  ==================================  =================  ==========================  ============  ============  ==========  ====================================
-delay_2ns               2.0 ns delay, fine range            within 2 LSB       +1.10                       +1.42         +0.22         CI d257803  met
-delay_2ns_mismatch      2.0 ns delay, 10 fixed-seed         within 2 LSB       +0.13 to +2.0003                                        CI d257803  not met, pending
-                        samples at tt                                          (sample 7), sample 10
-                                                                               stopped
-pulse_20ns              20 ns pulse width, coarse range     within 1 LSB       +1.05                       +0.92         +1.02         CI d257803  not met, pending
-rise_1ns                10 to 90 percent rise of 1 ns       within 3 LSB       +2.49                       -0.62         +2.53         CI d257803  met
-ratio_mismatch          current ratio, 30 samples at tt     sigma/mean 1 %     fine 0.71 %, coarse 0.67 %                              CI d257803  met
-power                   average at 10 kS/s, 40 ns coarse,   at most 2.5 uW     2.17 uW                                                 CI d257803  met
+======================  ==================================  =================  ==========================  ============  ============  =============  ====================================
+Row                     Parameter                           Limit              tt                          ss_cold       ff_hot        Run            Status
+======================  ==================================  =================  ==========================  ============  ============  =============  ====================================
+delay_2ns               2.0 ns delay, fine range            within 2 LSB       +0.34                       +1.42         +0.37         sim f69adbc    met
+delay_2ns_mismatch      2.0 ns delay, 10 fixed-seed         within 2 LSB       -0.85 to +0.48                                          sim f69adbc    met
+                        samples at tt
+pulse_20ns              20 ns pulse width, coarse range     within 1 LSB       +0.11                       +0.20         +0.07         sim f69adbc    met
+rise_1ns                10 to 90 percent rise of 1 ns       within 3 LSB       +1.50                       +1.35         +1.53         sim f69adbc    met
+ratio_mismatch          current ratio, 30 samples at tt     sigma/mean 1 %     fine 0.71 %, coarse 0.67 %                              CI d257803     met, not rerun
+power                   average at 10 kS/s, 40 ns coarse,   at most 2.5 uW     2.17 uW (d257803)                                                CI d257803      met at d257803
                         en raised for each conversion
-wake                    enable to a valid conversion        at most 150 ns     109.6 ns                    109.9 ns      106.9 ns      CI d257803  met
-leakage                 power-down supply current           at most 500 nA                                               418.8 nA      CI d257803  met
-hold_stability          hold buffer phase margin            at least 60 deg    74.9                        79.9          69.5          CI d257803  met
-function_tt, function   four modes in turn, fine range      at most 3 LSB      2.51                        2.24          2.53          CI d257803  met
-logic_bench             self-checking bench (Icarus)        0 failures         0                                                       CI d257803  met
-logic_reset             outputs unknown after reset         0                  0                                                       CI d257803  met
-model_agreement         model against transistors, 2 ns     at most 1 LSB      0                           0             0             CI d257803  met
-flow_setup, flow_hold   slack, slow and fast corners        at least 0 ns      0.0407, 0.1148 ns                                       CI d257803  met
-flow_violations         violations after routing            0                  0                                                       CI d257803  met, density rules off (pending)
-delay_2ns_stretch       2.0 ns delay (stretch)              within 1 LSB       +1.10                       +1.42         +0.22         CI d257803  printed, tt and ss_cold outside
-model_inl               fine-range INL on the model         at most 1 LSB      1.24                        1.50          1.23          CI d257803  printed, missed
+wake                    enable to a valid conversion        at most 150 ns     109.8 ns                    110.3 ns      107.0 ns      sim f69adbc    met
+leakage                 power-down supply current           at most 500 nA                                               418.8 nA      CI d257803     met, not rerun
+hold_stability          hold buffer phase margin            at least 60 deg    74.9                        79.9          69.5          CI d257803     met, not rerun
+function_tt, function   four modes in turn, fine range      at most 3 LSB      1.52                        2.24 (d257803)      2.53 (d257803)      CI 38572ed      tt met; ss_cold and ff_hot timed out in CI 38572ed
+logic_bench             self-checking bench (Icarus)        0 failures         0                                                       38572ed        met
+logic_reset             outputs unknown after reset         0                  0                                                       38572ed        met
+model_agreement         model against transistors, 2 ns     at most 1 LSB      0                           0             0             CI 38572ed     met
+flow_setup, flow_hold   slack, slow and fast corners        at least 0 ns      0.0329, 0.1045 ns                                       38572ed        met
+flow_violations         violations after routing            0                  0                                                       38572ed        met, density rules off (pending)
+delay_2ns_stretch       2.0 ns delay (stretch)              within 1 LSB       +0.34                       +1.42         +0.37         sim f69adbc    printed, ss_cold outside
+model_inl               fine-range INL on the model         at most 1 LSB      1.72                        1.82          1.50          CI 38572ed     printed, missed
                         (stretch)
-core_area               converter core area (stretch)       reported           43,925 um2                                              CI d257803  printed
-delay_fall (own)        2.0 ns, vin1 falling to vin2        within 2 LSB       +1.81                       +3.06         +1.12         CI d257803  not met, pending
+core_area               converter core area (stretch)       reported           43,925 um2                                              38572ed        printed
+delay_fall (own)        2.0 ns, vin1 falling to vin2        within 2 LSB       +1.18                       +2.13         +0.32         sim f69adbc    not met, pending
                         rising, fine range
-ratio_error (own)       current ratio, nominal              within 1 %         fine +0.23,                 fine -0.35,   fine -0.15,   CI d257803  met
+pulse_2ns (own)         2 ns high pulse, 200 ps edges       within 3 LSB       +1.14                       +2.51         +0.10         sim f69adbc    met
+range_end (own)         4.0 ns fine, 40 ns coarse           no ovr             26, 32                      26, 32        25, 32        sim f69adbc    met
+ratio_error (own)       current ratio, nominal              within 1 %         fine +0.23,                 fine -0.35,   fine -0.15,   CI d257803     met, not rerun
                                                                                coarse -0.13 %              coarse +0.03  coarse -0.79
-current_error (own)     charge and discharge currents       within 5 %         0.45 %                      3.80 %        3.35 %        CI d257803  met
-cmp_pair_mismatch       stop less start delay of a          mean and 3 sigma   158.0 ps                                                CI d257803  not met, pending
+current_error (own)     charge and discharge currents       within 5 %         0.45 %                      3.80 %        3.35 %        CI d257803     met, not rerun
+cmp_pair_mismatch       stop less start delay of a          mean and 3 sigma   158.0 ps                                                CI d257803     not met, pending
                         cmp_ct pair, 30 samples at tt       at most 60 ps
                         (own)
-======================  ==================================  =================  ==========================  ============  ============  ==========  ====================================
+======================  ==================================  =================  ==========================  ============  ============  =============  ====================================
 
-Five rows are not met. pulse_20ns reads 17 where 15.95 to 16.08 is true, +1.05
-and +1.02 LSB at tt and ff_hot against 1 LSB. One mismatch sample of
-delay_2ns_mismatch reads +2.0003 LSB against 2 LSB, and another stopped in the
-wake with a time step too small in the bench's launch flop and gave no value.
-delay_fall reads +3.06 LSB at ss_cold, and the start and stop comparators of a
-matched pair differ by 158.0 ps at the mean and three sigma, against 60 ps.
-delay_2ns reads +1.10 and +1.42 LSB at tt and ss_cold, outside the stretch
-row's 1 LSB. The block DRC of the routed ctrl runs with the deck's density
-rules off, because the chip's fill sets the density (pending list,
-flow_density).
+Two rows are not met. delay_fall reads +2.13 LSB at ss_cold, because a falling
+input decides sooner in the start comparator than a rising one in the stop
+comparator, and the start and stop comparators of a matched pair differ by
+158.0 ps at the mean and three sigma, against 60 ps. delay_2ns reads +1.42 LSB
+at ss_cold, outside the stretch row's 1 LSB. The 4.0 ns fine end reads 26 at
+ss_cold with its analog code at 26.43, 0.07 LSB below overrange. The block DRC
+of the routed ctrl runs with the deck's density rules off, because the chip's
+fill sets the density (pending list, flow_density).
 
 The power row holds only when en is raised for each conversion. The power
 bench raises en, waits through the wake, converts one 40 ns coarse delay and
@@ -465,7 +470,7 @@ d257803).
 =========
 
 The core's layout is shown below, drawn from build/gds/core.gds of revision
-e7d3f55 by `make layout-plot`.
+38572ed by `make layout-plot`.
 
 .. image:: core_layout.png
 

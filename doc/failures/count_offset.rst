@@ -86,6 +86,7 @@ list.
 delay_2ns at ss_cold on revision a06e8d8 read an analog code of 14.158 at a
 100 ps maximum step, 14.545 at 50 ps and 14.599 at 25 ps, so the benches
 that read a code (the delay, pulse, rise, modes, lead, range_step and
-supply_en benches) now run at 50 ps. power and leakage read no code and stay
-at 100 ps. At 50 ps delay_2ns at ss_cold took 11 min 33 s against 10 min
+supply_en benches) now run at 50 ps, and so does power, whose run at tt
+stopped at 100 ps with a time step too small at the bench's done latch.
+leakage reads no code and stays at 100 ps. At 50 ps delay_2ns at ss_cold took 11 min 33 s against 10 min
 22 s at 100 ps.

@@ -84,37 +84,41 @@ datasheet gives that current for each range at each corner.
 
 The following table gives each row of the specification's limits, and the project's own rows
 after them, with its figure at each corner, on the whole circuit with the drawn core simulated
-from its extracted layout (capacitance only) and ctrl as its kit cells. Every figure is from the
-clean-clone CI run of revision d257803 (`signoff run signoff/pyrtic.toml` inside `.ci/run`),
-whose circuit and benches are those of this revision, unless the row names another run. The
+from its extracted layout (capacitance only) and ctrl as its kit cells. The whole-circuit figures
+are from `signoff sim signoff/pyrtic.toml BENCH` on revision f69adbc, whose circuit is that of
+this revision, at a 50 ps maximum step; the CI run of revision 38572ed read the same delay_2ns,
+pulse_20ns and model figures. Rows marked d257803 are from the clean-clone CI run of that
+revision and were not rerun since the discharge start and the steering gates changed. The
 corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V,
 85 C, passives bcs).
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| delay_2ns | delay_2ns | within 2 LSB | +1.10 | +1.42 | +0.22 | met |
-| delay_2ns_mismatch | delay_2ns, 10 fixed-seed samples at tt | within 2 LSB | +0.13 to +2.0003 (sample 7); sample 10 stopped | | | not met, pending |
-| pulse_20ns | pulse_20ns | within 1 LSB | +1.05 | +0.92 | +1.02 | not met, pending |
-| rise_1ns | rise_1ns | within 3 LSB | +2.49 | -0.62 | +2.53 | met |
-| ratio_mismatch | ratio (core alone), 30 samples at tt | sigma/mean at most 1 % | fine 0.71 %, coarse 0.67 % | | | met |
-| power | power | at most 2.5 uW | 2.17 uW | | | met (212.5 pJ a conversion, 40.9 nW idle) |
-| wake | delay_2ns | at most 150 ns | 109.6 ns | 109.9 ns | 106.9 ns | met |
-| leakage | leakage | at most 500 nA | | | 418.8 nA | met |
-| hold_stability | hold_loop (core schematic, loops opened between its blocks) | at least 60 deg | 74.9 | 79.9 | 69.5 | met |
-| function_tt, function | modes | at most 3 LSB | 2.51 | 2.24 | 2.53 | met |
+| delay_2ns | delay_2ns | within 2 LSB | +0.34 | +1.42 | +0.37 | met |
+| delay_2ns_mismatch | delay_2ns, 10 fixed-seed samples at tt | within 2 LSB | -0.85 to +0.48 | | | met |
+| pulse_20ns | pulse_20ns | within 1 LSB | +0.11 | +0.20 | +0.07 | met |
+| rise_1ns | rise_1ns | within 3 LSB | +1.50 | +1.35 | +1.53 | met |
+| ratio_mismatch | ratio (core alone), 30 samples at tt | sigma/mean at most 1 % | fine 0.71 %, coarse 0.67 % (d257803) | | | met at d257803 |
+| power | power | at most 2.5 uW | 2.17 uW (d257803) | | | met at d257803 |
+| wake | delay_2ns | at most 150 ns | 109.8 ns | 110.3 ns | 107.0 ns | met |
+| leakage | leakage | at most 500 nA | | | 418.8 nA (d257803) | met at d257803 |
+| hold_stability | hold_loop (core schematic, loops opened between its blocks) | at least 60 deg | 74.9 | 79.9 | 69.5 (d257803) | met at d257803 |
+| function_tt, function | modes | at most 3 LSB | 1.52 (CI 38572ed) | 2.24 (d257803) | 2.53 (d257803) | tt met; ss_cold and ff_hot timed out in CI 38572ed |
 | logic_bench | logic (Icarus) | 0 failures | 0 | | | met |
 | logic_reset | logic (Icarus) | 0 unknown outputs | 0 | | | met |
-| model_agreement | model, from block runs and a 3 ns conversion, against its own whole-circuit 2 ns run | at most 1 LSB | 0 (14 and 14) | 0 (14 and 14) | 0 (13 and 13) | met |
-| flow_setup | flow, worst of the kit's slow and fast Liberty | slack at least 0 | 0.0407 ns | | | met |
-| flow_hold | flow, worst of the kit's slow and fast Liberty | slack at least 0 | 0.1148 ns | | | met |
+| model_agreement | model, from block runs and a 3 ns conversion, against its own whole-circuit 2 ns run | at most 1 LSB | 0 (13 and 13) | 0 (14 and 14) | 0 (13 and 13) | met (CI 38572ed) |
+| flow_setup | flow, worst of the kit's slow and fast Liberty | slack at least 0 | 0.0329 ns | | | met |
+| flow_hold | flow, worst of the kit's slow and fast Liberty | slack at least 0 | 0.1045 ns | | | met |
 | flow_violations | flow, routing, antenna and block DRC | no violation | 0 | | | met, with the DRC deck's density rules off (flow_density, pending) |
-| delay_2ns_stretch (stretch) | delay_2ns | within 1 LSB | +1.10 | +1.42 | +0.22 | printed, tt and ss_cold outside |
-| model_inl (stretch) | model, 0.2 to 3.9 ns | at most 1 LSB | 1.24 | 1.50 | 1.23 | printed, missed |
+| delay_2ns_stretch (stretch) | delay_2ns | within 1 LSB | +0.34 | +1.42 | +0.37 | printed, ss_cold outside |
+| model_inl (stretch) | model, 0.2 to 3.9 ns | at most 1 LSB | 1.72 | 1.82 | 1.50 | printed, missed (CI 38572ed; 1.24, 1.50 and 1.23 at d257803) |
 | core_area (stretch) | layout | reported | 43,925 um2 | | | printed |
-| delay_fall (own) | delay_fall, vin1 falling to vin2 rising | within 2 LSB | +1.81 | +3.06 | +1.12 | not met, pending |
-| ratio_error (own) | ratio, nominal | within 1 % | fine +0.23 %, coarse -0.13 % | fine -0.35 %, coarse +0.03 % | fine -0.15 %, coarse -0.79 % | met |
-| current_error (own) | ratio, nominal, worse of the two currents and the two ranges | within 5 % | 0.45 % | 3.80 % | 3.35 % | met |
-| cmp_pair_mismatch (own) | cmp_ct, 30 fixed-seed samples at tt | mean and 3 sigma at most 60 ps | 158.0 ps | | | not met, pending |
+| delay_fall (own) | delay_fall, vin1 falling to vin2 rising | within 2 LSB | +1.18 | +2.13 | +0.32 | not met at ss_cold, pending |
+| pulse_2ns (own) | pulse_2ns, 2 ns high pulse between 200 ps edges | within 3 LSB | +1.14 | +2.51 | +0.10 | met |
+| range_end (own) | range_end, 4.0 ns fine and 40 ns coarse | no ovr | 26 and 32 | 26 and 32 | 25 and 32 | met |
+| ratio_error (own) | ratio, nominal | within 1 % | fine +0.23 %, coarse -0.13 % | fine -0.35 %, coarse +0.03 % | fine -0.15 %, coarse -0.79 % | met at d257803 |
+| current_error (own) | ratio, nominal, worse of the two currents and the two ranges | within 5 % | 0.45 % | 3.80 % | 3.35 % | met at d257803 |
+| cmp_pair_mismatch (own) | cmp_ct, 30 fixed-seed samples at tt | mean and 3 sigma at most 60 ps | 158.0 ps (d257803, cmp_ct unchanged) | | | not met, pending |
 
 delay_2ns and pulse_20ns also print each term of the error budget. In delay_2ns (signoff sim of
 revision f69adbc) the rounding point of the discharge was 1.62, 0.91 and 1.93 ns after the sink
@@ -129,15 +133,18 @@ overrange (design failure note "Count reading high at the slow corner").
 
 The drawn core has its own configuration, signoff/core.toml, with DRC, LVS, extraction and the
 row core_ratio_mismatch on the extracted core at every corner (design note "Converter core
-layout"). Its area, core.area_um2, is 43,925 um2. In the same CI run it ended in SIGNOFF PASS: DRC
-and LVS clean, core_ratio_mismatch 0.83 % at worst over 30 samples at tt on the extracted core,
-and the layout fault failing LVS. The pyrtic configuration ended in SIGNOFF OPEN, with every
-failed row on the pending list. That CI run took 49 minutes 12 seconds on 8 cores (specification
-group 2,491 s, faults 204 s, then the core's configuration). The closing clean-clone CI run, of
-revision 6e3d82c, whose circuit and benches are those of d257803, read the same figures and took
-44 minutes 21 seconds on 8 cores (specification group 2,451 s, faults 193 s), with the core's
-configuration run beside the whole circuit's. That is within the project's 45 minutes and over
-the specification's aim of 30 (pending list, run_time).
+layout"). Its area, core.area_um2, is 43,925 um2, and its DRC and LVS are clean on this revision
+(`signoff run signoff/core.toml --only drc,lvs`). In the clean-clone CI run of revision d257803
+it ended in SIGNOFF PASS, with core_ratio_mismatch 0.83 % at worst over 30 samples at tt on the
+extracted core and the layout fault failing LVS.
+
+A clean-clone CI run of revision 38572ed was stopped after 50 minutes, once two of its checks had
+failed. The modes runs at ss_cold and ff_hot reached the bench's 45-minute time-out at the 50 ps
+step with the machine shared, and the power run at tt stopped with a time step too small at a
+node of the bench's done latch at 217.6 ns, at its 100 ps step. modes now has 90 minutes and
+power runs at 50 ps, and both were run again on their own (not finished when this was written). No whole CI run was made
+after these two changes. The clean-clone CI run of revision 6e3d82c took 44 minutes 21 seconds on
+8 cores, over the specification's aim of 30 (pending list, run_time).
 
 The block benches were also run where the supply and temperature ranges cross the sign-off
 corners (`make crossings`, outside CI, record "Pyrtic block benches at crossings", before the

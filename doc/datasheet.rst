@@ -20,7 +20,7 @@ edge pins choose the edges, so both dead times of a half bridge can be read
 - Fine range of 156.25 ps steps up to 4 ns, coarse range of 1.25 ns steps up to 40 ns
 - Gain set by a current ratio and the 400 MHz clock alone
 - Overrange flag on a time-out or a count above full scale
-- Power-down by one enable pin, 2.17 uW average at 10 kS/s of 40 ns coarse conversions with en raised for each conversion
+- Power-down by one enable pin, 2.13 uW average at 10 kS/s of 40 ns coarse conversions with en raised for each conversion
 
 2 Pins
 ======
@@ -197,7 +197,8 @@ corners, and the project's own rows after them: tt (1.2 V, 27 C), ss_cold (ss,
 Every figure is on the whole circuit with the core simulated from its
 extracted layout (capacitance only) and ctrl as its kit cells. The run sim
 f69adbc is `signoff sim signoff/pyrtic.toml BENCH` on revision f69adbc, whose
-circuit is that of this revision, at a 50 ps step. CI 38572ed is the
+circuit is that of this revision, at a 50 ps step, and sim 0128c27 the same
+on revision 0128c27. CI 38572ed is the
 clean-clone CI run of revision 38572ed, stopped after 50 minutes (README,
 Section 4). The rows marked 38572ed alone are `make logic-bench` and
 `make flow-bench` on the ctrl of that revision and the core's DRC and LVS on
@@ -214,12 +215,12 @@ delay_2ns_mismatch      2.0 ns delay, 10 fixed-seed         within 2 LSB       -
 pulse_20ns              20 ns pulse width, coarse range     within 1 LSB       +0.11                       +0.20         +0.07         sim f69adbc    met
 rise_1ns                10 to 90 percent rise of 1 ns       within 3 LSB       +1.50                       +1.35         +1.53         sim f69adbc    met
 ratio_mismatch          current ratio, 30 samples at tt     sigma/mean 1 %     fine 0.71 %, coarse 0.67 %                              CI d257803     met, not rerun
-power                   average at 10 kS/s, 40 ns coarse,   at most 2.5 uW     2.17 uW (d257803)                                                CI d257803      met at d257803
+power                   average at 10 kS/s, 40 ns coarse,   at most 2.5 uW     2.13 uW                                                 sim 0128c27    met
                         en raised for each conversion
 wake                    enable to a valid conversion        at most 150 ns     109.8 ns                    110.3 ns      107.0 ns      sim f69adbc    met
 leakage                 power-down supply current           at most 500 nA                                               418.8 nA      CI d257803     met, not rerun
 hold_stability          hold buffer phase margin            at least 60 deg    74.9                        79.9          69.5          CI d257803     met, not rerun
-function_tt, function   four modes in turn, fine range      at most 3 LSB      1.52                        2.24 (d257803)      2.53 (d257803)      CI 38572ed      tt met; ss_cold and ff_hot timed out in CI 38572ed
+function_tt, function   four modes in turn, fine range      at most 3 LSB      1.52                        2.34          1.55          sim 0128c27    met
 logic_bench             self-checking bench (Icarus)        0 failures         0                                                       38572ed        met
 logic_reset             outputs unknown after reset         0                  0                                                       38572ed        met
 model_agreement         model against transistors, 2 ns     at most 1 LSB      0                           0             0             CI 38572ed     met
@@ -252,9 +253,9 @@ fill sets the density (pending list, flow_density).
 
 The power row holds only when en is raised for each conversion. The power
 bench raises en, waits through the wake, converts one 40 ns coarse delay and
-drops en on done. Its 2.17 uW is the energy of that whole interval (212.5 pJ,
+drops en on done. Its 2.13 uW is the energy of that whole interval (210.1 pJ,
 wake included) at 10 kHz, plus the idle power in power-down between
-conversions (40.9 nW). With en held high the monitor draws the enabled
+conversions (25.2 nW). With en held high the monitor draws the enabled
 current of Section 5.3 all the time.
 
 5.3 Supply current with en held high
@@ -321,7 +322,7 @@ Converting continuously, with each pair of edges arriving at ready, it draws
 the cycle power at f = 1 / t_cycle. The following table gives both for each
 range at each corner, for the conversions of the table above. With en raised
 for each conversion instead, the average at 10 kS/s of 40 ns coarse
-conversions is the power bench's 2.17 uW at tt (Section 5.2).
+conversions is the power bench's 2.13 uW at tt (Section 5.2).
 
 =======  =============  ==========================  ===============  ======================
 Corner   Range, delay   en held high, 10 kS/s (uW)  continuous (uW)  continuous rate (MS/s)

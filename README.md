@@ -99,11 +99,11 @@ corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_h
 | pulse_20ns | pulse_20ns | within 1 LSB | +0.11 | +0.20 | +0.07 | met |
 | rise_1ns | rise_1ns | within 3 LSB | +1.50 | +1.35 | +1.53 | met |
 | ratio_mismatch | ratio (core alone), 30 samples at tt | sigma/mean at most 1 % | fine 0.71 %, coarse 0.67 % (d257803) | | | met at d257803 |
-| power | power | at most 2.5 uW | 2.17 uW (d257803) | | | met at d257803 |
+| power | power | at most 2.5 uW | 2.13 uW (0128c27) | | | met (210.1 pJ a conversion, 25.2 nW idle) |
 | wake | delay_2ns | at most 150 ns | 109.8 ns | 110.3 ns | 107.0 ns | met |
 | leakage | leakage | at most 500 nA | | | 418.8 nA (d257803) | met at d257803 |
 | hold_stability | hold_loop (core schematic, loops opened between its blocks) | at least 60 deg | 74.9 | 79.9 | 69.5 (d257803) | met at d257803 |
-| function_tt, function | modes | at most 3 LSB | 1.52 (CI 38572ed) | 2.24 (d257803) | 2.53 (d257803) | tt met; ss_cold and ff_hot timed out in CI 38572ed |
+| function_tt, function | modes | at most 3 LSB | 1.52 (CI 38572ed) | 2.34 (0128c27) | 1.55 (0128c27) | met |
 | logic_bench | logic (Icarus) | 0 failures | 0 | | | met |
 | logic_reset | logic (Icarus) | 0 unknown outputs | 0 | | | met |
 | model_agreement | model, from block runs and a 3 ns conversion, against its own whole-circuit 2 ns run | at most 1 LSB | 0 (13 and 13) | 0 (14 and 14) | 0 (13 and 13) | met (CI 38572ed) |
@@ -142,7 +142,9 @@ A clean-clone CI run of revision 38572ed was stopped after 50 minutes, once two 
 failed. The modes runs at ss_cold and ff_hot reached the bench's 45-minute time-out at the 50 ps
 step with the machine shared, and the power run at tt stopped with a time step too small at a
 node of the bench's done latch at 217.6 ns, at its 100 ps step. modes now has 90 minutes and
-power runs at 50 ps, and both were run again on their own (not finished when this was written). No whole CI run was made
+power runs at 50 ps. On revision 0128c27 power read 2.13 uW at tt and modes 2.34 and 1.55 LSB at ss_cold and
+ff_hot (`signoff sim` of each bench alone). A second clean-clone CI run, of 0128c27, was stopped
+after 28 minutes because it could not end in the time left, so no whole CI run has finished
 after these two changes. The clean-clone CI run of revision 6e3d82c took 44 minutes 21 seconds on
 8 cores, over the specification's aim of 30 (pending list, run_time).
 
@@ -150,9 +152,9 @@ The block benches were also run where the supply and temperature ranges cross th
 corners (`make crossings`, outside CI, record "Pyrtic block benches at crossings", before the
 edge selection); the budgets missed there are on the pending list under crossings.
 
-The four planted faults are caught by `signoff run` in the same CI run. The count without its
-latency compensation fails the logic bench (214 failures over the RTL run and the run of the
-flow's synthesised netlist). The header driven by en fails the leakage row (848,167 nA against
+The four planted faults were caught by `signoff run` in the clean-clone CI run of revision
+d257803. The count without its latency compensation fails the logic bench (214 failures over the
+RTL run and the run of the flow's synthesised netlist, also with this revision's ctrl). The header driven by en fails the leakage row (848,167 nA against
 500 nA at ff_hot on Sparse 1.3). The layout script that routes one fine charge unit's drain to
 vdump fails LVS of the core. One unit of the fine discharge tap left out (in the mirror bank, with
 a dummy in its place in the drawn row) moves the fine ratio by +99.5 percent and fails the ratio

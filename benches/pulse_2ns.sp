@@ -13,8 +13,8 @@ Pyrtic 2 ns high pulse between 200 ps edges at the fine range
 * rise_1ns (design failure note "Operating point with en low").
 .option rshunt=1e10
 
-* The monitor's inputs shorten the pulse by about 60 ps between the source
-* and the pin, so the source's 2.06 ns makes 2.0 ns at the pin.
+* The monitor's inputs shorten the pulse between the source and the pin, so
+* the source's 2.06 ns makes 1.95 to 2.02 ns at the pin over the corners.
 .param twidth=2.06n coarse=0 ten=2n tlaunch=0 trise=200p
 .param lsb='coarse > 0.5 ? 1.25n : 156.25p'
 .csparam lsb={lsb} vmid={vdd/2} vref={vdrv/2}

@@ -10,8 +10,8 @@ Pyrtic full-scale delay at either range
 .include benches/fixture.spice
 
 .param coarse=0
-* The fixture's second edge reaches the pins 20 to 35 ps early, so the
-* sources are 40 ps further apart to give at least full scale there.
+* The fixture's second edge reaches the pins up to 34 ps early (ss_cold), so
+* the sources are 40 ps further apart to give at least full scale there.
 .param tdelay='coarse > 0.5 ? 40.04n : 4.04n' lsb='coarse > 0.5 ? 1.25n : 156.25p'
 .param ten=2n tlaunch=0 stopfirst=0 fall1=0 fall2=0 swap=0
 .csparam tdelay={tdelay} lsb={lsb} ten={ten} vmid={vdd/2}

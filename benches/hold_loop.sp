@@ -1,55 +1,55 @@
-Pyrtic hold and dump buffer loop gains
+Pyrtic hold and dump buffer loop gains on the core as drawn
 * =============================================================================
-* hold_loop.sp                  hold and dump buffer loop gain, load extremes
+* hold_loop.sp                  hold and dump buffer loop gains, every state
 * =============================================================================
-
-* the loops are opened between the core's blocks, so they are taken directly
-.include cells/core.spice
+* Run through benches/hold_loop.py, which adds the sign-off header and a copy
+* of the core (extracted, or the schematic with --schematic) named core_open,
+* in which the gates of each buffer's feedback input device (both halves)
+* are taken off the buffer's output onto the ports fbh (hold buffer) and fbd
+* (dump buffer), and vdump is brought out. A series source between each
+* output and its gates closes the loop in DC and injects the AC signal.
 
 * -----------------------------------------------------------------------------
 * Supplies, reference and static controls
 * -----------------------------------------------------------------------------
 vdd     vdd   0  {vdd}
 vss     vss   0  0
+vddl    vddl  0  {vdd}
 vbench  vbn   0  {vdd}
 
+* 5 uA from the kit PMOS mirror of every whole-circuit bench
 iset    mdio  vss  5u
 xmdio   mdio  mdio vbn vbn  sg13_lv_pmos w=4u l=2u
 xmout   iref  mdio vbn vbn  sg13_lv_pmos w=4u l=2u
 
-vena    ena   0  {vdd}
-venb    enb   0  0
-vchg    chg   0  0
-vdis    dis   0  0
-vrst    rst   0  0
-* fine range, where the steered current is largest
-vfsel   fsel  0  {vdd}
-vcsel   csel  0  0
+vena    ena    0  {vdd}
+venb    enb    0  0
+vchg    chg    0  0
+vdis    dis    0  0
+vrst    rst    0  0
+vcoarse coarse 0  0
+* cmp_eod waits for its clock, so its first stage alone loads vcap and vhold
+veclk   eclk   0  0
+veclr   eclr   0  0
 
-* vcap held mid-ramp so the charge current has somewhere to go in DC; the
-* resistor is opened for the reset case, where vcap hangs on vhold
-vcapsrc vcapx 0  {0.5*vdd}
-rcap    vcap  vcapx 1
+* vcap held 160 mV above vhold while a current integrates; the resistor is
+* opened when the reset closes, and vcap then hangs on vhold
+vcapsrc vcapx  0  {0.5*vdd}
+rcap    vcap   vcapx 1
 
 * -----------------------------------------------------------------------------
-* Core blocks, wired as in core with both loops opened. Each buffer follows
-* vbase on its own, so each loop sees only its own load.
+* Core and end-of-discharge comparator, connected as the top level connects
+* them, with the top level's route estimates on vcap and vhold
 * -----------------------------------------------------------------------------
-xmir    iref ena enb fsel csel pgf pgc pcasf pcasc ncas ngl nbias pbias pdump phold
-+       vbase vdd vss  mirrors
-xtvc    chg dis rst pgf pgc pcasf pcasc ncas ngl vcap vhold vdump vdd vdd vss  tvc
-xhold   vbase vfbh vhold phold enb vdd vss  holdbuf pull=6
-xdump   vbase vfbd vdump pdump enb vdd vss  holdbuf pull=3
-* est. wire: cmp_eod input and routing on vhold
-cwhold  vhold vss  20f
+xcore   iref ena enb chg dis rst coarse vcap vhold nbias pbias vddl vdd vss
++       vdump fbh fbd  core_open
+xeod    vcap vhold eclk eclr dis eod ena nbias vdd vss  cmp_eod
+cw3     vcap  vss  5f
+cw4     vhold vss  5f
 
-* loop breaks: DC closes through the inductors, AC enters through the capacitors
-lbrh    vhold vfbh 1k
-cinjh   vfbh  injh 1
-vinjh   injh  0    dc 0 ac 1
-lbrd    vdump vfbd 1k
-cinjd   vfbd  injd 1
-vinjd   injd  0    dc 0 ac 0
+* loop breaks: fbh = vhold + vinjh, fbd = vdump + vinjd
+vinjh   fbh   vhold  dc 0 ac 0
+vinjd   fbd   vdump  dc 0 ac 0
 
 * KLU lands on a railed operating point at ss_cold, because the switched-off
 * branches leave cascode sources floating. Sparse 1.3 converges.
@@ -57,98 +57,57 @@ vinjd   injd  0    dc 0 ac 0
 .csparam vhigh={vdd}
 .ac dec 40 1k 10g
 
+* -----------------------------------------------------------------------------
+* States, one AC run each: buffer (0 hold, 1 dump), coarse, chg, dis, rst.
+* The hold buffer carries the integrator while the reset is closed, and no
+* current otherwise; the dump buffer takes whatever the steering pairs leave
+* off vcap: with chg low the charge current flows into vdump, with dis low
+* the discharge current is drawn from it.
+* -----------------------------------------------------------------------------
 .control
-save v(vhold) v(vfbh) v(vdump) v(vfbd)
+save v(vhold) v(fbh) v(vdump) v(fbd)
 
-* hold buffer, idle: no steered current reaches vhold
-run
-let loop = -v(vhold) / v(vfbh)
-let mag = abs(loop)
-let phase = 180 + 180 / pi * cph(loop)
-meas ac ugf_idle when mag=1 fall=1
-meas ac pm_idle_deg find phase at=ugf_idle
+* vcap 160 mV above vhold, from the idle operating point
+op
+let vc = v(vhold) + 0.16
+alter vcapsrc dc = $&vc
+echo "vhold_op $&v(vhold)"
 
-* hold buffer in reset, carrying the integrator
-alter rcap = 1e12
-alter vrst dc = $&vhigh
-run
-let loop = -v(vhold) / v(vfbh)
-let mag = abs(loop)
-let phase = 180 + 180 / pi * cph(loop)
-meas ac ugf_reset when mag=1 fall=1
-meas ac pm_reset_deg find phase at=ugf_reset
-
-* dump buffer, zero steered current: both currents on vcap
-alter rcap = 1
-alter vrst dc = 0
-alter @vinjh[acmag] = 0
-alter @vinjd[acmag] = 1
-alter vchg dc = $&vhigh
-alter vdis dc = $&vhigh
-run
-let loop = -v(vdump) / v(vfbd)
-let mag = abs(loop)
-let phase = 180 + 180 / pi * cph(loop)
-meas ac ugf_zero when mag=1 fall=1
-meas ac pm_zero_deg find phase at=ugf_zero
-
-* dump buffer, source extreme: the discharge current is pulled out of vdump
-alter vdis dc = 0
-run
-let loop = -v(vdump) / v(vfbd)
-let mag = abs(loop)
-let phase = 180 + 180 / pi * cph(loop)
-meas ac ugf_source when mag=1 fall=1
-meas ac pm_source_deg find phase at=ugf_source
-
-* dump buffer, full steered current: 80 uA into vdump
-alter vchg dc = 0
-alter vdis dc = $&vhigh
-run
-let loop = -v(vdump) / v(vfbd)
-let mag = abs(loop)
-let phase = 180 + 180 / pi * cph(loop)
-meas ac ugf_full when mag=1 fall=1
-meas ac pm_full_deg find phase at=ugf_full
-meas ac loop_dc_db find vdb(vdump) at=1k
-
-let pm_idle_deg = ac1.pm_idle_deg
-let pm_reset_deg = ac2.pm_reset_deg
-let pm_zero_deg = ac3.pm_zero_deg
-let pm_source_deg = ac4.pm_source_deg
-let ugf_idle = ac1.ugf_idle
-let ugf_reset = ac2.ugf_reset
-let ugf_zero = ac3.ugf_zero
-let ugf_source = ac4.ugf_source
-let phase_margin_deg = pm_full_deg
-let ugf_least = ugf_full
-if pm_idle_deg < phase_margin_deg
-  let phase_margin_deg = pm_idle_deg
+setplot const
+compose sbuf values 0 0 0 0 1 1 1 1 1 1 1 1
+compose scrs values 0 0 1 1 0 0 0 0 1 1 1 1
+compose schg values 0 0 0 0 0 1 0 1 0 1 0 1
+compose sdis values 0 0 0 0 0 0 1 1 0 0 1 1
+compose srst values 0 1 0 1 0 0 0 0 0 0 0 0
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11
+  let b = sbuf[$k]
+  let cr = vhigh * scrs[$k]
+  let ch = vhigh * schg[$k]
+  let di = vhigh * sdis[$k]
+  let rs = vhigh * srst[$k]
+  let rc = 1 + 1e12 * srst[$k]
+  let ah = 1 - b
+  alter vcoarse dc = $&cr
+  alter vchg dc = $&ch
+  alter vdis dc = $&di
+  alter vrst dc = $&rs
+  alter rcap = $&rc
+  alter @vinjh[acmag] = $&ah
+  alter @vinjd[acmag] = $&b
+  run
+  if b = 0
+    let loop = -v(vhold) / v(fbh)
+  else
+    let loop = -v(vdump) / v(fbd)
+  end
+  let mag = abs(loop)
+  let phase = 180 + 180 / pi * cph(loop)
+  meas ac ugf when mag=1 fall=1
+  meas ac pm find phase at=ugf
+  meas ac dcgain find mag at=1k
+  echo "state $k $&pm $&ugf $&dcgain"
+  setplot const
 end
-if ugf_idle < ugf_least
-  let ugf_least = ugf_idle
-end
-if pm_reset_deg < phase_margin_deg
-  let phase_margin_deg = pm_reset_deg
-end
-if ugf_reset < ugf_least
-  let ugf_least = ugf_reset
-end
-if pm_zero_deg < phase_margin_deg
-  let phase_margin_deg = pm_zero_deg
-end
-if ugf_zero < ugf_least
-  let ugf_least = ugf_zero
-end
-if pm_source_deg < phase_margin_deg
-  let phase_margin_deg = pm_source_deg
-end
-if ugf_source < ugf_least
-  let ugf_least = ugf_source
-end
-let ugf_mhz = 1e-6 * ugf_least
-print phase_margin_deg pm_idle_deg pm_reset_deg pm_zero_deg pm_source_deg pm_full_deg
-+     ugf_mhz loop_dc_db
 .endc
 
 .end

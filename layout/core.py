@@ -259,6 +259,12 @@ SPINES_FIRST = ["vss", "vcap", "vdd"]
 # reset and dump nets moved the current ratio by up to 0.7 percent.
 SHIELDED = ["vhold", "vbase", "pbias", "nbias", "ncas"]
 
+# The first-stage output and mirror node of each hold buffer join their
+# tracks on a spine beside their pins: on the spines left of the rows they
+# carried 103 and 134 fF (out1) and 73 and 94 fF (mir) with 40 fF between
+# them, which cost the buffers 14 to 20 degrees of phase margin.
+LOCAL = (".out1", ".mir")
+
 
 def um(value):
     return int(round(value * 1000))
@@ -516,6 +522,22 @@ def holdbuf_rows(table):
 # -----------------------------------------------------------------------------
 # Channels and spines
 # -----------------------------------------------------------------------------
+def local_spines(spans, nets):
+    """x of a Metal4 spine for each net, at its leftmost pin, a track apart.
+
+    The buffer rows hold MOS alone, with first and second metal, so a spine
+    may cross them; the nets' tracks lie in the channels of those rows."""
+    placed = {}
+    for net in sorted(nets, key=lambda n: min(spans[k][0] for k in spans if k[0] == n)):
+        ys = [ty for (n, ty) in spans if n == net]
+        x = min(spans[(net, ty)][0] for ty in ys)
+        while any(abs(x - px) < TRACK and min(ys) <= max(pys) and min(pys) <= max(ys)
+                  for px, pys in placed.values()):
+            x -= TRACK
+        placed[net] = (x, ys)
+    return {net: x for net, (x, _) in placed.items()}
+
+
 def assemble(drawing, rows):
     """Stack the rows with a routing channel between each pair."""
     channels = []
@@ -581,12 +603,15 @@ def assemble(drawing, rows):
         for cell, x, y, rotation in row.cells:
             drawing.place(cell, x, y + row.offset, rotation)
 
-    # nets on more than one track meet on a Metal4 spine left of the rows
+    # nets on more than one track meet on a Metal4 spine left of the rows,
+    # but a buffer's inner nets on one of their own beside their pins
     left = min(row.extent[0] for row in rows) - SPINE_GAP
     count = {}
     for net, _ in spans:
         count[net] = count.get(net, 0) + 1
-    spined = [net for net in dict.fromkeys(net for net, _ in spans) if count[net] > 1]
+    spined = [net for net in dict.fromkeys(net for net, _ in spans)
+              if count[net] > 1 and not net.endswith(LOCAL)]
+    local = local_spines(spans, [net for net in count if count[net] > 1 and net.endswith(LOCAL)])
     spined = [net for net in SPINES_FIRST if net in spined] + [n for n in spined if n not in SPINES_FIRST]
     columns = []
     for net in spined:
@@ -601,6 +626,9 @@ def assemble(drawing, rows):
 
     # vss tracks reach over to the shield spines
     for (net, ty), (x0, x1) in spans.items():
+        if net in local:
+            x0 = min(x0, local[net])
+            drawing.square(VIA[3], local[net], ty, 190)
         if net in spine_x:
             x0 = spine_x[net]
         if net == "vss" and shield_x:
@@ -614,7 +642,7 @@ def assemble(drawing, rows):
     ys = [ty for (n, ty) in spans]
     for sx in shield_x:
         drawing.box(METAL[4], sx - 100, min(ys) - 145, sx + 100, max(ys) + 145)
-    for net, sx in spine_x.items():
+    for net, sx in list(spine_x.items()) + list(local.items()):
         ys = [ty for (n, ty) in spans if n == net]
         drawing.box(METAL[4], sx - 100, min(ys) - 145, sx + 100, max(ys) + 145)
 
@@ -637,14 +665,17 @@ def main(path):
 
     rows = [
         passive_row(drawing, "caps", CORE_CAPS + holdbuf_rows(HOLDBUF_LOAD)),
-        mos_row(drawing, "nmos", "nmos", TVC_NMOS + holdbuf_rows(HOLDBUF_NMOS) + MIRROR_NMOS),
+        mos_row(drawing, "nmos", "nmos", TVC_NMOS + MIRROR_NMOS),
+        passive_row(drawing, "miller", holdbuf_rows(HOLDBUF_MILLER)),
+        mos_row(drawing, "buffer pmos", "pmos", holdbuf_rows(HOLDBUF_PMOS)),
+        mos_row(drawing, "buffer nmos", "nmos", holdbuf_rows(HOLDBUF_NMOS)),
         *(mos_row(drawing, f"turnaround {i}", "nmos", part) for i, part in enumerate(TURNAROUND_BLOCK)),
         cell_row(drawing, "cells", [(TVC_CELLS, "vddl"), (SELECT_CELLS, "vdd")], kit),
         mos_row(drawing, "gates", "pmos", TVC_GATES, body="vddl"),
-        mos_row(drawing, "pmos", "pmos", TVC_PMOS + holdbuf_rows(HOLDBUF_PMOS) + MIRROR_PMOS),
+        mos_row(drawing, "pmos", "pmos", TVC_PMOS + MIRROR_PMOS),
         mos_row(drawing, "fine", "pmos", FINE_ROW),
         mos_row(drawing, "coarse", "pmos", COARSE_ROW),
-        passive_row(drawing, "compensation", FILTER_CAPS + holdbuf_rows(HOLDBUF_MILLER)),
+        passive_row(drawing, "compensation", FILTER_CAPS),
         passive_row(drawing, "lower divider", DIVIDER_BOTTOM),
         passive_row(drawing, "upper divider", DIVIDER_TOP),
     ]

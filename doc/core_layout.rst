@@ -21,15 +21,18 @@ bottom of the cell.
 Row            Contents
 =============  ==========================================================
 caps           integration capacitor, load capacitors of both hold buffers
-nmos           vcap's cascodes and switches, NMOS of both hold buffers and
-               of the mirrors, NMOS of the driver input gates
+nmos           vcap's cascodes and switches, NMOS of the mirrors, NMOS of
+               the driver input gates
+miller         Miller networks of both hold buffers
+buffer pmos    PMOS of both hold buffers
+buffer nmos    NMOS of both hold buffers
 turnaround     NMOS turnaround and discharge sink, three rows of five
 cells          switch drivers on vddl, range select on vdd
 gates          PMOS of the driver input gates, in an NWell on vddl
-pmos           steering switches and cascodes, hold-buffer PMOS, bias PMOS
+pmos           steering switches and cascodes, bias PMOS
 fine           fine PMOS units on pgf
 coarse         coarse PMOS units on pgc
-compensation   vbase capacitor, Miller networks of both hold buffers
+compensation   vbase capacitor
 lower divider  lower divider resistor
 upper divider  upper divider resistor
 =============  ==========================================================
@@ -72,7 +75,18 @@ between those of vss and vdd. vhold and vbase are shielded: each of their
 tracks has a vss track on both sides, and each of their spines a vss line on
 Metal4, so vhold takes 0.73 fF from vdump and 3.4 fF from vcap in the
 extracted netlist (design failure note "Coupling onto vhold in the drawn
-core"). Capacitor plates reach
+core").
+
+The hold buffers' first-stage outputs (out1) and mirror nodes (mir) are the
+exception. Their tracks lie in the channels of the buffer rows, where the
+PMOS drains and the NMOS gates share one channel, and each of these nets
+joins its tracks on a Metal4 spine of its own at its leftmost pin. Such a
+spine crosses only the buffer MOS rows, which hold first and second metal
+alone. In the extracted netlist of revision 8c696e5 out1 carries 24 and 31 fF and mir 12 and
+16 fF (hold and dump buffer), so the buffers keep their phase margin (design
+failure note "Phase margin of the hold buffers on the drawn core").
+
+Capacitor plates reach
 Metal2 through via stacks at their corners, and the top plates leave on
 TopMetal1. Every port of core is labelled on its Metal3 track.
 

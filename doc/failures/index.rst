@@ -43,6 +43,7 @@ Count reading high at the slow corner                   tvc, ctrl       sink ahe
 Shorted ports in the first core layout                  layout          each PCell column counted twice by the script
 Off-grid vias and short tracks in the core              layout          pin offsets between grid points, single-pin tracks too short
 Coupling onto vhold in the drawn core                   layout          the spines of vhold and vdump ran side by side
+Phase margin of the hold buffers on the drawn core      layout          buffer nodes routed over the core's height on shared spines
 Metal1 area of the narrow driver gates                  layout          via pads on narrow columns under the minimum area
 Hold-node margins of the drawn core                     layout          capacitance on vhold and its neighbours, not isolated
 Current ratio on the extracted core                     layout          coupling of the bias lines to the switching nets

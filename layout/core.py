@@ -664,11 +664,11 @@ def main(path):
            ("sg13g2_inv_1", "sg13g2_nor2_1", "sg13g2_nand2_1", "sg13g2_nor2_2", "sg13g2_nand2_2")}
 
     rows = [
-        passive_row(drawing, "caps", CORE_CAPS + holdbuf_rows(HOLDBUF_LOAD)),
-        mos_row(drawing, "nmos", "nmos", TVC_NMOS + MIRROR_NMOS),
         passive_row(drawing, "miller", holdbuf_rows(HOLDBUF_MILLER)),
         mos_row(drawing, "buffer pmos", "pmos", holdbuf_rows(HOLDBUF_PMOS)),
         mos_row(drawing, "buffer nmos", "nmos", holdbuf_rows(HOLDBUF_NMOS)),
+        passive_row(drawing, "caps", CORE_CAPS + holdbuf_rows(HOLDBUF_LOAD)),
+        mos_row(drawing, "nmos", "nmos", TVC_NMOS + MIRROR_NMOS),
         *(mos_row(drawing, f"turnaround {i}", "nmos", part) for i, part in enumerate(TURNAROUND_BLOCK)),
         cell_row(drawing, "cells", [(TVC_CELLS, "vddl"), (SELECT_CELLS, "vdd")], kit),
         mos_row(drawing, "gates", "pmos", TVC_GATES, body="vddl"),

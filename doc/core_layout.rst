@@ -20,12 +20,12 @@ bottom of the cell.
 =============  ==========================================================
 Row            Contents
 =============  ==========================================================
-caps           integration capacitor, load capacitors of both hold buffers
-nmos           vcap's cascodes and switches, NMOS of the mirrors, NMOS of
-               the driver input gates
 miller         Miller networks of both hold buffers
 buffer pmos    PMOS of both hold buffers
 buffer nmos    NMOS of both hold buffers
+caps           integration capacitor, load capacitors of both hold buffers
+nmos           vcap's cascodes and switches, NMOS of the mirrors, NMOS of
+               the driver input gates
 turnaround     NMOS turnaround and discharge sink, three rows of five
 cells          switch drivers on vddl, range select on vdd
 gates          PMOS of the driver input gates, in an NWell on vddl
@@ -37,8 +37,10 @@ lower divider  lower divider resistor
 upper divider  upper divider resistor
 =============  ==========================================================
 
-The integration capacitor is placed at the bottom left, directly below vcap's
-NMOS cascode and reset switch.
+The integration capacitor is placed at the left of the capacitor row,
+directly below vcap's NMOS cascode and reset switch. The hold buffers' rows
+lie below the capacitor row, so that they do not lengthen the routes between
+the switch drivers in the cell row and the switches in the NMOS row.
 
 2 Matching
 ==========
@@ -82,7 +84,7 @@ exception. Their tracks lie in the channels of the buffer rows, where the
 PMOS drains and the NMOS gates share one channel, and each of these nets
 joins its tracks on a Metal4 spine of its own at its leftmost pin. Such a
 spine crosses only the buffer MOS rows, which hold first and second metal
-alone. In the extracted netlist of revision 8c696e5 out1 carries 24 and 31 fF and mir 12 and
+alone. In the extracted netlist of revision 7884e5f out1 carries 24 and 31 fF and mir 12 and
 16 fF (hold and dump buffer), so the buffers keep their phase margin (design
 failure note "Phase margin of the hold buffers on the drawn core").
 

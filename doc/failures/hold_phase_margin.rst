@@ -49,6 +49,7 @@ Layout     out1 / mir, hold and dump   least margin, degrees
 before     103, 134 / 73, 94 fF        54.3, 58.5, 50.1
 1          71, 93 / 53, 63 fF          62.6 (tt), 58.4 (ff_hot)
 2          24, 31 / 12, 16 fF          68.5, 73.6, 63.7
+3          24, 31 / 12, 16 fF          68.6, 73.6, 64.0
 =========  ==========================  ========================
 
 Before, the buffers' devices sat in the shared NMOS and PMOS rows and their
@@ -56,22 +57,52 @@ Miller networks in the compensation row. Attempt 1 moved the buffers' PMOS
 into a row of their own above the NMOS row and the Miller networks beside the
 load capacitors. Attempt 2 put the Miller networks, the buffer PMOS and the
 buffer NMOS in three rows in that order, with out1 and mir on spines beside
-their pins.
+their pins, between the core's NMOS row and its turnaround rows. Attempt 3
+moved those three rows below the capacitor row, at the bottom of the core.
 
 Margins are at tt, ss_cold and ff_hot (hold_loop, signoff sim: before on
 revision e31a2c3, attempt 1 on an uncommitted change of layout/core.py on
-that revision, attempt 2 on revision 8c696e5).
+that revision, attempt 2 on revision 8c696e5, attempt 3 on revision
+7884e5f).
 
-4 Fix
+4 Rows of the converter
+=======================
+
+Attempt 2 met the phase margin, but its buffer rows lay between the NMOS row,
+which holds the sink and reset switches, and the cell row of their drivers.
+The gates gdis, gnds, rstd and rstx took about 20 fF more wiring each (72 fF
+on gdis against 51 fF). In the clean-clone CI run of revision f8bf063 the
+rounding point moved from 0.91 to 0.54 ns at ss_cold, delay_fall read +3.13
+LSB at ss_cold against +2.13 before, and the 4.0 ns fine end of range_end
+read 27 with ovr at ss_cold. Attempt 3 puts the buffer rows at the bottom of
+the core, so that the switch gates carry 45 to 50 fF as before and the
+rounding point is 0.92 ns at ss_cold again (delay_2ns, signoff sim of
+revision 7884e5f).
+
+The fine end still reads 27 with ovr at ss_cold (analog code 26.60), and
+delay_fall +3.13 LSB. Both are runs of the slow corner in which the count
+reads high. A delay_2ns run of each layout at ss_cold with the hold node
+saved shows why. With the earlier layout, vhold was still rising from below
+when the reset opened, so vcap was left 2.3 mV below vhold just before the
+window opened (379.35 against 381.69 mV at 117.0 ns). With the redrawn
+buffers vhold settles from above, and vcap is within 0.1 mV of vhold there
+(381.33 against 381.42 mV). The earlier layout's reset error was worth about
+-0.24 LSB, and it hid that much of the positive window and rounding terms
+(window_skew and rounding_point on the pending list). Without it, the fine
+end at ss_cold passes the overrange code. The reset is not made worse again
+to hide those terms. range_end stays on the pending list until the timing
+redraw of the core takes up the window and the rounding point.
+
+5 Fix
 =====
 
-Attempt 2 is kept. The buffers' devices have three rows of their own: the
-Miller networks, then the buffer PMOS, then the buffer NMOS. The PMOS drains
-and the NMOS gates meet in the one channel between the two MOS rows, so mir
-has tracks in two channels and out1 in three, all next to the buffers. Those
-two nets per buffer join their tracks on a Metal4 spine at their leftmost
-pin, which crosses only the buffer MOS rows, since those hold first and
-second metal alone. The compensation is unchanged. The worst state is the
-dump buffer with the charge current on vcap and the discharge current drawn
-from it, where its output device carries the least current. Core DRC and LVS
-are clean, and the area grew from 43,925 to 46,267 um2.
+Attempt 3 is kept. The buffers' devices have three rows of their own at the
+bottom of the core: the Miller networks, then the buffer PMOS, then the buffer
+NMOS. The PMOS drains and the NMOS gates meet in the one channel between the
+two MOS rows, so mir has tracks in two channels and out1 in three, all next to
+the buffers. Those two nets per buffer join their tracks on a Metal4 spine at
+their leftmost pin, which crosses only the buffer MOS rows, since those hold
+first and second metal alone. The compensation is unchanged. The worst state
+is the dump buffer with the charge current on vcap and the discharge current
+drawn from it, where its output device carries the least current. Core DRC and
+LVS are clean, and the area grew from 43,925 to 46,267 um2.

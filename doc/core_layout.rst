@@ -95,30 +95,25 @@ TopMetal1. Every port of core is labelled on its Metal3 track.
 4 Results
 =========
 
-The following table gives the results of the core's sign-off configuration.
-The ratio bench runs at the typical corner on the netlist extracted with
-capacitance only, and beside it on the schematic.
+The following table gives the results of the core's sign-off configuration
+and the nominal ratio on the extracted core, all from the clean-clone CI run
+of revision 89f5c12. The ratio bench runs at the typical corner on the
+netlist extracted with capacitance only.
 
 ========================================  ==============================
 Figure                                    Value
 ========================================  ==============================
 DRC, kit deck                             no violation
-LVS                                       146 devices and 14 ports match
-area                                      29,884 um2
-wiring capacitance                        2,270 fF
-ratio, fine, extracted                    15.937
-ratio, fine, schematic                    16.018
-ratio, coarse, extracted                  1.9862
-ratio, coarse, schematic                  1.9959
-ratio sigma/mean, fine, 30 samples        0.58 %
-ratio sigma/mean, coarse, 30 samples      0.64 %
+LVS                                       match
+area                                      46,267 um2
+wiring capacitance                        2,904 fF
+ratio, fine, extracted                    16.040
+ratio, coarse, extracted                  1.9982
+ratio sigma/mean, fine, 30 samples        0.53 %
+ratio sigma/mean, coarse, 30 samples      0.48 %
 ========================================  ==============================
 
-The extracted ratio reads 0.5 percent below the schematic's in both ranges.
-The extracted wiring adds about 70 fF to vcap, so both ramps are 6 percent
-slower, which cancels in the ratio. The mismatch samples were run before the
-window-driver gates took their present size, which moves no device of the
-charge or discharge path.
+The ratio on the schematic was not rerun with this layout.
 
 .. image:: core_layout.png
    :width: 60 %

@@ -20,7 +20,7 @@ edge pins choose the edges, so both dead times of a half bridge can be read
 - Fine range of 156.25 ps steps up to 4 ns, coarse range of 1.25 ns steps up to 40 ns
 - Gain set by a current ratio and the 400 MHz clock alone
 - Overrange flag on a time-out or a count above full scale
-- Power-down by one enable pin, 2.13 uW average at 10 kS/s of 40 ns coarse conversions with en raised for each conversion
+- Power-down by one enable pin, 2.12 uW average at 10 kS/s of 40 ns coarse conversions with en raised for each conversion
 
 2 Pins
 ======
@@ -195,67 +195,64 @@ The following table gives every row of the specification's limits at the three
 corners, and the project's own rows after them: tt (1.2 V, 27 C), ss_cold (ss,
 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
 Every figure is on the whole circuit with the core simulated from its
-extracted layout (capacitance only) and ctrl as its kit cells. The run sim
-f69adbc is `signoff sim signoff/pyrtic.toml BENCH` on revision f69adbc, whose
-circuit is that of this revision, at a 50 ps step, and sim 0128c27 the same
-on revision 0128c27. CI 38572ed is the
-clean-clone CI run of revision 38572ed, stopped after 50 minutes (README,
-Section 4). The rows marked 38572ed alone are `make logic-bench` and
-`make flow-bench` on the ctrl of that revision and the core's DRC and LVS on
-its layout. CI d257803 is
-the clean-clone CI run of revision d257803, before the discharge start and the
-steering gates changed; those rows were not rerun.
+extracted layout (capacitance only) and ctrl as its kit cells, at a 50 ps
+step. CI 89f5c12 is the clean-clone CI run of revision 89f5c12, whose
+circuit, benches and layout are those of this revision.
 
 ======================  ==================================  =================  ==========================  ============  ============  =============  ====================================
 Row                     Parameter                           Limit              tt                          ss_cold       ff_hot        Run            Status
 ======================  ==================================  =================  ==========================  ============  ============  =============  ====================================
-delay_2ns               2.0 ns delay, fine range            within 2 LSB       +0.34                       +1.42         +0.37         sim f69adbc    met
-delay_2ns_mismatch      2.0 ns delay, 10 fixed-seed         within 2 LSB       -0.85 to +0.48                                          sim f69adbc    met
+delay_2ns               2.0 ns delay, fine range            within 2 LSB       +0.33                       +1.42         +0.37         CI 89f5c12     met
+delay_2ns_mismatch      2.0 ns delay, 10 fixed-seed         within 2 LSB       -0.78 to +0.46                                          CI 89f5c12     met
                         samples at tt
-pulse_20ns              20 ns pulse width, coarse range     within 1 LSB       +0.11                       +0.20         +0.07         sim f69adbc    met
-rise_1ns                10 to 90 percent rise of 1 ns       within 3 LSB       +1.50                       +1.35         +1.53         sim f69adbc    met
-ratio_mismatch          current ratio, 30 samples at tt     sigma/mean 1 %     fine 0.71 %, coarse 0.67 %                              CI d257803     met, not rerun
-power                   average at 10 kS/s, 40 ns coarse,   at most 2.5 uW     2.13 uW                                                 sim 0128c27    met
+pulse_20ns              20 ns pulse width, coarse range     within 1 LSB       +0.11                       +0.20         +0.07         CI 89f5c12     met
+rise_1ns                10 to 90 percent rise of 1 ns       within 3 LSB       +1.50                       +2.35         +1.53         CI 89f5c12     met
+ratio_mismatch          current ratio, 30 samples at tt     sigma/mean 1 %     fine 0.40 %, coarse 0.59 %                              CI 89f5c12     met
+power                   average at 10 kS/s, 40 ns coarse,   at most 2.5 uW     2.12 uW                                                 CI 89f5c12     met
                         en raised for each conversion
-wake                    enable to a valid conversion        at most 150 ns     109.8 ns                    110.3 ns      107.0 ns      sim f69adbc    met
-leakage                 power-down supply current           at most 500 nA                                               418.8 nA      CI d257803     met, not rerun
-hold_stability          hold buffer phase margin            at least 60 deg    74.9                        79.9          69.5          CI d257803     met, not rerun
-function_tt, function   four modes in turn, fine range      at most 3 LSB      1.52                        2.34          1.55          sim 0128c27    met
-logic_bench             self-checking bench (Icarus)        0 failures         0                                                       38572ed        met
-logic_reset             outputs unknown after reset         0                  0                                                       38572ed        met
-model_agreement         model against transistors, 2 ns     at most 1 LSB      0                           0             0             CI 38572ed     met
-flow_setup, flow_hold   slack, slow and fast corners        at least 0 ns      0.0329, 0.1045 ns                                       38572ed        met
-flow_violations         violations after routing            0                  0                                                       38572ed        met, density rules off (pending)
-delay_2ns_stretch       2.0 ns delay (stretch)              within 1 LSB       +0.34                       +1.42         +0.37         sim f69adbc    printed, ss_cold outside
-model_inl               fine-range INL on the model         at most 1 LSB      1.72                        1.82          1.50          CI 38572ed     printed, missed
+wake                    enable to a valid conversion        at most 150 ns     109.8 ns                    110.3 ns      107.0 ns      CI 89f5c12     met
+leakage                 power-down supply current           at most 500 nA                                               414.8 nA      CI 89f5c12     met
+hold_stability          buffer phase margin, extracted      at least 60 deg    68.57                       73.59         63.95         CI 89f5c12     met
+                        core, every state
+function_tt, function   four modes in turn, fine range      at most 3 LSB      1.52                        2.36          1.55          CI 89f5c12     met
+logic_bench             self-checking bench (Icarus)        0 failures         0                                                       CI 89f5c12     met
+logic_reset             outputs unknown after reset         0                  0                                                       CI 89f5c12     met
+model_agreement         model against transistors, 2 ns     at most 1 LSB      1                           1             1             CI 89f5c12     met
+flow_setup, flow_hold   slack, slow and fast corners        at least 0 ns      0.0329, 0.1045 ns                                       CI 89f5c12     met
+flow_violations         violations after routing            0                  0                                                       CI 89f5c12     met, density rules off (pending)
+delay_2ns_stretch       2.0 ns delay (stretch)              within 1 LSB       +0.33                       +1.42         +0.37         CI 89f5c12     printed, ss_cold outside
+model_inl               fine-range INL on the model         at most 1 LSB      0.82                        1.45          0.43          CI 89f5c12     printed, ss_cold outside
                         (stretch)
-core_area               converter core area (stretch)       reported           43,925 um2                                              38572ed        printed
-delay_fall (own)        2.0 ns, vin1 falling to vin2        within 2 LSB       +1.18                       +2.13         +0.32         sim f69adbc    not met, pending
+core_area               converter core area (stretch)       reported           46,267 um2                                              CI 89f5c12     printed
+range_end (own)         4.0 ns fine, 40 ns coarse           no ovr             26, 32                      27 ovr, 32    25, 32        CI 89f5c12     not met at ss_cold, pending
+delay_fall (own)        2.0 ns, vin1 falling to vin2        within 2 LSB       +0.89                       +3.14         +1.16         CI 89f5c12     not met, pending
                         rising, fine range
-pulse_2ns (own)         2 ns high pulse, 200 ps edges       within 3 LSB       +1.14                       +2.51         +0.10         sim f69adbc    met
-range_end (own)         4.0 ns fine, 40 ns coarse           no ovr             26, 32                      26, 32        25, 32        sim f69adbc    met
-ratio_error (own)       current ratio, nominal              within 1 %         fine +0.23,                 fine -0.35,   fine -0.15,   CI d257803     met, not rerun
-                                                                               coarse -0.13 %              coarse +0.03  coarse -0.79
-current_error (own)     charge and discharge currents       within 5 %         0.45 %                      3.80 %        3.35 %        CI d257803     met, not rerun
-cmp_pair_mismatch       stop less start delay of a          mean and 3 sigma   158.0 ps                                                CI d257803     not met, pending
+pulse_2ns (own)         2 ns high pulse, 200 ps edges       within 3 LSB       +1.14                       +2.51         +0.07         CI 89f5c12     met
+ratio_error (own)       current ratio, nominal              within 1 %         fine +0.25,                 fine +0.34,   fine +0.22,   CI 89f5c12     met
+                                                                               coarse -0.09 %              coarse +0.03  coarse -0.74
+current_error (own)     charge and discharge currents       within 5 %         0.45 %                      3.80 %        3.35 %        CI 89f5c12     met
+cmp_pair_mismatch       stop less start delay of a          mean and 3 sigma   158.0 ps                                                CI 89f5c12     not met, pending
                         cmp_ct pair, 30 samples at tt       at most 60 ps
                         (own)
 ======================  ==================================  =================  ==========================  ============  ============  =============  ====================================
 
-Two rows are not met. delay_fall reads +2.13 LSB at ss_cold, because a falling
-input decides sooner in the start comparator than a rising one in the stop
+Three rows are not met. The 4.0 ns fine end reads 27 with ovr at ss_cold
+(analog code 26.60): the count reads high there by the window and rounding
+terms, which an error of the earlier reset had partly hidden (README,
+Section 4, and design failure note "Phase margin of the hold buffers on the
+drawn core"). delay_fall reads +3.14 LSB at ss_cold, because a falling input
+decides sooner in the start comparator than a rising one in the stop
 comparator, and the start and stop comparators of a matched pair differ by
 158.0 ps at the mean and three sigma, against 60 ps. delay_2ns reads +1.42 LSB
-at ss_cold, outside the stretch row's 1 LSB. The 4.0 ns fine end reads 26 at
-ss_cold with its analog code at 26.43, 0.07 LSB below overrange. The block DRC
-of the routed ctrl runs with the deck's density rules off, because the chip's
-fill sets the density (pending list, flow_density).
+at ss_cold, outside the stretch row's 1 LSB. The block DRC of the routed ctrl
+runs with the deck's density rules off, because the chip's fill sets the
+density (pending list, flow_density).
 
 The power row holds only when en is raised for each conversion. The power
 bench raises en, waits through the wake, converts one 40 ns coarse delay and
-drops en on done. Its 2.13 uW is the energy of that whole interval (210.1 pJ,
+drops en on done. Its 2.12 uW is the energy of that whole interval (209.5 pJ,
 wake included) at 10 kHz, plus the idle power in power-down between
-conversions (25.2 nW). With en held high the monitor draws the enabled
+conversions (24.0 nW). With en held high the monitor draws the enabled
 current of Section 5.3 all the time.
 
 5.3 Supply current with en held high
@@ -322,7 +319,7 @@ Converting continuously, with each pair of edges arriving at ready, it draws
 the cycle power at f = 1 / t_cycle. The following table gives both for each
 range at each corner, for the conversions of the table above. With en raised
 for each conversion instead, the average at 10 kS/s of 40 ns coarse
-conversions is the power bench's 2.13 uW at tt (Section 5.2).
+conversions is the power bench's 2.12 uW at tt (Section 5.2).
 
 =======  =============  ==========================  ===============  ======================
 Corner   Range, delay   en held high, 10 kS/s (uW)  continuous (uW)  continuous rate (MS/s)
@@ -421,12 +418,11 @@ condition     count  error (LSB)
 
 The two tables above are of revisions 5dbb8e9 to 5368336, whose discharge
 started on the falling clock edge and whose benches ran on a 100 ps step;
-they are not redone for this revision, whose 2 ns delay reads 13 (+0.34 LSB)
-at tt (delay_2ns, signoff sim of revision f69adbc).
+they are not redone for this revision, whose 2 ns delay reads 13 (+0.33 LSB)
+at tt (delay_2ns, CI 89f5c12).
 
 The following table gives the hold node and the window at the three corners
-against the budgets of the error terms (delay_2ns, signoff sim of revision
-f69adbc), with cmp_eod's kick and lag from its own bench in the sweep (Section 4).
+against the budgets of the error terms (delay_2ns, CI 89f5c12), with cmp_eod's kick and lag from its own bench in the sweep (Section 4).
 The rounding interval is held to 1.25 ns within 60 ps. Every delay_2ns
 figure misses its budget and is on the pending list, and cmp_eod's meet
 theirs.
@@ -434,10 +430,10 @@ theirs.
 ================  ======  ======  =======  ======
 Figure            Budget  tt      ss_cold  ff_hot
 ================  ======  ======  =======  ======
-vhold_drift_mv    1       2.82    3.30     5.64
-reset_offset_mv   1       1.10    1.22     1.36
-window_skew_ps    30      44.3    90.4     45.4
-rounding_ns       1.25    1.62    0.91     1.93
+vhold_drift_mv    1       4.21    4.94     8.06
+reset_offset_mv   1       0.99    3.62     0.95
+window_skew_ps    30      53.6    88.2     44.9
+rounding_ns       1.25    1.63    0.92     1.94
 cmp_eod kick_mv   1       -0.573  +0.850   -0.226
 cmp_eod lag_ns    0.3     0.274   0.293    0.254
 ================  ======  ======  =======  ======
@@ -457,21 +453,21 @@ against 0.5 ns (record "Fine-range pulse widths", `make sweep-pulse` on
 revision e0e6991, before the discharge start moved to the rising edge). Those
 pulses have the edges of the delay benches' kit buffer, about 540 ps at the
 pin, and this row is not met. With 200 ps edges a 2 ns high pulse reads
-+1.14, +2.51 and +0.10 LSB at tt, ss_cold and ff_hot (pulse_2ns, signoff sim
-of revision f69adbc), because the stop comparator's second decision comes
-late after a fast edge (comparator term +1.66 LSB at ss_cold).
++1.14, +2.51 and +0.07 LSB at tt, ss_cold and ff_hot (pulse_2ns, CI
+89f5c12), because the stop comparator's second decision comes late after a
+fast edge (comparator term +1.66 LSB at ss_cold).
 
 8 Area
 ======
 
-The converter core is 43,925 um2 (core.area_um2, clean-clone CI run of revision
-d257803).
+The converter core is 46,267 um2 (core.area_um2, clean-clone CI run of revision
+89f5c12).
 
 9 Figures
 =========
 
 The core's layout is shown below, drawn from build/gds/core.gds of revision
-38572ed by `make layout-plot`.
+7884e5f by `make layout-plot`. The hold buffers' three rows are at the bottom.
 
 .. image:: core_layout.png
 
@@ -504,19 +500,22 @@ The model (note "Pyrtic converter model") predicts the fine-range count from
 block runs at the corner and is checked against the whole circuit by the
 model bench at every corner. Every figure in this section is from the model
 unless it is marked as a transistor figure. The following table gives the
-model bench's figures (run CI d257803).
+model bench's figures (run CI 89f5c12). The model reads 0.8 to 0.9 LSB
+below the transistors' analog code at each corner, and the row is met at its
+limit of 1 LSB; with the buffers before their redraw it read 0 at every
+corner (clean-clone CI run of revision 38572ed).
 
 =====================================  ==========  ==========  ==========
 Figure                                 tt          ss_cold     ff_hot
 =====================================  ==========  ==========  ==========
-model count, 2 ns                      14          14          13
-model fractional code, 2 ns            13.538      14.078      13.275
-transistor count, 2 ns                 14          14          13
-transistor code_analog, 2 ns           13.739      14.158      13.023
-model_agreement (LSB)                  0           0           0
-model_inl, 0.2 to 3.9 ns (LSB)         1.24        1.50        1.23
-gain against 1 code a LSB (%)          +4.51       +16.11      -0.24
-jitter estimate from .noise (LSB rms)  0.063       0.056       0.070
+model count, 2 ns                      12          13          12
+model fractional code, 2 ns            12.155      13.208      11.699
+transistor count, 2 ns                 13          14          13
+transistor code_analog, 2 ns           12.978      13.679      12.550
+model_agreement (LSB)                  1           1           1
+model_inl, 0.2 to 3.9 ns (LSB)         0.82        1.45        0.43
+gain against 1 code a LSB (%)          +6.21       +14.33      +2.99
+jitter estimate from .noise (LSB rms)  0.062       0.055       0.069
 =====================================  ==========  ==========  ==========
 
 The INL and the gain are those of a straight line through the model's codes

@@ -393,6 +393,11 @@ not built yet, so they stay open.
      - Discharge started a period ahead of the first sample, two-finger
        steering gates (note "Count reading high at the slow corner")
      - delay_2ns, pulse_2ns and range_end rows
+   * - 44
+     - The buffer loops had 50 to 58 degrees on the extracted core
+     - Buffer rows of their own, inner nodes on short spines
+     - hold_loop on the extracted core, twelve states: 68.6, 73.6 and 64.0
+       degrees
 
 6 Recorded runs
 ===============

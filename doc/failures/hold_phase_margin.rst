@@ -80,18 +80,19 @@ rounding point is 0.92 ns at ss_cold again (delay_2ns, signoff sim of
 revision 7884e5f).
 
 The fine end still reads 27 with ovr at ss_cold (analog code 26.60), and
-delay_fall +3.13 LSB. Both are runs of the slow corner in which the count
-reads high. A delay_2ns run of each layout at ss_cold with the hold node
-saved shows why. With the earlier layout, vhold was still rising from below
-when the reset opened, so vcap was left 2.3 mV below vhold just before the
-window opened (379.35 against 381.69 mV at 117.0 ns). With the redrawn
-buffers vhold settles from above, and vcap is within 0.1 mV of vhold there
-(381.33 against 381.42 mV). The earlier layout's reset error was worth about
--0.24 LSB, and it hid that much of the positive window and rounding terms
-(window_skew and rounding_point on the pending list). Without it, the fine
-end at ss_cold passes the overrange code. The reset is not made worse again
-to hide those terms. range_end stays on the pending list until the timing
-redraw of the core takes up the window and the rounding point.
+delay_fall +3.14 LSB (clean-clone CI run of revision 89f5c12). Both are runs
+of the slow corner in which the count reads high. A delay_2ns run of each
+layout at ss_cold with the hold node saved shows why. With the earlier layout,
+vhold was still rising from below when the reset opened, so vcap was left 2.3
+mV below vhold just before the window opened (379.35 against 381.69 mV at
+117.0 ns). With the redrawn buffers vhold settles from above, and vcap is
+within 0.1 mV of vhold there (381.33 against 381.42 mV). The earlier layout's
+reset error was worth about -0.24 LSB, and it hid that much of the positive
+window and rounding terms (window_skew and rounding_point on the pending
+list). Without it, the fine end at ss_cold passes the overrange code. The
+reset is not made worse again to hide those terms. range_end stays on the
+pending list until the timing redraw of the core takes up the window and the
+rounding point.
 
 5 Fix
 =====

@@ -84,76 +84,73 @@ datasheet gives that current for each range at each corner.
 
 The following table gives each row of the specification's limits, and the project's own rows
 after them, with its figure at each corner, on the whole circuit with the drawn core simulated
-from its extracted layout (capacitance only) and ctrl as its kit cells. The whole-circuit figures
-are from `signoff sim signoff/pyrtic.toml BENCH` on revision f69adbc, whose circuit is that of
-this revision, at a 50 ps maximum step; the CI run of revision 38572ed read the same delay_2ns,
-pulse_20ns and model figures. Rows marked d257803 are from the clean-clone CI run of that
-revision and were not rerun since the discharge start and the steering gates changed. The
-corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V,
-85 C, passives bcs).
+from its extracted layout (capacitance only) and ctrl as its kit cells, at a 50 ps maximum step.
+Every figure is from the clean-clone CI run of revision 89f5c12 (`env -u HOME CI=true .ci/run`),
+whose circuit, benches and layout are those of this revision. The corners are tt (1.2 V, 27 C),
+ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| delay_2ns | delay_2ns | within 2 LSB | +0.34 | +1.42 | +0.37 | met |
-| delay_2ns_mismatch | delay_2ns, 10 fixed-seed samples at tt | within 2 LSB | -0.85 to +0.48 | | | met |
+| delay_2ns | delay_2ns | within 2 LSB | +0.33 | +1.42 | +0.37 | met |
+| delay_2ns_mismatch | delay_2ns, 10 fixed-seed samples at tt | within 2 LSB | -0.78 to +0.46 | | | met |
 | pulse_20ns | pulse_20ns | within 1 LSB | +0.11 | +0.20 | +0.07 | met |
-| rise_1ns | rise_1ns | within 3 LSB | +1.50 | +1.35 | +1.53 | met |
-| ratio_mismatch | ratio (core alone), 30 samples at tt | sigma/mean at most 1 % | fine 0.71 %, coarse 0.67 % (d257803) | | | met at d257803 |
-| power | power | at most 2.5 uW | 2.13 uW (0128c27) | | | met (210.1 pJ a conversion, 25.2 nW idle) |
+| rise_1ns | rise_1ns | within 3 LSB | +1.50 | +2.35 | +1.53 | met |
+| ratio_mismatch | ratio (core alone), 30 samples at tt | sigma/mean at most 1 % | fine 0.40 %, coarse 0.59 % | | | met |
+| power | power | at most 2.5 uW | 2.12 uW | | | met (209.5 pJ a conversion, 24.0 nW idle) |
 | wake | delay_2ns | at most 150 ns | 109.8 ns | 110.3 ns | 107.0 ns | met |
-| leakage | leakage | at most 500 nA | | | 418.8 nA (d257803) | met at d257803 |
-| hold_stability | hold_loop (core schematic, loops opened between its blocks) | at least 60 deg | 74.9 | 79.9 | 69.5 (d257803) | met at d257803 |
-| function_tt, function | modes | at most 3 LSB | 1.52 (CI 38572ed) | 2.34 (0128c27) | 1.55 (0128c27) | met |
+| leakage | leakage | at most 500 nA | | | 414.8 nA | met |
+| hold_stability | hold_loop, both loops opened in the extracted core, twelve states | at least 60 deg | 68.57 | 73.59 | 63.95 | met |
+| function_tt, function | modes | at most 3 LSB | 1.52 | 2.36 | 1.55 | met |
 | logic_bench | logic (Icarus) | 0 failures | 0 | | | met |
 | logic_reset | logic (Icarus) | 0 unknown outputs | 0 | | | met |
-| model_agreement | model, from block runs and a 3 ns conversion, against its own whole-circuit 2 ns run | at most 1 LSB | 0 (13 and 13) | 0 (14 and 14) | 0 (13 and 13) | met (CI 38572ed) |
+| model_agreement | model, from block runs and a 3 ns conversion, against its own whole-circuit 2 ns run | at most 1 LSB | 1 (12 and 13) | 1 (13 and 14) | 1 (12 and 13) | met |
 | flow_setup | flow, worst of the kit's slow and fast Liberty | slack at least 0 | 0.0329 ns | | | met |
 | flow_hold | flow, worst of the kit's slow and fast Liberty | slack at least 0 | 0.1045 ns | | | met |
 | flow_violations | flow, routing, antenna and block DRC | no violation | 0 | | | met, with the DRC deck's density rules off (flow_density, pending) |
-| delay_2ns_stretch (stretch) | delay_2ns | within 1 LSB | +0.34 | +1.42 | +0.37 | printed, ss_cold outside |
-| model_inl (stretch) | model, 0.2 to 3.9 ns | at most 1 LSB | 1.72 | 1.82 | 1.50 | printed, missed (CI 38572ed; 1.24, 1.50 and 1.23 at d257803) |
-| core_area (stretch) | layout | reported | 43,925 um2 | | | printed |
-| delay_fall (own) | delay_fall, vin1 falling to vin2 rising | within 2 LSB | +1.18 | +2.13 | +0.32 | not met at ss_cold, pending |
-| pulse_2ns (own) | pulse_2ns, 2 ns high pulse between 200 ps edges | within 3 LSB | +1.14 | +2.51 | +0.10 | met |
-| range_end (own) | range_end, 4.0 ns fine and 40 ns coarse | no ovr | 26 and 32 | 26 and 32 | 25 and 32 | met |
-| ratio_error (own) | ratio, nominal | within 1 % | fine +0.23 %, coarse -0.13 % | fine -0.35 %, coarse +0.03 % | fine -0.15 %, coarse -0.79 % | met at d257803 |
-| current_error (own) | ratio, nominal, worse of the two currents and the two ranges | within 5 % | 0.45 % | 3.80 % | 3.35 % | met at d257803 |
-| cmp_pair_mismatch (own) | cmp_ct, 30 fixed-seed samples at tt | mean and 3 sigma at most 60 ps | 158.0 ps (d257803, cmp_ct unchanged) | | | not met, pending |
+| delay_2ns_stretch (stretch) | delay_2ns | within 1 LSB | +0.33 | +1.42 | +0.37 | printed, ss_cold outside |
+| model_inl (stretch) | model, 0.2 to 3.9 ns | at most 1 LSB | 0.82 | 1.45 | 0.43 | printed, ss_cold outside |
+| core_area (stretch) | layout | reported | 46,267 um2 | | | printed |
+| range_end (own) | range_end, 4.0 ns fine and 40 ns coarse | no ovr | 26 and 32 | 27 ovr and 32 | 25 and 32 | not met at ss_cold, pending |
+| delay_fall (own) | delay_fall, vin1 falling to vin2 rising | within 2 LSB | +0.89 | +3.14 | +1.16 | not met at ss_cold, pending |
+| pulse_2ns (own) | pulse_2ns, 2 ns high pulse between 200 ps edges | within 3 LSB | +1.14 | +2.51 | +0.07 | met |
+| ratio_error (own) | ratio, nominal | within 1 % | fine +0.25 %, coarse -0.09 % | fine +0.34 %, coarse +0.03 % | fine +0.22 %, coarse -0.74 % | met |
+| current_error (own) | ratio, nominal, worse of the two currents and the two ranges | within 5 % | 0.45 % | 3.80 % | 3.35 % | met |
+| cmp_pair_mismatch (own) | cmp_ct, 30 fixed-seed samples at tt | mean and 3 sigma at most 60 ps | 158.0 ps | | | not met, pending |
 
-delay_2ns and pulse_20ns also print each term of the error budget. In delay_2ns (signoff sim of
-revision f69adbc) the rounding point of the discharge was 1.62, 0.91 and 1.93 ns after the sink
-switched at tt, ss_cold and ff_hot against 1.25 ns (-0.15, +0.14 and -0.27 LSB), the window at
-the steering pair was 44.3, 90.4 and 45.4 ps longer than the interval between the comparator
-outputs, vhold drifted 2.82, 3.30 and 5.64 mV and the reset left vcap 1.10, 1.22 and 1.36 mV off
-vhold, against budgets of 60 ps, 30 ps and 1 mV; these are on the pending list. A falling input
-decides later than a rising one in cmp_ct, so delay_fall carries a comparator term of +0.89,
-+1.69 and +0.59 LSB (note "cmp_ct start and stop comparator record"), and it misses its 2 LSB at
-ss_cold. The 4.0 ns fine end reads 26 at ss_cold with its analog code at 26.43, 0.07 LSB from
-overrange (design failure note "Count reading high at the slow corner").
+delay_2ns and pulse_20ns also print each term of the error budget. In delay_2ns the rounding
+point of the discharge was 1.63, 0.92 and 1.94 ns after the sink switched at tt, ss_cold and
+ff_hot against 1.25 ns (-0.15, +0.13 and -0.27 LSB), the window at the steering pair was 53.6,
+88.2 and 44.9 ps longer than the interval between the comparator outputs, vhold drifted 4.21,
+4.94 and 8.06 mV, and vcap stood 0.99, 3.62 and 0.95 mV above vhold midway through the
+window's opening edge, against budgets of 60 ps, 30 ps and 1 mV; these are on the pending list.
+Just before the window opens, the reset leaves vcap within 0.1 mV of vhold at ss_cold (the
+delay_2ns deck of revision 7884e5f at ss_cold with the hold node saved, run with ngspice); with the earlier layout of the hold buffers vcap was
+2.3 mV below vhold there, and that error hid about 0.24 LSB of the positive window and rounding
+terms (design failure note "Phase margin of the hold buffers on the drawn core"). So the 4.0 ns
+fine end now reads 27 with ovr at ss_cold (analog code 26.60), and range_end fails there; it
+is on the pending list until the core's timing redraw takes up the window and the rounding point.
+A falling input decides later than a rising one in cmp_ct, so delay_fall carries a comparator term
+of +0.87, +1.69 and +0.59 LSB at tt, ss_cold and ff_hot (note "cmp_ct start and stop comparator record"), and it misses its 2 LSB at
+ss_cold.
 
 The drawn core has its own configuration, signoff/core.toml, with DRC, LVS, extraction and the
 row core_ratio_mismatch on the extracted core at every corner (design note "Converter core
-layout"). Its area, core.area_um2, is 43,925 um2, and its DRC and LVS are clean on this revision
-(`signoff run signoff/core.toml --only drc,lvs`). In the clean-clone CI run of revision d257803
-it ended in SIGNOFF PASS, with core_ratio_mismatch 0.83 % at worst over 30 samples at tt on the
-extracted core and the layout fault failing LVS.
+layout"). In the same CI run it ended in SIGNOFF PASS: DRC and LVS clean, core.area_um2 46,267
+um2, core_ratio_mismatch 0.53 % at worst over 30 samples at tt on the extracted core, and the
+layout fault failing LVS.
 
-A clean-clone CI run of revision 38572ed was stopped after 50 minutes, once two of its checks had
-failed. The modes runs at ss_cold and ff_hot reached the bench's 45-minute time-out at the 50 ps
-step with the machine shared, and the power run at tt stopped with a time step too small at a
-node of the bench's done latch at 217.6 ns, at its 100 ps step. modes now has 90 minutes and
-power runs at 50 ps. On revision 0128c27 power read 2.13 uW at tt and modes 2.34 and 1.55 LSB at ss_cold and
-ff_hot (`signoff sim` of each bench alone). A second clean-clone CI run, of 0128c27, was stopped
-after 28 minutes because it could not end in the time left, so no whole CI run has finished
-after these two changes. The clean-clone CI run of revision 6e3d82c took 44 minutes 21 seconds on
-8 cores, over the specification's aim of 30 (pending list, run_time).
+The clean-clone CI run of revision 89f5c12 took 106 minutes 10 seconds on 8 cores (specification
+group 5,950 s, faults 389 s, the core's configuration beside them), and ended in SIGNOFF OPEN for
+the whole circuit and SIGNOFF PASS for the core, with make on a fresh clone printing count=13.
+That is far over the specification's aim of 30 minutes and the project's limit of 45 (pending
+list, run_time).
 
 The block benches were also run where the supply and temperature ranges cross the sign-off
 corners (`make crossings`, outside CI, record "Pyrtic block benches at crossings", before the
 edge selection); the budgets missed there are on the pending list under crossings.
 
 The four planted faults were caught by `signoff run` in the clean-clone CI run of revision
-d257803. The count without its latency compensation fails the logic bench (214 failures over the
+89f5c12; the figures of each fault given here are from the clean-clone CI run of revision d257803. The count without its latency compensation fails the logic bench (214 failures over the
 RTL run and the run of the flow's synthesised netlist, also with this revision's ctrl). The header driven by en fails the leakage row (848,167 nA against
 500 nA at ff_hot on Sparse 1.3). The layout script that routes one fine charge unit's drain to
 vdump fails LVS of the core. One unit of the fine discharge tap left out (in the mirror bank, with

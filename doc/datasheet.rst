@@ -238,9 +238,7 @@ cmp_pair_mismatch       stop less start delay of a          mean and 3 sigma   1
 
 Three rows are not met. The 4.0 ns fine end reads 27 with ovr at ss_cold
 (analog code 26.60): the count reads high there by the window and rounding
-terms, which an error of the earlier reset had partly hidden (README,
-Section 4, and design failure note "Phase margin of the hold buffers on the
-drawn core"). delay_fall reads +3.14 LSB at ss_cold, because a falling input
+terms (README, Section 4). delay_fall reads +3.14 LSB at ss_cold, because a falling input
 decides sooner in the start comparator than a rising one in the stop
 comparator, and the start and stop comparators of a matched pair differ by
 158.0 ps at the mean and three sigma, against 60 ps. delay_2ns reads +1.42 LSB

@@ -260,9 +260,8 @@ SPINES_FIRST = ["vss", "vcap", "vdd"]
 SHIELDED = ["vhold", "vbase", "pbias", "nbias", "ncas"]
 
 # The first-stage output and mirror node of each hold buffer join their
-# tracks on a spine beside their pins: on the spines left of the rows they
-# carried 103 and 134 fF (out1) and 73 and 94 fF (mir) with 40 fF between
-# them, which cost the buffers 14 to 20 degrees of phase margin.
+# tracks on a spine beside their pins, since the buffers' phase margin falls
+# with the capacitance of these nodes and between them.
 LOCAL = (".out1", ".mir")
 
 

@@ -124,11 +124,11 @@ ff_hot against 1.25 ns (-0.15, +0.13 and -0.27 LSB), the window at the steering 
 4.94 and 8.06 mV, and vcap stood 0.99, 3.62 and 0.95 mV above vhold midway through the
 window's opening edge, against budgets of 60 ps, 30 ps and 1 mV; these are on the pending list.
 Just before the window opens, the reset leaves vcap within 0.1 mV of vhold at ss_cold (the
-delay_2ns deck of revision 7884e5f at ss_cold with the hold node saved, run with ngspice); with the earlier layout of the hold buffers vcap was
-2.3 mV below vhold there, and that error hid about 0.24 LSB of the positive window and rounding
-terms (design failure note "Phase margin of the hold buffers on the drawn core"). So the 4.0 ns
-fine end now reads 27 with ovr at ss_cold (analog code 26.60), and range_end fails there; it
-is on the pending list until the core's timing redraw takes up the window and the rounding point.
+delay_2ns deck of revision 7884e5f at ss_cold with the hold node saved, run with ngspice), so
+the count at ss_cold carries the positive window and rounding terms, and the 4.0 ns fine end
+reads 27 with ovr there (analog code 26.60). range_end fails at ss_cold and is on the pending
+list until the core's timing redraw takes up the window and the rounding point (design failure
+note "Phase margin of the hold buffers on the drawn core").
 A falling input decides later than a rising one in cmp_ct, so delay_fall carries a comparator term
 of +0.87, +1.69 and +0.59 LSB at tt, ss_cold and ff_hot (note "cmp_ct start and stop comparator record"), and it misses its 2 LSB at
 ss_cold.

@@ -20,7 +20,7 @@ edge pins choose the edges, so both dead times of a half bridge can be read
 - Fine range of 156.25 ps steps up to 4 ns, coarse range of 1.25 ns steps up to 40 ns
 - Gain set by a current ratio and the 400 MHz clock alone
 - Overrange flag on a time-out or a count above full scale
-- Power-down by one enable pin, 2.12 uW average at 10 kS/s of 40 ns coarse conversions with en raised for each conversion
+- Power-down by one enable pin, 2.12 uW average at 10 kS/s of 40 ns coarse conversions with en raised for each conversion and the edges arriving at ready; each nanosecond spent armed adds the armed power of Section 5.3 for that time
 
 2 Pins
 ======
@@ -35,7 +35,8 @@ vdd, vss           supply     1.08 to 1.32 V
 vdrv               supply     gate-driver supply, top of the reference ladder, 1.08 to 1.32 V and at
                               most 19 mV above vdd (Section 5.1)
 vin1, vin2         in         gate-drive signals, 0 to vdrv
-iref               in         5 uA reference current into the pin, sunk to vss
+iref               in         5 uA reference current into the pin, sunk to vss, from the source of
+                              Section 5.1
 clk                in         400 MHz count clock
 en                 in         1 converts, 0 powers down
 mode1, mode0       in         00 rise time of vin1, 01 fall time of vin1, 10 pulse width of vin1,
@@ -95,6 +96,10 @@ to 1.9 ns, so the sink switches about half a period ahead of the first sample
 and the count rounds to the nearest code. The result is given with a one-clock
 done pulse.
 
+Raise en only once vdd, vdrv and the reference current are within their
+operating range. With en held high while the supply ramps up, the first result
+is wrong, and later results are right.
+
 The converter re-arms while en stays high, after 16 clocks when the range is
 unchanged and after 40 clocks when it changed. Mode and range are sampled at the
 start of each re-arm, so the host sets them for the next conversion before done
@@ -108,8 +113,8 @@ and the logic rail is discharged, so the count must be read before en falls.
 The charge and discharge currents, the comparators and the clocked logic draw
 their full current for as long as en is high, whether or not a window is open.
 The average power of Section 5.2 therefore holds only when en is raised for
-each conversion and dropped after its result. The current with en held high is
-given in Section 5.3.
+each conversion, the edges arrive at ready, and en is dropped after the result.
+The current with en held high is given in Section 5.3.
 
 4.2 Measurement modes
 ---------------------
@@ -177,16 +182,19 @@ The following table gives the range in which the monitor may be operated. The
 sign-off corners set vdrv equal to vdd, and Section 5.4 gives the bound on
 the inputs.
 
-===========  =======  ===================  ===================================================
+===========  =======  ===================  ==========================================================
 Parameter    Min      Max                  Note
-===========  =======  ===================  ===================================================
+===========  =======  ===================  ==========================================================
 vdd          1.08 V   1.32 V
 vdrv         1.08 V   1.32 V, vdd + 19 mV  top of the ladder, equal to vdd in every corner run
 vin1, vin2   0 V      vdrv                 at most 19 mV above vdd (Section 5.4)
 temperature  -40 C    85 C
-iref         5 uA     5 uA                 into the pin from a current source
+iref         5 uA     5 uA                 5 uA from a current source on vdd, such as the kit PMOS
+                                           mirror of every testbench, with no capacitance on the pin
+                                           beyond the source's own. Capacitance on the pin delays
+                                           the settling after en rises and raises the average power.
 clk          400 MHz  400 MHz
-===========  =======  ===================  ===================================================
+===========  =======  ===================  ==========================================================
 
 5.2 Specification rows
 ----------------------
@@ -246,11 +254,12 @@ at ss_cold, outside the stretch row's 1 LSB. The block DRC of the routed ctrl
 runs with the deck's density rules off, because the chip's fill sets the
 density (pending list, flow_density).
 
-The power row holds only when en is raised for each conversion. The power
-bench raises en, waits through the wake, converts one 40 ns coarse delay and
-drops en on done. Its 2.12 uW is the energy of that whole interval (209.5 pJ,
-wake included) at 10 kHz, plus the idle power in power-down between
-conversions (24.0 nW). With en held high the monitor draws the enabled
+The power row holds with en raised for each conversion and the edges arriving
+at ready; each nanosecond spent armed adds the armed power of Section 5.3 for
+that time. The power bench raises en, waits through the wake, converts one 40
+ns coarse delay and drops en on done. Its 2.12 uW is the energy of that whole
+interval (209.5 pJ, wake included) at 10 kHz, plus the idle power in power-down
+between conversions (24.0 nW). With en held high the monitor draws the enabled
 current of Section 5.3 all the time.
 
 5.3 Supply current with en held high

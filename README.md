@@ -43,7 +43,7 @@ The following table lists the pins of the top cell pyrtic.
 | vdd, vss | supply | 1.08 to 1.32 V |
 | vdrv | supply | gate-driver supply, top of the reference ladder, 1.08 to 1.32 V and at most 19 mV above vdd |
 | vin1, vin2 | in | gate-drive signals, 0 to vdrv, read at 10, 50 and 90 percent of vdrv |
-| iref | in | 5 uA reference current, sunk to vss, with the pin at 0.45 to 0.81 V (ratio bench, ff_hot to ss_cold) |
+| iref | in | 5 uA from a current source on vdd, such as the kit PMOS mirror of every testbench, with no capacitance on the pin beyond the source's own. Capacitance on the pin delays the settling after en rises and raises the average power. The current is sunk to vss with the pin at 0.45 to 0.81 V (ratio bench, ff_hot to ss_cold). |
 | clk | in | 400 MHz count clock |
 | en | in | 1 converts, 0 powers down |
 | mode1, mode0 | in | 00 rise time of vin1, 01 fall time, 10 pulse width of vin1, 11 delay from an edge of one input to an edge of the other |
@@ -71,14 +71,19 @@ A window that stays open past full scale is closed by a time-out and sets ovr, a
 above full scale (code 26 fine, 32 coarse). When en falls, biases, ladder and matrix switch off
 at once and the logic rail is discharged, so the count is read before en falls.
 
+Raise en only once vdd, vdrv and the reference current are within their operating range. With en
+held high while the supply ramps up, the first result is wrong, and later results are right.
+
 The edge pins are sampled with mode and range. With the high side's gate on vin1 and the low
 side's on vin2, an NMOS high side's two dead times are read with fall1 = 1 (vin1 falling to vin2
 rising) and with swap = 1 and fall2 = 1 (vin2 falling to vin1 rising). A stop edge that comes
 between arming and the start edge is never read as a count. In the delay mode it sets ovr, since
 there it means shoot-through, and in the other modes it is ignored and the window waits for the
-next stop edge. The average power of the results table holds when en is cycled once per conversion,
-wake included, as the power bench does. With en held high the monitor draws 0.48 to 0.77 mA from vdd while armed and up to 0.96 mA during wake (supply_en bench, revision 5dbb8e9), and the
-datasheet gives that current for each range at each corner.
+next stop edge. The average power of the results table holds with en raised for each conversion
+and the edges arriving at ready, as in the power bench; each nanosecond spent armed adds the armed
+power of Section 5.3 of "Pyrtic datasheet" for that time. With en held high the monitor draws 0.48
+to 0.77 mA from vdd while armed and up to 0.96 mA during wake (supply_en bench, revision 5dbb8e9),
+and the datasheet gives that current for each range at each corner.
 
 ## 4 Results
 

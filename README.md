@@ -147,8 +147,11 @@ layout fault failing LVS.
 The clean-clone CI run of revision 89f5c12 took 106 minutes 10 seconds on 8 cores (specification
 group 5,950 s, faults 389 s, the core's configuration beside them), and ended in SIGNOFF OPEN for
 the whole circuit and SIGNOFF PASS for the core, with make on a fresh clone printing count=13.
-That is far over the specification's aim of 30 minutes and the project's limit of 45 (pending
-list, run_time).
+The clean-clone CI run of revision e968446, with the same circuit, benches and configuration,
+gave the same figures and verdicts and took 128 minutes 17 seconds (specification group 7,168 s,
+faults 499 s), which is over CI's own limit of 120 minutes. The cause of the difference was not
+investigated. Both are far over the specification's aim of 30 minutes and the project's limit of
+45 (pending list, run_time).
 
 The block benches were also run where the supply and temperature ranges cross the sign-off
 corners (`make crossings`, outside CI, record "Pyrtic block benches at crossings", before the

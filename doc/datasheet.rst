@@ -112,9 +112,9 @@ and the logic rail is discharged, so the count must be read before en falls.
 
 The charge and discharge currents, the comparators and the clocked logic draw
 their full current for as long as en is high, whether or not a window is open.
-The average power of Section 5.2 therefore holds only when en is raised for
-each conversion, the edges arrive at ready, and en is dropped after the result.
-The current with en held high is given in Section 5.3.
+The average power of Section 5.2 therefore depends on the timing of en and of
+the edges given there, and the current with en held high is given in Section
+5.3.
 
 4.2 Measurement modes
 ---------------------

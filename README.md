@@ -134,9 +134,11 @@ the count at ss_cold carries the positive window and rounding terms, and the 4.0
 reads 27 with ovr there (analog code 26.60). range_end fails at ss_cold and is on the pending
 list until the core's timing redraw takes up the window and the rounding point (design failure
 note "Phase margin of the hold buffers on the drawn core").
-A falling input decides later than a rising one in cmp_ct, so delay_fall carries a comparator term
-of +0.87, +1.69 and +0.59 LSB at tt, ss_cold and ff_hot (note "cmp_ct start and stop comparator record"), and it misses its 2 LSB at
-ss_cold.
+In delay_fall the start comparator, with vin1 falling on its minus input, decides sooner than the
+stop comparator with vin2 rising on its plus input, so the count carries a comparator term of
++0.87, +1.69 and +0.59 LSB at tt, ss_cold and ff_hot, and it misses its 2 LSB at ss_cold. With
+200 ps edges on the cmp_ct testbench a falling input decides later instead, and with 1 ns edges
+sooner (note "cmp_ct start and stop comparator record").
 
 The drawn core has its own configuration, signoff/core.toml, with DRC, LVS, extraction and the
 row core_ratio_mismatch on the extracted core at every corner (design note "Converter core

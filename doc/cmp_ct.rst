@@ -53,6 +53,15 @@ cmp_pair_mismatch of signoff/pyrtic.toml holds it over 30 fixed-seed mismatch
 samples at tt to at most 60 ps at three sigma, the 20 ps sigma of the
 comparator term in the error budget.
 
+The row reads the pair from a deck of its own, the cmp_pair bench, which
+holds the same pair subcircuit, edge and reference without the testbench's
+eleven other comparators: a sample takes 7 s there against about a minute
+in the whole testbench. Its netlist differs, so its 30 samples are other
+draws. They read -177.2 to +73.0 ps with a sigma of 54.8 ps about a mean of
+-25.3 ps, so the row reads 139.1 ps and is still missed (``signoff sim
+signoff/pyrtic.toml cmp_pair -j 2``). The nominal pair decides in 541.6 ps
+there. The figures below are those of the whole testbench.
+
 Over 30 samples (--samples 30 -j 1, same configuration) pair_diff_ps reads
 -127.7 to +89.5 ps with a sigma of 54.4 ps, so the row reads 158.0 ps and is
 missed. ``signoff sim signoff/pyrtic.toml cmp_ct --corner tt --samples 30 -j 2

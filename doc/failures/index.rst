@@ -57,4 +57,5 @@ Power bench that stopped and read a tail                benches         breakpoi
 Event-driven bench delay late by one step               benches         adc_bridge senses at accepted time points, not at the crossing
 Event-driven bench delay that did not save time         benches         XSPICE bridges multiply rejected time points
 Mismatch samples stopped by a time step too small       benches         solver's step sequence at a clock edge of the wake, not mended
+CI run time over CI's own limit                         benches         device evaluation of every whole-circuit run, two thirds ctrl's cells
 ======================================================  ==============  ==========================================================================

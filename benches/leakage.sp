@@ -31,14 +31,19 @@ vin2   vin2  0 0
 
 xtb    cnt done ovr ready vin1 vin2 enin mode1 mode0 range vdd vdrv vbn vss bench_dut
 
-.tran 100p 120n 0 100p
+* The power-down state is the operating point itself, so the current is flat
+* from 10 ns on: at ff_hot its average over 20 ns reads 414.7 to 415.0 nA
+* anywhere from 10 to 120 ns (a copy of the deck of revision fa5d770 run
+* with ngspice, 120 ns). The last 20 ns of 60 ns, eight clock periods, are
+* read.
+.tran 100p 60n 0 100p
 .save i(vdd) i(vdrv) v(xtb.xdut.vddl)
 
 .control
 run
-meas tran idd  avg i(vdd)  from=80n to=120n
-meas tran idrv avg i(vdrv) from=80n to=120n
-meas tran vrail avg v(xtb.xdut.vddl) from=80n to=120n
+meas tran idd  avg i(vdd)  from=40n to=60n
+meas tran idrv avg i(vdrv) from=40n to=60n
+meas tran vrail avg v(xtb.xdut.vddl) from=40n to=60n
 let idd_na   = -1e9 * (idd + idrv)
 let vddl_mv  = 1000 * vrail
 print vddl_mv

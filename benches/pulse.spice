@@ -36,6 +36,7 @@ rvin2  vin2  0 1k
 xtb    cnt done ovr ready vin1 vin2 enin mode1 mode0 range vdd vdrv vbn vss bench_dut
 
 .param tsim='tlaunch > 0 ? tlaunch + 100n : 215n'
+.csparam tsim={tsim}
 * At ss_cold a 25 ps step moves delay_2ns's analog code by 0.05 LSB from
 * this 50 ps one, and 100 ps moved it by 0.39 LSB.
 .param tmax=50p
@@ -46,7 +47,16 @@ xtb    cnt done ovr ready vin1 vin2 enin mode1 mode0 range vdd vdrv vbn vss benc
 +     v(xtb.xdut.xcore.xtvc_gdis) v(xtb.xdut.xcore.xtvc_gnds)
 
 .control
+* The run stops where done falls, as in the delay benches; every figure is
+* read before that. A resume after the end of the transient would start it
+* again, so each stage resumes only from a stop.
+stop when v(done) > $&vmid
 run
+if time[length(time) - 1] < tsim - 1n
+  delete all
+  stop when v(done) < $&vmid
+  resume
+end
 meas tran code find v(cnt) when v(done)=vmid fall=1
 meas tran vovr find v(ovr) when v(done)=vmid fall=1
 meas tran width trig v(vin1) val=vref rise=1 targ v(vin1) val=vref fall=1

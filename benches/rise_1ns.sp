@@ -41,12 +41,22 @@ rvin2  vin2  0 1k
 
 xtb    cnt done ovr ready vin1 vin2 enin mode1 mode0 range vdd vdrv vbn vss bench_dut
 
-.param tmax=50p
-.tran {tmax} 180n 0 {tmax}
+.param tmax=50p tsim=180n
+.csparam tsim={tsim}
+.tran {tmax} {tsim} 0 {tmax}
 .save v(cnt) v(done) v(ovr) v(vin1)
 
 .control
+* The run stops where done falls, as in the delay benches; every figure is
+* read before that. A resume after the end of the transient would start it
+* again, so each stage resumes only from a stop.
+stop when v(done) > $&vmid
 run
+if time[length(time) - 1] < tsim - 1n
+  delete all
+  stop when v(done) < $&vmid
+  resume
+end
 meas tran code  find v(cnt) when v(done)=vmid fall=1
 meas tran vovr  find v(ovr) when v(done)=vmid fall=1
 meas tran tedge trig v(vin1) val=v10 rise=1 targ v(vin1) val=v90 rise=1

@@ -59,7 +59,8 @@ eleven other comparators: a sample takes 7 s there against about a minute
 in the whole testbench. Its netlist differs, so its 30 samples are other
 draws. They read -177.2 to +73.0 ps with a sigma of 54.8 ps about a mean of
 -25.3 ps, so the row reads 139.1 ps and is still missed (``signoff sim
-signoff/pyrtic.toml cmp_pair -j 2``). The nominal pair decides in 541.6 ps
+signoff/pyrtic.toml cmp_pair -j 2``, and the clean-clone CI run of revision
+fa5d770). The nominal pair decides in 541.6 ps
 there. The figures below are those of the whole testbench.
 
 Over 30 samples (--samples 30 -j 1, same configuration) pair_diff_ps reads

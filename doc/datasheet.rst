@@ -204,42 +204,47 @@ corners, and the project's own rows after them: tt (1.2 V, 27 C), ss_cold (ss,
 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
 Every figure is on the whole circuit with the core simulated from its
 extracted layout (capacitance only) and ctrl as its kit cells, at a 50 ps
-step. CI 89f5c12 is the clean-clone CI run of revision 89f5c12, whose
-circuit, benches and layout are those of this revision.
+step. CI fa5d770 is the clean-clone CI run of revision fa5d770. It gave every
+figure of the clean-clone CI run of revision 89f5c12 again, to the last
+printed digit, except in the rows whose benches it shortened: ratio_error,
+ratio_mismatch and cmp_pair_mismatch. The later revision 77e0db5 ends the
+pulse and rise runs where done falls, which leaves their figures unchanged
+at ss_cold (signoff sim), and reads the leakage over 40 to 60 ns instead of
+80 to 120 ns; sim 77e0db5 is its signoff sim at ff_hot.
 
 ======================  ==================================  =================  ==========================  ============  ============  =============  ====================================
 Row                     Parameter                           Limit              tt                          ss_cold       ff_hot        Run            Status
 ======================  ==================================  =================  ==========================  ============  ============  =============  ====================================
-delay_2ns               2.0 ns delay, fine range            within 2 LSB       +0.33                       +1.42         +0.37         CI 89f5c12     met
-delay_2ns_mismatch      2.0 ns delay, 10 fixed-seed         within 2 LSB       -0.78 to +0.46                                          CI 89f5c12     met
+delay_2ns               2.0 ns delay, fine range            within 2 LSB       +0.33                       +1.42         +0.37         CI fa5d770     met
+delay_2ns_mismatch      2.0 ns delay, 10 fixed-seed         within 2 LSB       -0.78 to +0.46                                          CI fa5d770     met
                         samples at tt
-pulse_20ns              20 ns pulse width, coarse range     within 1 LSB       +0.11                       +0.20         +0.07         CI 89f5c12     met
-rise_1ns                10 to 90 percent rise of 1 ns       within 3 LSB       +1.50                       +2.35         +1.53         CI 89f5c12     met
-ratio_mismatch          current ratio, 30 samples at tt     sigma/mean 1 %     fine 0.40 %, coarse 0.59 %                              CI 89f5c12     met
-power                   average at 10 kS/s, 40 ns coarse,   at most 2.5 uW     2.12 uW                                                 CI 89f5c12     met
+pulse_20ns              20 ns pulse width, coarse range     within 1 LSB       +0.11                       +0.20         +0.07         CI fa5d770     met
+rise_1ns                10 to 90 percent rise of 1 ns       within 3 LSB       +1.50                       +2.35         +1.53         CI fa5d770     met
+ratio_mismatch          current ratio, 30 samples at tt     sigma/mean 1 %     fine 0.40 %, coarse 0.59 %                              CI fa5d770     met
+power                   average at 10 kS/s, 40 ns coarse,   at most 2.5 uW     2.12 uW                                                 CI fa5d770     met
                         en raised for each conversion
-wake                    enable to a valid conversion        at most 150 ns     109.8 ns                    110.3 ns      107.0 ns      CI 89f5c12     met
-leakage                 power-down supply current           at most 500 nA                                               414.8 nA      CI 89f5c12     met
-hold_stability          buffer phase margin, extracted      at least 60 deg    68.57                       73.59         63.95         CI 89f5c12     met
+wake                    enable to a valid conversion        at most 150 ns     109.8 ns                    110.3 ns      107.0 ns      CI fa5d770     met
+leakage                 power-down supply current           at most 500 nA                                               414.9 nA      sim 77e0db5    met
+hold_stability          buffer phase margin, extracted      at least 60 deg    68.57                       73.59         63.95         CI fa5d770     met
                         core, every state
-function_tt, function   four modes in turn, fine range      at most 3 LSB      1.52                        2.36          1.55          CI 89f5c12     met
-logic_bench             self-checking bench (Icarus)        0 failures         0                                                       CI 89f5c12     met
-logic_reset             outputs unknown after reset         0                  0                                                       CI 89f5c12     met
-model_agreement         model against transistors, 2 ns     at most 1 LSB      1                           1             1             CI 89f5c12     met
-flow_setup, flow_hold   slack, slow and fast corners        at least 0 ns      0.0329, 0.1045 ns                                       CI 89f5c12     met
-flow_violations         violations after routing            0                  0                                                       CI 89f5c12     met, density rules off (pending)
-delay_2ns_stretch       2.0 ns delay (stretch)              within 1 LSB       +0.33                       +1.42         +0.37         CI 89f5c12     printed, ss_cold outside
-model_inl               fine-range INL on the model         at most 1 LSB      0.82                        1.45          0.43          CI 89f5c12     printed, ss_cold outside
+function_tt, function   four modes in turn, fine range      at most 3 LSB      1.52                        2.36          1.55          CI fa5d770     met
+logic_bench             self-checking bench (Icarus)        0 failures         0                                                       CI fa5d770     met
+logic_reset             outputs unknown after reset         0                  0                                                       CI fa5d770     met
+model_agreement         model against transistors, 2 ns     at most 1 LSB      1                           1             1             CI fa5d770     met
+flow_setup, flow_hold   slack, slow and fast corners        at least 0 ns      0.0329, 0.1045 ns                                       CI fa5d770     met
+flow_violations         violations after routing            0                  0                                                       CI fa5d770     met, density rules off (pending)
+delay_2ns_stretch       2.0 ns delay (stretch)              within 1 LSB       +0.33                       +1.42         +0.37         CI fa5d770     printed, ss_cold outside
+model_inl               fine-range INL on the model         at most 1 LSB      0.82                        1.45          0.43          CI fa5d770     printed, ss_cold outside
                         (stretch)
-core_area               converter core area (stretch)       reported           46,267 um2                                              CI 89f5c12     printed
-range_end (own)         4.0 ns fine, 40 ns coarse           no ovr             26, 32                      27 ovr, 32    25, 32        CI 89f5c12     not met at ss_cold, pending
-delay_fall (own)        2.0 ns, vin1 falling to vin2        within 2 LSB       +0.89                       +3.14         +1.16         CI 89f5c12     not met, pending
+core_area               converter core area (stretch)       reported           46,267 um2                                              CI fa5d770     printed
+range_end (own)         4.0 ns fine, 40 ns coarse           no ovr             26, 32                      27 ovr, 32    25, 32        CI fa5d770     not met at ss_cold, pending
+delay_fall (own)        2.0 ns, vin1 falling to vin2        within 2 LSB       +0.89                       +3.14         +1.16         CI fa5d770     not met, pending
                         rising, fine range
-pulse_2ns (own)         2 ns high pulse, 200 ps edges       within 3 LSB       +1.14                       +2.51         +0.07         CI 89f5c12     met
-ratio_error (own)       current ratio, nominal              within 1 %         fine +0.25,                 fine +0.34,   fine +0.22,   CI 89f5c12     met
-                                                                               coarse -0.09 %              coarse +0.03  coarse -0.74
-current_error (own)     charge and discharge currents       within 5 %         0.45 %                      3.80 %        3.35 %        CI 89f5c12     met
-cmp_pair_mismatch       stop less start delay of a          mean and 3 sigma   158.0 ps                                                CI 89f5c12     not met, pending
+pulse_2ns (own)         2 ns high pulse, 200 ps edges       within 3 LSB       +1.14                       +2.51         +0.07         CI fa5d770     met
+ratio_error (own)       current ratio, nominal              within 1 %         fine +0.26,                 fine +0.34,   fine +0.23,   CI fa5d770     met
+                                                                               coarse -0.09 %              coarse +0.03  coarse -0.75
+current_error (own)     charge and discharge currents       within 5 %         0.45 %                      3.80 %        3.35 %        CI fa5d770     met
+cmp_pair_mismatch       stop less start delay of a          mean and 3 sigma   139.1 ps                                                CI fa5d770     not met, pending
                         cmp_ct pair, 30 samples at tt       at most 60 ps
                         (own)
 ======================  ==================================  =================  ==========================  ============  ============  =============  ====================================
@@ -249,7 +254,7 @@ Three rows are not met. The 4.0 ns fine end reads 27 with ovr at ss_cold
 terms (README, Section 4). delay_fall reads +3.14 LSB at ss_cold, because a falling input
 decides sooner in the start comparator than a rising one in the stop
 comparator, and the start and stop comparators of a matched pair differ by
-158.0 ps at the mean and three sigma, against 60 ps. delay_2ns reads +1.42 LSB
+139.1 ps at the mean and three sigma, against 60 ps. delay_2ns reads +1.42 LSB
 at ss_cold, outside the stretch row's 1 LSB. The block DRC of the routed ctrl
 runs with the deck's density rules off, because the chip's fill sets the
 density (pending list, flow_density).

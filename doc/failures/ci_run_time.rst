@@ -49,25 +49,25 @@ tt, 50 ps step, as signed off                     4,868       18,911      12.978
 tt, abstol 1e-10 and vntol 1e-5                   4,868       18,270      12.978          no
 tt, 100 ps step and trtol 2                       7,279       28,111      12.992          no
 tt, clock from a smooth source, 50 ps step        4,172       17,389      12.892          no
-ss_cold, 50 ps step, as signed off                (not read)  (not read)  13.679          yes
+ss_cold, 50 ps step, as signed off                4,714       19,067      13.679          yes
 ss_cold, 100 ps step                              3,670       17,283      13.797          no
 ss_cold, 100 ps step, RC on the bench delay       3,674       17,307      13.743          no
 ss_cold, as above and smooth clock                2,786       14,951      13.730          no
 ================================================  ==========  ==========  ==============  ========
 
-- Looser Newton tolerances saved 3 percent of the iterations. A 1 kOhm and
-  2 fF filter on the output of the bench's delay element, whose B-source
-  edge has no truncation check of its own, moved the code by -0.05 LSB at
-  the 100 ps step and saved nothing. A longer step
-  needs more iterations at each timepoint, so the 100 ps step saved about
-  a tenth at ss_cold, and it moved the count by +0.12 LSB there, as the
-  halving check of the 50 ps step (design failure note "Count reading
+- Looser Newton tolerances saved 3 percent of the iterations. A longer step
+  needs more iterations at each timepoint, so the 100 ps step saved only 9
+  percent at ss_cold, and it moved the analog code by +0.12 LSB there, as
+  the halving check of the 50 ps step (design failure note "Count reading
   high at the slow corner") found for the earlier circuit. The 50 ps step
-  stays.
+  stays. A 1 kOhm and 2 fF filter on the output of the bench's delay
+  element, whose B-source edge has no truncation check of its own, moved
+  the code by -0.05 LSB at the 100 ps step and saved nothing; with the
+  smooth clock below as well, the 100 ps step saved 22 percent at ss_cold.
 - The smooth clock, the tanh of a sine through the same kit buffer with
   the same crossing times, removes the pulse source's four breakpoints in
   each period. It saved 8 percent of the iterations at tt, but it moved the
-  count by -0.085 LSB through the ramp term (0.238 against 0.330 LSB), so
+  analog code by -0.085 LSB through the ramp term (0.238 against 0.330 LSB), so
   the clock's edge shape reaches the discharge. The pulse clock stays;
   that sensitivity is not yet explained.
 - The core-alone benches held the core in reset for 300 ns, far longer than
@@ -90,7 +90,21 @@ ss_cold, as above and smooth clock                2,786       14,951      13.730
 =====
 
 Not fixed. The two kept changes take CPU time off the core-alone and
-comparator rows only; the whole-circuit runs are as they were. The
-pending row run_time gives the CI time measured after them. Shorter
-whole-circuit runs need a cheaper wake or fewer transistors in ctrl, both
-design changes not made here.
+comparator rows only. The clean-clone CI run of revision fa5d770, with
+them, took 112 minutes 20 seconds: specification group 6,213 s against
+7,168 s in the e968446 run, whose first hour it matched, and faults 496 s.
+Its last long runs, the three pulse_2ns runs, started 5,077 to 5,200 s in,
+after the locked rows and the range_end and delay_fall runs, and ended the
+group 6,209 s in, with fewer than eight runs on the machine for its last
+700 s.
+
+Revision 77e0db5 then stopped pulse_20ns, pulse_2ns and rise_1ns where done
+falls, as the delay benches already did (identical figures at ss_cold; its
+pulse_2ns run there took 845 s against 946 s for the CI run's own beside
+it), and cut the leakage run from 120 to
+60 ns, since the power-down current is flat from 10 ns on (414.9 nA against
+414.8 nA at ff_hot; the header fault still reads 837,089 nA). That halves
+the fault run at the end of CI. No whole CI run was made of it.
+
+Shorter whole-circuit runs need a cheaper wake or fewer transistors in
+ctrl, both design changes not made here.

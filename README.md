@@ -90,8 +90,12 @@ and the datasheet gives that current for each range at each corner.
 The following table gives each row of the specification's limits, and the project's own rows
 after them, with its figure at each corner, on the whole circuit with the drawn core simulated
 from its extracted layout (capacitance only) and ctrl as its kit cells, at a 50 ps maximum step.
-Every figure is from the clean-clone CI run of revision 89f5c12 (`env -u HOME CI=true .ci/run`),
-whose circuit, benches and layout are those of this revision. The corners are tt (1.2 V, 27 C),
+Every figure is from the clean-clone CI run of revision fa5d770 (`env -u HOME CI=true .ci/run`),
+which gave every figure of the run of revision 89f5c12 again, to the last printed digit, except in
+the rows whose benches it shortened (ratio_error, ratio_mismatch and cmp_pair_mismatch). The
+later revision 77e0db5 ends the pulse and rise runs where done falls, which leaves their figures
+unchanged at ss_cold (signoff sim), and reads the leakage over 40 to 60 ns instead of 80 to 120
+ns; its leakage figure is from its own signoff sim at ff_hot. The corners are tt (1.2 V, 27 C),
 ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
@@ -103,7 +107,7 @@ ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives
 | ratio_mismatch | ratio (core alone), 30 samples at tt | sigma/mean at most 1 % | fine 0.40 %, coarse 0.59 % | | | met |
 | power | power | at most 2.5 uW | 2.12 uW | | | met (209.5 pJ a conversion, 24.0 nW idle) |
 | wake | delay_2ns | at most 150 ns | 109.8 ns | 110.3 ns | 107.0 ns | met |
-| leakage | leakage | at most 500 nA | | | 414.8 nA | met |
+| leakage | leakage | at most 500 nA | | | 414.9 nA (revision 77e0db5) | met |
 | hold_stability | hold_loop, both loops opened in the extracted core, twelve states | at least 60 deg | 68.57 | 73.59 | 63.95 | met |
 | function_tt, function | modes | at most 3 LSB | 1.52 | 2.36 | 1.55 | met |
 | logic_bench | logic (Icarus) | 0 failures | 0 | | | met |
@@ -118,9 +122,9 @@ ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives
 | range_end (own) | range_end, 4.0 ns fine and 40 ns coarse | no ovr | 26 and 32 | 27 ovr and 32 | 25 and 32 | not met at ss_cold, pending |
 | delay_fall (own) | delay_fall, vin1 falling to vin2 rising | within 2 LSB | +0.89 | +3.14 | +1.16 | not met at ss_cold, pending |
 | pulse_2ns (own) | pulse_2ns, 2 ns high pulse between 200 ps edges | within 3 LSB | +1.14 | +2.51 | +0.07 | met |
-| ratio_error (own) | ratio, nominal | within 1 % | fine +0.25 %, coarse -0.09 % | fine +0.34 %, coarse +0.03 % | fine +0.22 %, coarse -0.74 % | met |
+| ratio_error (own) | ratio, nominal | within 1 % | fine +0.26 %, coarse -0.09 % | fine +0.34 %, coarse +0.03 % | fine +0.23 %, coarse -0.75 % | met |
 | current_error (own) | ratio, nominal, worse of the two currents and the two ranges | within 5 % | 0.45 % | 3.80 % | 3.35 % | met |
-| cmp_pair_mismatch (own) | cmp_ct, 30 fixed-seed samples at tt | mean and 3 sigma at most 60 ps | 158.0 ps | | | not met, pending |
+| cmp_pair_mismatch (own) | cmp_pair (the cmp_ct pair alone), 30 fixed-seed samples at tt | mean and 3 sigma at most 60 ps | 139.1 ps | | | not met, pending |
 
 delay_2ns and pulse_20ns also print each term of the error budget. In delay_2ns the rounding
 point of the discharge was 1.63, 0.92 and 1.94 ns after the sink switched at tt, ss_cold and
@@ -146,21 +150,23 @@ layout"). In the same CI run it ended in SIGNOFF PASS: DRC and LVS clean, core.a
 um2, core_ratio_mismatch 0.53 % at worst over 30 samples at tt on the extracted core, and the
 layout fault failing LVS.
 
-The clean-clone CI run of revision 89f5c12 took 106 minutes 10 seconds on 8 cores (specification
-group 5,950 s, faults 389 s, the core's configuration beside them), and ended in SIGNOFF OPEN for
-the whole circuit and SIGNOFF PASS for the core, with make on a fresh clone printing count=13.
-The clean-clone CI run of revision e968446, with the same circuit, benches and configuration,
-gave the same figures and verdicts and took 128 minutes 17 seconds (specification group 7,168 s,
-faults 499 s), which is over CI's own limit of 120 minutes. The cause of the difference was not
-investigated. Both are far over the specification's aim of 30 minutes and the project's limit of
-45 (pending list, run_time).
+The clean-clone CI run of revision fa5d770 took 112 minutes 20 seconds on 8 cores (specification
+group 6,213 s, faults 496 s, the core's configuration beside them), and ended in SIGNOFF OPEN for
+the whole circuit and SIGNOFF PASS for the core, with make on a fresh clone printing count=13. The
+runs of revisions 89f5c12 and e968446, before the ratio bench and the comparator pair's row were
+shortened, took 106 minutes 10 seconds and 128 minutes 17 seconds with the same whole-circuit
+runs; fa5d770's first hour went at e968446's pace (its 2 ns runs began 31 minutes in, against 30
+there). Revision 77e0db5 also ends the pulse and rise runs where done falls and halves the leakage
+run; no whole CI run was made of it. Each is far over the specification's aim of 30 minutes and
+the project's limit of 45, because the whole-circuit runs take nearly two thirds of the CPU time
+(pending list, run_time; design failure note "CI run time over CI's own limit").
 
 The block benches were also run where the supply and temperature ranges cross the sign-off
 corners (`make crossings`, outside CI, record "Pyrtic block benches at crossings", before the
 edge selection); the budgets missed there are on the pending list under crossings.
 
-The four planted faults were caught by `signoff run` in the clean-clone CI run of revision
-89f5c12; the figures of each fault given here are from the clean-clone CI run of revision d257803. The count without its latency compensation fails the logic bench (214 failures over the
+The four planted faults were caught by `signoff run` in the clean-clone CI runs of revisions
+89f5c12 and fa5d770; the figures of each fault given here are from the clean-clone CI run of revision d257803. The count without its latency compensation fails the logic bench (214 failures over the
 RTL run and the run of the flow's synthesised netlist, also with this revision's ctrl). The header driven by en fails the leakage row (848,167 nA against
 500 nA at ff_hot on Sparse 1.3). The layout script that routes one fine charge unit's drain to
 vdump fails LVS of the core. One unit of the fine discharge tap left out (in the mirror bank, with

@@ -4,8 +4,8 @@ cmp_ct matched pair, stop less start delay on one edge
 * =============================================================================
 * The pair of cmp_ct.sp without that bench's other eleven comparators, for
 * the mismatch row's samples: both inputs take the same 200 ps edge through
-* 1 kOhm each, against r50. The run ends 4 ns after the edge, past the
-* slowest decision of cmp_ct.sp's samples.
+* 1 kOhm each, against r50. The run ends 4 ns after the edge; the slowest
+* decision of the row's 30 samples comes 0.73 ns after the edge's midpoint.
 
 .include benches/cmp_pair.spice
 

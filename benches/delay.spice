@@ -48,8 +48,9 @@ xtb    cnt done ovr ready vin1 vin2 enin mode1 mode0 range vdd vdrv vbn vss benc
 
 * The run stops where done falls, so a full-scale count still ends in time.
 .param tsim='tlaunch > 0 ? tlaunch + 230n : 340n'
-* At ss_cold a 25 ps step moves delay_2ns's analog code by 0.05 LSB from
-* this 50 ps one, and 100 ps moved it by 0.39 LSB.
+* At ss_cold a 25 ps step moved delay_2ns's analog code by 0.05 LSB from
+* this 50 ps one, and 100 ps by 0.39 LSB, on the circuit of revision a06e8d8;
+* on that of revision fa5d770, 100 ps moved it by +0.12 LSB.
 .param tmax=50p
 .csparam tsim={tsim}
 .tran {tmax} {tsim} 0 {tmax}

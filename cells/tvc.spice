@@ -55,25 +55,31 @@ xsnkch  vdump ncas  nsh   vss  sg13_lv_nmos w=2u l=0.5u
 * -----------------------------------------------------------------------------
 * Cross-coupled NOR and NAND pairs make each switch close before its partner
 * opens, so the steered current never stops. The two gates of a pair take
-* complementary inputs of equal delay: the true input passes two inverters,
-* the complement an always-on transmission gate and one inverter. The gate
-* is sized so that both window edges reach the steering midpoint within
-* 3 ps of each other at every corner. The pairs are two-finger cells, since
-* each of their outputs carries about 45 fF of the drawn core's wiring,
-* which made the one-finger pairs' window 106 ps long and the sink 1.4 ns
-* late at ss_cold.
+* complementary inputs: the true input passes two inverters, the complement
+* an always-on transmission gate and one inverter. The pairs are two-finger
+* cells, since each of their outputs carries about 45 fF of the drawn core's
+* wiring, which made the one-finger pairs' window 106 ps long and the sink
+* 1.4 ns late at ss_cold.
 xchb    chgb  chg   vddl vss  sg13g2_inv_1
 xcht    chgt  chgb  vddl vss  sg13g2_inv_1
-xchpn   chg   vddl  chgp  vss  sg13_lv_nmos w=0.4u l=0.13u
-xchpp   chg   vss   chgp  vddl sg13_lv_pmos w=0.5u l=0.13u
+* The gate drives chgp's 42 fF of channel wiring (chgb has 2.4 fF), so it is
+* three times the minimum: at 0.4/0.5 um the complement came 355 ps after the
+* true input at ss_cold. At this size the window at the pair keeps the event
+* interval within 25 ps at every corner with ctrl's window gate ahead of it;
+* the core alone closes 58 ps late at ss_cold, which takes up that gate's
+* slower rising edge into chg's wiring.
+xchpn   chg   vddl  chgp  vss  sg13_lv_nmos w=1.2u l=0.13u
+xchpp   chg   vss   chgp  vddl sg13_lv_pmos w=1.5u l=0.13u
 xchf    chgf  chgp  vddl vss  sg13g2_inv_1
 xgchg   gchg  chgt  gidl  vddl vss  sg13g2_nor2_2
 xgidl   gidl  chgf  gchg  vddl vss  sg13g2_nor2_2
 
 xdisb   disb  dis   vddl vss  sg13g2_inv_1
 xdist   dist  disb  vddl vss  sg13g2_inv_1
-xdispn  dis   vddl  disp  vss  sg13_lv_nmos w=0.4u l=0.13u
-xdispp  dis   vss   disp  vddl sg13_lv_pmos w=0.5u l=0.13u
+* as chg's gate, for disp's 52 fF: the sink switches 1.15 ns ahead of the
+* first decision at ss_cold, against 0.92 ns at 0.4/0.5 um
+xdispn  dis   vddl  disp  vss  sg13_lv_nmos w=1.2u l=0.13u
+xdispp  dis   vss   disp  vddl sg13_lv_pmos w=1.5u l=0.13u
 xdisf   disf  disp  vddl vss  sg13g2_inv_1
 xgdis   gdis  disf  gnds  vddl vss  sg13g2_nand2_2
 xgnds   gnds  dist  gdis  vddl vss  sg13g2_nand2_2

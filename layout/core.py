@@ -88,8 +88,8 @@ TVC_NMOS = [
     ("xtvc.xsnkch",      2.0, 0.5,  1, "vdump",  "ncas",  "nsh"),
     ("xtvc.xswnc",       1.0, 0.13, 1, "nsc",    "gdis",  "snk"),
     ("xtvc.xswnh",       1.0, 0.13, 1, "nsh",    "gnds",  "snk"),
-    ("xtvc.xchpn",       0.4, 0.13, 1, "chg",    "vddl",  "chgp"),
-    ("xtvc.xdispn",      0.4, 0.13, 1, "dis",    "vddl",  "disp"),
+    ("xtvc.xchpn",       1.2, 0.13, 1, "chg",    "vddl",  "chgp"),
+    ("xtvc.xdispn",      1.2, 0.13, 1, "dis",    "vddl",  "disp"),
 ]
 
 MIRROR_NMOS = [
@@ -133,8 +133,8 @@ TVC_PMOS = [
 
 # transmission gates of the driver inputs, bodies on vddl
 TVC_GATES = [
-    ("xtvc.xchpp",       0.5, 0.13, 1, "chg",    "vss",   "chgp"),
-    ("xtvc.xdispp",      0.5, 0.13, 1, "dis",    "vss",   "disp"),
+    ("xtvc.xchpp",       1.5, 0.13, 1, "chg",    "vss",   "chgp"),
+    ("xtvc.xdispp",      1.5, 0.13, 1, "dis",    "vss",   "disp"),
 ]
 
 MIRROR_PMOS = [

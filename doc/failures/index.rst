@@ -16,6 +16,7 @@ Small-swing summing node of cmp_ct                      cmp_ct          load and
 Conversion gain of the core                             core            steered currents landed on vhold, which dipped as the window opened
 Core budgets at the supply crossings                    core            headroom of the matched PMOS units at low supply, not isolated
 Systematic error of the current ratio                   core            switched-off cascode source recharged at each window edge
+Fine range end over full scale at the slow corner       core            complement inputs of the steering drivers slowed by their gates' wiring
 Slow coarse current after wake                          core            idle range's cascode bled into the shared steering node
 Pre-mirror current and finger width                     mirrors         kit threshold moves with finger width, so one wide finger mirrored high
 Mirror bank currents over corners                       mirrors         pre-mirror copy's drain followed vdd and the PMOS threshold
@@ -57,5 +58,5 @@ Power bench that stopped and read a tail                benches         breakpoi
 Event-driven bench delay late by one step               benches         adc_bridge senses at accepted time points, not at the crossing
 Event-driven bench delay that did not save time         benches         XSPICE bridges multiply rejected time points
 Mismatch samples stopped by a time step too small       benches         solver's step sequence at a clock edge of the wake, not mended
-CI run time over CI's own limit                         benches         device evaluation of every whole-circuit run, two thirds ctrl's cells
+CI run time over CI's own limit                         benches         device evaluation of every whole-circuit run, 2,196 of 3,300 in ctrl
 ======================================================  ==============  ==========================================================================

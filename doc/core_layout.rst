@@ -97,7 +97,7 @@ TopMetal1. Every port of core is labelled on its Metal3 track.
 
 The following table gives the results of the core's sign-off configuration
 and the nominal ratio on the extracted core, all from the clean-clone CI run
-of revision 89f5c12. The ratio bench runs at the typical corner on the
+of revision 82c7934. The ratio bench runs at the typical corner on the
 netlist extracted with capacitance only.
 
 ========================================  ==============================
@@ -105,12 +105,12 @@ Figure                                    Value
 ========================================  ==============================
 DRC, kit deck                             no violation
 LVS                                       match
-area                                      46,267 um2
-wiring capacitance                        2,904 fF
-ratio, fine, extracted                    16.040
-ratio, coarse, extracted                  1.9982
-ratio sigma/mean, fine, 30 samples        0.53 %
-ratio sigma/mean, coarse, 30 samples      0.48 %
+area                                      46,413 um2
+wiring capacitance                        2,910 fF
+ratio, fine, extracted                    16.034
+ratio, coarse, extracted                  1.9983
+ratio sigma/mean, fine, 30 samples        0.58 %
+ratio sigma/mean, coarse, 30 samples      0.60 %
 ========================================  ==============================
 
 The ratio on the schematic was not rerun with this layout.

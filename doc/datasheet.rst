@@ -204,60 +204,52 @@ corners, and the project's own rows after them: tt (1.2 V, 27 C), ss_cold (ss,
 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
 Every figure is on the whole circuit with the core simulated from its
 extracted layout (capacitance only) and ctrl as its kit cells, at a 50 ps
-step. CI fa5d770 is the clean-clone CI run of revision fa5d770. It gave every
-figure of the clean-clone CI run of revision 89f5c12 again, to the last
-printed digit, except in the rows whose benches it shortened: ratio_error,
-ratio_mismatch and cmp_pair_mismatch. The later revision 77e0db5 ends the
-pulse and rise runs where done falls, which leaves their figures unchanged
-at ss_cold (signoff sim), and reads the leakage over 40 to 60 ns instead of
-80 to 120 ns; sim 77e0db5 is its signoff sim at ff_hot.
+step. CI 82c7934 is the clean-clone CI run of revision 82c7934.
 
 ======================  ==================================  =================  ==========================  ============  ============  =============  ====================================
 Row                     Parameter                           Limit              tt                          ss_cold       ff_hot        Run            Status
 ======================  ==================================  =================  ==========================  ============  ============  =============  ====================================
-delay_2ns               2.0 ns delay, fine range            within 2 LSB       +0.33                       +1.42         +0.37         CI fa5d770     met
-delay_2ns_mismatch      2.0 ns delay, 10 fixed-seed         within 2 LSB       -0.78 to +0.46                                          CI fa5d770     met
+delay_2ns               2.0 ns delay, fine range            within 2 LSB       -0.67                       +0.42         -0.63         CI 82c7934     met
+delay_2ns_mismatch      2.0 ns delay, 10 fixed-seed         within 2 LSB       -1.57 to +0.37                                          CI 82c7934     met
                         samples at tt
-pulse_20ns              20 ns pulse width, coarse range     within 1 LSB       +0.11                       +0.20         +0.07         CI fa5d770     met
-rise_1ns                10 to 90 percent rise of 1 ns       within 3 LSB       +1.50                       +2.35         +1.53         CI fa5d770     met
-ratio_mismatch          current ratio, 30 samples at tt     sigma/mean 1 %     fine 0.40 %, coarse 0.59 %                              CI fa5d770     met
-power                   average at 10 kS/s, 40 ns coarse,   at most 2.5 uW     2.12 uW                                                 CI fa5d770     met
+pulse_20ns              20 ns pulse width, coarse range     within 1 LSB       +0.11                       +0.20         +0.07         CI 82c7934     met
+rise_1ns                10 to 90 percent rise of 1 ns       within 3 LSB       +1.50                       +1.35         +1.53         CI 82c7934     met
+ratio_mismatch          current ratio, 30 samples at tt     sigma/mean 1 %     fine 0.61 %, coarse 0.82 %                              CI 82c7934     met
+power                   average at 10 kS/s, 40 ns coarse,   at most 2.5 uW     2.12 uW                                                 CI 82c7934     met
                         en raised for each conversion
-wake                    enable to a valid conversion        at most 150 ns     109.8 ns                    110.3 ns      107.0 ns      CI fa5d770     met
-leakage                 power-down supply current           at most 500 nA                                               414.9 nA      sim 77e0db5    met
-hold_stability          buffer phase margin, extracted      at least 60 deg    68.57                       73.59         63.95         CI fa5d770     met
+wake                    enable to a valid conversion        at most 150 ns     109.8 ns                    110.3 ns      107.0 ns      CI 82c7934     met
+leakage                 power-down supply current           at most 500 nA                                               414.9 nA      CI 82c7934     met
+hold_stability          buffer phase margin, extracted      at least 60 deg    68.57                       73.59         63.94         CI 82c7934     met
                         core, every state
-function_tt, function   four modes in turn, fine range      at most 3 LSB      1.52                        2.36          1.55          CI fa5d770     met
-logic_bench             self-checking bench (Icarus)        0 failures         0                                                       CI fa5d770     met
-logic_reset             outputs unknown after reset         0                  0                                                       CI fa5d770     met
-model_agreement         model against transistors, 2 ns     at most 1 LSB      1                           1             1             CI fa5d770     met
-flow_setup, flow_hold   slack, slow and fast corners        at least 0 ns      0.0329, 0.1045 ns                                       CI fa5d770     met
-flow_violations         violations after routing            0                  0                                                       CI fa5d770     met, density rules off (pending)
-delay_2ns_stretch       2.0 ns delay (stretch)              within 1 LSB       +0.33                       +1.42         +0.37         CI fa5d770     printed, ss_cold outside
-model_inl               fine-range INL on the model         at most 1 LSB      0.82                        1.45          0.43          CI fa5d770     printed, ss_cold outside
+function_tt, function   four modes in turn, fine range      at most 3 LSB      1.52                        2.34          1.52          CI 82c7934     met
+logic_bench             self-checking bench (Icarus)        0 failures         0                                                       CI 82c7934     met
+logic_reset             outputs unknown after reset         0                  0                                                       CI 82c7934     met
+model_agreement         model against transistors, 2 ns     at most 1 LSB      0                           0             1             CI 82c7934     met
+flow_setup, flow_hold   slack, slow and fast corners        at least 0 ns      0.0329, 0.1045 ns                                       CI 82c7934     met
+flow_violations         violations after routing            0                  0                                                       CI 82c7934     met, density rules off (pending)
+delay_2ns_stretch       2.0 ns delay (stretch)              within 1 LSB       -0.67                       +0.42         -0.63         CI 82c7934     printed, met
+model_inl               fine-range INL on the model         at most 1 LSB      0.62                        1.70          0.25          CI 82c7934     printed, ss_cold outside
                         (stretch)
-core_area               converter core area (stretch)       reported           46,267 um2                                              CI fa5d770     printed
-range_end (own)         4.0 ns fine, 40 ns coarse           no ovr             26, 32                      27 ovr, 32    25, 32        CI fa5d770     not met at ss_cold, pending
-delay_fall (own)        2.0 ns, vin1 falling to vin2        within 2 LSB       +0.89                       +3.14         +1.16         CI fa5d770     not met, pending
+core_area               converter core area (stretch)       reported           46,413 um2                                              CI 82c7934     printed
+range_end (own)         4.0 ns fine, 40 ns coarse           no ovr             26, 32                      26, 32        25, 32        CI 82c7934     met
+delay_fall (own)        2.0 ns, vin1 falling to vin2        within 2 LSB       +0.89                       +2.14         +0.16         CI 82c7934     not met, pending
                         rising, fine range
-pulse_2ns (own)         2 ns high pulse, 200 ps edges       within 3 LSB       +1.14                       +2.51         +0.07         CI fa5d770     met
-ratio_error (own)       current ratio, nominal              within 1 %         fine +0.26,                 fine +0.34,   fine +0.23,   CI fa5d770     met
-                                                                               coarse -0.09 %              coarse +0.03  coarse -0.75
-current_error (own)     charge and discharge currents       within 5 %         0.45 %                      3.80 %        3.35 %        CI fa5d770     met
-cmp_pair_mismatch       stop less start delay of a          mean and 3 sigma   139.1 ps                                                CI fa5d770     not met, pending
+pulse_2ns (own)         2 ns high pulse, 200 ps edges       within 3 LSB       +0.14                       +2.51         +0.07         CI 82c7934     met
+ratio_error (own)       current ratio, nominal              within 1 %         fine +0.21,                 fine +0.29,   fine +0.22,   CI 82c7934     met
+                                                                               coarse -0.09 %              coarse +0.04  coarse -0.74
+current_error (own)     charge and discharge currents       within 5 %         0.45 %                      3.80 %        3.35 %        CI 82c7934     met
+cmp_pair_mismatch       stop less start delay of a          mean and 3 sigma   139.1 ps                                                CI 82c7934     not met, pending
                         cmp_ct pair, 30 samples at tt       at most 60 ps
                         (own)
 ======================  ==================================  =================  ==========================  ============  ============  =============  ====================================
 
-Three rows are not met. The 4.0 ns fine end reads 27 with ovr at ss_cold
-(analog code 26.60): the count reads high there by the window and rounding
-terms (README, Section 4). delay_fall reads +3.14 LSB at ss_cold, because a falling input
-decides sooner in the start comparator than a rising one in the stop
-comparator, and the start and stop comparators of a matched pair differ by
-139.1 ps at the mean and three sigma, against 60 ps. delay_2ns reads +1.42 LSB
-at ss_cold, outside the stretch row's 1 LSB. The block DRC of the routed ctrl
-runs with the deck's density rules off, because the chip's fill sets the
-density (pending list, flow_density).
+Two rows are not met. delay_fall reads +2.14 LSB at ss_cold, because a
+falling input decides sooner in the start comparator than a rising one in the
+stop comparator, and the start and stop comparators of a matched pair differ
+by 139.1 ps at the mean and three sigma, against 60 ps. The 4.0 ns fine end
+reads without ovr at every corner (analog codes 25.61, 25.79 and 24.84). The
+block DRC of the routed ctrl runs with the deck's density rules off, because
+the chip's fill sets the density (pending list, flow_density).
 
 The power row holds with en raised for each conversion and the edges arriving
 at ready; each nanosecond spent armed adds the armed power of Section 5.3 for
@@ -430,22 +422,23 @@ condition     count  error (LSB)
 
 The two tables above are of revisions 5dbb8e9 to 5368336, whose discharge
 started on the falling clock edge and whose benches ran on a 100 ps step;
-they are not redone for this revision, whose 2 ns delay reads 13 (+0.33 LSB)
-at tt (delay_2ns, CI 89f5c12).
+they are not redone for this revision, whose 2 ns delay reads 12 (-0.67 LSB)
+at tt (delay_2ns, CI 82c7934).
 
 The following table gives the hold node and the window at the three corners
-against the budgets of the error terms (delay_2ns, CI 89f5c12), with cmp_eod's kick and lag from its own bench in the sweep (Section 4).
-The rounding interval is held to 1.25 ns within 60 ps. Every delay_2ns
-figure misses its budget and is on the pending list, and cmp_eod's meet
-theirs.
+against the budgets of the error terms (delay_2ns, CI 82c7934), with cmp_eod's kick and lag from its own bench in the sweep (Section 4).
+The rounding interval is held to 1.25 ns within 60 ps. The window is within
+its budget at every corner (negative: shorter than the comparator outputs'
+interval); the other delay_2ns figures miss theirs and are on the pending
+list, and cmp_eod's meet theirs.
 
 ================  ======  ======  =======  ======
 Figure            Budget  tt      ss_cold  ff_hot
 ================  ======  ======  =======  ======
-vhold_drift_mv    1       4.21    4.94     8.06
-reset_offset_mv   1       0.99    3.62     0.95
-window_skew_ps    30      53.6    88.2     44.9
-rounding_ns       1.25    1.63    0.92     1.94
+vhold_drift_mv    1       4.10    4.98     8.05
+reset_offset_mv   1       0.82    2.20     1.01
+window_skew_ps    30      -16.9   -14.9    -2.6
+rounding_ns       1.25    1.73    1.15     1.99
 cmp_eod kick_mv   1       -0.573  +0.850   -0.226
 cmp_eod lag_ns    0.3     0.274   0.293    0.254
 ================  ======  ======  =======  ======
@@ -465,21 +458,21 @@ against 0.5 ns (record "Fine-range pulse widths", `make sweep-pulse` on
 revision e0e6991, before the discharge start moved to the rising edge). Those
 pulses have the edges of the delay benches' kit buffer, about 540 ps at the
 pin, and this row is not met. With 200 ps edges a 2 ns high pulse reads
-+1.14, +2.51 and +0.07 LSB at tt, ss_cold and ff_hot (pulse_2ns, CI
-89f5c12), because the stop comparator's second decision comes late after a
++0.14, +2.51 and +0.07 LSB at tt, ss_cold and ff_hot (pulse_2ns, CI
+82c7934), because the stop comparator's second decision comes late after a
 fast edge (comparator term +1.66 LSB at ss_cold).
 
 8 Area
 ======
 
-The converter core is 46,267 um2 (core.area_um2, clean-clone CI run of revision
-89f5c12).
+The converter core is 46,413 um2 (core.area_um2, clean-clone CI run of revision
+82c7934).
 
 9 Figures
 =========
 
 The core's layout is shown below, drawn from build/gds/core.gds of revision
-7884e5f by `make layout-plot`. The hold buffers' three rows are at the bottom.
+82c7934 by `make layout-plot`. The hold buffers' three rows are at the bottom.
 
 .. image:: core_layout.png
 
@@ -512,21 +505,20 @@ The model (note "Pyrtic converter model") predicts the fine-range count from
 block runs at the corner and is checked against the whole circuit by the
 model bench at every corner. Every figure in this section is from the model
 unless it is marked as a transistor figure. The following table gives the
-model bench's figures (run CI 89f5c12). The model reads 0.8 to 0.9 LSB
-below the transistors' analog code at each corner, and the row is met at its
-limit of 1 LSB; with the buffers before their redraw it read 0 at every
-corner (clean-clone CI run of revision 38572ed).
+model bench's figures (run CI 82c7934). The model reads 0.75, 0.37 and
+0.85 LSB below the transistors' analog code at tt, ss_cold and ff_hot, and
+the counts differ by 0, 0 and 1.
 
 =====================================  ==========  ==========  ==========
 Figure                                 tt          ss_cold     ff_hot
 =====================================  ==========  ==========  ==========
-model count, 2 ns                      12          13          12
-model fractional code, 2 ns            12.155      13.208      11.699
-transistor count, 2 ns                 13          14          13
-transistor code_analog, 2 ns           12.978      13.679      12.550
-model_agreement (LSB)                  1           1           1
-model_inl, 0.2 to 3.9 ns (LSB)         0.82        1.45        0.43
-gain against 1 code a LSB (%)          +6.21       +14.33      +2.99
+model count, 2 ns                      12          13          11
+model fractional code, 2 ns            11.719      12.537      11.378
+transistor count, 2 ns                 12          13          12
+transistor code_analog, 2 ns           12.467      12.906      12.231
+model_agreement (LSB)                  0           0           1
+model_inl, 0.2 to 3.9 ns (LSB)         0.62        1.70        0.25
+gain against 1 code a LSB (%)          +3.91       +8.85       +2.37
 jitter estimate from .noise (LSB rms)  0.062       0.055       0.069
 =====================================  ==========  ==========  ==========
 

@@ -118,3 +118,36 @@ it; at tt and ff_hot the interval grew by 0.10 and 0.05 ns, and the rounding
 point stays on the pending list. The drawn wiring of the gates' nets is
 unchanged (chgp 42.4 fF, disp 52.0 fF), and the core grew from 46,267 to
 46,413 um2.
+
+5 Results
+=========
+
+The clean-clone CI run of revision 82c7934 gave every figure of the table in
+Section 3 again, and the rows as follows.
+
+=====================  =================  ======  =======  ======
+Row                    Limit              tt      ss_cold  ff_hot
+=====================  =================  ======  =======  ======
+range_end, fine        no ovr             26      26       25
+range_end, coarse      no ovr             32      32       32
+delay_2ns              within 2 LSB       -0.67   +0.42    -0.63
+pulse_2ns              within 3 LSB       +0.14   +2.51    +0.07
+delay_fall             within 2 LSB       +0.89   +2.14    +0.16
+rise_1ns               within 3 LSB       +1.50   +1.35    +1.53
+function               at most 3 LSB      1.52    2.34     1.52
+hold_stability (deg)   at least 60        68.57   73.59    63.94
+=====================  =================  ======  =======  ======
+
+Against the clean-clone CI run of revision fa5d770, delay_fall at ss_cold
+fell from +3.14 to +2.14 LSB and still misses, by 0.14 LSB (pending list).
+cmp_pair_mismatch, a deck of the comparator pair alone, read 139.1 ps in both
+runs. In pulse_20ns, whose two edges pass one comparator in opposite
+directions, the window is 46.8, 38.4 and 19.9 ps shorter than the interval of
+the comparator outputs, -0.04 LSB of the coarse range at most.
+
+The extraction numbers the core's devices in another order than before, so
+the fixed-seed mismatch samples draw other values for each device. The
+ratio_mismatch row read fine 0.61 % and coarse 0.82 % (0.40 and 0.59 % at
+revision fa5d770), and core_ratio_mismatch 0.58 and 0.60 % (0.53 % at worst
+before), all within 1 %. The current mirrors are unchanged, and the nominal
+fine ratio moved from 16.040 to 16.034.

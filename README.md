@@ -90,83 +90,76 @@ and the datasheet gives that current for each range at each corner.
 The following table gives each row of the specification's limits, and the project's own rows
 after them, with its figure at each corner, on the whole circuit with the drawn core simulated
 from its extracted layout (capacitance only) and ctrl as its kit cells, at a 50 ps maximum step.
-Every figure is from the clean-clone CI run of revision fa5d770 (`env -u HOME CI=true .ci/run`),
-which gave every figure of the run of revision 89f5c12 again, to the last printed digit, except in
-the rows whose benches it shortened (ratio_error, ratio_mismatch and cmp_pair_mismatch). The
-later revision 77e0db5 ends the pulse and rise runs where done falls, which leaves their figures
-unchanged at ss_cold (signoff sim), and reads the leakage over 40 to 60 ns instead of 80 to 120
-ns; its leakage figure is from its own signoff sim at ff_hot. The corners are tt (1.2 V, 27 C),
+Every figure is from the clean-clone CI run of revision 82c7934 (`env -u HOME CI=true .ci/run`).
+The corners are tt (1.2 V, 27 C),
 ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| delay_2ns | delay_2ns | within 2 LSB | +0.33 | +1.42 | +0.37 | met |
-| delay_2ns_mismatch | delay_2ns, 10 fixed-seed samples at tt | within 2 LSB | -0.78 to +0.46 | | | met |
+| delay_2ns | delay_2ns | within 2 LSB | -0.67 | +0.42 | -0.63 | met |
+| delay_2ns_mismatch | delay_2ns, 10 fixed-seed samples at tt | within 2 LSB | -1.57 to +0.37 | | | met |
 | pulse_20ns | pulse_20ns | within 1 LSB | +0.11 | +0.20 | +0.07 | met |
-| rise_1ns | rise_1ns | within 3 LSB | +1.50 | +2.35 | +1.53 | met |
-| ratio_mismatch | ratio (core alone), 30 samples at tt | sigma/mean at most 1 % | fine 0.40 %, coarse 0.59 % | | | met |
+| rise_1ns | rise_1ns | within 3 LSB | +1.50 | +1.35 | +1.53 | met |
+| ratio_mismatch | ratio (core alone), 30 samples at tt | sigma/mean at most 1 % | fine 0.61 %, coarse 0.82 % | | | met |
 | power | power | at most 2.5 uW | 2.12 uW | | | met (209.5 pJ a conversion, 24.0 nW idle) |
 | wake | delay_2ns | at most 150 ns | 109.8 ns | 110.3 ns | 107.0 ns | met |
-| leakage | leakage | at most 500 nA | | | 414.9 nA (revision 77e0db5) | met |
-| hold_stability | hold_loop, both loops opened in the extracted core, twelve states | at least 60 deg | 68.57 | 73.59 | 63.95 | met |
-| function_tt, function | modes | at most 3 LSB | 1.52 | 2.36 | 1.55 | met |
+| leakage | leakage | at most 500 nA | | | 414.9 nA | met |
+| hold_stability | hold_loop, both loops opened in the extracted core, twelve states | at least 60 deg | 68.57 | 73.59 | 63.94 | met |
+| function_tt, function | modes | at most 3 LSB | 1.52 | 2.34 | 1.52 | met |
 | logic_bench | logic (Icarus) | 0 failures | 0 | | | met |
 | logic_reset | logic (Icarus) | 0 unknown outputs | 0 | | | met |
-| model_agreement | model, from block runs and a 3 ns conversion, against its own whole-circuit 2 ns run | at most 1 LSB | 1 (12 and 13) | 1 (13 and 14) | 1 (12 and 13) | met |
+| model_agreement | model, from block runs and a 3 ns conversion, against its own whole-circuit 2 ns run | at most 1 LSB | 0 (12 and 12) | 0 (13 and 13) | 1 (11 and 12) | met |
 | flow_setup | flow, worst of the kit's slow and fast Liberty | slack at least 0 | 0.0329 ns | | | met |
 | flow_hold | flow, worst of the kit's slow and fast Liberty | slack at least 0 | 0.1045 ns | | | met |
 | flow_violations | flow, routing, antenna and block DRC | no violation | 0 | | | met, with the DRC deck's density rules off (flow_density, pending) |
-| delay_2ns_stretch (stretch) | delay_2ns | within 1 LSB | +0.33 | +1.42 | +0.37 | printed, ss_cold outside |
-| model_inl (stretch) | model, 0.2 to 3.9 ns | at most 1 LSB | 0.82 | 1.45 | 0.43 | printed, ss_cold outside |
-| core_area (stretch) | layout | reported | 46,267 um2 | | | printed |
-| range_end (own) | range_end, 4.0 ns fine and 40 ns coarse | no ovr | 26 and 32 | 27 ovr and 32 | 25 and 32 | not met at ss_cold, pending |
-| delay_fall (own) | delay_fall, vin1 falling to vin2 rising | within 2 LSB | +0.89 | +3.14 | +1.16 | not met at ss_cold, pending |
-| pulse_2ns (own) | pulse_2ns, 2 ns high pulse between 200 ps edges | within 3 LSB | +1.14 | +2.51 | +0.07 | met |
-| ratio_error (own) | ratio, nominal | within 1 % | fine +0.26 %, coarse -0.09 % | fine +0.34 %, coarse +0.03 % | fine +0.23 %, coarse -0.75 % | met |
+| delay_2ns_stretch (stretch) | delay_2ns | within 1 LSB | -0.67 | +0.42 | -0.63 | printed, met |
+| model_inl (stretch) | model, 0.2 to 3.9 ns | at most 1 LSB | 0.62 | 1.70 | 0.25 | printed, ss_cold outside |
+| core_area (stretch) | layout | reported | 46,413 um2 | | | printed |
+| range_end (own) | range_end, 4.0 ns fine and 40 ns coarse | no ovr | 26 and 32 | 26 and 32 | 25 and 32 | met |
+| delay_fall (own) | delay_fall, vin1 falling to vin2 rising | within 2 LSB | +0.89 | +2.14 | +0.16 | not met at ss_cold, pending |
+| pulse_2ns (own) | pulse_2ns, 2 ns high pulse between 200 ps edges | within 3 LSB | +0.14 | +2.51 | +0.07 | met |
+| ratio_error (own) | ratio, nominal | within 1 % | fine +0.21 %, coarse -0.09 % | fine +0.29 %, coarse +0.04 % | fine +0.22 %, coarse -0.74 % | met |
 | current_error (own) | ratio, nominal, worse of the two currents and the two ranges | within 5 % | 0.45 % | 3.80 % | 3.35 % | met |
 | cmp_pair_mismatch (own) | cmp_pair (the cmp_ct pair alone), 30 fixed-seed samples at tt | mean and 3 sigma at most 60 ps | 139.1 ps | | | not met, pending |
 
-delay_2ns and pulse_20ns also print each term of the error budget. In delay_2ns the rounding
-point of the discharge was 1.63, 0.92 and 1.94 ns after the sink switched at tt, ss_cold and
-ff_hot against 1.25 ns (-0.15, +0.13 and -0.27 LSB), the window at the steering pair was 53.6,
-88.2 and 44.9 ps longer than the interval between the comparator outputs, vhold drifted 4.21,
-4.94 and 8.06 mV, and vcap stood 0.99, 3.62 and 0.95 mV above vhold midway through the
-window's opening edge, against budgets of 60 ps, 30 ps and 1 mV; these are on the pending list.
-Just before the window opens, the reset leaves vcap within 0.1 mV of vhold at ss_cold (the
-delay_2ns deck of revision 7884e5f at ss_cold with the hold node saved, run with ngspice), so
-the count at ss_cold carries the positive window and rounding terms, and the 4.0 ns fine end
-reads 27 with ovr there (analog code 26.60). range_end fails at ss_cold and is on the pending
-list until the core's timing redraw takes up the window and the rounding point (design failure
-note "Phase margin of the hold buffers on the drawn core").
+delay_2ns and pulse_20ns also print each term of the error budget. In delay_2ns the window at the
+steering pair is 16.9, 14.9 and 2.6 ps shorter than the interval between the comparator outputs
+at tt, ss_cold and ff_hot, within the 30 ps budget; in pulse_20ns, whose two edges pass one
+comparator in opposite directions, it is 46.8, 38.4 and 19.9 ps shorter (-0.04 LSB of the coarse
+range at most). In delay_2ns the rounding point of the discharge is 1.73, 1.15 and 1.99 ns after
+the sink switches against 1.25 ns within 60 ps (-0.19, +0.04 and -0.30 LSB), vhold drifts 4.10,
+4.98 and 8.05 mV, and vcap stands 0.82, 2.20 and 1.01 mV above vhold midway through the window's
+opening edge, against 1 mV; these three are on the pending list. The 4.0 ns fine end reads 26, 26
+and 25 without ovr (analog codes 25.61, 25.79 and 24.84), so the fine range reaches full scale at
+every corner; the steering drivers' transmission gates are sized for the window from ctrl's window
+gate to the pair (design failure note "Fine range end over full scale at the slow corner").
 In delay_fall the start comparator, with vin1 falling on its minus input, decides sooner than the
 stop comparator with vin2 rising on its plus input, so the count carries a comparator term of
-+0.87, +1.69 and +0.59 LSB at tt, ss_cold and ff_hot, and it misses its 2 LSB at ss_cold. With
-200 ps edges on the cmp_ct testbench a falling input decides later instead, and with 1 ns edges
++0.87, +1.69 and +0.59 LSB at tt, ss_cold and ff_hot, and it misses its 2 LSB at ss_cold by
+0.14 LSB. With 200 ps edges on the cmp_ct testbench a falling input decides later instead, and with 1 ns edges
 sooner (note "cmp_ct start and stop comparator record").
 
 The drawn core has its own configuration, signoff/core.toml, with DRC, LVS, extraction and the
 row core_ratio_mismatch on the extracted core at every corner (design note "Converter core
-layout"). In the same CI run it ended in SIGNOFF PASS: DRC and LVS clean, core.area_um2 46,267
-um2, core_ratio_mismatch 0.53 % at worst over 30 samples at tt on the extracted core, and the
+layout"). In the same CI run it ended in SIGNOFF PASS: DRC and LVS clean, core.area_um2 46,413
+um2, core_ratio_mismatch 0.60 % at worst over 30 samples at tt on the extracted core, and the
 layout fault failing LVS.
 
-The clean-clone CI run of revision fa5d770 took 112 minutes 20 seconds on 8 cores (specification
-group 6,213 s, faults 496 s, the core's configuration beside them), and ended in SIGNOFF OPEN for
-the whole circuit and SIGNOFF PASS for the core, with make on a fresh clone printing count=13. The
-runs of revisions 89f5c12 and e968446, before the ratio bench and the comparator pair's row were
-shortened, took 106 minutes 10 seconds and 128 minutes 17 seconds with the same whole-circuit
-runs; fa5d770's first hour went at e968446's pace (its 2 ns runs began 31 minutes in, against 30
-there). Revision 77e0db5 also ends the pulse and rise runs where done falls and halves the leakage
-run; no whole CI run was made of it. Each is far over the specification's aim of 30 minutes and
-the project's limit of 45, because the whole-circuit runs take nearly two thirds of the CPU time
-(pending list, run_time; design failure note "CI run time over CI's own limit").
+The clean-clone CI run of revision 82c7934 took 79 minutes 7 seconds on 8 cores (specification
+group 4,496 s, faults 230 s, the core's configuration beside them), and ended in SIGNOFF OPEN for
+the whole circuit and SIGNOFF PASS for the core, with make on a fresh clone printing count=12. For
+its first 9 minutes two whole-circuit runs of a design trial shared the cores. It is the first
+whole CI run with the pulse and rise runs ending where done falls and the leakage run halved. It
+is far over the specification's aim of 30 minutes and the project's limit of 45, because the
+whole-circuit runs take nearly two thirds of the CPU time (pending list, run_time; design failure
+note "CI run time over CI's own limit").
 
 The block benches were also run where the supply and temperature ranges cross the sign-off
 corners (`make crossings`, outside CI, record "Pyrtic block benches at crossings", before the
 edge selection); the budgets missed there are on the pending list under crossings.
 
 The four planted faults were caught by `signoff run` in the clean-clone CI runs of revisions
-89f5c12 and fa5d770; the figures of each fault given here are from the clean-clone CI run of revision d257803. The count without its latency compensation fails the logic bench (214 failures over the
+89f5c12, fa5d770 and 82c7934; the figures of each fault given here are from the clean-clone CI run of revision d257803. The count without its latency compensation fails the logic bench (214 failures over the
 RTL run and the run of the flow's synthesised netlist, also with this revision's ctrl). The header driven by en fails the leakage row (848,167 nA against
 500 nA at ff_hot on Sparse 1.3). The layout script that routes one fine charge unit's drain to
 vdump fails LVS of the core. One unit of the fine discharge tap left out (in the mirror bank, with

@@ -400,11 +400,11 @@ not built yet, so they stay open.
      - hold_loop on the extracted core, twelve states: 68.6, 73.6 and 64.0
        degrees
    * - 45
-     - The 4.0 ns fine end read 27 with ovr at ss_cold: the steering
-       drivers' complement inputs lagged behind 42 to 52 fF of wiring
+     - The 4.0 ns fine end read 27 with ovr at ss_cold: steering-driver
+       complement inputs lagged behind 42 to 52 fF
      - Transmission gates three times wider (note "Fine range end over full
        scale at the slow corner")
-     - range_end and delay_2ns rows
+     - range_end, delay_2ns
 
 6 Recorded runs
 ===============

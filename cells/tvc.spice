@@ -65,9 +65,9 @@ xcht    chgt  chgb  vddl vss  sg13g2_inv_1
 * The gate drives chgp's 42 fF of channel wiring (chgb has 2.4 fF), so it is
 * three times the minimum: at 0.4/0.5 um the complement came 355 ps after the
 * true input at ss_cold. At this size the window at the pair keeps the event
-* interval within 25 ps at every corner with ctrl's window gate ahead of it;
-* the core alone closes 58 ps late at ss_cold, which takes up that gate's
-* slower rising edge into chg's wiring.
+* interval within 25 ps at every corner in delay_2ns and range_end, with
+* ctrl's window gate ahead of it; the core alone closes 58 ps late at ss_cold,
+* which takes up that gate's slower rising edge into chg's wiring.
 xchpn   chg   vddl  chgp  vss  sg13_lv_nmos w=1.2u l=0.13u
 xchpp   chg   vss   chgp  vddl sg13_lv_pmos w=1.5u l=0.13u
 xchf    chgf  chgp  vddl vss  sg13g2_inv_1

@@ -110,7 +110,7 @@ given with their analog codes.
 
 Both transmission gates are 1.2/1.5 um, three times the earlier size. The
 window at the pair now keeps the interval of the comparator outputs within
-25 ps at every corner. The core alone closes its window 58 ps late at ss_cold
+25 ps at every corner in delay_2ns and range_end. The core alone closes its window 58 ps late at ss_cold
 (core_window), which takes up ctrl's window gate, whose rising output into
 chg's 56 fF is slower than its falling one. The discharge start's gate brings
 the sink 0.23 ns earlier at ss_cold, so the first decision comes 1.15 ns after

@@ -429,8 +429,10 @@ The following table gives the hold node and the window at the three corners
 against the budgets of the error terms (delay_2ns, CI 82c7934), with cmp_eod's kick and lag from its own bench in the sweep (Section 4).
 The rounding interval is held to 1.25 ns within 60 ps. The window is within
 its budget at every corner (negative: shorter than the comparator outputs'
-interval); the other delay_2ns figures miss theirs and are on the pending
-list, and cmp_eod's meet theirs.
+interval), but only as the sum of a core share of +25 to +54 ps and a ctrl
+share of -45 to -79 ps, each over the budget (pending list, window_skew);
+the other delay_2ns figures miss theirs and are on the pending list, and
+cmp_eod's meet theirs.
 
 ================  ======  ======  =======  ======
 Figure            Budget  tt      ss_cold  ff_hot

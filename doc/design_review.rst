@@ -332,8 +332,8 @@ not built yet, so they stay open.
      - The core's wiring, not its circuit, sets the extracted errors (window,
        vhold drift, reset offset)
      - Open. A compact steering tile with abutted drivers and no router
-     - hold_node on the pending list; the window at the steering pair is
-       within its 30 ps at every corner since finding 45
+     - hold_node and window_skew on the pending list; since finding 45 the
+       window is within 30 ps only as offsetting core and ctrl shares
    * - 28
      - The discharge start reaches the sink 1.16 to 2.06 ns after its clock
        edge, so the rounding point is the largest error term

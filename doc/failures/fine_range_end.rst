@@ -92,25 +92,46 @@ from ctrl's window gate to the pair is what the count sees, so the 2.0/2.5 and
 2. The 1.2/1.5 um gate for chg and dis. This is kept. The following table
    gives its figures (signoff sim in a worktree of revision 356689e).
 
-===================  ======================  ======================  ======================
-Figure               tt                      ss_cold                 ff_hot
-===================  ======================  ======================  ======================
-range_end, fine      26 (25.61)              26 (25.79)              25 (24.84)
-window_skew_ps       -16.7                   -24.7                   -19.2
-rounding_ns          1.73                    1.15                    1.99
-delay_2ns            12 (12.47), -0.67 LSB   13 (12.91), +0.42 LSB   12 (12.23), -0.63 LSB
-window_skew_ps       -16.9                   -14.9                   -2.6
-===================  ======================  ======================  ======================
+===========================  ======================  ======================  ======================
+Figure                       tt                      ss_cold                 ff_hot
+===========================  ======================  ======================  ======================
+range_end, fine              26 (25.61)              26 (25.79)              25 (24.84)
+window_skew_ps, range_end    -16.7                   -24.7                   -19.2
+rounding_ns                  1.73                    1.15                    1.99
+delay_2ns                    12 (12.47), -0.67 LSB   13 (12.91), +0.42 LSB   12 (12.23), -0.63 LSB
+window_skew_ps, delay_2ns    -16.9                   -14.9                   -2.6
+===========================  ======================  ======================  ======================
 
-The first three lines are range_end, the last two delay_2ns. The counts are
-given with their analog codes.
+The counts are given with their analog codes.
 
 4 Fix
 =====
 
 Both transmission gates are 1.2/1.5 um, three times the earlier size. The
 window at the pair now keeps the interval of the comparator outputs within
-25 ps at every corner in delay_2ns and range_end. The core alone closes its window 58 ps late at ss_cold
+25 ps at every corner in delay_2ns and range_end. That is a sum of shares
+that each exceed the 30 ps budget. The copy of range_end, rerun on revision
+6096599, splits it as follows.
+
+=================================  =======  ========  ========
+Share of window_skew_ps (ps)       tt       ss_cold   ff_hot
+=================================  =======  ========  ========
+delay gates                         +2.6     -17.6     -10.9
+event flops                        -12.5     +11.7      -2.8
+window gate and stop inverter      -40.4     -72.7     -30.9
+core, chg pin to the pair          +33.6     +53.9     +25.4
+window_skew_ps                     -16.7     -24.7     -19.2
+=================================  =======  ========  ========
+
+At ss_cold chgf now comes 127 ps after chgt at the opening and 74 ps after
+it at the closing, against 355 and 203 ps before (the same copies, nodes
+saved). The wider gates load chg more, so ctrl's window gate share grew by 5
+to 11 ps.
+Each share within the budget needs a window gate with balanced edges into
+short chg wiring, which is left to the core's redraw for timing (pending list,
+window_skew). core_conv, the core alone, now reads a gain error of +1.24,
++1.21 and -0.20 percent at tt, ss_cold and ff_hot, since it stretches a 2 ns
+window by 33.9, 57.5 and 24.7 ps (pending list, steering_gain). The core alone closes its window 58 ps late at ss_cold
 (core_window), which takes up ctrl's window gate, whose rising output into
 chg's 56 fF is slower than its falling one. The discharge start's gate brings
 the sink 0.23 ns earlier at ss_cold, so the first decision comes 1.15 ns after

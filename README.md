@@ -90,7 +90,8 @@ and the datasheet gives that current for each range at each corner.
 The following table gives each row of the specification's limits, and the project's own rows
 after them, with its figure at each corner, on the whole circuit with the drawn core simulated
 from its extracted layout (capacitance only) and ctrl as its kit cells, at a 50 ps maximum step.
-Every figure is from the clean-clone CI run of revision 82c7934 (`env -u HOME CI=true .ci/run`).
+Every figure in the table, and every other one that names no run, is from the clean-clone CI run of
+revision 82c7934 (`env -u HOME CI=true .ci/run`).
 The corners are tt (1.2 V, 27 C),
 ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
 
@@ -123,20 +124,24 @@ ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives
 | cmp_pair_mismatch (own) | cmp_pair (the cmp_ct pair alone), 30 fixed-seed samples at tt | mean and 3 sigma at most 60 ps | 139.1 ps | | | not met, pending |
 
 delay_2ns and pulse_20ns also print each term of the error budget. In delay_2ns the window at the
-steering pair is 16.9, 14.9 and 2.6 ps shorter than the interval between the comparator outputs
-at tt, ss_cold and ff_hot, within the 30 ps budget; in pulse_20ns, whose two edges pass one
-comparator in opposite directions, it is 46.8, 38.4 and 19.9 ps shorter (-0.04 LSB of the coarse
-range at most). In delay_2ns the rounding point of the discharge is 1.73, 1.15 and 1.99 ns after
-the sink switches against 1.25 ns within 60 ps (-0.19, +0.04 and -0.30 LSB), vhold drifts 4.10,
-4.98 and 8.05 mV, and vcap stands 0.82, 2.20 and 1.01 mV above vhold midway through the window's
-opening edge, against 1 mV; these three are on the pending list. The 4.0 ns fine end reads 26, 26
-and 25 without ovr (analog codes 25.61, 25.79 and 24.84), so the fine range reaches full scale at
-every corner; the steering drivers' transmission gates are sized for the window from ctrl's window
-gate to the pair (design failure note "Fine range end over full scale at the slow corner").
+steering pair is 16.9, 14.9 and 2.6 ps shorter than the interval between the comparator outputs at
+tt, ss_cold and ff_hot, within the 30 ps budget only as a sum: the core adds +33.6, +53.9 and +25.4
+ps and ctrl -50.3, -78.6 and -44.6 ps (a copy of range_end with ctrl's window nodes saved, signoff
+sim of revision 6096599), each share over 30 ps (pending list, window_skew); in pulse_20ns, whose
+two edges pass one comparator in opposite directions, it is 46.8, 38.4 and 19.9 ps shorter (-0.04
+LSB of the coarse range at most). In delay_2ns the rounding point of the discharge is 1.73, 1.15 and
+1.99 ns after the sink switches against 1.25 ns within 60 ps (-0.19, +0.04 and -0.30 LSB), vhold
+drifts 4.10, 4.98 and 8.05 mV, and vcap stands 0.82, 2.20 and 1.01 mV above vhold midway through the
+window's opening edge, against 1 mV; these three are on the pending list. The 4.0 ns fine end reads
+26, 26 and 25 without ovr (analog codes 25.61, 25.79 and 24.84), so the fine range reaches full
+scale at every corner; the steering drivers' transmission gates are sized for the window from ctrl's
+window gate to the pair, so the core alone stretches a 2 ns window by 33.9, 57.5 and 24.7 ps
+(core_conv, signoff sim of revision 82c7934; design failure note "Fine range end over full scale at
+the slow corner").
 In delay_fall the start comparator, with vin1 falling on its minus input, decides sooner than the
-stop comparator with vin2 rising on its plus input, so the count carries a comparator term of
-+0.87, +1.69 and +0.59 LSB at tt, ss_cold and ff_hot, and it misses its 2 LSB at ss_cold by
-0.14 LSB. With 200 ps edges on the cmp_ct testbench a falling input decides later instead, and with 1 ns edges
+stop comparator with vin2 rising on its plus input, so the count carries a comparator term of +0.87,
++1.69 and +0.59 LSB at tt, ss_cold and ff_hot, and it misses its 2 LSB at ss_cold by 0.14 LSB. With
+200 ps edges on the cmp_ct testbench a falling input decides later instead, and with 1 ns edges
 sooner (note "cmp_ct start and stop comparator record").
 
 The drawn core has its own configuration, signoff/core.toml, with DRC, LVS, extraction and the
